@@ -1,0 +1,71 @@
+# ============================================================================
+# Makefile    builds, views and checks of tidy-margins
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/tidy_margins.toml
+CELLS   := $(shell $(PYTHON) -c "from tidy_margins.library import CELLS; print(*CELLS)")
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+
+.PHONY: all gds lef extract lib verilog datasheets views unit signoff pending check clean
+
+all: datasheets
+
+# ----------------------------------------------------------------------------
+# Layout and abstracts
+# ----------------------------------------------------------------------------
+
+# Layouts are always redrawn, so a patched generator in a fault copy takes effect
+gds:
+	$(PYTHON) -m tidy_margins.gds $(CELLS)
+
+lef: gds
+	$(PYTHON) -m tidy_margins.lef $(CELLS)
+
+extract: gds
+	$(SIGNOFF) extract $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Characterisation and the views made from it
+# ----------------------------------------------------------------------------
+
+lib: extract
+	$(PYTHON) -m tidy_margins.characterise --all --netlists build/extracted --out build/lib
+
+verilog: lib
+	$(PYTHON) -m tidy_margins.verilog --lib build/lib/tidy_margins_typ_1p20V_25C.lib --out build/verilog
+
+datasheets: lef verilog
+	$(PYTHON) -m tidy_margins.datasheet --out build/datasheets
+
+# ----------------------------------------------------------------------------
+# Committed copies of the built views
+# ----------------------------------------------------------------------------
+
+views: datasheets
+	for cell in $(CELLS); do \
+	  cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
+	  cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
+	  cp build/datasheets/$$cell.md doc/datasheets/$$cell.md; \
+	done
+	for corner in $(CORNERS); do cp build/lib/tidy_margins_$$corner.lib lib/; done
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+check: all unit signoff pending
+
+clean:
+	rm -rf build

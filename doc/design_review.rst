@@ -1,0 +1,177 @@
+=====================================
+tidy-margins design review record
+=====================================
+
+1. Scope
+========
+
+The plan of the library, the monitor block and the flow was reviewed against the
+specification before design work began. Each finding below is a failing case that
+was worked through the plan, with its fix and the test or run of this project that
+covers it. A finding whose part is not built yet names the step of the delivery
+order that brings its cover, and the part stands in ``signoff/pending`` until then.
+
+The delivery order has seven steps: (1) frame, PCells, tap and tie cells, (2) decap
+cells, (3) sizing study and spare gates, (4) monitor block through ORFS, (5) chain
+study, (6) antenna and fill cells, (7) droop-sized filler decaps.
+
+2. First round
+==============
+
+The findings of the first round are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ORFS writes ``6_final.v`` without physical-only masters (spacer, welltap,
+       antenna cell), but Magic extracts their devices from ``6_final.gds``, so
+       block LVS finds extra devices and the chain bench cannot start.
+     - high
+     - The block schematic takes the physical cells from ``6_final.odb`` (see R1
+       for the logic instances), never from the layout.
+     - Step 4 and 5: lvs of ``signoff/monitor.toml`` and
+       ``signoff extract signoff/monitor.toml monitor`` in CI.
+   * - D2
+     - Yosys ``opt_clean``, ``eliminate_dead_logic`` and ``remove_buffers`` run
+       before a ``dont_touch`` set after the grid, so open-output load inverters,
+       spare gates and head buffers are removed and 3X and 6X chains become 1X.
+     - high
+     - ``block/monitor.v`` is handed to the flow as ``SYNTH_NETLIST_FILES``;
+       ``dont_touch`` is set in ``PRE_FLOORPLAN_TCL``, cleared in ``PRE_PDN_TCL``
+       and set again after the grid.
+     - Step 4: instance count test of every master in ``6_final.odb`` and of
+       supply pins on no net.
+   * - D3
+     - The characteriser wrote the committed Liberty in place, so ``rebuilt``
+       compared a file with itself and a stale view could never fail.
+     - medium
+     - Every generator writes under ``build/`` only. ``make views`` copies the
+       built views to their committed places.
+     - ``[[rebuilt]]`` entries in ``signoff/tidy_margins.toml`` for LEF, Liberty,
+       Verilog and datasheets, from step 1.
+   * - D4
+     - The fill bench named fill cells drawn after the block, so the tap cell could
+       not pass in step 1.
+     - medium
+     - The tap needs no bench for ``logic``. The tap and fill DC rows are locked with
+       the fill cells.
+     - Step 1: ``signoff run`` passes ``logic`` for ``tm_tap_1`` with no bench.
+       Step 6: ``fill_dc``.
+   * - D5
+     - Magic's extraction has no NWell-to-substrate junction, so an extracted fill
+       cell leaks exactly 0 pA. The dantenna leakage is its soft-breakdown term and
+       barely depends on area, so a ratio to the kit sits at 1.000001.
+     - medium
+     - The fill and tap bench adds ``ddnwpsub`` from the drawn NWell area and
+       perimeter. The antenna cell is bounded by capacitance, an absolute leakage
+       and its drawn diffusion area.
+     - Step 6: ``fill_dc`` and ``antenna_dc`` rows, and a junction and metal
+       capacitance calculation for ``tm_fill_1``.
+   * - D6
+     - Two chain sets of the block cost about 34 core-minutes of transient
+       simulation, run twice, far past the CI budget.
+     - high
+     - One inverter chain set serves both, the study runs once inside signoff,
+       chains run in parallel with one thread each, decaps and fill are left out
+       of chain decks.
+     - Step 4 and 5: step times of ``.ci/run`` on 2 cores, entered in section 4.
+   * - D7
+     - Load inverters whose outputs switch draw about twice their gate-drain
+       overlap, so the Liberty pin capacitance predicts a NAND3 6X chain 6% fast.
+     - medium
+     - The chain study reports a prediction from effective load capacitance beside
+       the Liberty one, and the 5% rule binds the effective column.
+     - Step 5: chain bench, and a unit test of effective capacitance against C
+       times V.
+   * - D8
+     - The kit's first two load points (1 fF and 23.4 fF) enclose every monitor load,
+       and bilinear interpolation there errs by up to 17%.
+     - medium
+     - The project's Liberty has load points at most a factor of 2 apart from 1 fF
+       to 32 fF and a slew axis of the same kind. Kit cells of the chains are
+       characterised on the same axes for the prediction.
+     - Step 3: ``arcs`` on the spare gates. Step 5: chain bench and a unit test of
+       table interpolation at one point.
+   * - D9
+     - A decap gate charged through the other device's channel keeps 4.4 fF of
+       17.1 fF at 1 GHz at the slow corner.
+     - medium
+     - Decap gates are driven from the rails or from a small separate tie pair.
+     - Step 2: the 1 GHz rows of ``decap_dc``.
+   * - D10
+     - ``signoff/monitor.toml`` extracts capacitance only, so VDD is one ideal node
+       and the droop is exactly zero.
+     - medium
+     - The droop study takes the grid resistance from ``analyze_power_grid`` or an
+       RC extraction of a copy without antenna cells.
+     - Step 7: the droop bench.
+   * - D11
+     - The chain cells need about 16,300 um2, more than a 120 um die holds at any
+       legal density.
+     - medium
+     - A die of about 200 um by 200 um at a density of at most 0.5.
+     - Step 4: the CI log and the instance count test.
+   * - D12
+     - With the load's CV2 counted, the energy stretch of 0.5 cannot be met even by
+       a cell with no internal energy.
+     - low
+     - Energy figures are internal energy: supply energy less leakage and less the
+       load's CV2. The sizing sweep runs length from 0.13 um to 0.25 um.
+     - Step 3: ``spare_power`` rows and a unit test of the energy definition.
+
+3. Second round
+===============
+
+The second round read the plan and the specification again. The case that held is
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Layout and LVS schematic of the block both come from ``6_final.odb``. A
+       flow step that swaps pins A and B of a ``tm_nand3_1``, or moves a spare
+       input from a tie-low to a tie-high net, changes both alike, so LVS matches
+       and the instance count is unchanged.
+     - medium
+     - Logic instances and their connections are written into the block schematic
+       from ``block/monitor.v``. Only the physical cells, which have no signal
+       pins, and antenna diodes added by the router come from the database.
+     - Step 4: a fault that swaps two inputs of one chain stage must fail block
+       LVS. Listed as ``unbuilt:case:monitor_lvs_schematic`` until then.
+
+4. Step 1 results
+=================
+
+The tap and tie cells were drawn, extracted and signed off in step 1. The runs that
+cover each part are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - Run
+   * - Layout, abutment, LVS, LEF, original
+     - ``signoff run signoff/tidy_margins.toml`` in ``.ci/run``
+   * - Tie leakage against the kit
+     - bench ``tie_dc`` in the same run, and ``tests/test_tie_dc.py`` (DC against
+       a transient average)
+   * - Tie fault (output contact removed)
+     - ``[[fault]]`` with ``tests/faults/tiehi_output_contact.patch``, caught by
+       ``lvs``
+   * - Pending list held to the configuration
+     - ``tests/test_pending.py``

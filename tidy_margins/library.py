@@ -1,0 +1,74 @@
+# ============================================================================
+# library.py    the cell table of tidy-margins
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+NAME = "tidy_margins"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    sites: int
+    lef_class: str
+    description: str
+    pins: dict                                   # pin name: INPUT, OUTPUT or INOUT, in port order
+    functions: dict = field(default_factory=dict)  # output pin: Liberty function
+    counterpart: str = ""                        # nearest sg13g2_stdcell cell
+    kind: str = "logic"                          # logic, tie or physical
+
+    @property
+    def width(self):
+        return round(self.sites * 0.48, 4)
+
+    @property
+    def inputs(self):
+        return [pin for pin, direction in self.pins.items() if direction == "INPUT"]
+
+    @property
+    def outputs(self):
+        return [pin for pin, direction in self.pins.items() if direction == "OUTPUT"]
+
+    @property
+    def supplies(self):
+        return [pin for pin in self.pins if pin in ("VDD", "VSS")]
+
+
+# ----------------------------------------------------------------------------
+# Cells drawn so far
+# ----------------------------------------------------------------------------
+
+CELLS = {
+    "tm_tap_1": Cell(
+        "tm_tap_1", 2, "CORE WELLTAP", "NWell and substrate tie",
+        {"VDD": "INOUT", "VSS": "INOUT"}, kind="physical"),
+    "tm_tiehi_1": Cell(
+        "tm_tiehi_1", 3, "CORE TIEHIGH", "constant logic 1",
+        {"L_HI": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}, {"L_HI": "1"}, "sg13g2_tiehi", kind="tie"),
+    "tm_tielo_1": Cell(
+        "tm_tielo_1", 3, "CORE TIELOW", "constant logic 0",
+        {"L_LO": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}, {"L_LO": "0"}, "sg13g2_tielo", kind="tie"),
+}
+
+# ----------------------------------------------------------------------------
+# Cells of the specification not drawn yet
+# ----------------------------------------------------------------------------
+
+PLANNED = {
+    "tm_decap_4":   "decap cells follow the tie cells in the delivery order",
+    "tm_decap_8":   "decap cells follow the tie cells in the delivery order",
+    "tm_nand3_1":   "spare gates wait for the sizing study",
+    "tm_nor3_1":    "spare gates wait for the sizing study",
+    "tm_antenna_1": "drawn after the central cells are proven in the routed monitor block",
+    "tm_fill_1":    "drawn after the central cells are proven in the routed monitor block",
+    "tm_fill_2":    "drawn after the central cells are proven in the routed monitor block",
+    "tm_fill_4":    "drawn after the central cells are proven in the routed monitor block",
+    "tm_fill_8":    "drawn after the central cells are proven in the routed monitor block",
+}
+
+
+def cell(name):
+    if name not in CELLS:
+        raise KeyError(f"{name} is not a cell of {NAME}")
+    return CELLS[name]
