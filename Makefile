@@ -23,8 +23,10 @@ gds:
 lef: gds
 	$(PYTHON) -m tidy_margins.lef $(CELLS)
 
+# The kit's tie cells are extracted too, for the tie_dc cross-check in the unit tests
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) sg13g2_tiehi sg13g2_tielo
 
 # ----------------------------------------------------------------------------
 # Characterisation and the views made from it

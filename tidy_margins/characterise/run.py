@@ -1,0 +1,112 @@
+# ============================================================================
+# run.py    Liberty views of the library, corner by corner
+# ============================================================================
+
+import argparse
+import concurrent.futures
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from tidy_margins import kit, library
+from tidy_margins.characterise import CharacteriseError, corners, leakage, liberty
+
+
+def area(cell):
+    return round(cell.sites * kit.SITE_WIDTH * kit.ROW_HEIGHT, 6)
+
+
+def liberty_name(corner):
+    return f"{library.NAME}_{corner.name}"
+
+
+# ----------------------------------------------------------------------------
+# Cells to Liberty
+# ----------------------------------------------------------------------------
+
+def describe(cell, states):
+    """Liberty cell of a tie or physical cell from its leakage states."""
+    if cell.kind not in ("tie", "physical"):
+        raise CharacteriseError(f"{cell.name} is a {cell.kind} cell, and its timing arcs are not characterised yet")
+    entry = liberty.Cell(cell.name, area(cell))
+    for pin, direction in cell.pins.items():
+        if pin in cell.supplies:
+            continue
+        if direction != "OUTPUT" or pin not in cell.functions:
+            raise CharacteriseError(f"{cell.name}: pin {pin} of a {cell.kind} cell must be an output with a function")
+        entry.pins.append(liberty.Pin(pin, "output", cell.functions[pin]))
+    if cell.kind == "physical" and entry.pins:
+        raise CharacteriseError(f"{cell.name}: a physical cell has no signal pin")
+    if cell.kind == "tie" and not entry.pins:
+        raise CharacteriseError(f"{cell.name}: a tie cell needs an output")
+    for state in states:
+        entry.leakages.append(liberty.Leakage(state.power * liberty.LEAKAGE_SCALE, state.when))
+    return entry
+
+
+def netlist_paths(cells, folder):
+    paths = {cell.name: Path(folder, f"{cell.name}.spice") for cell in cells}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        raise CharacteriseError(f"no extracted netlist: {', '.join(missing)} (signoff extract writes them)")
+    return paths
+
+
+def batches(cells, jobs):
+    count = max(1, min(jobs, len(cells)))
+    return [cells[worker::count] for worker in range(count)]
+
+
+def characterise(corner, cells, netlists, out, work="build/characterise", jobs=None):
+    """Writes tidy_margins_CORNER.lib for cells and returns its path."""
+    if not cells:
+        raise CharacteriseError("no cells to characterise")
+    paths = netlist_paths(cells, netlists)
+    folder = Path(work, corner.name)
+    shutil.rmtree(folder, ignore_errors=True)
+
+    # One ngspice process per worker, so every worker has its own run folder
+    groups = batches(cells, jobs or os.cpu_count() or 1)
+    states = {}
+    with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+        futures = [pool.submit(leakage.measure, group, paths, corner, folder / f"worker_{number}")
+                   for number, group in enumerate(groups)]
+        for future in futures:
+            states.update(future.result())
+
+    view = liberty.Library(liberty_name(corner), corner.vdd, corner.temp)
+    view.cells = [describe(cell, states[cell.name]) for cell in cells]
+    return liberty.write(view, Path(out, f"{view.name}.lib"))
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tidy_margins.characterise",
+                                     description="Liberty views from ngspice runs on the extracted netlists")
+    which = parser.add_mutually_exclusive_group(required=True)
+    which.add_argument("--corner", help="a corner of the locked limits file")
+    which.add_argument("--all", action="store_true", help="every locked corner")
+    parser.add_argument("--cells", nargs="+", default=list(library.CELLS))
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--limits", default=str(corners.LIMITS))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+
+    try:
+        cells = [library.cell(name) for name in arguments.cells]
+        chosen = corners.load(arguments.limits) if arguments.all else [corners.find(arguments.corner, arguments.limits)]
+        for corner in chosen:
+            start = time.monotonic()
+            path = characterise(corner, cells, arguments.netlists, arguments.out, arguments.work, arguments.jobs)
+            print(f"wrote {path} ({len(cells)} cells, {time.monotonic() - start:.1f} s)")
+    except (CharacteriseError, liberty.LibertyError, kit.KitError, KeyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0

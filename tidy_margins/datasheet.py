@@ -1,0 +1,351 @@
+# ============================================================================
+# datasheet.py    one-page Markdown datasheet of each cell
+# ============================================================================
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from tidy_margins import kit, library
+from tidy_margins.characterise import CharacteriseError, corners, liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CONFIG      = "signoff/tidy_margins.toml"
+LIBERTY     = "build/lib"
+SIM_MINUTES = 10
+
+AREA_TOLERANCE = 1e-3          # Liberty area against sites times row height, relative
+POWER_UNITS    = {"fW": 1e-3, "pW": 1.0, "nW": 1e3, "uW": 1e6, "mW": 1e9, "W": 1e12}
+FIGURE         = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
+RUN_FOLDER     = re.compile(r"runs in (\S+)")
+ROW_MISSED     = re.compile(r"(?m)^row (\w+), missed")
+
+DESIGN = {
+    "tm_tiehi_1": "A PMOS pull-up drives L_HI. Its gate is held low by a diode-connected NMOS, "
+                  "so no gate connects to a rail and an ESD event on the rails never stresses a gate "
+                  "oxide through the output. The cell has two transistors, against four in sg13g2_tiehi.",
+    "tm_tielo_1": "An NMOS pull-down drives L_LO. Its gate is held high by a diode-connected PMOS, "
+                  "so no gate connects to a rail and an ESD event on the rails never stresses a gate "
+                  "oxide through the output. The cell has two transistors, against four in sg13g2_tielo.",
+    "tm_tap_1":   "It ties the NWell to VDD through ntap and the substrate to VSS through ptap, "
+                  "and holds no transistor. Every cell of the library ties its own wells, "
+                  "so tm_tap_1 is an extra, strong tie for row ends.",
+}
+
+PIN_USE = {"VDD": "power supply", "VSS": "ground"}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    label: str
+    unit: str
+
+
+# ----------------------------------------------------------------------------
+# Figures printed by a testbench
+# ----------------------------------------------------------------------------
+
+def read_figures(text, source="output"):
+    """Values of the lines 'name = number'. Other lines are ignored."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.fullmatch(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise DatasheetError(f"{source}:{number}: {match[1]} = {match[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{source}:{number}: {match[1]} is {match[2]}")
+        if match[1] in values and values[match[1]] != value:
+            raise DatasheetError(f"{source}:{number}: {match[1]} is printed twice with different values")
+        values[match[1]] = value
+    return values
+
+
+def pick(values, names, source):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DatasheetError(f"{source} printed no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def bench_figures(cell):
+    """Testbench and the figures that describe the cell, or (None, []) for a cell with none yet."""
+    if cell.kind != "tie":
+        return None, []
+    if not cell.counterpart.startswith("sg13g2_"):
+        raise DatasheetError(f"{cell.name} names no sg13g2_stdcell counterpart")
+    short = cell.counterpart.removeprefix("sg13g2_")
+    output = cell.outputs[0]
+    return "tie_dc", [
+        Figure(f"{cell.name}_leak_pw", f"Leakage power of {cell.name}", "pW"),
+        Figure(f"{cell.counterpart}_leak_pw", f"Leakage power of {cell.counterpart}", "pW"),
+        Figure(f"{short}_leak_ratio", f"Leakage of {cell.name} over {cell.counterpart}", "ratio"),
+        Figure(f"{cell.name}_out_v", f"Level of {output}", "V"),
+    ]
+
+
+def sim_command(config, bench, corner):
+    return ["signoff", "sim", config, bench, "--corner", corner]
+
+
+def simulate(config, bench, corner, root=ROOT):
+    """Runs one testbench at one corner through signoff.
+
+    Returns what its deck printed and the rows that signoff reported missed."""
+    command = sim_command(config, bench, corner)
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=SIM_MINUTES * 60)
+    except FileNotFoundError:
+        raise DatasheetError("signoff is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise DatasheetError(f"{' '.join(command)} ran past {SIM_MINUTES} minutes") from None
+
+    # A missed row makes signoff exit with 1 and still leaves every figure, which the datasheet then shows.
+    missed = ROW_MISSED.findall(done.stdout)
+    if done.returncode != 0 and not (done.returncode == 1 and missed):
+        raise DatasheetError(f"{' '.join(command)} exited with {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+    # The summary that signoff prints keeps five digits, so the deck's own log is read instead.
+    folder = RUN_FOLDER.search(done.stdout)
+    if not folder:
+        raise DatasheetError(f"{' '.join(command)} named no run folder:\n{done.stdout[-2000:]}")
+    log = Path(root, folder[1], bench, corner, "run.log")
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise DatasheetError(f"no log of {bench} at {corner}: {error}") from None
+    return read_figures(text, str(log)), missed
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+def power_unit(text, source):
+    """pW per unit of a leakage_power_unit such as 1pW or 10nW."""
+    match = re.fullmatch(r"(\d+(?:\.\d*)?)\s*([fpnum]?W)", text or "")
+    if not match or match[2] not in POWER_UNITS:
+        raise DatasheetError(f"{source}: leakage_power_unit {text!r} is not a power")
+    return float(match[1]) * POWER_UNITS[match[2]]
+
+
+def read_leakage(path, name):
+    """(area, [(state, pW)]) of one cell from a Liberty file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+        scale = power_unit(liberty.parse(text).get("leakage_power_unit"), path)
+        entry = liberty.read_text(text).cell(name)
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error}") from None
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not entry.leakages:
+        raise DatasheetError(f"{path}: cell {name} has no leakage")
+    return entry.area, [(leakage.when or "", leakage.value * scale) for leakage in entry.leakages]
+
+
+def check_area(cell, area, source):
+    drawn = cell.sites * kit.SITE_WIDTH * kit.ROW_HEIGHT
+    if not math.isclose(area, drawn, rel_tol=AREA_TOLERANCE):
+        raise DatasheetError(f"{source}: area of {cell.name} is {area:g} um2, and {cell.sites} sites are {drawn:g} um2")
+    return drawn
+
+
+# ----------------------------------------------------------------------------
+# Specification rows
+# ----------------------------------------------------------------------------
+
+def spec_rows(limits):
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"can't read {limits}: {error}") from None
+    return [row for row in table.get("spec", []) if not row.get("stretch")]
+
+
+def bound(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts)
+
+
+# ----------------------------------------------------------------------------
+# Markdown
+# ----------------------------------------------------------------------------
+
+def number(value):
+    return "0" if value == 0 else f"{value:#.4g}"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def render(cell, corner_names, leakage, bench, figures, values, specs, config=CONFIG, folder=LIBERTY, missed=None):
+    """Datasheet text. leakage: {corner: (area, [(state, pW)])}, values: {corner: {figure: value}},
+    missed: {corner: [rows that signoff reported missed]}."""
+    missing = [name for name in corner_names if name not in leakage]
+    if missing:
+        raise DatasheetError(f"{cell.name}: no leakage at {', '.join(missing)}")
+    states = [state for state, _ in leakage[corner_names[0]][1]]
+    for name in corner_names:
+        if [state for state, _ in leakage[name][1]] != states:
+            raise DatasheetError(f"{cell.name}: leakage states at {name} differ from those at {corner_names[0]}")
+    area = check_area(cell, leakage[corner_names[0]][0], f"{folder}/{library.NAME}_{corner_names[0]}.lib")
+    for name in corner_names[1:]:
+        check_area(cell, leakage[name][0], f"{folder}/{library.NAME}_{name}.lib")
+    if bench:
+        for name in corner_names:
+            pick(values.get(name, {}), [figure.name for figure in figures], f"{bench} at {name}")
+
+    lines = [f"# {cell.name}", ""]
+    lines += [f"{cell.name} is a cell of the {library.NAME.replace('_', '-')} library for IHP SG13G2 at 1.2 V "
+              f"({cell.description}, LEF class {cell.lef_class}). " + DESIGN.get(cell.name, ""), ""]
+
+    section = 0
+
+    def heading(title):
+        nonlocal section
+        section += 1
+        lines.extend([f"## {section}. {title}", ""])
+
+    # Function
+    heading("Function")
+    if cell.kind == "tie":
+        output = cell.outputs[0]
+        level = cell.functions[output]
+        lines += [f"The output {output} is held at a constant logic {level} while the cell is powered "
+                  f"(Liberty function \"{level}\"). Its level is given below.", ""]
+        lines += table([output], [[level]])
+    elif cell.functions:
+        raise DatasheetError(f"{cell.name}: the datasheet has no truth table for a {cell.kind} cell yet")
+    else:
+        lines += [f"{cell.name} has no logic and no signal pin."]
+    lines.append("")
+
+    # Pins
+    heading("Pins")
+    lines += [f"The pins of {cell.name} are listed below in port order.", ""]
+    rows = []
+    for pin, direction in cell.pins.items():
+        use = PIN_USE.get(pin) or (f"constant {cell.functions[pin]}" if pin in cell.functions else "signal")
+        rows.append([pin, direction.lower(), use])
+    lines += table(["Pin", "Direction", "Use"], rows) + [""]
+
+    # Size
+    heading("Size")
+    lines += [f"The cell is placed in the kit's {kit.ROW_HEIGHT:g} um rows. Its size is given below.", ""]
+    lines += table(["Sites", "Width (um)", "Height (um)", "Area (um2)"],
+                   [[str(cell.sites), f"{cell.width:.2f}", f"{kit.ROW_HEIGHT:.2f}", f"{area:.4f}"]]) + [""]
+
+    # Leakage
+    heading("Leakage")
+    lines += ["Leakage power from the Liberty files is given below for each state and corner, in pW.", ""]
+    rows = []
+    for position, state in enumerate(states):
+        rows.append([state or "no inputs"] + [number(leakage[name][1][position][1]) for name in corner_names])
+    lines += table(["State"] + list(corner_names), rows) + [""]
+    if all(power == 0 for name in corner_names for _, power in leakage[name][1]):
+        lines += ["Magic's extraction adds no NWell-to-substrate junction, so the leakage of "
+                  f"{cell.name} reads zero here and leaves out the junction leakage of its NWell.", ""]
+
+    # Testbench
+    heading("Testbench figures")
+    if bench:
+        lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply "
+                  "with the output unloaded, and reads the DC operating point. Its figures are given below.", ""]
+        rows = [[figure.label, figure.unit] + [number(values[name][figure.name]) for name in corner_names]
+                for figure in figures]
+        lines += table(["Figure", "Unit"] + list(corner_names), rows) + [""]
+        for row in specs:
+            for figure in figures:
+                if row.get("figure") == f"{bench}.{figure.name}":
+                    lines += [f"The specification bounds {figure.name} to {bound(row)} at every corner "
+                              f"(row {row.get('name')}).", ""]
+                    where = [name for name in corner_names if row.get("name") in (missed or {}).get(name, [])]
+                    if where:
+                        lines[-2] += f" signoff sim reported the row missed at {', '.join(where)}."
+    else:
+        lines += [f"No testbench holds {cell.name} yet.", ""]
+
+    # Runs
+    heading("Runs")
+    lines += ["The figures above were made by the runs below, one for each corner.", ""]
+    header = ["Corner", "Leakage"] + (["Testbench"] if bench else [])
+    rows = []
+    for name in corner_names:
+        row = [name, f"{folder}/{library.NAME}_{name}.lib, from `python3 -m tidy_margins.characterise --corner {name}`"]
+        if bench:
+            row.append(f"`{' '.join(sim_command(config, bench, name))}`")
+        rows.append(row)
+    lines += table(header, rows)
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def build(names, out, config=CONFIG, folder=LIBERTY, limits=corners.LIMITS, root=ROOT, run=simulate):
+    corner_names = [corner.name for corner in corners.load(limits)]
+    specs = spec_rows(limits)
+    runs, written = {}, []
+    for name in names:
+        cell = library.cell(name)
+        leakage = {corner: read_leakage(Path(root, folder, f"{library.NAME}_{corner}.lib"), name)
+                   for corner in corner_names}
+        bench, figures = bench_figures(cell)
+        values, missed = {}, {}
+        for corner in corner_names if bench else []:
+            if (bench, corner) not in runs:
+                runs[bench, corner] = run(config, bench, corner, root)
+            values[corner], missed[corner] = runs[bench, corner]
+        text = render(cell, corner_names, leakage, bench, figures, values, specs, config, folder, missed)
+        path = Path(out, f"{name}.md")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tidy_margins.datasheet",
+                                     description="Markdown datasheets from the Liberty files and the testbenches")
+    parser.add_argument("--out", default="build/datasheets")
+    parser.add_argument("--cells", nargs="+", default=list(library.CELLS))
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--lib", default=LIBERTY, help="folder of tidy_margins_CORNER.lib")
+    parser.add_argument("--limits", default=str(corners.LIMITS))
+    arguments = parser.parse_args(argv)
+
+    try:
+        for path in build(arguments.cells, arguments.out, arguments.config, arguments.lib, arguments.limits):
+            print(f"wrote {path}")
+    except (DatasheetError, CharacteriseError, kit.KitError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

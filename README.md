@@ -1,0 +1,84 @@
+# tidy-margins
+
+tidy-margins is a library of physical and spare standard cells for IHP SG13G2 at
+1.2 V. The cells sit in the kit's 3.78 um rows (site CoreSite, 0.48 um by 3.78 um)
+and abut sg13g2_stdcell in either orientation. They serve a delay-chain monitor
+block, after the delay-module test chip of the thesis Development of a 5V Digital
+Cell Library (section 5.2.1), in which OpenROAD places and routes them.
+
+Every layout is generated from Python with klayout.db on one row frame
+(`tidy_margins/frame.py`) and the project's own PCells (library TidyMargins, Mos
+and Tie). Rule values are read from the kit's `sg13g2_tech_default.json` and layers
+by name from its layer properties. Each cell has its generator, a CDL schematic
+written as source, and LEF, Liberty, Verilog and a datasheet generated from the
+layout and from the project's own ngspice runs on the netlist that
+`signoff extract` writes.
+
+## 1. Cells
+
+The cells of the specification and their state are listed below. Areas are those
+measured by `signoff run signoff/tidy_margins.toml` (lvs, figure CELL.area_um2).
+
+| Cell | Function | Sites | Width (um) | LEF class | Kit counterpart | State |
+|---|---|---|---|---|---|---|
+| tm_tap_1 | NWell and substrate tie | 2 | 0.96 | CORE WELLTAP | none | drawn, signed off at cell level |
+| tm_tiehi_1 | constant 1 (L_HI) | 3 | 1.44 | CORE TIEHIGH | sg13g2_tiehi (1.92 um) | drawn, signed off at cell level |
+| tm_tielo_1 | constant 0 (L_LO) | 3 | 1.44 | CORE TIELOW | sg13g2_tielo (1.92 um) | drawn, signed off at cell level |
+| tm_decap_4 | supply decoupling | 4 | 1.92 | CORE SPACER | sg13g2_decap_4 | not drawn yet |
+| tm_decap_8 | supply decoupling | 8 | 3.84 | CORE SPACER | sg13g2_decap_8 | not drawn yet |
+| tm_nand3_1 | spare 3-input NAND | 5 | 2.40 | CORE | sg13g2_nand3_1 | not drawn yet |
+| tm_nor3_1 | spare 3-input NOR | 5 | 2.40 | CORE | sg13g2_nor3_1 | not drawn yet |
+| tm_antenna_1 | antenna diode | 2 | 0.96 | CORE ANTENNACELL | sg13g2_antennanp | not drawn yet |
+| tm_fill_1 to _8 | row fill | 1 to 8 | 0.48 to 3.84 | CORE SPACER | sg13g2_fill_1 to _8 | not drawn yet |
+
+The tie cells hold their output through one transistor whose gate is driven by a
+diode-connected transistor of the other type, so no gate connects to a rail. Each
+datasheet in `doc/datasheets/` gives the cell's leakage at the three corners and
+names the run that made each figure.
+
+## 2. Sign-off
+
+Sign-off is the installed command `signoff`, a tool that this project needs and
+does not ship. It is configured in `signoff/tidy_margins.toml`, which includes the
+specification's locked limits `signoff/tidy_margins.limits.toml`. Only a run whose
+last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed
+only on rows of `signoff/pending`, which lists every check not met yet and every
+cell, fault, bench and study of the specification not built yet, each with its
+reason. No release is made while that list holds a row.
+
+## 3. Commands
+
+Two commands do all the work on a fresh machine with the kit in `$PDK_ROOT` and the
+tools on the path (signoff, ngspice, Magic, Netgen, KLayout, OpenSTA, Yosys):
+
+| Command | Does |
+|---|---|
+| `make` | builds every view into `build/`: layouts, LEF, extraction, Liberty at three corners, Verilog, datasheets |
+| `make check` | the above, then the unit tests, then `signoff run signoff/tidy_margins.toml` whole, then prints the pending list |
+
+`make check` is the test command that CI runs (`.ci/run`, which first installs the
+Python packages klayout and pytest). `make views` copies the built LEF, Liberty,
+Verilog and datasheets to their committed places, and signoff's `rebuilt` check
+compares the committed views with the ones just built. Layouts, extraction results
+and logs stay in `build/` and are never committed.
+
+## 4. PCells in the KLayout GUI
+
+The PCell library loads in KLayout when the project's `klayout/` folder is on the
+KLayout path, next to the kit's technology:
+
+    KLAYOUT_PATH=$PWD/klayout:$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout
+
+## 5. Layout
+
+The repository is laid out as follows.
+
+| Path | Holds |
+|---|---|
+| `tidy_margins/` | kit reader, frame, PCells, LEF writer, characteriser, Verilog and datasheet writers, pending-list test |
+| `cells/CELL/` | generator `CELL.py`, schematic `CELL.cdl`, committed `CELL.lef` and `CELL.v` |
+| `lib/` | committed Liberty, `tidy_margins_CORNER.lib` |
+| `benches/` | SPICE testbenches run by signoff |
+| `signoff/` | configuration, locked limits, pending list |
+| `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted faults |
+| `doc/` | datasheets and the design review record |
