@@ -193,3 +193,20 @@ def test_the_pcell_library_loads_in_klayout(tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     assert "pcells: Mos Tie" in result.stdout
+
+
+def test_lone_strips_grow_to_the_least_metal_area():
+    from tidy_margins.pcells.mos import min_area_span
+    width, least = 0.16, kit.rule("M1.d")
+    low, high = min_area_span(0.5, 0.76, width)
+    assert (high - low) * width >= least - 1e-9
+    assert (low + high) / 2 == pytest.approx(0.63, abs=0.005)
+    assert min_area_span(0.0, 0.57, width) == (0.0, 0.57)
+    low, high = min_area_span(0.0, 0.56, width)
+    assert high - low == pytest.approx(0.565)
+
+
+def test_snap_up_never_rounds_down():
+    assert kit.snap_up(0.5625) == pytest.approx(0.565)
+    assert kit.snap_up(0.565) == pytest.approx(0.565)
+    assert kit.snap(0.5625) == pytest.approx(0.56) or kit.snap(0.5625) == pytest.approx(0.565)

@@ -4,6 +4,7 @@
 
 import functools
 import json
+import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -95,3 +96,9 @@ def snap(value):
     """A length on the kit's manufacturing grid, in um."""
     grid = rule("grid")
     return round(round(value / grid) * grid, 6)
+
+
+def snap_up(value):
+    """The least length on the kit's grid that is not below value, in um."""
+    grid = rule("grid")
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)

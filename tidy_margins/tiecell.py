@@ -33,8 +33,9 @@ def build(name, output, nmos_w, pmos_w, length=0.13):
 
     nmos = MosShape("n", nmos_w, length)
     pmos = MosShape("p", pmos_w, length)
-    frame.place("Mos", DEVICE_LEFT, NMOS_BOTTOM, type="n", w=nmos.w, l=nmos.l)
-    frame.place("Mos", DEVICE_LEFT, PMOS_BOTTOM, type="p", w=pmos.w, l=pmos.l)
+    # every strip joins a rail, the pin or the gate, so none is grown to the least area
+    frame.place("Mos", DEVICE_LEFT, NMOS_BOTTOM, type="n", w=nmos.w, l=nmos.l, min_area=False)
+    frame.place("Mos", DEVICE_LEFT, PMOS_BOTTOM, type="p", w=pmos.w, l=pmos.l, min_area=False)
     if nmos.width != pmos.width:
         raise ValueError("both transistors have one finger and share one gate line")
 
@@ -58,11 +59,11 @@ def build(name, output, nmos_w, pmos_w, length=0.13):
     # diode-connected drain to the gate contact, driving drain to the pin
     if output == "high":
         diode_low, diode_high = NMOS_BOTTOM + nmos.w / 2, GATE_CONTACT + size
-        pin_low, pin_high = GATE_CONTACT + size + kit.rule("M1.b"), PMOS_BOTTOM + pmos.w + endcap_metal + 0.2
+        pin_low, pin_high = GATE_CONTACT + size + kit.rule("M1.b"), frame.height - kit.RAIL_HALF - kit.rule("M1.e")
         net = "L_HI"
     else:
         diode_low, diode_high = GATE_CONTACT, PMOS_BOTTOM + pmos.w / 2
-        pin_low, pin_high = NMOS_BOTTOM - 0.05, GATE_CONTACT - kit.rule("M1.b")
+        pin_low, pin_high = kit.RAIL_HALF + kit.rule("M1.e"), GATE_CONTACT - kit.rule("M1.b")
         net = "L_LO"
     canvas.box("Metal1", drain - size / 2, diode_low, drain + size / 2, diode_high)
     canvas.box("Metal1", centre, GATE_CONTACT, drain + size / 2, GATE_CONTACT + size)

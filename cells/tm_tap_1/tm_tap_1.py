@@ -8,30 +8,35 @@ from tidy_margins import kit
 from tidy_margins.frame import Frame
 
 SITES = 2
-
-# ----------------------------------------------------------------------------
-# Tie blocks beside the rails (um)
-# ----------------------------------------------------------------------------
-
-BLOCK_INSET   = 0.19
-PTAP_TOP      = 1.30
-NTAP_BOTTOM   = 2.40
+ROWS  = 3
 
 
 def build():
     frame = Frame("tm_tap_1", SITES)
+    canvas = frame.canvas
     width, height = frame.width, frame.height
-    inset = BLOCK_INSET
-    tie = kit.TIE_HALF
+    size, space, enclosure = kit.rule("Cnt.a"), kit.rule("Cnt.b"), kit.rule("Cnt.c")
+    endcap = kit.rule("M1.c1")
 
-    # substrate block, joined to the VSS rail's tie
-    ptap = frame.place("Tie", inset, tie - 0.05, type="ptap", width=width - 2 * inset, height=PTAP_TOP - tie + 0.05)
-    frame.canvas.box("Metal1", inset, 0, width - inset, PTAP_TOP - 0.07)
+    # Blocks stay clear of the side edges by half the pSD spacing plus the pSD
+    # enclosure, so a neighbour's implant never comes within pSD.b of them.
+    inset = kit.snap_up(kit.rule("pSD.b") / 2 + kit.rule("pSD.c1"))
+    span = ROWS * size + (ROWS - 1) * space + 2 * enclosure
 
-    # NWell block, joined to the VDD rail's tie
-    frame.place("Tie", inset, NTAP_BOTTOM, type="ntap", width=width - 2 * inset,
-                height=height - tie + 0.02 - NTAP_BOTTOM, well=False)
-    frame.canvas.box("Metal1", inset, NTAP_BOTTOM + 0.07, width - inset, height)
+    # substrate block above the VSS rail's tie
+    bottom = size / 2 + space - enclosure
+    frame.place("Tie", inset, bottom, type="ptap", width=width - 2 * inset, height=span)
+    canvas.box("Activ", inset, 0, width - inset, bottom + enclosure)
+    canvas.box("Metal1", inset, 0, width - inset, bottom + span - enclosure + endcap)
+
+    # NWell block below the VDD rail's tie
+    top = height - size / 2 - space + enclosure
+    frame.place("Tie", inset, top - span, type="ntap", width=width - 2 * inset, height=span, well=False)
+    canvas.box("Activ", inset, top - enclosure, width - inset, height)
+    canvas.box("Metal1", inset, top - span + enclosure - endcap, width - inset, height)
+
+    if bottom + span + kit.rule("NW.f") > kit.WELL_BOTTOM or top - span - kit.rule("NW.e") < kit.WELL_BOTTOM:
+        raise ValueError("tie blocks reach the NWell edge")
     return frame
 
 

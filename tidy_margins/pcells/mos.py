@@ -8,10 +8,20 @@ from tidy_margins import kit
 from tidy_margins.draw import Canvas
 
 
+def min_area_span(low, high, width):
+    """A Metal1 strip of this width, grown about its centre to the kit's least area."""
+    length = kit.snap_up(kit.rule("M1.d") / width)
+    if high - low >= length:
+        return low, high
+    centre = (low + high) / 2
+    low = kit.snap(centre - length / 2)
+    return low, low + length
+
+
 class MosShape:
     """Geometry of one sg13_lv_nmos or sg13_lv_pmos, origin at the Activ's lower left corner."""
 
-    def __init__(self, kind="n", w=0.3, l=0.13, fingers=1, contacts=0, gate_contact="none"):
+    def __init__(self, kind="n", w=0.3, l=0.13, fingers=1, contacts=0, gate_contact="none", min_area=True):
         if kind not in ("n", "p"):
             raise ValueError(f"type is n or p, not {kind!r}")
         if fingers < 1:
@@ -19,6 +29,7 @@ class MosShape:
         if gate_contact not in ("none", "top", "bottom"):
             raise ValueError(f"gate contact is none, top or bottom, not {gate_contact!r}")
         self.kind, self.fingers, self.contacts, self.gate_contact = kind, int(fingers), int(contacts), gate_contact
+        self.min_area = bool(min_area)
         self.w, self.l = kit.snap(w), kit.snap(l)
 
         # Finger widths under 0.3 um off the 10 nm grid lose their contacts in the kit's extraction
@@ -55,9 +66,11 @@ class MosShape:
         for centre in self.columns():
             placed = canvas.contact_row(x + centre - size / 2, y + enclosure, x + centre + size / 2,
                                         y + self.w - enclosure, self.contacts or None)
-            low, high = min(p[1] for p in placed), max(p[1] for p in placed) + size
-            strips.append(canvas.box("Metal1", x + centre - size / 2, low - endcap_metal,
-                                     x + centre + size / 2, high + endcap_metal))
+            low, high = min(p[1] for p in placed) - endcap_metal, max(p[1] for p in placed) + size + endcap_metal
+            if self.min_area:
+                low, high = min_area_span(low, high, size)
+            canvas.box("Metal1", x + centre - size / 2, low, x + centre + size / 2, high)
+            strips.append((low - y, high - y))
 
         # gate fingers
         top_extra = bottom_extra = 0.0
@@ -77,8 +90,10 @@ class MosShape:
             middle = (left + right) / 2
             contact_bottom = bottom + kit.rule("Cnt.d")
             canvas.box("Cont", x + middle - size / 2, contact_bottom, x + middle + size / 2, contact_bottom + size)
-            canvas.box("Metal1", x + middle - size / 2 - endcap_metal, contact_bottom,
-                       x + middle + size / 2 + endcap_metal, contact_bottom + size)
+            width = size + 2 * endcap_metal
+            height = max(size, kit.snap_up(kit.rule("M1.d") / width))
+            metal_bottom = contact_bottom if self.gate_contact == "top" else contact_bottom + size - height
+            canvas.box("Metal1", x + middle - width / 2, metal_bottom, x + middle + width / 2, metal_bottom + height)
         return canvas
 
     def _gate_pad(self, strips, y):
@@ -88,8 +103,8 @@ class MosShape:
         left = min(gates[0], (gates[0] + gates[-1] + self.l) / 2 - size / 2 - poly_enclosure)
         right = max(gates[-1] + self.l, (gates[0] + gates[-1] + self.l) / 2 + size / 2 + poly_enclosure)
         span = size + 2 * poly_enclosure
-        metal_top = max(strip.top for strip in strips) * 0.001 - y
-        metal_bottom = min(strip.bottom for strip in strips) * 0.001 - y
+        metal_bottom = min(low for low, _ in strips)
+        metal_top = max(high for _, high in strips)
         clearance = kit.rule("M1.b")
         if self.gate_contact == "top":
             bottom = max(self.w + kit.rule("Cnt.e") - poly_enclosure, metal_top + clearance - poly_enclosure)
@@ -111,10 +126,11 @@ class Mos(db.PCellDeclarationHelper):
         self.param("contacts", self.TypeInt, "Contacts per column (0 = all that fit)", default=0)
         self.param("gate_contact", self.TypeString, "Gate contact", default="none",
                    choices=[["None", "none"], ["Top", "top"], ["Bottom", "bottom"]])
+        self.param("min_area", self.TypeBoolean, "Grow lone Metal1 to the least area", default=True)
 
     def display_text_impl(self):
         return f"Mos({self.type} w={self.w} l={self.l} nf={self.fingers})"
 
     def produce_impl(self):
-        shape = MosShape(self.type, self.w, self.l, self.fingers, self.contacts, self.gate_contact)
+        shape = MosShape(self.type, self.w, self.l, self.fingers, self.contacts, self.gate_contact, self.min_area)
         shape.draw(Canvas(self.layout, self.cell))
