@@ -88,7 +88,7 @@ def test_figures_are_read_from_a_log():
     values = datasheet.read_figures((CASES / "tie_dc_run.txt").read_text())
     assert values["tiehi_leak_ratio"] == pytest.approx(0.11364222899)
     assert values["tm_tielo_1_out_v"] == pytest.approx(6.6396379206e-09)
-    assert len(values) == 10
+    assert len(values) == 14
 
 
 def test_garbled_figure_fails():
@@ -128,7 +128,7 @@ def test_tie_cells_name_their_bench_figures():
     bench, figures = datasheet.bench_figures(TIEHI)
     assert bench == "tie_dc"
     assert [figure.name for figure in figures] == [
-        "tm_tiehi_1_leak_pw", "sg13g2_tiehi_leak_pw", "tiehi_leak_ratio", "tm_tiehi_1_out_v"]
+        "tm_tiehi_1_leak_pw", "sg13g2_tiehi_leak_pw", "tiehi_leak_ratio", "tm_tiehi_1_out_v", "tm_tiehi_1_loaded_v"]
     assert datasheet.bench_figures(library.cell("tm_tap_1")) == (None, [])
 
 

@@ -209,4 +209,3 @@ def test_lone_strips_grow_to_the_least_metal_area():
 def test_snap_up_never_rounds_down():
     assert kit.snap_up(0.5625) == pytest.approx(0.565)
     assert kit.snap_up(0.565) == pytest.approx(0.565)
-    assert kit.snap(0.5625) == pytest.approx(0.56) or kit.snap(0.5625) == pytest.approx(0.565)

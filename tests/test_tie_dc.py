@@ -20,6 +20,7 @@ PAIRS = [
     ("tm_tielo_1", "sg13g2_tielo", "tielo_leak_ratio"),
 ]
 CELLS = [name for pair in PAIRS for name in pair[:2]]
+LOAD  = "sg13g2_inv_1"
 
 # Transient (s)
 # The diode-connected gate node settles over tens of microseconds (a window from 10 us to 50 us
@@ -110,7 +111,8 @@ def bench(corner, tmp_path_factory):
     names += [pair[2] for pair in PAIRS]
     control = [f"print {name} >> {spice.RESULTS}" for name in names]
     folder = tmp_path_factory.mktemp("tie_dc_bench")
-    return spice.run(folder, "tie_dc bench", corner, [extracted(name) for name in CELLS], body, control, names)
+    netlists = [extracted(name) for name in CELLS + [LOAD]]
+    return spice.run(folder, "tie_dc bench", corner, netlists, body, control, names)
 
 
 @pytest.fixture(scope="module")

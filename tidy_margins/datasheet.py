@@ -95,6 +95,7 @@ def bench_figures(cell):
         Figure(f"{cell.counterpart}_leak_pw", f"Leakage power of {cell.counterpart}", "pW"),
         Figure(f"{short}_leak_ratio", f"Leakage of {cell.name} over {cell.counterpart}", "ratio"),
         Figure(f"{cell.name}_out_v", f"Level of {output}", "V"),
+        Figure(f"{cell.name}_loaded_v", f"Level of {output} driving eight sg13g2_inv_1 inputs", "V"),
     ]
 
 
@@ -273,7 +274,8 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
     heading("Testbench figures")
     if bench:
         lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply "
-                  "with the output unloaded, and reads the DC operating point. Its figures are given below.", ""]
+                  "with the output unloaded, and a second copy of the cell that drives eight sg13g2_inv_1 inputs. "
+                  "It reads the DC operating point. Its figures are given below.", ""]
         rows = [[figure.label, figure.unit] + [number(values[name][figure.name]) for name in corner_names]
                 for figure in figures]
         lines += table(["Figure", "Unit"] + list(corner_names), rows) + [""]

@@ -38,7 +38,7 @@ Leakage power from the Liberty files is given below for each state and corner, i
 
 ## 5. Testbench figures
 
-The testbench tie_dc holds tm_tiehi_1 beside sg13g2_tiehi, each on its own supply with the output unloaded, and reads the DC operating point. Its figures are given below.
+The testbench tie_dc holds tm_tiehi_1 beside sg13g2_tiehi, each on its own supply with the output unloaded, and a second copy of the cell that drives eight sg13g2_inv_1 inputs. It reads the DC operating point. Its figures are given below.
 
 | Figure | Unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|
@@ -46,6 +46,7 @@ The testbench tie_dc holds tm_tiehi_1 beside sg13g2_tiehi, each on its own suppl
 | Leakage power of sg13g2_tiehi | pW | 53.20 | 12.67 | 216.0 |
 | Leakage of tm_tiehi_1 over sg13g2_tiehi | ratio | 0.1136 | 0.1598 | 0.07696 |
 | Level of L_HI | V | 1.200 | 1.080 | 1.320 |
+| Level of L_HI driving eight sg13g2_inv_1 inputs | V | 1.200 | 1.080 | 1.320 |
 
 The specification bounds tiehi_leak_ratio to at most 1 at every corner (row tiehi_leakage_ratio).
 

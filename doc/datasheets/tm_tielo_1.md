@@ -38,7 +38,7 @@ Leakage power from the Liberty files is given below for each state and corner, i
 
 ## 5. Testbench figures
 
-The testbench tie_dc holds tm_tielo_1 beside sg13g2_tielo, each on its own supply with the output unloaded, and reads the DC operating point. Its figures are given below.
+The testbench tie_dc holds tm_tielo_1 beside sg13g2_tielo, each on its own supply with the output unloaded, and a second copy of the cell that drives eight sg13g2_inv_1 inputs. It reads the DC operating point. Its figures are given below.
 
 | Figure | Unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|
@@ -46,6 +46,7 @@ The testbench tie_dc holds tm_tielo_1 beside sg13g2_tielo, each on its own suppl
 | Leakage power of sg13g2_tielo | pW | 54.28 | 11.45 | 235.2 |
 | Leakage of tm_tielo_1 over sg13g2_tielo | ratio | 0.1519 | 0.1466 | 0.1363 |
 | Level of L_LO | V | 6.640e-09 | 2.278e-09 | 1.857e-08 |
+| Level of L_LO driving eight sg13g2_inv_1 inputs | V | 2.511e-07 | 1.217e-07 | 5.827e-07 |
 
 The specification bounds tielo_leak_ratio to at most 1 at every corner (row tielo_leakage_ratio).
 
