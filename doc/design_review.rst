@@ -175,3 +175,7 @@ cover each part are listed in the following table.
        ``lvs``
    * - Pending list held to the configuration
      - ``tests/test_pending.py``
+
+The whole of ``.ci/run`` took 50 s on a clean clone with ``taskset -c 0,1`` (2 cores),
+against the 60 minute budget. The monitor block and the chain study, which take
+most of that budget, are not built yet.

@@ -36,6 +36,17 @@ diode-connected transistor of the other type, so no gate connects to a rail. Eac
 datasheet in `doc/datasheets/` gives the cell's leakage at the three corners and
 names the run that made each figure.
 
+The figures of the drawn cells are given in the following table. Areas come from
+the lvs check of `signoff run signoff/tidy_margins.toml`, and leakage ratios from its
+bench tie_dc at typ_1p20V_25C (`signoff sim signoff/tidy_margins.toml tie_dc --corner
+typ_1p20V_25C` prints the same figures).
+
+| Cell | Area (um2) | Kit area (um2) | Leakage (pW) | Kit leakage (pW) | Ratio (limit 1.0) |
+|---|---|---|---|---|---|
+| tm_tap_1 | 3.6288 | none | 0 (no well junction in the extraction) | none | none |
+| tm_tiehi_1 | 5.4432 | 7.2576 | 6.046 | 53.20 | 0.1136 |
+| tm_tielo_1 | 5.4432 | 7.2576 | 8.243 | 54.28 | 0.1519 |
+
 ## 2. Sign-off
 
 Sign-off is the installed command `signoff`, a tool that this project needs and
