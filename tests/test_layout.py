@@ -145,9 +145,9 @@ def test_lef_gate_area_of_an_input(tmp_path):
     layout = db.Layout()
     layout.read(str(gds))
     info = library.Cell("probe", 3, "CORE", "probe", {"A": "INPUT", "VDD": "INOUT", "VSS": "INOUT"})
-    gates, diffusions = lef.antenna_areas(layout, layout.cell("probe"), info)
-    assert gates["A"] == pytest.approx(0.5 * 0.13)
-    assert diffusions["A"] == 0
+    found, _ = lef.pins(layout, layout.cell("probe"), info)
+    assert found["A"].gate_um2 == pytest.approx(0.5 * 0.13)
+    assert found["A"].diffusion_um2 == 0
 
 
 def test_lef_fails_on_a_missing_pin_label(tmp_path):

@@ -161,7 +161,7 @@ def read_leakage(path, name):
 
 
 def check_area(cell, area, source):
-    drawn = cell.sites * kit.SITE_WIDTH * kit.ROW_HEIGHT
+    drawn = cell.area
     if not math.isclose(area, drawn, rel_tol=AREA_TOLERANCE):
         raise DatasheetError(f"{source}: area of {cell.name} is {area:g} um2, and {cell.sites} sites are {drawn:g} um2")
     return drawn

@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -57,27 +58,39 @@ def rectangles(region):
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
 
-def pin_shapes(layout, cell, info):
-    """Metal1 of every labelled net, and the unlabelled Metal1 as obstruction."""
+@dataclass
+class Pin:
+    metal: db.Region
+    gate_um2: float = 0.0
+    diffusion_um2: float = 0.0
+
+
+def pins(layout, cell, info):
+    """Metal1, gate area and diffusion area of every labelled net, and the unlabelled Metal1."""
     l2n, layers = extract(layout, cell)
     circuit = l2n.netlist().circuit_by_name(cell.name)
     if circuit is None:
         raise LefError(f"no circuit {cell.name} after extraction")
-    nets, obstructions = {}, db.Region()
+    area = layout.dbu ** 2
+    gates = layers["gate"]
+    found, obstructions = {}, db.Region()
     for net in circuit.each_net():
         metal = l2n.shapes_of_net(net, layers["metal"], True)
         name = net.name or ""
-        if name in info.pins:
-            nets.setdefault(name, db.Region())
-            nets[name] += metal
-        elif name:
-            raise LefError(f"{cell.name}: label {name} is not a pin of the cell table")
-        else:
+        if name not in info.pins:
+            if name:
+                raise LefError(f"{cell.name}: label {name} is not a pin of the cell table")
             obstructions += metal
-    missing = [pin for pin in info.pins if pin not in nets or nets[pin].is_empty()]
+            continue
+        pin = found.setdefault(name, Pin(db.Region()))
+        pin.metal += metal
+        if name not in POWER:
+            pin.gate_um2 += (gates & l2n.shapes_of_net(net, layers["poly"], True)).area() * area
+            pin.diffusion_um2 += l2n.shapes_of_net(net, layers["diffusion"], True).merged().area() * area
+    missing = [name for name in info.pins if name not in found or found[name].metal.is_empty()]
     if missing:
         raise LefError(f"{cell.name}: no labelled Metal1 for {', '.join(missing)}")
-    return nets, obstructions, layout.dbu
+    return found, obstructions
 
 
 # ----------------------------------------------------------------------------
@@ -93,8 +106,9 @@ def rect_line(box, dbu):
     return f"        RECT {number(box.left * dbu)} {number(box.bottom * dbu)} {number(box.right * dbu)} {number(box.top * dbu)} ;"
 
 
-def macro(layout, cell, info, gate_areas, diffusion_areas):
-    nets, obstructions, dbu = pin_shapes(layout, cell, info)
+def macro(layout, cell, info):
+    nets, obstructions = pins(layout, cell, info)
+    dbu = layout.dbu
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("prBoundary.boundary")))).bbox()
     if boundary.empty():
         raise LefError(f"{cell.name}: no prBoundary")
@@ -110,13 +124,13 @@ def macro(layout, cell, info, gate_areas, diffusion_areas):
         if pin in POWER:
             lines.append("    SHAPE ABUTMENT ;")
         else:
-            gate, diffusion = gate_areas.get(pin, 0.0), diffusion_areas.get(pin, 0.0)
+            gate, diffusion = nets[pin].gate_um2, nets[pin].diffusion_um2
             if gate > 0:
                 lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {number(gate)} LAYER Metal1 ;"]
             if diffusion > 0:
                 lines.append(f"    ANTENNADIFFAREA {number(diffusion)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [rect_line(box, dbu) for box in rectangles(nets[pin])]
+        lines += [rect_line(box, dbu) for box in rectangles(nets[pin].metal)]
         lines += ["    END", f"  END {pin}"]
     if not obstructions.is_empty():
         lines += ["  OBS", "    LAYER Metal1 ;"]
@@ -126,23 +140,6 @@ def macro(layout, cell, info, gate_areas, diffusion_areas):
     return "\n".join(lines) + "\n"
 
 
-def antenna_areas(layout, cell, info):
-    """Gate and diffusion area in um2 reached from each signal pin through Metal1."""
-    l2n, layers = extract(layout, cell)
-    circuit = l2n.netlist().circuit_by_name(cell.name)
-    dbu2 = layout.dbu ** 2
-    gate_region = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Activ")))) & \
-        db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("GatPoly"))))
-    gates, diffusions = {}, {}
-    for net in circuit.each_net():
-        if net.name in info.pins and net.name not in POWER:
-            poly = l2n.shapes_of_net(net, layers["poly"], True)
-            diffusion = l2n.shapes_of_net(net, layers["diffusion"], True)
-            gates[net.name] = (gate_region & poly).area() * dbu2
-            diffusions[net.name] = diffusion.merged().area() * dbu2
-    return gates, diffusions
-
-
 def write(cell_name, gds, out):
     info = library.cell(cell_name)
     layout = db.Layout()
@@ -150,10 +147,9 @@ def write(cell_name, gds, out):
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{gds} holds no cell {cell_name}")
-    gates, diffusions = antenna_areas(layout, cell, info)
     text = "\n".join([f"# {cell_name}.lef, generated by tidy_margins/lef.py from its layout", "",
                       "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-                      macro(layout, cell, info, gates, diffusions), "END LIBRARY", ""])
+                      macro(layout, cell, info), "END LIBRARY", ""])
     path = Path(out, f"{cell_name}.lef")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass, field
 
+from tidy_margins import kit
+
 NAME = "tidy_margins"
 
 
@@ -20,7 +22,11 @@ class Cell:
 
     @property
     def width(self):
-        return round(self.sites * 0.48, 4)
+        return round(self.sites * kit.SITE_WIDTH, 6)
+
+    @property
+    def area(self):
+        return round(self.sites * kit.SITE_WIDTH * kit.ROW_HEIGHT, 6)
 
     @property
     def inputs(self):

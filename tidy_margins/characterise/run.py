@@ -14,10 +14,6 @@ from tidy_margins import kit, library
 from tidy_margins.characterise import CharacteriseError, corners, leakage, liberty
 
 
-def area(cell):
-    return round(cell.sites * kit.SITE_WIDTH * kit.ROW_HEIGHT, 6)
-
-
 def liberty_name(corner):
     return f"{library.NAME}_{corner.name}"
 
@@ -30,7 +26,7 @@ def describe(cell, states):
     """Liberty cell of a tie or physical cell from its leakage states."""
     if cell.kind not in ("tie", "physical"):
         raise CharacteriseError(f"{cell.name} is a {cell.kind} cell, and its timing arcs are not characterised yet")
-    entry = liberty.Cell(cell.name, area(cell))
+    entry = liberty.Cell(cell.name, cell.area)
     for pin, direction in cell.pins.items():
         if pin in cell.supplies:
             continue
