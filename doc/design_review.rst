@@ -179,3 +179,37 @@ cover each part are listed in the following table.
 The whole of ``.ci/run`` took 50 s on a clean clone with ``taskset -c 0,1`` (2 cores),
 against the 60 minute budget. The monitor block and the chain study, which take
 most of that budget, are not built yet.
+
+5. Routed probe
+===============
+
+A small counter was placed and routed by ORFS with the library's tap and tie cells
+and the platform's default fill. The case it found is listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The kit's pSD over the PMOS band reaches 0.16 um past the side edge in
+       ``sg13g2_decap_4``, ``sg13g2_buf_2``, ``sg13g2_buf_8`` and
+       ``sg13g2_slgcp_1``. The n-tap of ``tm_tap_1`` started 0.185 um inside its
+       edge, 0.025 um from that pSD against 0.03 um (pSD.d1). The routed check
+       failed at 4 places, each a tap with ``sg13g2_decap_4`` on its right, while
+       the abutment check passed with its three default kit neighbours.
+     - high
+     - ``tidy_margins/neighbours.py`` scans the kit's layout for what each cell
+       draws near its side edges. The frame check lays every kit cell side beside
+       each new cell, in either flip, and fails a spacing or overlap across the
+       junction. The tap's n-tap clears the deepest pSD reach at its height plus
+       pSD.d1 (0.19 um). ``library.abuts`` names the cells that reach furthest on
+       some layer and the kit cells that the block places beside ours.
+     - ``abutment`` of ``signoff run signoff/tidy_margins.toml`` with 19 kit
+       neighbours, and ``tests/test_neighbours.py`` (a junction just past pSD.d1
+       on each side, the abutment list against the scan).

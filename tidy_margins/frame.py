@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tidy_margins import kit, pcells
+from tidy_margins import kit, neighbours, pcells
 from tidy_margins.draw import Canvas, new_layout, units
 from tidy_margins.pcells import TieShape
 
@@ -112,6 +112,10 @@ class Frame:
             region = db.Region(self.cell.begin_shapes_rec(self.canvas.index(name)))
             for box, side in keepout_faults(region, self.width, kit.rule(rule)):
                 faults.append(f"{name} {box} too close to the {side} edge")
+
+        # any kit row cell beside it, in either flip
+        own = neighbours.shapes(self.layout, self.cell)
+        faults += neighbours.kit_reach().conflicts(own, self.width)
         if faults:
             raise FrameError(f"{self.name}: " + "; ".join(faults))
 

@@ -78,3 +78,14 @@ def cell(name):
     if name not in CELLS:
         raise KeyError(f"{name} is not a cell of {NAME}")
     return CELLS[name]
+
+# ----------------------------------------------------------------------------
+# Kit cells placed beside ours in the monitor block
+# ----------------------------------------------------------------------------
+
+# ORFS's default fill of ihp-sg13g2 and the kit cells of the monitor chains
+BESIDE = (
+    "sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_decap_4", "sg13g2_decap_8",
+    "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_xor2_1",
+    "sg13g2_nand3_1", "sg13g2_nor3_1", "sg13g2_tiehi", "sg13g2_tielo",
+)

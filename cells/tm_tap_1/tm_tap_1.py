@@ -6,6 +6,7 @@ import sys
 
 from tidy_margins import kit
 from tidy_margins.frame import Frame
+from tidy_margins.neighbours import kit_reach
 
 SITES = 2
 ROWS  = 3
@@ -29,10 +30,14 @@ def build():
     canvas.box("Activ", inset, 0, width - inset, bottom + enclosure)
     canvas.box("Metal1", inset, 0, width - inset, bottom + span - enclosure + endcap)
 
-    # NWell block below the VDD rail's tie
+    # NWell block below the VDD rail's tie, clear of the furthest pSD that a
+    # kit neighbour reaches past its edge at the block's height
     top = height - size / 2 - space + enclosure
-    frame.place("Tie", inset, top - span, type="ntap", width=width - 2 * inset, height=span, well=False)
-    canvas.box("Activ", inset, top - enclosure, width - inset, height)
+    spacing = kit.rule("pSD.d1")
+    reach, _ = kit_reach().reach("pSD", top - span - spacing, height)
+    well_inset = max(inset, kit.snap_up(reach + spacing))
+    frame.place("Tie", well_inset, top - span, type="ntap", width=width - 2 * well_inset, height=span, well=False)
+    canvas.box("Activ", well_inset, top - enclosure, width - well_inset, height)
     canvas.box("Metal1", inset, top - span + enclosure - endcap, width - inset, height)
 
     if bottom + span + kit.rule("NW.f") > kit.WELL_BOTTOM or top - span - kit.rule("NW.e") < kit.WELL_BOTTOM:

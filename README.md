@@ -31,6 +31,12 @@ measured by `signoff run signoff/tidy_margins.toml` (lvs, figure CELL.area_um2).
 | tm_antenna_1 | antenna diode | 2 | 0.96 | CORE ANTENNACELL | sg13g2_antennanp | not drawn yet |
 | tm_fill_1 to _8 | row fill | 1 to 8 | 0.48 to 3.84 | CORE SPACER | sg13g2_fill_1 to _8 | not drawn yet |
 
+Each cell is checked as it is drawn against both side edges of every kit row cell,
+in either flip, and shapes that a neighbour's pSD, NWell, Activ, GatPoly, Cont or
+Metal1 could come too near fail the build. `python3 -m tidy_margins.neighbours`
+prints how far the kit's cells reach past their side edges, and with `--abuts` the
+kit cells that signoff's abutment check lays beside ours.
+
 The tie cells hold their output through one transistor whose gate is driven by a
 diode-connected transistor of the other type, so no gate connects to a rail. Each
 datasheet in `doc/datasheets/` gives the cell's leakage at the three corners and
@@ -86,7 +92,7 @@ The repository is laid out as follows.
 
 | Path | Holds |
 |---|---|
-| `tidy_margins/` | kit reader, frame, PCells, LEF writer, characteriser, Verilog and datasheet writers, pending-list test |
+| `tidy_margins/` | kit reader, scan of the kit cells' side edges, frame, PCells, LEF writer, characteriser, Verilog and datasheet writers, pending-list test |
 | `cells/CELL/` | generator `CELL.py`, schematic `CELL.cdl`, committed `CELL.lef` and `CELL.v` |
 | `lib/` | committed Liberty, `tidy_margins_CORNER.lib` |
 | `benches/` | SPICE testbenches run by signoff |
