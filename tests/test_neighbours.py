@@ -101,33 +101,27 @@ def test_garbled_kit_layout_fails(tmp_path):
         neighbours.Reach.scan(broken)
 
 
-def test_kit_cell_without_boundary_fails(tmp_path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("kit_a")
-    cell.shapes(layout.layer(*kit.layer("pSD"))).insert(db.Box(0, 0, 960, 3780))
-    layout.write(str(tmp_path / "kit.gds"))
-    with pytest.raises(kit.KitError):
-        neighbours.Reach.scan(tmp_path / "kit.gds")
-
-
-def test_kit_cell_of_another_height_fails(tmp_path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("kit_a")
-    cell.shapes(layout.layer(*kit.layer("prBoundary.boundary"))).insert(db.Box(0, 0, 960, 2720))
-    layout.write(str(tmp_path / "kit.gds"))
-    with pytest.raises(kit.KitError):
-        neighbours.Reach.scan(tmp_path / "kit.gds")
-
-
-def test_kit_layout_without_cells_fails(tmp_path):
+def bare_layout(path, boxes):
+    """One cell, kit_a, with raw (layer, box in database units) shapes and no boundary unless given."""
     layout = db.Layout()
     layout.dbu = 0.001
     layout.layer(*kit.layer("prBoundary.boundary"))
-    layout.write(str(tmp_path / "kit.gds"))
+    if boxes is not None:
+        cell = layout.create_cell("kit_a")
+        for layer, box in boxes:
+            cell.shapes(layout.layer(*kit.layer(layer))).insert(box)
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("boxes", [
+    [("pSD", db.Box(0, 0, 960, 3780))],
+    [("prBoundary.boundary", db.Box(0, 0, 960, 2720))],
+    None,
+], ids=["no boundary", "another height", "no cell"])
+def test_kit_layout_that_is_no_row_library_fails(tmp_path, boxes):
     with pytest.raises(kit.KitError):
-        neighbours.Reach.scan(tmp_path / "kit.gds")
+        neighbours.Reach.scan(bare_layout(tmp_path / "kit.gds", boxes))
 
 
 def test_kit_reach_agrees_with_a_plain_read_of_the_layout():
