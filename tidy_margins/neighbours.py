@@ -11,8 +11,8 @@ from pathlib import Path
 import klayout.db as db
 
 from tidy_margins import kit
+from tidy_margins.draw import DBU, units
 
-DBU = 0.001
 FAR = 10.0      # um, past any reach and any row's rails
 
 # ----------------------------------------------------------------------------
@@ -55,19 +55,15 @@ def window():
 def safe_line(layer):
     """Edge distance (negative: inside) that keeps a layer clear of a neighbour doing the same.
 
-    Half the least rule under which the layer acts on a neighbour, as in the
-    thesis's layout method; a shape that stays behind it troubles no neighbour
-    that keeps to it too.
+    Half the least rule under which the layer acts on a neighbour, after the
+    layout method of Development of a 5V Digital Cell Library (section 3.4.2).
+    A shape behind it troubles no neighbour that keeps to it too.
     """
     acting = [rule for name, rule in SAME_LAYER.items() if name == layer]
     acting += [rule for first, second, rule in ACROSS if layer in (first, second)]
     if not acting:
         raise KeyError(f"no rule acts on {layer} across a side edge")
     return -min(kit.rule(rule) for rule in acting) / 2
-
-
-def units(value):
-    return int(round(value / DBU))
 
 
 def derive(drawn):
