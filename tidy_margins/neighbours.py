@@ -102,9 +102,8 @@ class Reach:
     cell's body at x < 0, so a positive x lies past the edge in the neighbour.
     """
 
-    def __init__(self, sides, widths):
+    def __init__(self, sides):
         self.sides = sides      # (cell, side) -> {layer: Region}
-        self.widths = widths    # cell -> width in um
 
     @classmethod
     def scan(cls, path=None):
@@ -122,15 +121,14 @@ class Reach:
         boundary = layout.find_layer(*kit.layer("prBoundary.boundary"))
         if boundary is None:
             raise kit.KitError(f"{path} has no prBoundary layer")
-        reach = window()
-        sides, widths = {}, {}
+        near = window()
+        sides = {}
         for cell in layout.top_cells():
             box = db.Region(cell.begin_shapes_rec(boundary)).bbox()
             if box.empty():
                 raise kit.KitError(f"kit cell {cell.name} has no prBoundary")
             if box.left != 0 or box.bottom != 0 or box.top != units(kit.ROW_HEIGHT):
                 raise kit.KitError(f"kit cell {cell.name} is not a {kit.ROW_HEIGHT} um row cell at the origin")
-            widths[cell.name] = box.width() * DBU
             found = shapes(layout, cell)
 
             # right edge: shift; left edge: mirror, so the body lies at x < 0 in both
@@ -138,25 +136,17 @@ class Reach:
                 "right": db.ICplxTrans(1.0, 0, False, -box.right, 0),
                 "left":  db.ICplxTrans(1.0, 180, True, 0, 0),
             }
-            clip = db.Region(db.Box(-units(reach), -units(FAR), units(FAR), units(FAR)))
+            clip = db.Region(db.Box(-units(near), -units(FAR), units(FAR), units(FAR)))
             for side, transform in edges.items():
                 sides[(cell.name, side)] = {name: region.transformed(transform) & clip
                                             for name, region in found.items()}
         if not sides:
             raise kit.KitError(f"no row cell in {path}")
-        return cls(sides, widths)
+        return cls(sides)
 
     # ------------------------------------------------------------------------
-    # Envelope and reach
+    # Reach along the edge
     # ------------------------------------------------------------------------
-
-    @functools.lru_cache(maxsize=None)
-    def envelope(self, layer):
-        """Every kit shape of a layer near a side edge, in edge coordinates."""
-        merged = db.Region()
-        for layers in self.sides.values():
-            merged += layers[layer]
-        return merged.merged()
 
     def reach(self, layer, bottom=None, top=None, side=None):
         """Furthest reach past the edge (um) of shapes overlapping [bottom, top], and who reaches it."""
