@@ -23,10 +23,10 @@ gds:
 lef: gds
 	$(PYTHON) -m tidy_margins.lef $(CELLS)
 
-# The kit cells of tie_dc are extracted too, for its cross-check in the unit tests
+# The kit cells of tie_dc and decap_dc are extracted too, for their cross-checks in the unit tests
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
-	$(SIGNOFF) extract $(CONFIG) sg13g2_tiehi sg13g2_tielo sg13g2_inv_1
+	$(SIGNOFF) extract $(CONFIG) sg13g2_tiehi sg13g2_tielo sg13g2_inv_1 sg13g2_decap_4 sg13g2_decap_8
 
 # ----------------------------------------------------------------------------
 # Characterisation and the views made from it

@@ -104,7 +104,14 @@ The findings of the first round are listed in the following table.
        17.1 fF at 1 GHz at the slow corner.
      - medium
      - Decap gates are driven from the rails or from a small separate tie pair.
-     - Step 2: the 1 GHz rows of ``decap_dc``.
+       ``tm_decap_4`` and ``tm_decap_8`` contact each gate along a poly bar and
+       wire it in Metal1 to its rail.
+     - Rows ``decap4_capacitance_ratio_1ghz`` and ``decap8_density_ratio_1ghz``
+       of bench ``decap_dc`` in ``signoff run signoff/tidy_margins.toml``, at
+       every corner. The models are quasi-static, so
+       ``tests/test_decap_dc.py`` also holds each finger to at least 90% of its
+       1 MHz capacitance at 1 GHz at the slow corner in the models'
+       non-quasi-static mode.
    * - D10
      - ``signoff/monitor.toml`` extracts capacitance only, so VDD is one ideal node
        and the droop is exactly zero.
@@ -213,3 +220,52 @@ table.
      - ``abutment`` of ``signoff run signoff/tidy_margins.toml`` with 19 kit
        neighbours, and ``tests/test_neighbours.py`` (a junction just past pSD.d1
        on each side, the abutment list against the scan).
+
+6. Step 2 results
+=================
+
+The decap cells ``tm_decap_4`` and ``tm_decap_8`` were drawn, extracted and passed
+every cell-level check of signoff in step 2. The runs that cover each part are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - Run
+   * - Layout, abutment, LVS, LEF, original, Liberty leakage
+     - ``signoff run signoff/tidy_margins.toml`` in ``.ci/run``
+   * - Capacitance at 1 MHz and 1 GHz and leakage per fF against the kit
+     - bench ``decap_dc`` in the same run, at every corner (``logic`` and ``arcs``
+       take the bench in place of a simulation, since a decap has no logic)
+   * - Capacitance against Cox times the drawn gate area
+     - ``tests/test_decap_dc.py``: the simulated capacitance lies between 0.6 and
+       1.0 of the hand figure (0.745 for both decaps at typ_1p20V_25C)
+   * - Capacitance against a second simulation
+     - ``tests/test_decap_dc.py``: the charge drawn by a 50 mV supply step agrees
+       with the AC figure within 2%, for the two decaps and the two kit decaps
+   * - Liberty leakage against the bench
+     - ``tests/test_decap_dc.py``, within 1% at typ_1p20V_25C
+   * - Finger length at 1 GHz
+     - ``tests/test_decap_dc.py``: at least 90% of the 1 MHz capacitance at 1 GHz
+       at slow_1p08V_125C in the models' non-quasi-static mode (``rfmode=1``), and a
+       2.95 um finger, which keeps 52%, fails
+
+The sizes were chosen as follows. The PMOS fills the NWell between NW.c and the pSD
+enclosure of its gate (pSD.i) under the VDD tie, which leaves 1.24 um of width, and
+its gate length fills the cell between the Activ keep-outs. That leaves the NMOS
+width as the only free size. A schematic sweep made while designing, which is not
+kept in the project, gave an NMOS gate leakage per fF of about 6, 5 and 8 times the
+PMOS figure at the typical, slow and fast corners, and put the leakage per fF of
+``tm_decap_4`` at the kit's figure near an NMOS width of 0.57 um, with about 1.32
+times the capacitance of ``sg13g2_decap_4``. A width of 0.48 um keeps the ratio
+about 5% under 1.0 at every corner (``decap_dc``: 0.9458, 0.9475 and 0.9438). With
+the leakage row binding, the capacitance stretch of 1.5 is out of reach in four
+sites. Row ``decap4_capacitance_stretch`` is printed and missed (1.241).
+
+The models are quasi-static, so the 1 GHz rows see only how the gates are driven
+and not the spread of charge along a channel. In this extraction the 1 GHz
+capacitance of both decaps equals the 1 MHz figure to four digits. ``tm_decap_8``
+uses two fingers of 1.285 um, not one of 2.95 um, for the non-quasi-static bound
+above.

@@ -168,3 +168,38 @@ def test_a_row_that_signoff_missed_is_named(tmp_path):
     run = canned(missed=["tiehi_leakage_ratio"])
     text = datasheet.build(["tm_tiehi_1"], tmp_path / "out", folder=folder, run=run)[0].read_text()
     assert f"signoff sim reported the row missed at {', '.join(corner_names())}." in text
+
+
+# ----------------------------------------------------------------------------
+# Decaps
+# ----------------------------------------------------------------------------
+
+def test_decaps_name_their_bench_figures():
+    bench, figures = datasheet.bench_figures(library.cell("tm_decap_4"))
+    names = [figure.name for figure in figures]
+    assert bench == "decap_dc"
+    assert {"decap4_cap_ratio", "decap4_cap_ratio_1ghz", "decap4_leak_per_cap_ratio"} <= set(names)
+    _, figures = datasheet.bench_figures(library.cell("tm_decap_8"))
+    names = [figure.name for figure in figures]
+    assert {"decap8_density_ratio", "decap8_density_ratio_1ghz", "decap8_leak_per_cap_ratio"} <= set(names)
+    assert "decap8_cap_ratio" not in names
+
+
+def test_decap_datasheet_shows_capacitance_against_frequency(tmp_path):
+    folder = liberty_folder(tmp_path / "lib", "decap.lib")
+    run = canned("decap_dc_run.txt", missed=["decap4_capacitance_stretch"])
+    text = datasheet.build(["tm_decap_4"], tmp_path / "out", folder=folder, run=run)[0].read_text()
+    lines = text.splitlines()
+    start = lines.index("| Frequency | " + " | ".join(corner_names()) + " |")
+    assert [line.split(" | ")[0] for line in lines[start + 2:start + 7]] == [
+        "| 1 MHz", "| 10 MHz", "| 100 MHz", "| 1 GHz", "| 10 GHz"]
+    assert lines[start + 2] == "| 1 MHz | 22.36 | 22.36 | 22.36 |"
+    assert ("stretch goal of at least 1.5, which gates nothing (row decap4_capacitance_stretch). "
+            f"signoff sim reported the row missed at {', '.join(corner_names())}.") in text
+    assert "decap4_cap_ratio to at least 1 at every corner (row decap4_capacitance_ratio)." in text
+
+
+def test_decap_datasheet_fails_without_a_sweep_figure(tmp_path):
+    folder = liberty_folder(tmp_path / "lib", "decap.lib")
+    with pytest.raises(datasheet.DatasheetError, match="tm_decap_4_cap_10ghz_ff"):
+        datasheet.build(["tm_decap_4"], tmp_path / "out", folder=folder, run=canned("decap_dc_short_run.txt"))

@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from tidy_margins import kit, lef, library
+from tidy_margins import decapcell, kit, lef, library
 from tidy_margins.draw import Canvas, new_layout, units
 from tidy_margins.frame import Frame, FrameError, keepout_faults
 from tidy_margins.gds import generator
@@ -209,3 +209,42 @@ def test_lone_strips_grow_to_the_least_metal_area():
 def test_snap_up_never_rounds_down():
     assert kit.snap_up(0.5625) == pytest.approx(0.565)
     assert kit.snap_up(0.565) == pytest.approx(0.565)
+
+
+def test_snap_down_never_rounds_up():
+    assert kit.snap_down(0.5675) == pytest.approx(0.565)
+    assert kit.snap_down(1.71 - 0.68) == pytest.approx(1.03)
+
+
+# ----------------------------------------------------------------------------
+# Decap plan
+# ----------------------------------------------------------------------------
+
+def test_decap_plan_fills_the_well_and_the_span():
+    plan = decapcell.plan(4, 1, 0.48)
+    assert plan.pmos_bottom == pytest.approx(kit.WELL_BOTTOM + kit.rule("NW.c"))
+    assert plan.pmos_bottom + plan.pmos_w == pytest.approx(
+        kit.ROW_HEIGHT - kit.TIE_HALF - kit.rule("pSD.d1") - kit.rule("pSD.i"))
+    assert plan.length == pytest.approx(1.92 - kit.rule("Act.b") - 2 * 0.34)
+    assert decapcell.plan(8, 2, 0.48).length == pytest.approx((3.84 - kit.rule("Act.b") - 2 * 0.34 - 0.38) / 2)
+
+
+def test_decap_nmos_just_fits_and_just_fails():
+    plan = decapcell.plan(4, 1, 0.48)
+    room = plan.nmos_contact - kit.rule("Cnt.e") - plan.nmos_bottom
+    assert decapcell.plan(4, 1, room).nmos_w == pytest.approx(room)
+    with pytest.raises(decapcell.DecapError):
+        decapcell.plan(4, 1, room + kit.rule("grid"))
+
+
+def test_decap_with_no_finger_or_too_many_fails():
+    with pytest.raises(decapcell.DecapError):
+        decapcell.plan(4, 0, 0.48)
+    assert decapcell.plan(4, 2, 0.48).length >= kit.rule("Gat.a")
+    with pytest.raises(decapcell.DecapError):
+        decapcell.plan(4, 3, 0.48)
+
+
+def test_decap_nmos_clears_the_substrate_tie_implant():
+    plan = decapcell.plan(4, 1, 0.48)
+    assert plan.nmos_bottom - (kit.TIE_HALF + kit.rule("pSD.c1")) >= kit.rule("pSD.j") - 1e-9

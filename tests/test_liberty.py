@@ -210,3 +210,19 @@ def test_function_precedence():
 def test_garbled_function_is_refused(text):
     with pytest.raises(LibertyError):
         liberty.parse_function(text)
+
+
+def test_decap_flag_is_written_and_read_back(tmp_path):
+    cell = liberty.Cell("tm_decap_4", 7.2576, decap=True)
+    cell.leakages.append(liberty.Leakage(460.86))
+    view = liberty.Library("tidy_margins_case", 1.2, 25)
+    view.cells = [cell]
+    path = liberty.write(view, tmp_path / "case.lib")
+    assert "is_decap_cell : true;" in path.read_text()
+    assert liberty.read_text(path.read_text()).cell("tm_decap_4").decap
+
+
+def test_a_garbled_decap_flag_is_refused():
+    text = (CASES / "datasheet" / "decap.lib").read_text().replace("is_decap_cell : true", "is_decap_cell : maybe")
+    with pytest.raises(liberty.LibertyError):
+        liberty.read_text(text)

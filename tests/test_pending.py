@@ -62,8 +62,8 @@ def test_a_goal_on_a_built_cell_must_not_be_pending():
 
 def test_a_goal_on_an_unbuilt_cell_must_be_pending():
     rows, own, included = project()
-    del rows["tidy_margins:goals:tm_decap_4.area_um2"]
-    assert any("tm_decap_4.area_um2" in problem for problem in pending.faults(rows, own, included, ROOT))
+    del rows["tidy_margins:goals:tm_nand3_1.area_um2"]
+    assert any("tm_nand3_1.area_um2" in problem for problem in pending.faults(rows, own, included, ROOT))
 
 
 def test_a_study_both_built_and_listed_fails(tmp_path):

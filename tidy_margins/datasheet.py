@@ -36,7 +36,22 @@ DESIGN = {
     "tm_tap_1":   "It ties the NWell to VDD through ntap and the substrate to VSS through ptap, "
                   "and holds no transistor. Every cell of the library ties its own wells, "
                   "so tm_tap_1 is an extra, strong tie for row ends.",
+    "tm_decap_4": "One thin-oxide PMOS (w = 1.24 um, l = 1.03 um) with its gate on VSS and one thin-oxide "
+                  "NMOS (w = 0.48 um, l = 1.03 um) with its gate on VDD hold the charge. Each gate is "
+                  "contacted along a poly bar and wired in Metal1 to its rail, so no gate charges through "
+                  "a channel. The PMOS fills the NWell between the well and pSD enclosures. The NMOS is "
+                  "kept small because its gate leakage per fF is about six times the PMOS figure, and it "
+                  "is sized so that the leakage per fF stays at least 5% below that of sg13g2_decap_4 at "
+                  "every corner.",
+    "tm_decap_8": "Two thin-oxide PMOS fingers (w = 1.24 um, l = 1.285 um each) with their gates on VSS and "
+                  "two thin-oxide NMOS fingers (w = 0.48 um, l = 1.285 um each) with their gates on VDD hold "
+                  "the charge. Each gate is contacted along a poly bar and wired in Metal1 to its rail, so no "
+                  "gate charges through a channel. Two fingers, not one, keep each channel short enough to "
+                  "charge within a small part of a 1 GHz cycle. The NMOS share is sized as in tm_decap_4.",
 }
+
+# Frequencies of the decap_dc sweep, as named in its figures
+FREQUENCIES = [("1mhz", "1 MHz"), ("10mhz", "10 MHz"), ("100mhz", "100 MHz"), ("1ghz", "1 GHz"), ("10ghz", "10 GHz")]
 
 PIN_USE = {"VDD": "power supply", "VSS": "ground"}
 
@@ -84,19 +99,48 @@ def pick(values, names, source):
 
 def bench_figures(cell):
     """Testbench and the figures that describe the cell, or (None, []) for a cell with none yet."""
-    if cell.kind != "tie":
+    if cell.kind not in ("tie", "decap"):
         return None, []
     if not cell.counterpart.startswith("sg13g2_"):
         raise DatasheetError(f"{cell.name} names no sg13g2_stdcell counterpart")
     short = cell.counterpart.removeprefix("sg13g2_")
+    kit_cell = cell.counterpart
+    if cell.kind == "decap":
+        size = short.removeprefix("decap_")
+        # tm_decap_4 is as wide as its counterpart, tm_decap_8 one site wider
+        if size == "4":
+            compared = Figure("decap4_cap_ratio", f"Capacitance of {cell.name} over {kit_cell} at 1 MHz", "ratio")
+        else:
+            compared = Figure(f"decap{size}_density_ratio",
+                              f"Capacitance per um of width of {cell.name} over {kit_cell} at 1 MHz", "ratio")
+        return "decap_dc", [
+            Figure(f"{cell.name}_cap_1mhz_ff", f"Capacitance of {cell.name} at 1 MHz", "fF"),
+            Figure(f"{cell.name}_cap_1ghz_ff", f"Capacitance of {cell.name} at 1 GHz", "fF"),
+            Figure(f"{kit_cell}_cap_1mhz_ff", f"Capacitance of {kit_cell} at 1 MHz", "fF"),
+            Figure(f"{kit_cell}_cap_1ghz_ff", f"Capacitance of {kit_cell} at 1 GHz", "fF"),
+            compared,
+            Figure(f"{compared.name}_1ghz", compared.label.replace("1 MHz", "1 GHz"), "ratio"),
+            Figure(f"{cell.name}_leak_pw", f"Leakage power of {cell.name}", "pW"),
+            Figure(f"{kit_cell}_leak_pw", f"Leakage power of {kit_cell}", "pW"),
+            Figure(f"{cell.name}_leak_per_cap_pw_per_ff", f"Leakage per capacitance of {cell.name}", "pW/fF"),
+            Figure(f"{kit_cell}_leak_per_cap_pw_per_ff", f"Leakage per capacitance of {kit_cell}", "pW/fF"),
+            Figure(f"decap{size}_leak_per_cap_ratio", f"Leakage per capacitance of {cell.name} over {kit_cell}", "ratio"),
+        ]
     output = cell.outputs[0]
     return "tie_dc", [
         Figure(f"{cell.name}_leak_pw", f"Leakage power of {cell.name}", "pW"),
-        Figure(f"{cell.counterpart}_leak_pw", f"Leakage power of {cell.counterpart}", "pW"),
-        Figure(f"{short}_leak_ratio", f"Leakage of {cell.name} over {cell.counterpart}", "ratio"),
+        Figure(f"{kit_cell}_leak_pw", f"Leakage power of {kit_cell}", "pW"),
+        Figure(f"{short}_leak_ratio", f"Leakage of {cell.name} over {kit_cell}", "ratio"),
         Figure(f"{cell.name}_out_v", f"Level of {output}", "V"),
         Figure(f"{cell.name}_loaded_v", f"Level of {output} driving eight sg13g2_inv_1 inputs", "V"),
     ]
+
+
+def sweep_figures(cell):
+    """Capacitance figures of a decap from 1 MHz to 10 GHz, as (frequency label, figure name)."""
+    if cell.kind != "decap":
+        return []
+    return [(label, f"{cell.name}_cap_{key}_ff") for key, label in FREQUENCIES]
 
 
 def sim_command(config, bench, corner):
@@ -176,7 +220,7 @@ def spec_rows(limits):
         table = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"can't read {limits}: {error}") from None
-    return [row for row in table.get("spec", []) if not row.get("stretch")]
+    return table.get("spec", [])
 
 
 def bound(row):
@@ -215,9 +259,11 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
     area = check_area(cell, leakage[corner_names[0]][0], f"{folder}/{library.NAME}_{corner_names[0]}.lib")
     for name in corner_names[1:]:
         check_area(cell, leakage[name][0], f"{folder}/{library.NAME}_{name}.lib")
+    sweep = sweep_figures(cell)
     if bench:
         for name in corner_names:
-            pick(values.get(name, {}), [figure.name for figure in figures], f"{bench} at {name}")
+            wanted = [figure.name for figure in figures] + [figure for _, figure in sweep]
+            pick(values.get(name, {}), wanted, f"{bench} at {name}")
 
     lines = [f"# {cell.name}", ""]
     lines += [f"{cell.name} is a cell of the {library.NAME.replace('_', '-')} library for IHP SG13G2 at 1.2 V "
@@ -270,23 +316,45 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
         lines += ["Magic's extraction adds no NWell-to-substrate junction, so the leakage of "
                   f"{cell.name} reads zero here and leaves out the junction leakage of its NWell.", ""]
 
+    # Capacitance against frequency
+    if sweep:
+        heading("Capacitance")
+        lines += [f"The capacitance between VDD and VSS, -Im(I)/(2 pi f) of the VDD source in an AC run of "
+                  f"the testbench {bench}, is given below for each corner, in fF.", ""]
+        rows = [[label] + [number(values[name][figure]) for name in corner_names] for label, figure in sweep]
+        lines += table(["Frequency"] + list(corner_names), rows) + [""]
+        lines += ["The device models are quasi-static, so the spread of charge along each channel is not in "
+                  "these figures. The finger length is chosen to keep at least 90% of the capacitance at 1 GHz "
+                  "at the slow corner in the models' non-quasi-static mode (tests/test_decap_dc.py).", ""]
+
     # Testbench
     heading("Testbench figures")
-    if bench:
+    if bench and cell.kind == "decap":
+        lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply. "
+                  "It reads the leakage from the DC operating point and the capacitance from an AC run. "
+                  "Its figures are given below.", ""]
+    elif bench:
         lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply "
                   "with the output unloaded, and a second copy of the cell that drives eight sg13g2_inv_1 inputs. "
                   "It reads the DC operating point. Its figures are given below.", ""]
+    if bench:
         rows = [[figure.label, figure.unit] + [number(values[name][figure.name]) for name in corner_names]
                 for figure in figures]
         lines += table(["Figure", "Unit"] + list(corner_names), rows) + [""]
         for row in specs:
             for figure in figures:
-                if row.get("figure") == f"{bench}.{figure.name}":
-                    lines += [f"The specification bounds {figure.name} to {bound(row)} at every corner "
-                              f"(row {row.get('name')}).", ""]
-                    where = [name for name in corner_names if row.get("name") in (missed or {}).get(name, [])]
-                    if where:
-                        lines[-2] += f" signoff sim reported the row missed at {', '.join(where)}."
+                if row.get("figure") != f"{bench}.{figure.name}":
+                    continue
+                if row.get("stretch"):
+                    sentence = (f"The specification sets {figure.name} a stretch goal of {bound(row)}, "
+                                f"which gates nothing (row {row.get('name')}).")
+                else:
+                    sentence = (f"The specification bounds {figure.name} to {bound(row)} at every corner "
+                                f"(row {row.get('name')}).")
+                where = [name for name in corner_names if row.get("name") in (missed or {}).get(name, [])]
+                if where:
+                    sentence += f" signoff sim reported the row missed at {', '.join(where)}."
+                lines += [sentence, ""]
     else:
         lines += [f"No testbench holds {cell.name} yet.", ""]
 

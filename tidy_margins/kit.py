@@ -102,3 +102,9 @@ def snap_up(value):
     """The least length on the kit's grid that is not below value, in um."""
     grid = rule("grid")
     return round(math.ceil(value / grid - 1e-6) * grid, 6)
+
+
+def snap_down(value):
+    """The greatest length on the kit's grid that is not above value, in um."""
+    grid = rule("grid")
+    return round(math.floor(value / grid + 1e-6) * grid, 6)

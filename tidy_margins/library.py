@@ -18,7 +18,7 @@ class Cell:
     pins: dict                                   # pin name: INPUT, OUTPUT or INOUT, in port order
     functions: dict = field(default_factory=dict)  # output pin: Liberty function
     counterpart: str = ""                        # nearest sg13g2_stdcell cell
-    kind: str = "logic"                          # logic, tie or physical
+    kind: str = "logic"                          # logic, tie, decap or physical
 
     @property
     def width(self):
@@ -55,6 +55,12 @@ CELLS = {
     "tm_tielo_1": Cell(
         "tm_tielo_1", 3, "CORE TIELOW", "constant logic 0",
         {"L_LO": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}, {"L_LO": "0"}, "sg13g2_tielo", kind="tie"),
+    "tm_decap_4": Cell(
+        "tm_decap_4", 4, "CORE SPACER", "supply decoupling",
+        {"VDD": "INOUT", "VSS": "INOUT"}, counterpart="sg13g2_decap_4", kind="decap"),
+    "tm_decap_8": Cell(
+        "tm_decap_8", 8, "CORE SPACER", "supply decoupling",
+        {"VDD": "INOUT", "VSS": "INOUT"}, counterpart="sg13g2_decap_8", kind="decap"),
 }
 
 # ----------------------------------------------------------------------------
@@ -62,8 +68,6 @@ CELLS = {
 # ----------------------------------------------------------------------------
 
 PLANNED = {
-    "tm_decap_4":   "decap cells follow the tie cells in the delivery order",
-    "tm_decap_8":   "decap cells follow the tie cells in the delivery order",
     "tm_nand3_1":   "spare gates wait for the sizing study",
     "tm_nor3_1":    "spare gates wait for the sizing study",
     "tm_antenna_1": "drawn after the central cells are proven in the routed monitor block",

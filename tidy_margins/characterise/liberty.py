@@ -164,6 +164,7 @@ class Cell:
     pins: list = field(default_factory=list)
     leakages: list = field(default_factory=list)
     pg_pins: dict = field(default_factory=lambda: {"VDD": "primary_power", "VSS": "primary_ground"})
+    decap: bool = False
 
     @property
     def cell_leakage_power(self):
@@ -277,6 +278,7 @@ def render_cell(out, cell):
     out.open("cell", cell.name)
     out.attribute("area", number(cell.area))
     out.attribute("cell_leakage_power", number(cell.cell_leakage_power))
+    out.attribute("is_decap_cell", "true" if cell.decap else None)
     for leakage in cell.leakages:
         out.open("leakage_power")
         out.attribute("value", number(leakage.value))
@@ -574,6 +576,10 @@ def read_cell(group, templates):
     if area is None:
         raise LibertyError(f"cell {name} has no area")
     cell = Cell(name, _float(area, f"cell {name} area"), pg_pins={})
+    decap = group.get("is_decap_cell")
+    if decap not in (None, "true", "false"):
+        raise LibertyError(f"cell {name}: is_decap_cell is {decap!r}")
+    cell.decap = decap == "true"
     for kind in ("bus", "bundle"):
         if group.children(kind):
             raise LibertyError(f"cell {name}: {kind} groups are not read")

@@ -24,17 +24,17 @@ def liberty_name(corner):
 
 def describe(cell, states):
     """Liberty cell of a tie or physical cell from its leakage states."""
-    if cell.kind not in ("tie", "physical"):
+    if cell.kind not in ("tie", "decap", "physical"):
         raise CharacteriseError(f"{cell.name} is a {cell.kind} cell, and its timing arcs are not characterised yet")
-    entry = liberty.Cell(cell.name, cell.area)
+    entry = liberty.Cell(cell.name, cell.area, decap=cell.kind == "decap")
     for pin, direction in cell.pins.items():
         if pin in cell.supplies:
             continue
         if direction != "OUTPUT" or pin not in cell.functions:
             raise CharacteriseError(f"{cell.name}: pin {pin} of a {cell.kind} cell must be an output with a function")
         entry.pins.append(liberty.Pin(pin, "output", cell.functions[pin]))
-    if cell.kind == "physical" and entry.pins:
-        raise CharacteriseError(f"{cell.name}: a physical cell has no signal pin")
+    if cell.kind in ("decap", "physical") and entry.pins:
+        raise CharacteriseError(f"{cell.name}: a {cell.kind} cell has no signal pin")
     if cell.kind == "tie" and not entry.pins:
         raise CharacteriseError(f"{cell.name}: a tie cell needs an output")
     for state in states:

@@ -1,0 +1,15 @@
+// ============================================================================
+// tm_decap_8.v    supply decoupling
+// ============================================================================
+
+// Made from tidy_margins_typ_1p20V_25C.lib.
+
+`timescale 1ns/10ps
+`celldefine
+module tm_decap_8;
+
+	specify
+	endspecify
+
+endmodule
+`endcelldefine

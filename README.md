@@ -21,11 +21,11 @@ measured by `signoff run signoff/tidy_margins.toml` (lvs, figure CELL.area_um2).
 
 | Cell | Function | Sites | Width (um) | LEF class | Kit counterpart | State |
 |---|---|---|---|---|---|---|
-| tm_tap_1 | NWell and substrate tie | 2 | 0.96 | CORE WELLTAP | none | drawn, signed off at cell level |
-| tm_tiehi_1 | constant 1 (L_HI) | 3 | 1.44 | CORE TIEHIGH | sg13g2_tiehi (1.92 um) | drawn, signed off at cell level |
-| tm_tielo_1 | constant 0 (L_LO) | 3 | 1.44 | CORE TIELOW | sg13g2_tielo (1.92 um) | drawn, signed off at cell level |
-| tm_decap_4 | supply decoupling | 4 | 1.92 | CORE SPACER | sg13g2_decap_4 | not drawn yet |
-| tm_decap_8 | supply decoupling | 8 | 3.84 | CORE SPACER | sg13g2_decap_8 | not drawn yet |
+| tm_tap_1 | NWell and substrate tie | 2 | 0.96 | CORE WELLTAP | none | drawn, passes every cell-level check |
+| tm_tiehi_1 | constant 1 (L_HI) | 3 | 1.44 | CORE TIEHIGH | sg13g2_tiehi (1.92 um) | drawn, passes every cell-level check |
+| tm_tielo_1 | constant 0 (L_LO) | 3 | 1.44 | CORE TIELOW | sg13g2_tielo (1.92 um) | drawn, passes every cell-level check |
+| tm_decap_4 | supply decoupling | 4 | 1.92 | CORE SPACER | sg13g2_decap_4 (1.92 um) | drawn, passes every cell-level check |
+| tm_decap_8 | supply decoupling | 8 | 3.84 | CORE SPACER | sg13g2_decap_8 (3.36 um) | drawn, passes every cell-level check |
 | tm_nand3_1 | spare 3-input NAND | 5 | 2.40 | CORE | sg13g2_nand3_1 | not drawn yet |
 | tm_nor3_1 | spare 3-input NOR | 5 | 2.40 | CORE | sg13g2_nor3_1 | not drawn yet |
 | tm_antenna_1 | antenna diode | 2 | 0.96 | CORE ANTENNACELL | sg13g2_antennanp | not drawn yet |
@@ -38,9 +38,12 @@ prints how far the kit's cells reach past their side edges, and with `--abuts` t
 kit cells that signoff's abutment check lays beside ours.
 
 The tie cells hold their output through one transistor whose gate is driven by a
-diode-connected transistor of the other type, so no gate connects to a rail. Each
-datasheet in `doc/datasheets/` gives the cell's leakage at the three corners and
-names the run that made each figure.
+diode-connected transistor of the other type, so no gate connects to a rail. The
+decaps are thin-oxide MOS capacitors whose gates are wired in Metal1 straight to
+the rails, so no gate charges through a channel. Their PMOS fills the NWell, and
+their small NMOS keeps the leakage per fF below the kit's. Each datasheet in
+`doc/datasheets/` gives the cell's leakage at the three corners and names the run
+that made each figure.
 
 The figures of the drawn cells are given in the following table. Areas come from
 the lvs check of `signoff run signoff/tidy_margins.toml`, and leakage ratios from its
@@ -52,6 +55,17 @@ typ_1p20V_25C` prints the same figures).
 | tm_tap_1 | 3.6288 | none | 0 (no well junction in the extraction) | none | none |
 | tm_tiehi_1 | 5.4432 | 7.2576 | 6.046 | 53.20 | 0.1136 |
 | tm_tielo_1 | 5.4432 | 7.2576 | 8.243 | 54.28 | 0.1519 |
+
+The decaps against their kit counterparts are given in the following table, from
+bench decap_dc of the same run at typ_1p20V_25C (`signoff sim
+signoff/tidy_margins.toml decap_dc --corner typ_1p20V_25C`). Capacitance is read at
+1 MHz, and the 1 GHz figures are the same to four digits. The capacitance ratio of
+tm_decap_8 is per um of width, because it is one site wider than sg13g2_decap_8.
+
+| Cell | Capacitance (fF) | Kit capacitance (fF) | Ratio (limit 1.0, stretch 1.5) | Leakage per fF, ratio to the kit (limit 1.0) |
+|---|---|---|---|---|
+| tm_decap_4 | 22.36 | 18.02 | 1.241 | 0.9458 |
+| tm_decap_8 | 55.78 | 35.71 | 1.367 | 0.9304 |
 
 ## 2. Sign-off
 
