@@ -161,6 +161,17 @@ def test_junction_just_past_the_rule_fails_and_at_it_passes():
     assert len(faults) == 1 and faults[0].startswith("pSD.d1")
 
 
+def test_nfet_gate_just_past_psd_j_fails_and_at_it_passes():
+    spacing = kit.rule("pSD.j")
+    theirs = regions([("pSD", -0.5, -0.18, 0.30, 0.18)])
+    gate = [("GatPoly", 0.15, 0.30, 0.28, 1.0)]
+    at_rule = regions([("Activ", 0.10, 0.18 + spacing, 0.50, 0.9)] + gate)
+    past = regions([("Activ", 0.10, 0.18 + spacing - 0.005, 0.50, 0.9)] + gate)
+    assert neighbours.junction_faults(at_rule, theirs) == []
+    faults = neighbours.junction_faults(past, theirs)
+    assert len(faults) == 1 and faults[0].startswith("pSD.j")
+
+
 def test_a_neighbours_layer_over_own_shape_fails():
     theirs = regions([WELL, ("pSD", -0.5, 2.0, 0.30, 3.6)])
     mine = regions([WELL, ("Activ", 0.2, 2.6, 0.8, 3.3)])

@@ -22,7 +22,7 @@ FAR = 10.0      # um, past any reach and any row's rails
 DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
 
 # Derived as the kit's deck does: N+ Activ is Activ without pSD (the kit draws no nSD)
-DERIVED = ("NActiv.NWell", "NActiv.PWell", "PActiv.PWell")
+DERIVED = ("NActiv.NWell", "NActiv.PWell", "PActiv.PWell", "NGate.PWell")
 
 LAYERS = DRAWN + DERIVED
 
@@ -43,6 +43,7 @@ ACROSS = (
     ("NWell",     "NActiv.PWell",    "NW.d"),
     ("NWell",     "PActiv.PWell",    "NW.f"),
     ("GatPoly",   "Activ",           "Gat.d"),
+    ("pSD",       "NGate.PWell",     "pSD.j"),
 )
 
 
@@ -73,6 +74,7 @@ def derive(drawn):
     found["NActiv.NWell"] = (activ & well) - psd
     found["NActiv.PWell"] = activ - well - psd
     found["PActiv.PWell"] = (activ & psd) - well
+    found["NGate.PWell"] = (activ & found["GatPoly"]) - well - psd
     return found
 
 
