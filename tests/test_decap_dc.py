@@ -9,12 +9,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tidy_margins import datasheet, kit, library
-from tidy_margins.characterise import corners, spice
+from tidy_margins import datasheet, kit, library, neighbours
+from tidy_margins.characterise import spice
 from tidy_margins.characterise.liberty import read_text
-from tests.conftest import ROOT
+from tests.conftest import ROOT, agree, extracted, locked_corner
 
-EXTRACTED = ROOT / "build" / "extracted"
 LAYOUTS   = ROOT / "build" / "gds"
 LIBERTY   = ROOT / "build" / "lib"
 BENCH     = ROOT / "benches" / "decap_dc.sp"
@@ -92,14 +91,10 @@ def drawn_gate_areas(path):
     if len(top) != 1:
         raise HandError(f"{path} has {len(top)} top cells")
 
-    def region(name):
-        index = layout.find_layer(*kit.layer(name))
-        return db.Region(top[0].begin_shapes_rec(index)) if index is not None else db.Region()
-
-    gate = region("GatPoly") & region("Activ")
-    well = region("NWell")
+    found = neighbours.shapes(layout, top[0])
+    gate = found["GatPoly"] & found["Activ"]
     scale = layout.dbu ** 2
-    nmos, pmos = (gate - well).area() * scale, (gate & well).area() * scale
+    nmos, pmos = (gate - found["NWell"]).area() * scale, (gate & found["NWell"]).area() * scale
     if nmos + pmos == 0:
         raise HandError(f"{path} has no gate")
     return nmos, pmos
@@ -114,12 +109,6 @@ def within_band(simulated, hand, band=HAND_BAND):
     if not (math.isfinite(simulated) and math.isfinite(hand)) or hand <= 0:
         raise ValueError(f"can't compare {simulated!r} with {hand!r}")
     return band[0] <= simulated / hand <= band[1]
-
-
-def agree(reference, other, tolerance):
-    if reference == 0 or not math.isfinite(reference) or not math.isfinite(other):
-        raise ValueError(f"can't compare {other!r} with {reference!r}")
-    return abs(other - reference) <= tolerance * abs(reference)
 
 
 # ----------------------------------------------------------------------------
@@ -143,23 +132,7 @@ def schematic_devices(path):
     return devices
 
 
-def extracted(name, folder=EXTRACTED):
-    path = Path(folder, f"{name}.spice")
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run make extract")
-    return path
 
-
-def typical():
-    found = [corner for corner in corners.load() if corner.process == "tt"]
-    assert len(found) == 1, f"the locked limits hold {len(found)} typical corners"
-    return found[0]
-
-
-def slow():
-    found = [corner for corner in corners.load() if corner.process == "ss"]
-    assert len(found) == 1, f"the locked limits hold {len(found)} slow corners"
-    return found[0]
 
 
 # ----------------------------------------------------------------------------
@@ -175,13 +148,13 @@ def bench(tmp_path_factory):
     names = [word for line in body if line.startswith("print ") for word in line.split()[1:-2]]
     folder = tmp_path_factory.mktemp("decap_dc_bench")
     netlists = [extracted(name) for name in OWN + KIT]
-    return spice.run(folder, "decap_dc bench", typical(), netlists, body, [], names)
+    return spice.run(folder, "decap_dc bench", locked_corner("tt"), netlists, body, [], names)
 
 
 @pytest.fixture(scope="module")
 def charge(tmp_path_factory):
     """Capacitance of each decap as the charge that a small supply step draws, at the typical corner."""
-    corner = typical()
+    corner = locked_corner("tt")
     circuit, control, names = [], [], []
     cells = OWN + KIT
     for index, name in enumerate(cells):
@@ -236,7 +209,7 @@ def test_ac_capacitance_matches_the_charge_of_a_supply_step(cell, bench, charge)
 
 @pytest.mark.parametrize("cell", OWN)
 def test_bench_leakage_matches_the_liberty_leakage(cell, bench):
-    corner = typical()
+    corner = locked_corner("tt")
     path = LIBERTY / f"{library.NAME}_{corner.name}.lib"
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make lib")
@@ -305,12 +278,12 @@ def test_a_deck_without_a_width_fails():
 @pytest.mark.parametrize("cell", OWN)
 def test_each_finger_keeps_its_capacitance_at_1ghz_in_nqs_mode(cell, tmp_path):
     devices = schematic_devices(ROOT / "cells" / cell / f"{cell}.cdl")
-    kept = nqs_keep(devices, slow(), tmp_path)
+    kept = nqs_keep(devices, locked_corner("ss"), tmp_path)
     assert min(kept) >= NQS_KEEP, list(zip(devices, kept))
 
 
 def test_a_long_finger_fails_the_1ghz_bound(tmp_path):
-    kept = nqs_keep([("sg13_lv_pmos", 1.24, 2.95)], slow(), tmp_path)
+    kept = nqs_keep([("sg13_lv_pmos", 1.24, 2.95)], locked_corner("ss"), tmp_path)
     assert kept[0] < NQS_KEEP
 
 

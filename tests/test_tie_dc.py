@@ -7,10 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from tidy_margins.characterise import corners, spice
-from tests.conftest import ROOT
+from tidy_margins.characterise import spice
+from tests.conftest import ROOT, agree, extracted, locked_corner
 
-EXTRACTED = ROOT / "build" / "extracted"
 BENCH     = ROOT / "benches" / "tie_dc.sp"
 CASES     = ROOT / "tests" / "cases" / "tie_dc"
 
@@ -39,13 +38,8 @@ class NetlistError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Netlist and comparison helpers
+# Supply sensors
 # ----------------------------------------------------------------------------
-
-def agree(reference, other, tolerance=AGREEMENT):
-    if reference == 0 or not math.isfinite(reference) or not math.isfinite(other):
-        raise ValueError(f"can't compare {other!r} with {reference!r}")
-    return abs(other - reference) <= tolerance * abs(reference)
 
 
 def with_supply_sensors(text, cell):
@@ -80,27 +74,13 @@ def with_supply_sensors(text, cell):
     return "\n".join(lines) + "\n", sensors
 
 
-def extracted(name, folder=EXTRACTED):
-    path = Path(folder, f"{name}.spice")
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run signoff extract signoff/tidy_margins.toml "
-                    "and signoff extract signoff/tidy_margins.toml sg13g2_tiehi sg13g2_tielo")
-    return path
-
-
-def typical():
-    found = [corner for corner in corners.load() if corner.process == "tt"]
-    assert len(found) == 1, f"the locked limits hold {len(found)} typical corners"
-    return found[0]
-
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def corner():
-    return typical()
+    return locked_corner("tt")
 
 
 @pytest.fixture(scope="module")
@@ -165,17 +145,17 @@ def second(corner, tmp_path_factory):
 @pytest.mark.parametrize("cell", CELLS)
 def test_bench_leakage_matches_the_transient_average(cell, bench, second, corner):
     average_pw = second[cell]["average"] * corner.vdd * 1e12
-    assert agree(average_pw, bench[f"{cell}_leak_pw"]), (cell, bench[f"{cell}_leak_pw"], average_pw)
+    assert agree(average_pw, bench[f"{cell}_leak_pw"], AGREEMENT), (cell, bench[f"{cell}_leak_pw"], average_pw)
 
 
 @pytest.mark.parametrize("tm, kit_cell, ratio", PAIRS)
 def test_bench_ratio_matches_the_transient_ratio(tm, kit_cell, ratio, bench, second):
-    assert agree(second[tm]["average"] / second[kit_cell]["average"], bench[ratio])
+    assert agree(second[tm]["average"] / second[kit_cell]["average"], bench[ratio], AGREEMENT)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_operating_point_matches_the_transient_average(cell, second):
-    assert agree(second[cell]["average"], second[cell]["dc"])
+    assert agree(second[cell]["average"], second[cell]["dc"], AGREEMENT)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -200,30 +180,30 @@ def test_output_sits_at_its_rail(cell, bench, corner):
 # ----------------------------------------------------------------------------
 
 def test_agreement_holds_just_inside_the_tolerance():
-    assert agree(5.0e-12, 5.0e-12 * (1 + 0.99 * AGREEMENT))
-    assert agree(5.0e-12, 5.0e-12 * (1 - 0.99 * AGREEMENT))
+    assert agree(5.0e-12, 5.0e-12 * (1 + 0.99 * AGREEMENT), AGREEMENT)
+    assert agree(5.0e-12, 5.0e-12 * (1 - 0.99 * AGREEMENT), AGREEMENT)
 
 
 def test_agreement_fails_just_past_the_tolerance():
-    assert not agree(5.0e-12, 5.0e-12 * (1 + 1.01 * AGREEMENT))
-    assert not agree(5.0e-12, 5.0e-12 * (1 - 1.01 * AGREEMENT))
+    assert not agree(5.0e-12, 5.0e-12 * (1 + 1.01 * AGREEMENT), AGREEMENT)
+    assert not agree(5.0e-12, 5.0e-12 * (1 - 1.01 * AGREEMENT), AGREEMENT)
 
 
 def test_a_factor_of_two_fails_in_both_orders():
-    assert not agree(5.0e-12, 10.0e-12)
-    assert not agree(10.0e-12, 5.0e-12)
+    assert not agree(5.0e-12, 10.0e-12, AGREEMENT)
+    assert not agree(10.0e-12, 5.0e-12, AGREEMENT)
 
 
 def test_a_swapped_sign_fails():
-    assert not agree(5.0e-12, -5.0e-12)
-    assert not agree(-5.0e-12, 5.0e-12)
+    assert not agree(5.0e-12, -5.0e-12, AGREEMENT)
+    assert not agree(-5.0e-12, 5.0e-12, AGREEMENT)
 
 
 def test_a_zero_or_missing_reference_fails():
     with pytest.raises(ValueError):
-        agree(0.0, 5.0e-12)
+        agree(0.0, 5.0e-12, AGREEMENT)
     with pytest.raises(ValueError):
-        agree(5.0e-12, math.nan)
+        agree(5.0e-12, math.nan, AGREEMENT)
 
 
 def test_sensors_go_on_every_transistor_at_vdd():

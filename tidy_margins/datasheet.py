@@ -41,8 +41,8 @@ DESIGN = {
                   "contacted along a poly bar and wired in Metal1 to its rail, so no gate charges through "
                   "a channel. The PMOS fills the NWell between the well and pSD enclosures. The NMOS is "
                   "kept small because its gate leakage per fF is about six times the PMOS figure, and it "
-                  "is sized so that the leakage per fF stays at least 5% below that of sg13g2_decap_4 at "
-                  "every corner.",
+                  "is sized to keep the leakage per fF about 5% below that of sg13g2_decap_4 at every "
+                  "corner.",
     "tm_decap_8": "Two thin-oxide PMOS fingers (w = 1.24 um, l = 1.285 um each) with their gates on VSS and "
                   "two thin-oxide NMOS fingers (w = 0.48 um, l = 1.285 um each) with their gates on VDD hold "
                   "the charge. Each gate is contacted along a poly bar and wired in Metal1 to its rail, so no "

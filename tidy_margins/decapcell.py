@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from tidy_margins import kit
+from tidy_margins.draw import contact_run
 from tidy_margins.frame import Frame
 from tidy_margins.pcells import MosShape
 
@@ -72,9 +73,8 @@ def plan(sites, fingers, nmos_w):
 def strip_ends(bottom, w):
     """Ends of the Metal1 strip over a column of contacts centred in an Activ of width w."""
     size, space, enclosure = kit.rule("Cnt.a"), kit.rule("Cnt.b"), kit.rule("Cnt.c")
-    length = w - 2 * enclosure
-    count = int((length + space + 1e-9) // (size + space))
-    start = bottom + enclosure + (length - count * size - (count - 1) * space) / 2
+    count, offset = contact_run(w - 2 * enclosure)
+    start = bottom + enclosure + offset
     endcap = kit.rule("M1.c1")
     return start - endcap, start + count * size + (count - 1) * space + endcap
 

@@ -40,12 +40,10 @@ class Canvas:
         size, space = kit.rule("Cnt.a"), kit.rule("Cnt.b")
         along_x = (right - left) >= (top - bottom)
         length = (right - left) if along_x else (top - bottom)
-        fits = int((length + space + 1e-9) // (size + space))
-        count = fits if count is None else min(count, fits)
+        count, start = contact_run(length, count)
         if count < 1:
             raise ValueError(f"no contact fits in {right - left:.3f} by {top - bottom:.3f} um")
         pitch = size + space
-        start = (length - count * size - (count - 1) * space) / 2
         placed = []
         for number in range(count):
             offset = start + number * pitch
@@ -61,6 +59,14 @@ class Canvas:
 
     def region(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.index(name)))
+
+
+def contact_run(length, count=None):
+    """How many contacts fit in a length at the least pitch (at most count), and the offset that centres them."""
+    size, space = kit.rule("Cnt.a"), kit.rule("Cnt.b")
+    fits = int((length + space + 1e-9) // (size + space))
+    count = fits if count is None else min(count, fits)
+    return count, (length - count * size - (count - 1) * space) / 2
 
 
 def new_layout():

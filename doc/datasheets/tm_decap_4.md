@@ -1,6 +1,6 @@
 # tm_decap_4
 
-tm_decap_4 is a cell of the tidy-margins library for IHP SG13G2 at 1.2 V (supply decoupling, LEF class CORE SPACER). One thin-oxide PMOS (w = 1.24 um, l = 1.03 um) with its gate on VSS and one thin-oxide NMOS (w = 0.48 um, l = 1.03 um) with its gate on VDD hold the charge. Each gate is contacted along a poly bar and wired in Metal1 to its rail, so no gate charges through a channel. The PMOS fills the NWell between the well and pSD enclosures. The NMOS is kept small because its gate leakage per fF is about six times the PMOS figure, and it is sized so that the leakage per fF stays at least 5% below that of sg13g2_decap_4 at every corner.
+tm_decap_4 is a cell of the tidy-margins library for IHP SG13G2 at 1.2 V (supply decoupling, LEF class CORE SPACER). One thin-oxide PMOS (w = 1.24 um, l = 1.03 um) with its gate on VSS and one thin-oxide NMOS (w = 0.48 um, l = 1.03 um) with its gate on VDD hold the charge. Each gate is contacted along a poly bar and wired in Metal1 to its rail, so no gate charges through a channel. The PMOS fills the NWell between the well and pSD enclosures. The NMOS is kept small because its gate leakage per fF is about six times the PMOS figure, and it is sized to keep the leakage per fF about 5% below that of sg13g2_decap_4 at every corner.
 
 ## 1. Function
 
