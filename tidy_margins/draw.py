@@ -66,7 +66,10 @@ def contact_run(length, count=None):
     size, space = kit.rule("Cnt.a"), kit.rule("Cnt.b")
     fits = int((length + space + 1e-9) // (size + space))
     count = fits if count is None else min(count, fits)
-    return count, (length - count * size - (count - 1) * space) / 2
+
+    # A half-grid offset is rounded down once here: rounded per contact, float noise can pull two contacts
+    # one grid step inside Cnt.b, or move a run away from where its caller computed it
+    return count, kit.snap_down((length - count * size - (count - 1) * space) / 2)
 
 
 def new_layout():

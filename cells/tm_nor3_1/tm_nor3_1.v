@@ -1,0 +1,26 @@
+// ============================================================================
+// tm_nor3_1.v    spare 3-input NOR
+// ============================================================================
+
+// Made from tidy_margins_typ_1p20V_25C.lib.
+// Delays are the cell_rise and cell_fall entries at 0.1 ns input slew and 0.008 pF load.
+
+`timescale 1ns/1ps
+`celldefine
+module tm_nor3_1 (A, B, C, Y);
+
+	output Y;
+	input A;
+	input B;
+	input C;
+
+	nor (Y, A, B, C);
+
+	specify
+		(A => Y) = (0.149, 0.106);
+		(B => Y) = (0.158, 0.132);
+		(C => Y) = (0.160, 0.137);
+	endspecify
+
+endmodule
+`endcelldefine
