@@ -199,9 +199,9 @@ def test_port_mismatch_fails(tmp_path):
         leakage.measure([cell], case_netlists(cell), TYPICAL, tmp_path)
 
 
-def test_logic_cell_without_arcs_is_refused(tmp_path):
+def test_logic_cell_without_arcs_is_refused():
     with pytest.raises(CharacteriseError, match="arcs"):
-        run.characterise(TYPICAL, [LEAK_HIGH], CASES, tmp_path / "lib", tmp_path / "work")
+        run.describe(LEAK_HIGH, [])
 
 
 def test_unknown_cell_fails_the_command(tmp_path, capsys):

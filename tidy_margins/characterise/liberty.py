@@ -187,6 +187,7 @@ class Library:
     process: float = 1.0
     templates: list = field(default_factory=list)
     cells: list = field(default_factory=list)
+    max_transition: float = None            # default_max_transition
 
     @property
     def voltages(self):
@@ -248,6 +249,7 @@ def render(library):
         out.attribute(name, value)
     for name, value in THRESHOLDS:
         out.attribute(name, value)
+    out.attribute("default_max_transition", None if library.max_transition is None else number(library.max_transition))
     out.attribute("nom_process", number(library.process))
     out.attribute("nom_temperature", number(library.temperature))
     out.attribute("nom_voltage", number(library.voltage))
@@ -610,6 +612,7 @@ def read_text(text):
                       _float(group.get("nom_temperature"), f"{where} nom_temperature"),
                       _float(group.get("nom_process", "1"), f"{where} nom_process"),
                       list(templates.values()))
+    library.max_transition = _optional(group, "default_max_transition", where)
     library.cells = [read_cell(cell, templates) for cell in group.children("cell")]
     return library
 
@@ -732,3 +735,22 @@ def function_pins(tree):
     if tree[0] == "not":
         return function_pins(tree[1])
     return set().union(*(function_pins(term) for term in tree[1]))
+
+
+def evaluate(tree, levels):
+    """Value 0 or 1 of a function tree with every pin at its level in levels."""
+    kind = tree[0]
+    if kind == "const":
+        return tree[1]
+    if kind == "pin":
+        if tree[1] not in levels:
+            raise LibertyError(f"function needs a level for pin {tree[1]}")
+        return levels[tree[1]]
+    if kind == "not":
+        return 1 - evaluate(tree[1], levels)
+    values = [evaluate(term, levels) for term in tree[1]]
+    if kind == "and":
+        return int(all(values))
+    if kind == "or":
+        return int(any(values))
+    return sum(values) % 2

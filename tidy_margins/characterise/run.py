@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from tidy_margins import kit, library
-from tidy_margins.characterise import CharacteriseError, corners, leakage, liberty
+from tidy_margins.characterise import CharacteriseError, arcs, corners, leakage, liberty
 
 
 def liberty_name(corner):
@@ -22,24 +22,60 @@ def liberty_name(corner):
 # Cells to Liberty
 # ----------------------------------------------------------------------------
 
-def describe(cell, states):
-    """Liberty cell of a tie or physical cell from its leakage states."""
-    if cell.kind not in ("tie", "decap", "physical"):
-        raise CharacteriseError(f"{cell.name} is a {cell.kind} cell, and its timing arcs are not characterised yet")
+def describe(cell, states, timing=None):
+    """Liberty cell from its leakage states and, for a logic cell, its arcs."""
+    if cell.kind not in ("logic", "tie", "decap", "physical"):
+        raise CharacteriseError(f"{cell.name} is a {cell.kind} cell, which the characteriser can't describe")
     entry = liberty.Cell(cell.name, cell.area, decap=cell.kind == "decap")
+    if cell.kind == "logic":
+        if timing is None:
+            raise CharacteriseError(f"{cell.name}: a logic cell needs its timing arcs")
+        entry.pins = logic_pins(cell, timing)
+    else:
+        entry.pins = constant_pins(cell)
+    for state in states:
+        entry.leakages.append(liberty.Leakage(state.power * liberty.LEAKAGE_SCALE, state.when))
+    return entry
+
+
+def constant_pins(cell):
+    pins = []
     for pin, direction in cell.pins.items():
         if pin in cell.supplies:
             continue
         if direction != "OUTPUT" or pin not in cell.functions:
             raise CharacteriseError(f"{cell.name}: pin {pin} of a {cell.kind} cell must be an output with a function")
-        entry.pins.append(liberty.Pin(pin, "output", cell.functions[pin]))
-    if cell.kind in ("decap", "physical") and entry.pins:
+        pins.append(liberty.Pin(pin, "output", cell.functions[pin]))
+    if cell.kind in ("decap", "physical") and pins:
         raise CharacteriseError(f"{cell.name}: a {cell.kind} cell has no signal pin")
-    if cell.kind == "tie" and not entry.pins:
+    if cell.kind == "tie" and not pins:
         raise CharacteriseError(f"{cell.name}: a tie cell needs an output")
-    for state in states:
-        entry.leakages.append(liberty.Leakage(state.power * liberty.LEAKAGE_SCALE, state.when))
-    return entry
+    return pins
+
+
+def logic_pins(cell, timing):
+    pins = []
+    for pin, direction in cell.pins.items():
+        if pin in cell.supplies:
+            continue
+        if direction == "INPUT":
+            # capacitance is the mean of both edges, as in the kit's Liberty
+            rise, fall = timing.capacitances[pin]
+            pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2,
+                                    rise_capacitance=rise, fall_capacitance=fall))
+        elif direction == "OUTPUT":
+            timings = timing.timings.get(pin, [])
+            if not timings:
+                raise CharacteriseError(f"{cell.name}: output {pin} has no arc")
+            try:
+                limit = arcs.max_capacitance(arcs.LOADS, arcs.worst_transitions(timings))
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{cell.name}/{pin}: {error}") from None
+            pins.append(liberty.Pin(pin, "output", cell.functions[pin], max_capacitance=limit,
+                                    timings=timings, internal_powers=timing.powers[pin]))
+        else:
+            raise CharacteriseError(f"{cell.name}: signal pin {pin} is {direction}, which has no arcs here")
+    return pins
 
 
 def netlist_paths(cells, folder):
@@ -62,9 +98,10 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
     paths = netlist_paths(cells, netlists)
     folder = Path(work, corner.name)
     shutil.rmtree(folder, ignore_errors=True)
+    jobs = jobs or os.cpu_count() or 1
 
     # One ngspice process per worker, so every worker has its own run folder
-    groups = batches(cells, jobs or os.cpu_count() or 1)
+    groups = batches(cells, jobs)
     states = {}
     with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
         futures = [pool.submit(leakage.measure, group, paths, corner, folder / f"worker_{number}")
@@ -72,8 +109,13 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
         for future in futures:
             states.update(future.result())
 
-    view = liberty.Library(liberty_name(corner), corner.vdd, corner.temp)
-    view.cells = [describe(cell, states[cell.name]) for cell in cells]
+    logic = [cell for cell in cells if cell.kind == "logic"]
+    timing = arcs.characterise(logic, paths, corner, folder, jobs) if logic else {}
+
+    view = liberty.Library(liberty_name(corner), corner.vdd, corner.temp, max_transition=arcs.MAX_TRANSITION)
+    if logic:
+        view.templates = arcs.templates()
+    view.cells = [describe(cell, states[cell.name], timing.get(cell.name)) for cell in cells]
     return liberty.write(view, Path(out, f"{view.name}.lib"))
 
 
@@ -81,7 +123,8 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
 # Command line
 # ----------------------------------------------------------------------------
 
-def main(argv=None):
+def main(argv=None, lookup=library.cell):
+    """Command line; lookup turns a cell name into its library.Cell."""
     parser = argparse.ArgumentParser(prog="python3 -m tidy_margins.characterise",
                                      description="Liberty views from ngspice runs on the extracted netlists")
     which = parser.add_mutually_exclusive_group(required=True)
@@ -96,7 +139,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        cells = [library.cell(name) for name in arguments.cells]
+        cells = [lookup(name) for name in arguments.cells]
         chosen = corners.load(arguments.limits) if arguments.all else [corners.find(arguments.corner, arguments.limits)]
         for corner in chosen:
             start = time.monotonic()

@@ -15,7 +15,7 @@ TIMEOUT = 600
 
 VECTOR = re.compile(r"[a-z][a-z0-9_]*")
 RESULT = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
-FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+FAILURE = re.compile(r"^[ \t]*(error|fatal)|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------

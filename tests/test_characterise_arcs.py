@@ -1,0 +1,304 @@
+# ============================================================================
+# test_characterise_arcs.py    arcs, delay tables, energy and pin capacitance
+# ============================================================================
+
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from tidy_margins import library
+from tidy_margins.characterise import CharacteriseError, arcs, corners, liberty, run
+from tests.conftest import ROOT, agree, extracted
+
+CASES   = ROOT / "tests" / "cases" / "characterise"
+TYPICAL = corners.find("typ_1p20V_25C")
+
+SUPPLIES = {"VDD": "INOUT", "VSS": "INOUT"}
+
+
+def gate(name, function, inputs=("A",)):
+    pins = {pin: "INPUT" for pin in inputs}
+    return library.Cell(name, 2, "CORE", "test gate", {**pins, "Y": "OUTPUT", **SUPPLIES}, {"Y": function})
+
+
+INVERTER = gate("tc_switch_inverter", "!A")
+SLOW     = gate("tc_slow_inverter", "!A")
+STUCK    = gate("tc_stuck_inverter", "!A")
+
+# Switch inverter of tc_switch_inverter.spice
+ON_RESISTANCE = 10e3
+OUTPUT_CAP    = 3e-15
+INPUT_CAP     = 2e-15
+
+
+def netlists(*cells, folder=CASES):
+    return {cell.name: Path(folder, f"{cell.name}.spice") for cell in cells}
+
+
+def point(cell, slew, load, follows=False, state=()):
+    return arcs.Point(cell.name, "Y", "A", state, follows, slew, load)
+
+
+def measure_one(cell, slew, load, folder, paths=None):
+    found = arcs.measure([point(cell, slew, load)], {cell.name: cell}, paths or netlists(cell),
+                         TYPICAL, folder, 1, "case")
+    return found[point(cell, slew, load)]
+
+
+# ----------------------------------------------------------------------------
+# Arcs from the function
+# ----------------------------------------------------------------------------
+
+def test_nand3_has_one_negative_state_per_pin():
+    found = arcs.find_arcs(gate("tc_nand3", "!(A&B&C)", "ABC"))
+    assert [(arc.pin, arc.sense, arc.states) for arc in found] == [
+        ("A", "negative_unate", ((("B", 1), ("C", 1)),)),
+        ("B", "negative_unate", ((("A", 1), ("C", 1)),)),
+        ("C", "negative_unate", ((("A", 1), ("B", 1)),)),
+    ]
+
+
+def test_xor_and_aoi_have_several_states():
+    xor = arcs.find_arcs(gate("tc_xor2", "A^B", "AB"))[0]
+    assert (xor.sense, xor.states, xor.follows) == ("non_unate", ((("B", 0),), (("B", 1),)), (True, False))
+    aoi = arcs.find_arcs(gate("tc_aoi22", "!(A&B|C&D)", "ABCD"))[0]
+    assert aoi.sense == "negative_unate"
+    assert [arcs.when(state) for state in aoi.states] == ["B&!C&!D", "B&!C&D", "B&C&!D"]
+
+
+def test_input_outside_the_function_has_no_arc():
+    found = arcs.find_arcs(gate("tc_spare", "!A", "AB"))
+    assert [arc.pin for arc in found] == ["A"]
+
+
+# ----------------------------------------------------------------------------
+# Slowest side state
+# ----------------------------------------------------------------------------
+
+def edges(rise, fall):
+    """Result of a point whose output rises after rise ns and falls after fall ns."""
+    return (arcs.Edge(True, rise, 0.05, 1e-3, 2e-18, True), arcs.Edge(False, fall, 0.04, 1e-4, -2e-18, True))
+
+
+AOI = arcs.find_arcs(gate("tc_aoi22", "!(A&B|C&D)", "ABCD"))[0]
+
+
+@pytest.mark.parametrize("rises, falls, picked", [
+    ((0.10, 0.30, 0.20), (0.09, 0.08, 0.07), {True: 1, False: 0}),
+    ((0.30, 0.10, 0.20), (0.07, 0.08, 0.09), {True: 0, False: 2}),
+    ((0.20, 0.20, 0.10), (0.08, 0.09, 0.09), {True: 0, False: 1}),
+])
+def test_slowest_state_in_either_order(rises, falls, picked):
+    judged = [edges(rise, fall) for rise, fall in zip(rises, falls)]
+    assert arcs.choose(AOI, judged) == picked
+
+
+def fake_measure(delays):
+    """Stands in for ngspice: the delay of a point follows its side state, its slew and its load."""
+    def measure(points, cells, netlists, corner, folder, jobs, phase):
+        found = {}
+        for item in points:
+            rise, fall = delays[item.state]
+            scale = 1 + item.slew + 10 * item.load
+            found[item] = edges(rise * scale, fall * scale)
+        return found
+    return measure
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_tables_come_from_the_slowest_state(monkeypatch, slow):
+    cell = gate("tc_aoi22", "!(A&B|C&D)", "ABCD")
+    delays = {}
+    for arc in arcs.find_arcs(cell):
+        for position, state in enumerate(arc.states):
+            delays[state] = (0.3, 0.2) if position == slow else (0.1, 0.1)
+    monkeypatch.setattr(arcs, "measure", fake_measure(delays))
+    found = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1)["tc_aoi22"]
+
+    timing = found.timings["Y"][0]
+    assert timing.related_pin == "A" and timing.timing_sense == "negative_unate" and timing.when is None
+    assert found.chosen["Y", "A"] == {True: AOI.states[slow], False: AOI.states[slow]}
+    expected = 0.3 * (1 + arcs.SLEWS[-1] + 10 * arcs.LOADS[-1])
+    assert timing.tables["cell_rise"].values[-1][-1] == pytest.approx(expected)
+    assert set(found.capacitances) == {"A", "B", "C", "D"}
+
+
+# ----------------------------------------------------------------------------
+# Axes and limits
+# ----------------------------------------------------------------------------
+
+def test_library_axes_are_dense_enough():
+    templates = arcs.templates()
+    assert templates[0].indices == [list(arcs.SLEWS), list(arcs.LOADS)]
+    assert (arcs.SLEWS[0], arcs.SLEWS[-1], arcs.LOADS[0], arcs.LOADS[-1]) == (0.0186, 2.5074, 0.001, 0.3)
+    assert len(arcs.SLEWS) <= 10 and len(arcs.LOADS) <= 10
+
+
+def test_wide_gap_in_the_dense_range_is_refused():
+    with pytest.raises(CharacteriseError, match="factor of 2"):
+        arcs.check_axis([0.001, 0.002, 0.004, 0.0081, 0.016, 0.032, 0.3], arcs.DENSE_LOADS, "load")
+    with pytest.raises(CharacteriseError, match="factor of 2"):
+        arcs.check_axis([0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.61, 2.5074], arcs.DENSE_SLEWS, "slew")
+    arcs.check_axis([0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.3], arcs.DENSE_LOADS, "load")
+    with pytest.raises(CharacteriseError, match="increasing"):
+        arcs.check_axis([0.001, 0.004, 0.002, 0.032], arcs.DENSE_LOADS, "load")
+
+
+def test_max_capacitance_just_past_max_transition():
+    loads = [0.001, 0.15, 0.3]
+    assert arcs.max_capacitance(loads, [0.3, 1.5, 2.5074]) == 0.3
+    just_past = arcs.max_capacitance(loads, [0.3, 1.5, 2.5075])
+    assert 0.2999 < just_past < 0.3
+    assert arcs.max_capacitance(loads, [0.3, 2.0, 3.0148]) == pytest.approx(0.15 + 0.15 * 0.5074 / 1.0148)
+    with pytest.raises(CharacteriseError, match="least load"):
+        arcs.max_capacitance(loads, [2.6, 3.0, 4.0])
+
+
+def test_worst_transition_over_arcs_and_edges():
+    def timing(rise, fall):
+        tables = {name: liberty.Table(arcs.DELAY_TEMPLATE, [0.1, 2.5], [0.01, 0.3], [[0, 0], row])
+                  for name, row in (("rise_transition", rise), ("fall_transition", fall),
+                                    ("cell_rise", rise), ("cell_fall", fall))}
+        return liberty.Timing("A", "negative_unate", tables)
+    assert arcs.worst_transitions([timing([1, 2], [3, 1]), timing([2, 5], [0, 0])]) == [3, 5]
+
+
+def test_delay_that_falls_with_load_is_refused():
+    rows = [[0.1, 0.2, 0.3]] * (len(arcs.SLEWS) - 1) + [[0.3, 0.25, 0.4]]
+    with pytest.raises(CharacteriseError, match="falls"):
+        arcs.check_monotonic("cell_rise", rows, "tc_case")
+
+
+# ----------------------------------------------------------------------------
+# Energy
+# ----------------------------------------------------------------------------
+
+def test_load_is_taken_off_the_rising_edge_only():
+    vdd, load, inside = 1.2, 10e-15, 2e-15
+    rising = arcs.internal_energy(vdd, (load + inside) * vdd, 0.0, 1e-9, load, vdd, True)
+    assert rising == pytest.approx(inside * vdd ** 2)
+    falling = arcs.internal_energy(vdd, 0.5e-15, 0.0, 1e-9, load, -vdd, False)
+    assert falling == pytest.approx(0.5e-15 * vdd)
+    leaking = arcs.internal_energy(vdd, 0.5e-15 + 1e-12 * 1e-9, 1e-12, 1e-9, load, -vdd, False)
+    assert leaking == pytest.approx(0.5e-15 * vdd)
+
+
+# ----------------------------------------------------------------------------
+# One point in ngspice
+# ----------------------------------------------------------------------------
+
+def test_switch_inverter_against_its_time_constant(tmp_path):
+    load = 0.01
+    rise, fall = measure_one(INVERTER, 0.1, load, tmp_path)
+    constant = ON_RESISTANCE * (OUTPUT_CAP + load * 1e-12) * 1e9
+
+    # A switch turns at the first time step past its threshold, which is up to 2 ps late here
+    for edge in (rise, fall):
+        assert edge.delay == pytest.approx(constant * math.log(2), abs=0.002)
+        assert agree(constant * math.log(4), edge.transition, 0.01)
+    assert (rise.rising, fall.rising) == (False, True)
+
+    # Only the cell's own 3 fF counts, on the rising output. The switch's current starts within
+    # one time step, which the integral of the supply current overstates by about 1.5%
+    assert agree(OUTPUT_CAP * TYPICAL.vdd ** 2 * 1e12, fall.energy, 0.03)
+    assert abs(rise.energy) < 0.01 * OUTPUT_CAP * TYPICAL.vdd ** 2 * 1e12
+    assert agree(INPUT_CAP * 1e12, rise.charge / TYPICAL.vdd, 0.01)
+    assert agree(INPUT_CAP * 1e12, -fall.charge / TYPICAL.vdd, 0.01)
+
+
+def test_unsettled_output_runs_again_in_a_longer_window(tmp_path):
+    rise, fall = measure_one(SLOW, 0.0186, 0.001, tmp_path)
+    assert rise.settled and fall.settled
+    assert (tmp_path / "case_settle1_0" / "deck.sp").is_file()
+    constant = 5 * ON_RESISTANCE * (OUTPUT_CAP + 1e-15) * 1e9
+    assert fall.delay == pytest.approx(constant * math.log(2), abs=0.002)
+
+
+def test_kit_inverter_against_the_kit_liberty(tmp_path):
+    inverter = library.Cell("sg13g2_inv_1", 2, "CORE", "kit inverter",
+                            {"Y": "OUTPUT", "A": "INPUT", **SUPPLIES}, {"Y": "!A"})
+    paths = {"sg13g2_inv_1": extracted("sg13g2_inv_1")}
+    rise, fall = measure_one(inverter, 0.0966, 0.0234, tmp_path, paths)
+    kit = liberty.read(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib",
+                            "sg13g2_stdcell_typ_1p20V_25C.lib"))
+    tables = kit.cell("sg13g2_inv_1").pin("Y").timings[0].tables
+    # The kit's tables come from another characteriser and netlist, so they are held to 20%
+    assert agree(tables["cell_fall"].lookup(0.0966, 0.0234), rise.delay, 0.2)
+    assert agree(tables["cell_rise"].lookup(0.0966, 0.0234), fall.delay, 0.2)
+    assert agree(tables["fall_transition"].lookup(0.0966, 0.0234), rise.transition, 0.2)
+    assert agree(tables["rise_transition"].lookup(0.0966, 0.0234), fall.transition, 0.2)
+
+
+# ----------------------------------------------------------------------------
+# Writer and reader
+# ----------------------------------------------------------------------------
+
+def test_timing_and_power_tables_round_trip(tmp_path):
+    rows = [[0.01 * (row + 1) + 0.1 * load for load in arcs.LOADS] for row in range(len(arcs.SLEWS))]
+    energy = [[1e-3 * (row + 1) - 0.5e-4 * column for column in range(len(arcs.LOADS))]
+              for row in range(len(arcs.SLEWS))]
+    table = liberty.Table(arcs.DELAY_TEMPLATE, arcs.SLEWS, arcs.LOADS, rows)
+    power = liberty.Table(arcs.ENERGY_TEMPLATE, arcs.SLEWS, arcs.LOADS, energy)
+    timing = liberty.Timing("A", "negative_unate", {name: table for name in liberty.TIMING_TABLES})
+    output = liberty.Pin("Y", "output", "!A", max_capacitance=0.2, timings=[timing],
+                         internal_powers=[liberty.InternalPower("A", {"rise_power": power, "fall_power": power})])
+    source = liberty.Pin("A", "input", capacitance=0.003, rise_capacitance=0.0031, fall_capacitance=0.0029)
+    cell = liberty.Cell("tc_inv", 2.0, [output, source], [liberty.Leakage(5.0)])
+    view = liberty.Library("tc_typ", 1.2, 25, templates=arcs.templates(), cells=[cell],
+                           max_transition=arcs.MAX_TRANSITION)
+    path = liberty.write(view, tmp_path / "tc_typ.lib")
+    assert "default_max_transition : 2.5074;" in path.read_text()
+
+    again = liberty.read(path)
+    assert again.max_transition == arcs.MAX_TRANSITION
+    assert [template.kind for template in again.templates] == ["lu_table_template", "power_lut_template"]
+    pin = again.cell("tc_inv").pin("Y")
+    assert pin.max_capacitance == 0.2
+    for name in liberty.TIMING_TABLES:
+        read = pin.timings[0].tables[name]
+        assert (read.index_1, read.index_2) == (list(arcs.SLEWS), list(arcs.LOADS))
+        for row, written in zip(read.values, rows):
+            assert row == pytest.approx(written, rel=1e-6)
+    for name in liberty.POWER_TABLES:
+        for row, written in zip(pin.internal_powers[0].tables[name].values, energy):
+            assert row == pytest.approx(written, rel=1e-6)
+    assert liberty.render(again) == path.read_text()
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+def test_missing_netlist_of_a_logic_cell_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        run.characterise(TYPICAL, [INVERTER], tmp_path, tmp_path / "lib", tmp_path / "work")
+    assert not (tmp_path / "lib").exists()
+
+
+def fake_ngspice(folder, monkeypatch, results):
+    """An ngspice on the path that only copies a results file, as a broken run might leave it."""
+    tools = folder / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\ncp {results} results.txt\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_garbled_results_file_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, CASES / "results_garbled.txt")
+    with pytest.raises(CharacteriseError, match="unparsed"):
+        measure_one(INVERTER, 0.1, 0.01, tmp_path / "work")
+
+
+def test_crossings_out_of_order_fail(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, CASES / "results_out_of_order.txt")
+    with pytest.raises(CharacteriseError, match="out of order"):
+        measure_one(INVERTER, 0.1, 0.01, tmp_path / "work")
+
+
+def test_missing_crossing_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="tc_stuck_inverter A to Y"):
+        measure_one(STUCK, 0.1, 0.01, tmp_path)

@@ -1,0 +1,504 @@
+# ============================================================================
+# arcs.py    combinational arcs, energy and pin capacitance
+# ============================================================================
+
+import concurrent.futures
+import itertools
+import math
+import re
+from dataclasses import dataclass
+
+from tidy_margins.characterise import CharacteriseError, leakage, liberty, spice
+
+# ----------------------------------------------------------------------------
+# Table axes
+# ----------------------------------------------------------------------------
+
+SLEWS        = (0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 1.25, 2.5074)       # ns, 20% to 80%
+LOADS        = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.07, 0.15, 0.3)    # pF
+DENSE_SLEWS  = (0.0186, 0.6)
+DENSE_LOADS  = (0.001, 0.032)
+DENSE_FACTOR = 2.0
+
+# Side states are judged, and pin capacitance read, at the middle of the table
+JUDGE        = (len(SLEWS) // 2, len(LOADS) // 2)
+
+MAX_TRANSITION = SLEWS[-1]          # ns, also the library's default_max_transition
+
+DELAY_TEMPLATE  = f"delay_{len(SLEWS)}x{len(LOADS)}"
+ENERGY_TEMPLATE = f"energy_{len(SLEWS)}x{len(LOADS)}"
+
+# ----------------------------------------------------------------------------
+# Stimulus and settling
+# ----------------------------------------------------------------------------
+
+RAMP_SHARE      = 0.6             # 20% to 80% of a straight ramp
+LEAD            = 0.05            # ns before the ramp starts
+SETTLE_BASE     = 0.5             # ns of window after the ramp
+SETTLE_RATE     = 80.0            # ns of window per pF of load
+STEPS           = 400             # time steps per window
+SETTLED         = 0.01            # of VDD from the rail at the end of a window
+WINDOW_GROWTH   = 4
+SETTLE_TRIES    = 3
+LONGEST_WINDOW  = 500.0           # ns
+MONOTONIC_SLACK = 1e-3            # ns that a delay or slew may drop as the load grows
+
+MEASURE_NAME = re.compile(r"\bp(\d+)_")
+
+
+def check_axis(points, dense, name):
+    """Refuses an axis that is not increasing or has a gap wider than DENSE_FACTOR in its dense range."""
+    if len(points) < 2 or any(b <= a for a, b in zip(points, points[1:])):
+        raise CharacteriseError(f"{name} axis {points} is not increasing")
+    if points[0] > dense[0] or points[-1] < dense[1]:
+        raise CharacteriseError(f"{name} axis {points} does not span {dense[0]:g} to {dense[1]:g}")
+    for a, b in zip(points, points[1:]):
+        if a < dense[1] and b > dense[0] and b > DENSE_FACTOR * a * (1 + 1e-9):
+            raise CharacteriseError(f"{name} axis: {a:g} to {b:g} is more than a factor of {DENSE_FACTOR:g} "
+                                    f"inside {dense[0]:g} to {dense[1]:g}")
+
+
+def templates():
+    check_axis(SLEWS, DENSE_SLEWS, "slew")
+    check_axis(LOADS, DENSE_LOADS, "load")
+    return [
+        liberty.Template(DELAY_TEMPLATE, ["input_net_transition", "total_output_net_capacitance"],
+                         [list(SLEWS), list(LOADS)]),
+        liberty.Template(ENERGY_TEMPLATE, ["input_transition_time", "total_output_net_capacitance"],
+                         [list(SLEWS), list(LOADS)], "power_lut_template"),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Arcs from the function
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Arc:
+    output: str
+    pin: str
+    sense: str              # positive_unate, negative_unate or non_unate
+    states: tuple           # sensitising side states, each ((pin, level), ...)
+    follows: tuple          # per state: the output follows the input (else it inverts)
+
+
+def find_arcs(cell):
+    found = []
+    for output in cell.outputs:
+        if output not in cell.functions:
+            raise CharacteriseError(f"{cell.name}: output {output} has no function")
+        try:
+            tree = liberty.parse_function(cell.functions[output])
+        except liberty.LibertyError as error:
+            raise CharacteriseError(f"{cell.name}/{output}: {error}") from None
+        used = liberty.function_pins(tree)
+        strangers = used - set(cell.inputs)
+        if strangers:
+            raise CharacteriseError(f"{cell.name}/{output}: function names {sorted(strangers)}, which are no inputs")
+        for pin in cell.inputs:
+            if pin not in used:
+                continue
+            others = [other for other in cell.inputs if other != pin and other in used]
+            states, follows = [], []
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                low = liberty.evaluate(tree, {**side, pin: 0})
+                high = liberty.evaluate(tree, {**side, pin: 1})
+                if low != high:
+                    states.append(tuple(side.items()))
+                    follows.append(bool(high))
+            if not states:
+                continue
+            sense = "non_unate" if len(set(follows)) > 1 else ("positive_unate" if follows[0] else "negative_unate")
+            found.append(Arc(output, pin, sense, tuple(states), tuple(follows)))
+    if not found and cell.outputs:
+        raise CharacteriseError(f"{cell.name}: no input reaches an output")
+    return found
+
+
+def when(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state) or None
+
+
+# ----------------------------------------------------------------------------
+# Points and edges
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    output: str
+    pin: str
+    state: tuple
+    follows: bool
+    slew: float             # ns
+    load: float             # pF
+    window: float = None    # ns from the start of the ramp
+
+    def __post_init__(self):
+        if self.window is None:
+            object.__setattr__(self, "window", self.ramp + SETTLE_BASE + SETTLE_RATE * self.load)
+
+    @property
+    def ramp(self):
+        return self.slew / RAMP_SHARE
+
+    def describe(self):
+        side = when(self.state) or "no side input"
+        return (f"{self.cell} {self.pin} to {self.output} ({side}) at {self.slew:g} ns, "
+                f"{self.load:g} pF, window {self.window:g} ns")
+
+
+@dataclass(frozen=True)
+class Edge:
+    rising: bool            # output edge
+    delay: float            # ns
+    transition: float       # ns
+    energy: float           # pJ, internal
+    charge: float           # pC drawn from the input source
+    settled: bool
+
+
+def internal_energy(vdd, supply_charge, leakage_current, duration, load, swing, rising):
+    """Energy in J that the cell itself takes from VDD over one output edge.
+
+    supply_charge is what VDD delivers, leakage_current its static current, load in F and swing
+    the output's change in V. On a rising edge VDD also charges the load, so C*VDD*swing is
+    taken off; it is C*VDD^2 once the output has settled."""
+    drawn = vdd * supply_charge
+    leaked = vdd * leakage_current * duration
+    charged = vdd * load * swing if rising else 0.0
+    return drawn - leaked - charged
+
+
+def output_edge(result, rising):
+    """The edge of a point whose output rises (or falls)."""
+    for edge in result:
+        if edge.rising == rising:
+            return edge
+    raise CharacteriseError(f"no {'rising' if rising else 'falling'} output edge")
+
+
+def slowest(delays):
+    """Index of the greatest delay; a tie keeps the first."""
+    best = 0
+    for index, delay in enumerate(delays):
+        if delay > delays[best]:
+            best = index
+    return best
+
+
+def choose(arc, judged):
+    """Side state of the slowest output rise and of the slowest fall, from one result per state."""
+    if len(judged) != len(arc.states):
+        raise CharacteriseError(f"arc {arc.pin} to {arc.output}: {len(judged)} results for {len(arc.states)} states")
+    return {rising: slowest([output_edge(result, rising).delay for result in judged]) for rising in (True, False)}
+
+
+# ----------------------------------------------------------------------------
+# Batch deck
+# ----------------------------------------------------------------------------
+
+def node(index, pin):
+    return f"{index}_{pin.lower()}"
+
+
+def bench(index, cell, ports):
+    nodes = {"VDD": f"supply_{index}", "VSS": "0"}
+    nodes.update({pin: f"in_{node(index, pin)}" for pin in cell.inputs})
+    nodes.update({pin: f"out_{node(index, pin)}" for pin in cell.outputs})
+    lines = [f"xcell_{index} {' '.join(nodes[port] for port in ports)} {cell.name}",
+             f"vsupply_{index} supply_{index} 0 {{vdd}}"]
+    for pin in cell.inputs:
+        start, end = f"start_{node(index, pin)}", f"end_{node(index, pin)}"
+        ramp = f"pwl(0 {{{start}}} {{lead}} {{{start}}} {{lead+ramp}} {{{end}}})"
+        lines += [f".param {start}=0 {end}=0", f"vin_{node(index, pin)} {nodes[pin]} 0 {ramp}"]
+    for pin in cell.outputs:
+        lines += [f".param load_{node(index, pin)}={LOADS[0] * 1e-12:g}",
+                  f"cload_{node(index, pin)} {nodes[pin]} 0 {{load_{node(index, pin)}}}"]
+    return lines
+
+
+def settings(point, index, cells, vdd, rising):
+    """Every parameter of the deck for one edge of a point; idle cells hold their inputs low."""
+    values = {"ramp": point.ramp * 1e-9}
+    for other, cell in enumerate(cells):
+        levels = dict(point.state) if other == index else {}
+        for pin in cell.inputs:
+            level = levels.get(pin, 0) * vdd
+            switching = other == index and pin == point.pin
+            values[f"start_{node(other, pin)}"] = (0.0 if rising else vdd) if switching else level
+            values[f"end_{node(other, pin)}"] = (vdd if rising else 0.0) if switching else level
+        for pin in cell.outputs:
+            load = point.load if other == index and pin == point.output else LOADS[0]
+            values[f"load_{node(other, pin)}"] = load * 1e-12
+    return values
+
+
+def edge_control(prefix, point, index, vdd, rising):
+    """Transient of one input edge from its operating point, and its measures."""
+    window, lead = point.window * 1e-9, LEAD * 1e-9
+    end = lead + window
+    output_rising = rising == point.follows
+    # A step that divides the window can land a hair short of a breakpoint, which ngspice then
+    # reaches with a step too small to take, so the window holds a fraction more than STEPS
+    step = window / (STEPS + 0.37)
+    output = f"v(out_{node(index, point.output)})"
+    source = f"i(vin_{node(index, point.pin)})"
+    supply = f"i(vsupply_{index})"
+    # The run goes one step past the window, so a measure at its end lies inside the data
+    lines = [f"tran {step:.4e} {end + step:.6e} 0 {step:.4e}"]
+    names = []
+
+    def measure(name, text):
+        lines.append(f"meas tran {prefix}_{name} {text}")
+        names.append(f"{prefix}_{name}")
+
+    for label, time in (("start", lead), ("end", end)):
+        measure(f"v{label}", f"find {output} at={time:.6e}")
+        measure(f"i{label}", f"find {supply} at={time:.6e}")
+    for share in (20, 50, 80):
+        measure(f"t{share}", f"when {output}={share / 100 * vdd:.6g} {'rise' if output_rising else 'fall'}=1")
+    measure("supply", f"integ {supply} from={lead:.6e} to={end:.6e}")
+    measure("input", f"integ {source} from={lead:.6e} to={end:.6e}")
+    lines.append(f"print {' '.join(names)} >> {spice.RESULTS}")
+    lines.append("destroy all")
+    return lines, names
+
+
+def deck(points, cells, netlists):
+    names = list(dict.fromkeys(point.cell for point in points))
+    circuit = [f".param lead={LEAD * 1e-9:g} ramp=1e-10"]
+    for index, name in enumerate(names):
+        ports = spice.subckt_ports(netlists[name], name)
+        leakage.check_pins(cells[name], ports)
+        circuit += bench(index, cells[name], ports)
+    return [cells[name] for name in names], circuit
+
+
+def simulate(points, cells, netlists, corner, folder):
+    """Both edges of every point from one ngspice process."""
+    benches, circuit = deck(points, cells, netlists)
+    order = [cell.name for cell in benches]
+    control, names, current = [], [], {}
+    for number, point in enumerate(points):
+        index = order.index(point.cell)
+        for rising in (True, False):
+            values = settings(point, index, benches, corner.vdd, rising)
+            control += [f"alterparam {name}={value:.6g}" for name, value in values.items()
+                        if current.get(name) != value]
+            control.append("reset")
+            current = values
+            lines, measured = edge_control(prefix(number, rising), point, index, corner.vdd, rising)
+            control += lines
+            names += measured
+
+    title = f"arcs of {', '.join(order)} at {corner.name}"
+    includes = [netlists[name] for name in order]
+    try:
+        values = spice.run(folder, title, corner, includes, circuit, control, names)
+    except CharacteriseError as error:
+        found = MEASURE_NAME.search(str(error))
+        if found and int(found[1]) < len(points):
+            raise CharacteriseError(f"{error}\n  point p{found[1]}: {points[int(found[1])].describe()}") from None
+        raise
+    return [point_edges(number, point, values, corner.vdd) for number, point in enumerate(points)]
+
+
+EDGE_VALUES = ("vstart", "istart", "vend", "iend", "t20", "t50", "t80", "supply", "input")
+
+
+def prefix(number, rising):
+    return f"p{number}_{'rise' if rising else 'fall'}"
+
+
+def point_edges(number, point, values, vdd):
+    """Input rising and input falling edge of a point, checked; None if either has not settled."""
+    found = []
+    for rising in (True, False):
+        edge = read_edge(point, {name: values[f"{prefix(number, rising)}_{name}"] for name in EDGE_VALUES},
+                         vdd, rising, f"point p{number}, {point.describe()}")
+        if edge is None:
+            return None
+        found.append(edge)
+    return tuple(found)
+
+
+def read_edge(point, values, vdd, rising, where):
+    """One input edge from its measures (s, V, A, C); None if the output has not settled in the window."""
+    lead, end = LEAD * 1e-9, (LEAD + point.window) * 1e-9
+    output_rising = rising == point.follows
+    times = {share: values[f"t{share}"] for share in (20, 50, 80)}
+    first, last = (times[20], times[80]) if output_rising else (times[80], times[20])
+    edge = "rising" if rising else "falling"
+    if not lead < first < times[50] < last:
+        raise CharacteriseError(f"{where}: output crossings {times} of the {edge} input are out of order "
+                                f"or before the ramp")
+    if last > end:
+        return None
+    target = vdd if output_rising else 0.0
+    settled = abs(values["vend"] - target) <= SETTLED * vdd
+
+    # A source's current runs from its positive node through it, so a source that delivers reads negative
+    leaking = -(values["istart"] + values["iend"]) / 2
+    energy = internal_energy(vdd, -values["supply"], leaking, end - lead, point.load * 1e-12,
+                             values["vend"] - values["vstart"], output_rising)
+    delay = times[50] - (lead + point.ramp * 1e-9 / 2)
+    return Edge(output_rising, delay * 1e9, (last - first) * 1e9, energy * 1e12, -values["input"] * 1e12, settled)
+
+
+# ----------------------------------------------------------------------------
+# Parallel runs
+# ----------------------------------------------------------------------------
+
+def share(points, jobs):
+    """Contiguous shares, so most workers simulate one cell."""
+    count = max(1, min(jobs, len(points)))
+    size = math.ceil(len(points) / count)
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
+def measure(points, cells, netlists, corner, folder, jobs, phase):
+    """Results of every point, each settled; an unsettled point runs again in a longer window."""
+    results, pending = {}, list(points)
+    original = {point: point for point in points}
+    for attempt in range(SETTLE_TRIES + 1):
+        if not pending:
+            break
+        groups = share(pending, jobs)
+        label = phase if attempt == 0 else f"{phase}_settle{attempt}"
+        with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+            futures = [pool.submit(simulate, group, cells, netlists, corner, folder / f"{label}_{number}")
+                       for number, group in enumerate(groups)]
+            outcomes = [future.result() for future in futures]
+        longer = []
+        for group, outcome in zip(groups, outcomes):
+            for point, result in zip(group, outcome):
+                if result is not None and all(edge.settled for edge in result):
+                    results[original[point]] = result
+                    continue
+                window = point.window * WINDOW_GROWTH
+                if window > LONGEST_WINDOW or attempt == SETTLE_TRIES:
+                    raise CharacteriseError(f"{point.describe()}: output not settled within the window")
+                stretched = Point(point.cell, point.output, point.pin, point.state, point.follows,
+                                  point.slew, point.load, window)
+                original[stretched] = original[point]
+                longer.append(stretched)
+        pending = longer
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Tables of a cell
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Characterised:
+    timings: dict           # output: [liberty.Timing]
+    powers: dict            # output: [liberty.InternalPower]
+    capacitances: dict      # input: (rise, fall) in pF
+    chosen: dict            # (output, pin): {rising: state}
+
+
+def table_points(cell, arc, state):
+    follows = arc.follows[arc.states.index(state)]
+    return [Point(cell.name, arc.output, arc.pin, state, follows, slew, load) for slew in SLEWS for load in LOADS]
+
+
+def judge_point(cell, arc, position):
+    return Point(cell.name, arc.output, arc.pin, arc.states[position], arc.follows[position],
+                 SLEWS[JUDGE[0]], LOADS[JUDGE[1]])
+
+
+def grid(results, points, rising, field):
+    values = [getattr(output_edge(results[point], rising), field) for point in points]
+    return [values[row * len(LOADS):(row + 1) * len(LOADS)] for row in range(len(SLEWS))]
+
+
+def check_monotonic(name, rows, where):
+    for row, slew in zip(rows, SLEWS):
+        for column in range(1, len(row)):
+            if row[column] < row[column - 1] - MONOTONIC_SLACK:
+                raise CharacteriseError(f"{where}: {name} falls from {row[column - 1]:g} to {row[column]:g} ns "
+                                        f"as the load grows to {LOADS[column]:g} pF at {slew:g} ns")
+
+
+def characterise(cells, netlists, corner, folder, jobs):
+    """Timing, internal power and pin capacitance of logic cells at one corner."""
+    templates()
+    catalogue = {cell.name: cell for cell in cells}
+    plans = {cell.name: find_arcs(cell) for cell in cells}
+
+    judged = [judge_point(cell, arc, position) for cell in cells for arc in plans[cell.name]
+              if len(arc.states) > 1 for position in range(len(arc.states))]
+    verdicts = measure(judged, catalogue, netlists, corner, folder, jobs, "judge") if judged else {}
+
+    chosen, wanted = {}, {}
+    for cell in cells:
+        for arc in plans[cell.name]:
+            if len(arc.states) == 1:
+                picks = {True: 0, False: 0}
+            else:
+                picks = choose(arc, [verdicts[judge_point(cell, arc, position)] for position in range(len(arc.states))])
+            chosen[cell.name, arc.output, arc.pin] = {rising: arc.states[index] for rising, index in picks.items()}
+            for state in dict.fromkeys(chosen[cell.name, arc.output, arc.pin].values()):
+                wanted.update(dict.fromkeys(table_points(cell, arc, state)))
+    results = measure(list(wanted), catalogue, netlists, corner, folder, jobs, "tables")
+
+    found = {}
+    for cell in cells:
+        entry = Characterised({}, {}, {}, {})
+        for arc in plans[cell.name]:
+            picks = chosen[cell.name, arc.output, arc.pin]
+            entry.chosen[arc.output, arc.pin] = picks
+            where = f"{cell.name} {arc.pin} to {arc.output} at {corner.name}"
+            timing, power = {}, {}
+            for rising, edge in ((True, "rise"), (False, "fall")):
+                arc_points = table_points(cell, arc, picks[rising])
+                delays = grid(results, arc_points, rising, "delay")
+                slews = grid(results, arc_points, rising, "transition")
+                check_monotonic(f"cell_{edge}", delays, where)
+                check_monotonic(f"{edge}_transition", slews, where)
+                timing[f"cell_{edge}"] = liberty.Table(DELAY_TEMPLATE, SLEWS, LOADS, delays)
+                timing[f"{edge}_transition"] = liberty.Table(DELAY_TEMPLATE, SLEWS, LOADS, slews)
+                power[f"{edge}_power"] = liberty.Table(ENERGY_TEMPLATE, SLEWS, LOADS,
+                                                       grid(results, arc_points, rising, "energy"))
+            entry.timings.setdefault(arc.output, []).append(liberty.Timing(arc.pin, arc.sense, timing))
+            entry.powers.setdefault(arc.output, []).append(liberty.InternalPower(arc.pin, power))
+
+            if arc.pin not in entry.capacitances:
+                point = table_points(cell, arc, picks[True])[JUDGE[0] * len(LOADS) + JUDGE[1]]
+                rise, fall = results[point]
+                capacitances = (rise.charge / corner.vdd, -fall.charge / corner.vdd)
+                if min(capacitances) <= 0:
+                    raise CharacteriseError(f"{where}: input {arc.pin} draws {capacitances[0]:.3g} pF rising "
+                                            f"and {capacitances[1]:.3g} pF falling, which is no capacitance")
+                entry.capacitances[arc.pin] = capacitances
+        missing = [pin for pin in cell.inputs if pin not in entry.capacitances]
+        if missing:
+            raise CharacteriseError(f"{cell.name}: inputs {missing} reach no output")
+        found[cell.name] = entry
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Limits of an output
+# ----------------------------------------------------------------------------
+
+def max_capacitance(loads, transitions, limit=MAX_TRANSITION):
+    """Greatest load whose transition stays within limit, linear between table columns."""
+    if transitions[0] > limit:
+        raise CharacteriseError(f"transition {transitions[0]:g} ns at the least load {loads[0]:g} pF "
+                                f"is past max_transition {limit:g} ns")
+    for column in range(1, len(loads)):
+        if transitions[column] > limit:
+            low, high = transitions[column - 1], transitions[column]
+            share = (limit - low) / (high - low)
+            return loads[column - 1] + share * (loads[column] - loads[column - 1])
+    return loads[-1]
+
+
+def worst_transitions(timings):
+    """Slowest output transition over arcs and edges, per load, at the largest input slew."""
+    rows = [timing.tables[name].values[-1] for timing in timings for name in ("rise_transition", "fall_transition")]
+    return [max(column) for column in zip(*rows)]
