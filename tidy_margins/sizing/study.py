@@ -1,0 +1,457 @@
+# ============================================================================
+# study.py    spare gate sweep, legality and choice
+# ============================================================================
+
+import argparse
+import concurrent.futures
+import csv
+import os
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from tidy_margins import kit
+from tidy_margins.characterise import CharacteriseError, corners, spice
+from tidy_margins.sizing import SizingError, bench
+
+ROOT = Path(__file__).resolve().parents[2]
+
+KINDS = {"nand3": "sg13g2_nand3_1", "nor3": "sg13g2_nor3_1"}
+CELLS = {"nand3": "tm_nand3_1", "nor3": "tm_nor3_1"}
+
+# ----------------------------------------------------------------------------
+# Grid and bounds
+# ----------------------------------------------------------------------------
+
+LENGTHS = (0.13, 0.15, 0.17, 0.19, 0.21, 0.23, 0.25)
+WIDTHS  = (0.15, 0.22, 0.30, 0.42, 0.56, 0.74, 0.90, 1.12)
+
+TYPICAL = "typ_1p20V_25C"
+SLOW    = "slow_1p08V_125C"
+
+SIDE_WIDTHS = (0.15, 0.22, 0.30, 0.42)
+
+MAX_TRANSITION_NS = 2.5074     # the kit's default_max_transition
+CHAIN_RATIO_MAX   = 1.0
+BATCH             = 12         # sizes per ngspice process
+REFINE_CHAIN      = 1.10       # second pass around the first pass's sizes this close to the kit
+SEARCH_LIMIT      = 12         # legal sizes drawn and extracted, best first
+EXTRACT_TIMEOUT   = 600
+
+FIELDS = ["kind", "nmos_w", "pmos_w", "side_w", "length", "corner", *[f"leak{state}_pw" for state in range(8)],
+          "energy_fj", "slew_ns", "chain_fj"]
+
+
+@dataclass(frozen=True)
+class Row:
+    """One size (None for the kit's gate) at one corner."""
+    kind: str
+    size: bench.Size
+    corner: str
+    figures: bench.Figures
+
+
+def grid(kind):
+    """Every length and pair of widths, B and C as wide as A."""
+    sizes = []
+    for length in LENGTHS:
+        for nmos in WIDTHS:
+            for pmos in WIDTHS:
+                side = pmos if bench.PARALLEL[kind] == "pmos" else nmos
+                sizes.append(bench.Size(nmos, pmos, side, length))
+    return sizes
+
+
+def refine(kind, candidates):
+    """Narrower B and C transistors for each first-pass size whose chain energy is near the kit's.
+
+    A narrower parallel transistor of B or C only takes capacitance off the output, so it
+    lowers the chain energy by a few percent; sizes further than REFINE_CHAIN from the kit
+    can't reach it."""
+    sizes = []
+    for point in candidates:
+        size = point.size
+        if size.side_w != size.parallel_w(kind):
+            continue
+        if max(point.chain_ratio_typical, point.chain_ratio_slow) > REFINE_CHAIN:
+            continue
+        sizes += [bench.Size(size.nmos_w, size.pmos_w, side, size.length)
+                  for side in SIDE_WIDTHS if side < size.side_w]
+    return sizes
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def inverter_ports(path):
+    return {cell: spice.subckt_ports(path, cell) for cell in ("sg13g2_inv_1", "sg13g2_inv_4")}
+
+
+def kit_rows(kind, chosen, folder):
+    """The kit's gate, schematic, at each corner."""
+    path = bench.kit_spice()
+    cell = KINDS[kind]
+    rows = []
+    for corner in chosen:
+        found = bench.run(Path(folder, f"kit_{kind}_{corner.name}"), kind, corner, [path], cell,
+                          spice.subckt_ports(path, cell), inverter_ports(path), [None])
+        rows.append(Row(kind, None, corner.name, found[0]))
+    return rows
+
+
+def sweep_batch(kind, corner, sizes, folder):
+    path = bench.kit_spice()
+    first = sizes[0]
+    preamble = [" ".join([".param", *(f"{name}={value:g}" for name, value in first.assignments().items())]),
+                *bench.schematic(kind, "sized_gate")]
+    found = bench.run(folder, kind, corner, [path], "sized_gate", ["A", "B", "C", "Y", "VDD", "VSS"],
+                      inverter_ports(path), sizes, preamble)
+    return [Row(kind, size, corner.name, figures) for size, figures in zip(sizes, found)]
+
+
+def sweep(kind, chosen, sizes, folder, jobs):
+    """Every size at every corner, several ngspice processes at a time, one thread each."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    tasks = [(corner, sizes[start:start + BATCH]) for corner in chosen for start in range(0, len(sizes), BATCH)]
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max(1, jobs)) as pool:
+        futures = [pool.submit(sweep_batch, kind, corner, batch, folder / f"{kind}_{corner.name}_{number}")
+                   for number, (corner, batch) in enumerate(tasks)]
+        for future in futures:
+            rows += future.result()
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Sweep files
+# ----------------------------------------------------------------------------
+
+HEADER = "# generated by python3 -m tidy_margins.sizing; leakage pW, energy fJ, slew ns"
+
+
+def write_rows(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        stream.write(HEADER + "\n")
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(FIELDS)
+        for row in rows:
+            size = row.size
+            sizes = ["kit"] * 4 if size is None else [f"{value:g}" for value in
+                                                      (size.nmos_w, size.pmos_w, size.side_w, size.length)]
+            figures = row.figures
+            writer.writerow([row.kind, *sizes, row.corner, *(f"{value * 1e12:.6g}" for value in figures.leakage),
+                             f"{figures.energy * 1e15:.6g}", f"{figures.slew:.6g}", f"{figures.chain * 1e15:.6g}"])
+    return path
+
+
+def read_rows(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SizingError(f"can't read the sweep: {error}") from error
+    body = [line for line in lines if not line.startswith("#")]
+    reader = csv.reader(body)
+    header = next(reader, None)
+    if header != FIELDS:
+        raise SizingError(f"{path}: the header is {header}, not {FIELDS}")
+    rows = []
+    for number, record in enumerate(reader, 2):
+        if len(record) != len(FIELDS):
+            raise SizingError(f"{path}:{number}: {len(record)} fields, not {len(FIELDS)}")
+        entry = dict(zip(FIELDS, record))
+        try:
+            if entry["nmos_w"] == "kit":
+                size = None
+            else:
+                size = bench.Size(*(float(entry[name]) for name in ("nmos_w", "pmos_w", "side_w", "length")))
+            leakage = tuple(float(entry[f"leak{state}_pw"]) * 1e-12 for state in range(8))
+            figures = bench.Figures(leakage, float(entry["energy_fj"]) * 1e-15, float(entry["slew_ns"]),
+                                    float(entry["chain_fj"]) * 1e-15)
+        except ValueError as error:
+            raise SizingError(f"{path}:{number}: {error}") from None
+        if entry["kind"] not in KINDS:
+            raise SizingError(f"{path}:{number}: kind {entry['kind']!r}")
+        rows.append(Row(entry["kind"], size, entry["corner"], figures))
+    if not rows:
+        raise SizingError(f"{path} holds no rows")
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Legality and choice
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    """One size with its figures at typ and slow, against the kit's gate."""
+    kind: str
+    size: bench.Size
+    typical: bench.Figures
+    slow: bench.Figures
+    kit_typical: bench.Figures
+    kit_slow: bench.Figures
+    fits: bool
+
+    @property
+    def chain_ratio_typical(self):
+        return self.typical.chain / self.kit_typical.chain
+
+    @property
+    def chain_ratio_slow(self):
+        return self.slow.chain / self.kit_slow.chain
+
+    @property
+    def leak_ratio(self):
+        return self.typical.leak_mean / self.kit_typical.leak_mean
+
+    @property
+    def energy_ratio(self):
+        return self.typical.energy / self.kit_typical.energy
+
+    @property
+    def merit(self):
+        """Mean leakage times internal energy per edge, both at typ (W J)."""
+        return self.typical.leak_mean * self.typical.energy
+
+    def faults(self):
+        """Why the point is not legal; none when it is."""
+        found = []
+        if not self.slow.slew < MAX_TRANSITION_NS:
+            found.append(f"slow slew {self.slow.slew:.4g} ns is not below {MAX_TRANSITION_NS} ns")
+        if not self.fits:
+            found.append("does not fit 5 sites")
+        for name, ratio in (("typ", self.chain_ratio_typical), ("slow", self.chain_ratio_slow)):
+            if not ratio <= CHAIN_RATIO_MAX:
+                found.append(f"chain energy ratio {ratio:.4f} at {name} is over {CHAIN_RATIO_MAX}")
+        return found
+
+    @property
+    def legal(self):
+        return not self.faults()
+
+
+def points(rows, kind, fits):
+    """Points of one kind from the sweep rows; fits(kind, size) says whether the layout takes the size."""
+    table = {}
+    for row in rows:
+        if row.kind != kind:
+            continue
+        key = (row.size, row.corner)
+        if key in table:
+            raise SizingError(f"{kind} {row.size} at {row.corner} is in the sweep twice")
+        table[key] = row.figures
+    for corner in (TYPICAL, SLOW):
+        if (None, corner) not in table:
+            raise SizingError(f"the sweep has no {KINDS[kind]} at {corner}")
+    sizes = sorted({size for size, _ in table if size is not None},
+                   key=lambda size: (size.length, size.nmos_w, size.pmos_w, size.side_w))
+    found = []
+    for size in sizes:
+        for corner in (TYPICAL, SLOW):
+            if (size, corner) not in table:
+                raise SizingError(f"{kind} {size} has no figures at {corner}")
+        found.append(Point(kind, size, table[size, TYPICAL], table[size, SLOW],
+                           table[None, TYPICAL], table[None, SLOW], fits(kind, size)))
+    if not found:
+        raise SizingError(f"the sweep holds no {kind} sizes")
+    return found
+
+
+def choose(candidates):
+    """The legal point with the least merit; a tie keeps the first."""
+    legal = [point for point in candidates if point.legal]
+    if not legal:
+        raise SizingError("no point of the sweep is legal")
+    best = legal[0]
+    for point in legal[1:]:
+        if point.merit < best.merit:
+            best = point
+    return best
+
+
+# ----------------------------------------------------------------------------
+# Confirmation on the extracted layout
+# ----------------------------------------------------------------------------
+
+EXTRACTED = ("sg13g2_inv_1", "sg13g2_inv_4")
+
+
+def drawn_size(kind, root=ROOT):
+    """The size that the cell's generator draws, from its module constants."""
+    cell = CELLS[kind]
+    path = Path(root, "cells", cell, f"{cell}.py")
+    values = {}
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"no generator for {cell}: {error}") from None
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in ("NMOS_W", "PMOS_W", "SIDE_W", "LENGTH"):
+            try:
+                values[words[0].strip()] = float(words[1].split("#")[0])
+            except ValueError:
+                raise SizingError(f"{path}: {line.strip()!r} is not a size") from None
+    missing = {"NMOS_W", "PMOS_W", "SIDE_W", "LENGTH"} - set(values)
+    if missing:
+        raise SizingError(f"{path} sets no {', '.join(sorted(missing))}")
+    return bench.Size(values["NMOS_W"], values["PMOS_W"], values["SIDE_W"], values["LENGTH"])
+
+
+def probe_cdl(kind, name, size):
+    """Schematic of a probe layout at one size, in the form of the committed CDL."""
+    nmos = f"sg13_lv_nmos m=1 w={size.nmos_w * 1000:g}n l={size.length * 1000:g}n ng=1"
+    pmos = f"sg13_lv_pmos m=1 w={size.pmos_w * 1000:g}n l={size.length * 1000:g}n ng=1"
+    lines = [f".SUBCKT {name} A B C Y VDD VSS", "*.PININFO A:I B:I C:I Y:O VDD:B VSS:B"]
+    if kind == "nand3":
+        side = f"sg13_lv_pmos m=1 w={size.side_w * 1000:g}n l={size.length * 1000:g}n ng=1"
+        lines += [f"MN0 Y A stack1 VSS {nmos}", f"MN1 stack1 B stack2 VSS {nmos}", f"MN2 stack2 C VSS VSS {nmos}",
+                  f"MP0 Y A VDD VDD {pmos}", f"MP1 Y B VDD VDD {side}", f"MP2 Y C VDD VDD {side}"]
+    else:
+        side = f"sg13_lv_nmos m=1 w={size.side_w * 1000:g}n l={size.length * 1000:g}n ng=1"
+        lines += [f"MP0 Y A stack1 VDD {pmos}", f"MP1 stack1 B stack2 VDD {pmos}", f"MP2 stack2 C VDD VDD {pmos}",
+                  f"MN0 Y A VSS VSS {nmos}", f"MN1 Y B VSS VSS {side}", f"MN2 Y C VSS VSS {side}"]
+    return "\n".join(lines + [".ENDS"]) + "\n"
+
+
+PROBE_CONFIG = """kind = "cells"
+kit  = "{kit}"
+
+[library]
+cells     = ["{cell}"]
+layout    = "{folder}/gds/{{cell}}.gds"
+schematic = "{folder}/cdl/{{cell}}.cdl"
+"""
+
+
+def extract_probe(kind, size, folder, signoff="signoff"):
+    """The gate drawn at one size and extracted by signoff, as the cell itself would be."""
+    from tidy_margins import gatecell
+    cell = CELLS[kind]
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    for part in ("gds", "cdl", "extracted"):
+        (folder / part).mkdir(parents=True)
+    try:
+        frame = gatecell.build(cell, kind, size.nmos_w, size.pmos_w, size.side_w, size.length)
+    except gatecell.GateError as error:
+        raise SizingError(f"{kind} {size}: {error}") from None
+    frame.write(folder / "gds" / f"{cell}.gds")
+    (folder / "cdl" / f"{cell}.cdl").write_text(probe_cdl(kind, cell, size))
+    config = folder / "probe.toml"
+    relative = folder.resolve().relative_to(ROOT)
+    config.write_text(PROBE_CONFIG.format(kit=kit.KIT, cell=cell, folder=relative))
+    command = [signoff, "extract", "--out", str(relative / "signoff"), "--to", str(relative / "extracted"),
+               str(config.resolve().relative_to(ROOT)), cell]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SizingError(f"{' '.join(command)} did not run: {error}") from None
+    path = folder / "extracted" / f"{cell}.spice"
+    if done.returncode != 0 or not path.is_file():
+        raise SizingError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return path
+
+
+def search(kind, candidates, chosen, netlists, folder, limit=SEARCH_LIMIT):
+    """Legal sizes in order of merit, each drawn and extracted, until one stays legal on its layout.
+
+    Returns the rows of every size tried, the kit's first, and the size that held."""
+    legal = sorted((point for point in candidates if point.legal), key=lambda point: point.merit)
+    if not legal:
+        raise SizingError(f"no {kind} size of the sweep is legal")
+    ours, theirs = CELLS[kind], KINDS[kind]
+    paths = {cell: Path(netlists, f"{cell}.spice") for cell in (theirs, *EXTRACTED)}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        raise SizingError(f"no extracted netlist: {', '.join(missing)} (make extract writes them)")
+    inverters = {cell: spice.subckt_ports(paths[cell], cell) for cell in EXTRACTED}
+
+    rows = []
+    for corner in chosen:
+        found = bench.run(Path(folder, f"{theirs}_{corner.name}"), kind, corner, list(paths.values()), theirs,
+                          spice.subckt_ports(paths[theirs], theirs), inverters, [None])
+        rows.append(Row(kind, None, corner.name, found[0]))
+    kit_figures = {row.corner: row.figures for row in rows}
+
+    for number, point in enumerate(legal[:limit]):
+        netlist = extract_probe(kind, point.size, Path(folder, f"probe_{number}"))
+        figures = {}
+        for corner in chosen:
+            found = bench.run(Path(folder, f"probe_{number}_{corner.name}"), kind, corner,
+                              [*paths.values(), netlist], ours, spice.subckt_ports(netlist, ours), inverters, [None])
+            figures[corner.name] = found[0]
+            rows.append(Row(kind, point.size, corner.name, found[0]))
+        extracted = Point(kind, point.size, figures[TYPICAL], figures[SLOW], kit_figures[TYPICAL],
+                          kit_figures[SLOW], True)
+        if extracted.legal:
+            return rows, point.size
+    raise SizingError(f"none of the {min(limit, len(legal))} best legal {kind} sizes stays legal once extracted")
+
+
+def layout_fits(kind, size):
+    from tidy_margins import gatecell
+    return gatecell.fits(kind, size.nmos_w, size.pmos_w, size.side_w, size.length)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def sweep_path(kind, folder):
+    return Path(folder, f"sweep_{kind}.csv")
+
+
+def confirm_path(kind, folder):
+    return Path(folder, f"extracted_{kind}.csv")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tidy_margins.sizing",
+                                     description="spare gate sizing sweep in ngspice on the schematic")
+    parser.add_argument("step", choices=["sweep", "confirm", "report"])
+    parser.add_argument("--kinds", nargs="+", default=list(KINDS), choices=list(KINDS))
+    parser.add_argument("--data", default=str(ROOT / "doc" / "sizing"))
+    parser.add_argument("--work", default="build/sizing")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.step == "sweep":
+            chosen = [corners.find(TYPICAL), corners.find(SLOW)]
+            for kind in arguments.kinds:
+                start = time.monotonic()
+                rows = kit_rows(kind, chosen, arguments.work)
+                rows += sweep(kind, chosen, grid(kind), Path(arguments.work, "sweep"), arguments.jobs)
+                second = refine(kind, points(rows, kind, lambda kind, size: True))
+                rows += sweep(kind, chosen, second, Path(arguments.work, "refine"), arguments.jobs)
+                path = write_rows(rows, sweep_path(kind, arguments.data))
+                print(f"wrote {path} ({len(rows)} rows, {time.monotonic() - start:.0f} s)")
+        elif arguments.step == "confirm":
+            chosen = [corners.find(TYPICAL), corners.find(SLOW)]
+            for kind in arguments.kinds:
+                candidates = points(read_rows(sweep_path(kind, arguments.data)), kind, layout_fits)
+                rows, size = search(kind, candidates, chosen, arguments.netlists, Path(arguments.work, "confirm", kind))
+                path = write_rows(rows, confirm_path(kind, arguments.data))
+                print(f"wrote {path}; {CELLS[kind]} holds at w_n {size.nmos_w:g}, w_p {size.pmos_w:g}, "
+                      f"w_side {size.side_w:g}, l {size.length:g} um")
+        else:
+            from tidy_margins.sizing import report
+            for kind in arguments.kinds:
+                candidates = points(read_rows(sweep_path(kind, arguments.data)), kind, layout_fits)
+                print(report.summary(candidates))
+            path = report.write(arguments.kinds, arguments.data)
+            print(f"wrote {path}")
+    except (SizingError, CharacteriseError, kit.KitError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
