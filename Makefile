@@ -8,7 +8,7 @@ CONFIG  := signoff/tidy_margins.toml
 CELLS   := $(shell $(PYTHON) -c "from tidy_margins.library import CELLS; print(*CELLS)")
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: all gds lef extract lib verilog datasheets views unit signoff pending check clean
+.PHONY: all gds lef extract lib verilog datasheets views sizing unit signoff pending check clean
 
 all: datasheets
 
@@ -23,10 +23,14 @@ gds:
 lef: gds
 	$(PYTHON) -m tidy_margins.lef $(CELLS)
 
-# The kit cells of tie_dc and decap_dc are extracted too, for their cross-checks in the unit tests
+# The kit cells of the testbenches are extracted too, for the unit tests' cross-checks
+# and for the sizing study's confirmation on the extracted layout
+KIT_CELLS := sg13g2_tiehi sg13g2_tielo sg13g2_inv_1 sg13g2_inv_4 sg13g2_decap_4 sg13g2_decap_8 \
+             sg13g2_nand3_1 sg13g2_nor3_1
+
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
-	$(SIGNOFF) extract $(CONFIG) sg13g2_tiehi sg13g2_tielo sg13g2_inv_1 sg13g2_decap_4 sg13g2_decap_8
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
 # ----------------------------------------------------------------------------
 # Characterisation and the views made from it
@@ -40,6 +44,15 @@ verilog: lib
 
 datasheets: lef verilog
 	$(PYTHON) -m tidy_margins.datasheet --out build/datasheets
+
+# ----------------------------------------------------------------------------
+# Spare gate sizing study, not part of check
+# ----------------------------------------------------------------------------
+
+sizing: extract
+	$(PYTHON) -m tidy_margins.sizing sweep
+	$(PYTHON) -m tidy_margins.sizing confirm
+	$(PYTHON) -m tidy_margins.sizing report
 
 # ----------------------------------------------------------------------------
 # Committed copies of the built views

@@ -136,8 +136,9 @@ The findings of the first round are listed in the following table.
 3. Second round
 ===============
 
-The second round read the plan and the specification again. The case that held is
-listed in the following table.
+The second round read the plan and the specification again, and a third worked the
+chain study through concrete cases. The cases that held are listed in the following
+table. D14, D16 and D17 belong to the chain study and are entered with it.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +160,30 @@ listed in the following table.
        pins, and antenna diodes added by the router come from the database.
      - Step 4: a fault that swaps two inputs of one chain stage must fail block
        LVS. Listed as ``unbuilt:case:monitor_lvs_schematic`` until then.
+   * - D13
+     - Four kit NAND3 modules driven on C, the bottom of the stack, draw 0.392 nA
+       at DC but 37.7 nA 5 ns and 3.72 nA 50 ns after the input falls, so a
+       leakage read from a transient measures stack-node creep.
+     - high
+     - Every leakage figure is read from a DC operating point: the eight held
+       copies of ``spare_power``, the eight states of the sizing sweep, and the
+       chain study's operating point at each input level. Energy subtracts that
+       DC figure.
+     - ``tests/test_sizing.py``: the operating-point leakage of a NAND3 with all
+       inputs high agrees within 2% with the supply current averaged from 200 ns
+       to 400 ns after its input rose. Step 5: the chain bench.
+   * - D15
+     - The sizing rule picks a NAND3 of 0.15 um by 0.15 um at 0.13 um, which draws
+       1.37 times the kit's energy per pulse in three 6X modules, because its slow
+       edges cause crowbar current in the load inverters.
+     - high
+     - A size is legal only if a chain of three 6X modules built with it draws no
+       more energy per input pulse than the same chain built with the kit's gate,
+       at typ and at slow.
+     - ``tidy_margins/sizing`` and ``tests/test_sizing.py`` (a chain ratio of 1.0
+       is legal and 1.0001 at typ or at slow is not; the choice skips a better
+       size that is not legal). The sweep gives that size 1.41 (file
+       ``doc/sizing/sweep_nand3.csv``).
 
 4. Step 1 results
 =================
@@ -269,3 +294,83 @@ and not the spread of charge along a channel. In this extraction the 1 GHz
 capacitance of both decaps equals the 1 MHz figure to four digits. ``tm_decap_8``
 uses two fingers of 1.285 um, not one of 2.95 um, for the non-quasi-static bound
 above.
+
+7. Step 3 results
+=================
+
+The spare gates ``tm_nand3_1`` and ``tm_nor3_1`` were sized by the study of
+``doc/spare_sizing.md``, drawn, characterised with NLDM tables at three corners and
+signed off in step 3. The runs that cover each part are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - Run
+   * - Sizing sweep, legality, choice and its confirmation on the layout
+     - ``make sizing``; ``tests/test_sizing.py`` (energy, chain energy, slew and
+       leakage of switch-level gates against a hand calculation, limits, choice
+       in both orders, garbled sweep files)
+   * - Layout, abutment, LVS, LEF, original, logic, Liberty, arcs
+     - ``signoff run signoff/tidy_margins.toml`` in ``.ci/run``
+   * - Leakage and internal energy against the kit
+     - bench ``spare_power`` in the same run, at every corner;
+       ``tests/test_spare_power.py`` (the bench's definitions on switch-level
+       gates against a hand calculation, and its leakage against the Liberty
+       leakage of a separate characterisation run)
+   * - NOR3 fault (one node between series PMOS cut)
+     - ``[[fault]]`` with ``tests/faults/nor3_series_pmos_cut.patch``, caught by
+       ``lvs``
+
+The cases that the study found in the plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With one NMOS and one PMOS width, as the plan sweeps, the best legal NAND3
+       (0.74 um by 0.56 um at 0.13 um) leaks 0.568 of ``sg13g2_nand3_1`` against
+       the specification's 0.5, and the best size under 0.5 (0.90 um by 0.42 um)
+       draws 1.0067 times the kit's chain energy at typ.
+     - high
+     - The parallel transistors of B and C get their own width. In the chains
+       they are held, so they only add leakage and load. With 0.15 um the chosen
+       NAND3 leaks 0.309 of the kit on the schematic.
+     - ``doc/spare_sizing.md`` section 4 and row ``nand3_leakage_ratio`` of
+       ``spare_power``.
+   * - S2
+     - No NOR3 size of the sweep that keeps the chain energy at or below the
+       kit's leaks less than 0.61 of ``sg13g2_nor3_1``. The series PMOS must stay
+       wide for the rising edge, and their gate leakage and subthreshold leakage
+       dominate. Neither the sweep's longer lengths nor a tapered PMOS stack,
+       probed on the schematic while designing (not kept in the project), brought
+       it near 0.5.
+     - high
+     - None within one thin-oxide length. Row ``nor3_leakage_ratio`` stands in
+       ``signoff/pending`` with the figure.
+     - ``doc/spare_sizing.md`` section 5.
+   * - S3
+     - Extraction adds diffusion and wiring capacitance to Y, so the eight best
+       legal NOR3 sizes on the schematic draw 1.005 to 1.030 times the kit's
+       chain energy at typ once drawn and extracted.
+     - medium
+     - The legal sizes are drawn and extracted in order of rank until one stays
+       legal, and that one is drawn as the cell.
+     - ``python3 -m tidy_margins.sizing confirm``; ``doc/spare_sizing.md``
+       sections 3 to 5.
+
+Characterising both gates at the three corners took 2 min 56 s with
+``taskset -c 0,1`` (59.5 s, 58.9 s and 57.1 s per corner, 6 arcs of 81 points and
+their power tables each). The budget of the architecture's section 11 gives 8 min
+for both gates and the seven kit cells of the chains. The kit cells hold 12 arcs, so
+at the same rate the whole step is expected near 9 min, about 1 min over its row;
+it is measured when the kit cells are characterised in step 5.
+

@@ -203,3 +203,171 @@ def test_decap_datasheet_fails_without_a_sweep_figure(tmp_path):
     folder = liberty_folder(tmp_path / "lib", "decap.lib")
     with pytest.raises(datasheet.DatasheetError, match="tm_decap_4_cap_10ghz_ff"):
         datasheet.build(["tm_decap_4"], tmp_path / "out", folder=folder, run=canned("decap_dc_short_run.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Spare gates
+# ----------------------------------------------------------------------------
+
+NAND3 = library.cell("tm_nand3_1")
+NOR3 = library.cell("tm_nor3_1")
+
+
+def spare_run(leave_out=None):
+    text = (CASES / "spare_power_run.txt").read_text()
+    if leave_out:
+        text = "".join(line for line in text.splitlines(True) if not line.startswith(f"{leave_out} "))
+
+    def run(config, bench, corner, root):
+        assert bench == "spare_power"
+        return datasheet.read_figures(text, "spare_power_run.txt"), []
+    return run
+
+
+def spare_sheet(tmp_path, name, case="spare.lib"):
+    folder = liberty_folder(tmp_path / "lib", case)
+    return datasheet.build([name], tmp_path / "out", folder=folder, run=spare_run())[0].read_text()
+
+
+def check_layout(text):
+    lines = text.splitlines()
+    headings = [line for line in lines if line.startswith("## ")]
+    assert [int(re.match(r"## (\d+)\. ", line)[1]) for line in headings] == list(range(1, len(headings) + 1))
+    for position, line in enumerate(lines):
+        if line.startswith("|") and not lines[position - 1].startswith("|"):
+            assert lines[position - 1] == "" and lines[position - 2].endswith("."), lines[position - 2]
+    assert "||" not in text.replace("|---|", "")
+    return lines, [line.split(". ", 1)[1] for line in headings]
+
+
+def test_spare_gates_name_their_bench_figures():
+    bench, figures = datasheet.bench_figures(NAND3)
+    assert bench == "spare_power"
+    assert [figure.name for figure in figures] == [
+        "tm_nand3_1_leak_pw", "sg13g2_nand3_1_leak_pw", "nand3_leak_ratio",
+        "tm_nand3_1_energy_fj", "sg13g2_nand3_1_energy_fj", "nand3_energy_ratio"]
+    _, figures = datasheet.bench_figures(NOR3)
+    assert {"nor3_leak_ratio", "nor3_energy_ratio", "sg13g2_nor3_1_energy_fj"} <= {figure.name for figure in figures}
+
+
+def test_spare_power_prints_every_datasheet_figure():
+    deck = (ROOT / "benches" / "spare_power.sp").read_text()
+    printed = {name for line in re.findall(r"(?m)^print (.+)$", deck) for name in line.split()}
+    for cell in (NAND3, NOR3):
+        _, figures = datasheet.bench_figures(cell)
+        assert {figure.name for figure in figures} <= printed
+
+
+def test_truth_tables():
+    rows = datasheet.truth_table(NAND3)
+    assert [tuple(levels.values()) for levels, _ in rows] == [
+        (0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0), (1, 1, 1)]
+    assert [out["Y"] for _, out in rows] == [1, 1, 1, 1, 1, 1, 1, 0]
+    assert [out["Y"] for _, out in datasheet.truth_table(NOR3)] == [1, 0, 0, 0, 0, 0, 0, 0]
+
+
+def test_inputs_are_held_at_the_level_that_lets_a_through():
+    assert datasheet.through_level(NAND3, "A", "Y") == 1
+    assert datasheet.through_level(NOR3, "A", "Y") == 0
+
+
+def test_least_leaking_state():
+    assert datasheet.least_leaking([("A&B&C", 2.0), ("!A&!B&!C", 1.0)]) == 1
+    assert datasheet.least_leaking([("!A&!B&!C", 1.0), ("A&B&C", 2.0)]) == 0
+    assert datasheet.least_leaking([("A&B&C", 1.0), ("!A&!B&!C", 1.0)]) == 0
+
+
+def test_least_leaking_vector_at_every_corner():
+    names = corner_names()
+    leakage = {name: (NAND3.area, [("!A&!B&!C", 5.0), ("A&B&!C", 3.0), ("A&B&C", 3.0)]) for name in names}
+    sentence = datasheet.leakage_sentence(NAND3, names, leakage, "lib")
+    assert sentence.startswith("The least leakage is drawn with A B C at 110 (state A&B&!C) at every corner")
+
+    leakage[names[1]] = (NAND3.area, [("!A&!B&!C", 2.0), ("A&B&!C", 3.0), ("A&B&C", 3.0)])
+    sentence = datasheet.leakage_sentence(NAND3, names, leakage, "lib")
+    assert sentence == (f"The corners disagree on the least-leaking vector of A B C. It is 110 (state A&B&!C) at "
+                        f"{names[0]}, 000 (state !A&!B&!C) at {names[1]} and 110 (state A&B&!C) at {names[2]}.")
+
+
+def test_state_of_more_than_one_vector_fails():
+    with pytest.raises(datasheet.DatasheetError, match="names 2 input vectors"):
+        datasheet.state_vector(NAND3, "A&B", "case")
+
+
+def test_nand3_datasheet(tmp_path):
+    text = spare_sheet(tmp_path, "tm_nand3_1")
+    lines, titles = check_layout(text)
+    assert titles == ["Function", "Pins", "Size", "Leakage", "Timing", "Energy", "Testbench figures", "Runs"]
+    assert "In each stack, input A drives the transistor nearest Y." in lines[2]
+    assert "The PMOS of A is 0.56 um wide" in lines[2]
+
+    start = lines.index("| A | B | C | Y |")
+    assert lines[start + 2:start + 10] == [
+        "| 0 | 0 | 0 | 1 |", "| 0 | 0 | 1 | 1 |", "| 0 | 1 | 0 | 1 |", "| 0 | 1 | 1 | 1 |",
+        "| 1 | 0 | 0 | 1 |", "| 1 | 0 | 1 | 1 |", "| 1 | 1 | 0 | 1 |", "| 1 | 1 | 1 | 0 |"]
+    assert "| Y | output | signal |" in lines
+    assert "| A | 3.284 | 3.284 |" in lines and "| C | 3.006 | 2.943 |" in lines
+
+    # spare.lib at 0.1 ns: the 0.004 pF column, and 0.064 pF between 0.032 and 0.07
+    assert "| A | 0.004 | 65.16 | 89.66 | 43.75 | 65.50 |" in lines
+    assert "| A | 0.064 | 234.6 | 448.1 | 269.9 | 532.2 |" in lines
+    assert "| A | 0.004 | 5.327 | 0.4380 |" in lines
+    assert "| Y | 0.3000 | 0.3000 | 0.3000 |" in lines
+    assert "drawn with A B C at 110 (state A&B&!C) at every corner" in text
+
+    assert "B and C are held at 1, the level that lets A through" in text
+    assert "| Leakage of tm_nand3_1 over sg13g2_nand3_1 | ratio | 0.3736 | 0.3736 | 0.3736 |" in lines
+    assert "| Internal energy of tm_nand3_1 over sg13g2_nand3_1 | ratio | 0.7669 | 0.7669 | 0.7669 |" in lines
+    assert "bounds nand3_leak_ratio to at most 0.5 at every corner (row nand3_leakage_ratio)." in text
+    assert "bounds nand3_energy_ratio to at most 1 at every corner (row nand3_energy_ratio)." in text
+    assert "sets nand3_leak_ratio a stretch goal of at most 0.2, which gates nothing (row nand3_leakage_stretch)." in text
+    assert "sets nand3_energy_ratio a stretch goal of at most 0.5" in text
+    assert "nor3" not in text
+    for name in corner_names():
+        assert f"`signoff sim signoff/tidy_margins.toml spare_power --corner {name}`" in text
+
+
+def test_nor3_datasheet(tmp_path):
+    text = spare_sheet(tmp_path, "tm_nor3_1")
+    lines, _ = check_layout(text)
+    start = lines.index("| A | B | C | Y |")
+    assert [row[-5:] for row in lines[start + 2:start + 10]] == ["| 1 |"] + ["| 0 |"] * 7
+    assert "drawn with A B C at 111 (state A&B&C) at every corner" in text
+    assert "B and C are held at 0, the level that lets A through" in text
+    assert "| Leakage of tm_nor3_1 over sg13g2_nor3_1 | ratio | 0.3683 | 0.3683 | 0.3683 |" in lines
+    assert "(row nor3_energy_stretch)" in text
+
+
+def test_spare_datasheet_fails_without_a_bench_figure(tmp_path):
+    folder = liberty_folder(tmp_path / "lib", "spare.lib")
+    with pytest.raises(datasheet.DatasheetError, match="nand3_energy_ratio"):
+        datasheet.build(["tm_nand3_1"], tmp_path / "out", folder=folder, run=spare_run("nand3_energy_ratio"))
+    assert not (tmp_path / "out" / "tm_nand3_1.md").exists()
+
+
+def cut(text, pattern):
+    """The Liberty text without the first group that pattern opens, tm_nand3_1's."""
+    found = re.search(pattern + r" \{.*?\n\1\}\n", text, re.DOTALL)
+    assert found
+    return text[:found.start()] + text[found.end():]
+
+
+@pytest.mark.parametrize("pattern, message", [
+    (r"(?m)^( +)pin \(C\)", "no pin C"),
+    (r"(?m)^( +)fall_power \(energy_3x5\)", "no fall_power"),
+    (r"(?m)^( +)rise_transition \(delay_3x5\)", "no rise_transition"),
+])
+def test_spare_datasheet_fails_without_a_liberty_part(tmp_path, pattern, message):
+    (tmp_path / "cut.lib").write_text(cut((CASES / "spare.lib").read_text(), pattern))
+    folder = liberty_folder(tmp_path / "lib", tmp_path / "cut.lib")
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.build(["tm_nand3_1"], tmp_path / "out", folder=folder, run=spare_run())
+
+
+def test_spare_datasheet_fails_without_liberty_tables():
+    names = corner_names()
+    leakage = {name: datasheet.read_leakage(CASES / "spare.lib", "tm_nand3_1") for name in names}
+    bench, figures = datasheet.bench_figures(NAND3)
+    values = {name: spare_run()(None, bench, name, None)[0] for name in names}
+    with pytest.raises(datasheet.DatasheetError, match="no Liberty tables"):
+        datasheet.render(NAND3, names, leakage, bench, figures, values, [])

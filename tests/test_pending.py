@@ -44,13 +44,14 @@ def test_a_fault_both_configured_and_listed_fails():
 
 def test_a_fault_neither_configured_nor_listed_fails():
     rows, own, included = project()
-    del rows["unbuilt:fault:nor3_series_pmos_cut"]
+    own["fault"] = [entry for entry in own["fault"] if "nor3" not in entry["patch"]]
     assert any("nor3_series_pmos_cut" in problem for problem in pending.faults(rows, own, included, ROOT))
 
 
 def test_a_locked_row_on_a_missing_bench_must_be_pending():
     rows, own, included = project()
-    del rows["tidy_margins:spec:nor3_energy_ratio"]
+    own["bench"] = [entry for entry in own["bench"] if entry["name"] != "spare_power"]
+    rows["unbuilt:bench:spare_power"] = "taken out for this test"
     assert any("nor3_energy_ratio" in problem for problem in pending.faults(rows, own, included, ROOT))
 
 
@@ -62,7 +63,8 @@ def test_a_goal_on_a_built_cell_must_not_be_pending():
 
 def test_a_goal_on_an_unbuilt_cell_must_be_pending():
     rows, own, included = project()
-    del rows["tidy_margins:goals:tm_nand3_1.area_um2"]
+    own["library"]["cells"] = [cell for cell in own["library"]["cells"] if cell != "tm_nand3_1"]
+    rows["unbuilt:cell:tm_nand3_1"] = "taken out for this test"
     assert any("tm_nand3_1.area_um2" in problem for problem in pending.faults(rows, own, included, ROOT))
 
 

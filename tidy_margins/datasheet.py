@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import itertools
 import math
 import re
 import subprocess
@@ -22,9 +23,17 @@ SIM_MINUTES = 10
 
 AREA_TOLERANCE = 1e-3          # Liberty area against sites times row height, relative
 POWER_UNITS    = {"fW": 1e-3, "pW": 1.0, "nW": 1e3, "uW": 1e6, "mW": 1e9, "W": 1e12}
+TIME_UNITS     = {"ps": 1.0, "ns": 1e3, "us": 1e6}
+LOAD_UNITS     = {"ff": 1.0, "pf": 1e3}
+VOLTAGE_UNITS  = {"mv": 1e-3, "v": 1.0}
+UNIT           = re.compile(r"(\d+(?:\.\d*)?)\s*([A-Za-z]+)")
 FIGURE         = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 RUN_FOLDER     = re.compile(r"runs in (\S+)")
 ROW_MISSED     = re.compile(r"(?m)^row (\w+), missed")
+
+# Point of the Liberty tables shown for a logic cell
+SLEW_NS  = 0.1
+LOADS_PF = (0.004, 0.016, 0.064)
 
 DESIGN = {
     "tm_tiehi_1": "A PMOS pull-up drives L_HI. Its gate is held low by a diode-connected NMOS, "
@@ -48,7 +57,24 @@ DESIGN = {
                   "the charge. Each gate is contacted along a poly bar and wired in Metal1 to its rail, so no "
                   "gate charges through a channel. Two fingers, not one, keep each channel short enough to "
                   "charge within a small part of a 1 GHz cycle. The NMOS share is sized as in tm_decap_4.",
+    "tm_nand3_1": "Three thin-oxide NMOS (w = 0.74 um) in series pull Y low and three PMOS in parallel pull it "
+                  "high, all of l = 0.13 um. The PMOS of A is 0.56 um wide and those of B and C 0.15 um, because "
+                  "the monitor chains drive A and hold B and C, so their PMOS only add leakage and load on Y. "
+                  "The sizes come from the spare gate sizing study: of the sizes whose 6X chain draws no more "
+                  "energy than one built with sg13g2_nand3_1, ranked by leakage times internal energy, the first "
+                  "that stays within that bound once drawn and extracted. The drive of B and C is weaker than "
+                  "that of A.",
+    "tm_nor3_1":  "Three thin-oxide PMOS (w = 0.90 um) in series pull Y high and three NMOS in parallel pull it "
+                  "low, all of l = 0.13 um. The NMOS of A is 0.30 um wide and those of B and C 0.15 um, because "
+                  "the monitor chains drive A and hold B and C, so their NMOS only add leakage and load on Y. "
+                  "The sizes come from the spare gate sizing study: of the sizes whose 6X chain draws no more "
+                  "energy than one built with sg13g2_nor3_1, ranked by leakage times internal energy, the first "
+                  "that stays within that bound once drawn and extracted. The drive of B and C is weaker than "
+                  "that of A.",
 }
+
+# Input that drives the transistor of each stack nearest the output
+NEAREST_OUTPUT = {"tm_nand3_1": "A", "tm_nor3_1": "A"}
 
 # Frequencies of the decap_dc sweep, as named in its figures
 FREQUENCIES = [("1mhz", "1 MHz"), ("10mhz", "10 MHz"), ("100mhz", "100 MHz"), ("1ghz", "1 GHz"), ("10ghz", "10 GHz")]
@@ -99,12 +125,22 @@ def pick(values, names, source):
 
 def bench_figures(cell):
     """Testbench and the figures that describe the cell, or (None, []) for a cell with none yet."""
-    if cell.kind not in ("tie", "decap"):
+    if cell.kind not in ("tie", "decap", "logic"):
         return None, []
     if not cell.counterpart.startswith("sg13g2_"):
         raise DatasheetError(f"{cell.name} names no sg13g2_stdcell counterpart")
     short = cell.counterpart.removeprefix("sg13g2_")
     kit_cell = cell.counterpart
+    if cell.kind == "logic":
+        gate = re.sub(r"_\d+$", "", short)
+        return "spare_power", [
+            Figure(f"{cell.name}_leak_pw", f"Leakage power of {cell.name}, mean over the input states", "pW"),
+            Figure(f"{kit_cell}_leak_pw", f"Leakage power of {kit_cell}, mean over the input states", "pW"),
+            Figure(f"{gate}_leak_ratio", f"Leakage of {cell.name} over {kit_cell}", "ratio"),
+            Figure(f"{cell.name}_energy_fj", f"Internal energy of {cell.name} for a rising and a falling edge", "fJ"),
+            Figure(f"{kit_cell}_energy_fj", f"Internal energy of {kit_cell} for a rising and a falling edge", "fJ"),
+            Figure(f"{gate}_energy_ratio", f"Internal energy of {cell.name} over {kit_cell}", "ratio"),
+        ]
     if cell.kind == "decap":
         size = short.removeprefix("decap_")
         # tm_decap_4 is as wide as its counterpart, tm_decap_8 one site wider
@@ -211,6 +247,194 @@ def check_area(cell, area, source):
     return drawn
 
 
+@dataclass(frozen=True)
+class Tables:
+    """One cell of a Liberty file with the file's units."""
+    entry: liberty.Cell
+    source: str
+    ps: float                   # in one time unit
+    ff: float                   # in one capacitive load unit
+    fj: float                   # in one energy unit of the internal power tables
+
+
+def scale(text, units, source, attribute):
+    match = UNIT.fullmatch(text or "")
+    if not match or match[2].lower() not in units:
+        raise DatasheetError(f"{source}: {attribute} {text!r} is not one of {', '.join(units)}")
+    return float(match[1]) * units[match[2].lower()]
+
+
+def read_tables(path, name):
+    """Timing, internal power and pin capacitance of one cell from a Liberty file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+        group = liberty.parse(text)
+        entry = liberty.read_text(text).cell(name)
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error}") from None
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    load = group.complex_attribute("capacitive_load_unit")
+    if not load or len(load) != 2:
+        raise DatasheetError(f"{path}: no capacitive_load_unit")
+    ff = scale("".join(load), LOAD_UNITS, path, "capacitive_load_unit")
+    volts = scale(group.get("voltage_unit"), VOLTAGE_UNITS, path, "voltage_unit")
+    return Tables(entry, str(path), scale(group.get("time_unit"), TIME_UNITS, path, "time_unit"), ff, ff * volts ** 2)
+
+
+def liberty_pin(tables, name):
+    try:
+        return tables.entry.pin(name)
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{tables.source}: {error}") from None
+
+
+def arc_group(tables, output, pin, kind):
+    """The one timing or internal_power group of output from pin."""
+    groups = getattr(liberty_pin(tables, output), kind)
+    found = [group for group in groups if group.related_pin == pin]
+    where = f"{tables.source}: {tables.entry.name}/{output}"
+    if not found:
+        raise DatasheetError(f"{where} has no {kind.removesuffix('s')} group from {pin}")
+    if len(found) > 1:
+        raise DatasheetError(f"{where} has {len(found)} {kind.removesuffix('s')} groups from {pin}, "
+                             "and the datasheet reads one")
+    return found[0]
+
+
+def at_loads(tables, group, name, unit, where):
+    """Values of one table at SLEW_NS and each of LOADS_PF, in the unit given as a scale."""
+    table = group.tables.get(name)
+    if table is None:
+        raise DatasheetError(f"{tables.source}: {where} has no {name}")
+    slew = SLEW_NS * 1e3 / tables.ps
+    try:
+        return [unit * table.lookup(slew, load * 1e3 / tables.ff) for load in LOADS_PF]
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{tables.source}: {where} {name}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+def vectors(inputs):
+    """Every input vector in counting order, the first input the most significant bit."""
+    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def evaluate(text, levels, where):
+    try:
+        return liberty.evaluate(liberty.parse_function(text), levels)
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{where}: {error}") from None
+
+
+def truth_table(cell):
+    """[(input levels, output levels)] of every input vector."""
+    return [(levels, {pin: evaluate(cell.functions[pin], levels, f"{cell.name}/{pin}") for pin in cell.outputs})
+            for levels in vectors(cell.inputs)]
+
+
+def through_level(cell, pin, output):
+    """Level of the other inputs at which pin alone switches output."""
+    for level in (0, 1):
+        held = {other: level for other in cell.inputs if other != pin}
+        values = {evaluate(cell.functions[output], {**held, pin: edge}, cell.name) for edge in (0, 1)}
+        if len(values) == 2:
+            return level
+    raise DatasheetError(f"{cell.name}: no common level of the other inputs lets {pin} through to {output}")
+
+
+def state_vector(cell, state, source):
+    """Input levels, as a string of bits, of the one vector that a leakage state names."""
+    found = [levels for levels in vectors(cell.inputs) if evaluate(state, levels, f"{source}: state {state!r}")]
+    if len(found) != 1:
+        raise DatasheetError(f"{source}: leakage state {state!r} of {cell.name} names {len(found)} input vectors, "
+                             "not one")
+    return "".join(str(found[0][pin]) for pin in cell.inputs)
+
+
+def least_leaking(states):
+    """Position of the state with the least leakage; of equal ones, the first."""
+    if not states:
+        raise DatasheetError("no leakage states")
+    return min(range(len(states)), key=lambda position: states[position][1])
+
+
+def spoken(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def leakage_sentence(cell, corner_names, leakage, folder):
+    inputs = " ".join(cell.inputs)
+    picks = {}
+    for name in corner_names:
+        state = leakage[name][1][least_leaking(leakage[name][1])][0]
+        picks[name] = (state, state_vector(cell, state, f"{folder}/{library.NAME}_{name}.lib"))
+    if len(set(picks.values())) == 1:
+        state, bits = picks[corner_names[0]]
+        return (f"The least leakage is drawn with {inputs} at {bits} (state {state}) at every corner, "
+                f"and an unused {cell.name} has its inputs tied to that vector.")
+    return (f"The corners disagree on the least-leaking vector of {inputs}. It is "
+            + spoken([f"{bits} (state {state}) at {name}" for name, (state, bits) in picks.items()]) + ".")
+
+
+@dataclass(frozen=True)
+class LogicFigures:
+    typical: str
+    capacitance: dict           # input: (rise, fall) in fF at the typical corner
+    timing: dict                # corner: input: table: [ps at each load]
+    energy: dict                # corner: input: table: [fJ at each load]
+    max_capacitance: dict       # corner: pF
+
+
+def logic_figures(cell, corner_names, tables):
+    """Figures of a logic cell from the Liberty tables of each corner."""
+    if len(cell.outputs) != 1:
+        raise DatasheetError(f"{cell.name}: the datasheet reads logic cells with one output")
+    output = cell.outputs[0]
+    missing = [name for name in corner_names if name not in tables]
+    if missing:
+        raise DatasheetError(f"{cell.name}: no Liberty tables at {', '.join(missing)}")
+    typical = [name for name in corner_names if name.startswith("typ")]
+    if len(typical) != 1:
+        raise DatasheetError(f"{cell.name}: {len(typical)} typical corners among {', '.join(corner_names)}")
+
+    expected = truth_table(cell)
+    timing, energy, limit = {}, {}, {}
+    for name in corner_names:
+        view = tables[name]
+        pin = liberty_pin(view, output)
+        where = f"{view.source}: {cell.name}/{output}"
+        if pin.direction != "output" or not pin.function:
+            raise DatasheetError(f"{where} is not an output with a function")
+        if [evaluate(pin.function, levels, where) for levels, _ in expected] != [out[output] for _, out in expected]:
+            raise DatasheetError(f"{where}: function {pin.function!r} differs from {cell.functions[output]!r}")
+        if pin.max_capacitance is None:
+            raise DatasheetError(f"{where} has no max_capacitance")
+        limit[name] = pin.max_capacitance * view.ff / 1e3
+
+        timing[name], energy[name] = {}, {}
+        for source in cell.inputs:
+            if liberty_pin(view, source).direction != "input":
+                raise DatasheetError(f"{view.source}: {cell.name}/{source} is not an input")
+            arc = f"{cell.name}/{output} from {source}"
+            group = arc_group(view, output, source, "timings")
+            timing[name][source] = {kind: at_loads(view, group, kind, view.ps, arc) for kind in liberty.TIMING_TABLES}
+            group = arc_group(view, output, source, "internal_powers")
+            energy[name][source] = {kind: at_loads(view, group, kind, view.fj, arc) for kind in liberty.POWER_TABLES}
+
+    view, capacitance = tables[typical[0]], {}
+    for source in cell.inputs:
+        pin = liberty_pin(view, source)
+        if pin.rise_capacitance is None or pin.fall_capacitance is None:
+            raise DatasheetError(f"{view.source}: {cell.name}/{source} has no rise_capacitance or fall_capacitance")
+        capacitance[source] = (pin.rise_capacitance * view.ff, pin.fall_capacitance * view.ff)
+    return LogicFigures(typical[0], capacitance, timing, energy, limit)
+
+
 # ----------------------------------------------------------------------------
 # Specification rows
 # ----------------------------------------------------------------------------
@@ -246,9 +470,16 @@ def table(header, rows):
     return lines
 
 
-def render(cell, corner_names, leakage, bench, figures, values, specs, config=CONFIG, folder=LIBERTY, missed=None):
+def load_rows(values, inputs, kinds):
+    """Rows of input, load and the value of each table at that load."""
+    return [[pin, f"{load:g}"] + [number(values[pin][kind][position]) for kind in kinds]
+            for pin in inputs for position, load in enumerate(LOADS_PF)]
+
+
+def render(cell, corner_names, leakage, bench, figures, values, specs, config=CONFIG, folder=LIBERTY, missed=None,
+           tables=None):
     """Datasheet text. leakage: {corner: (area, [(state, pW)])}, values: {corner: {figure: value}},
-    missed: {corner: [rows that signoff reported missed]}."""
+    missed: {corner: [rows that signoff reported missed]}, tables: {corner: Tables} of a logic cell."""
     missing = [name for name in corner_names if name not in leakage]
     if missing:
         raise DatasheetError(f"{cell.name}: no leakage at {', '.join(missing)}")
@@ -264,10 +495,20 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
         for name in corner_names:
             wanted = [figure.name for figure in figures] + [figure for _, figure in sweep]
             pick(values.get(name, {}), wanted, f"{bench} at {name}")
+    logic = cell.kind == "logic"
+    if logic:
+        characterised = logic_figures(cell, corner_names, tables or {})
+        least = leakage_sentence(cell, corner_names, leakage, folder)
 
+    design = DESIGN.get(cell.name, "")
+    if logic:
+        output = cell.outputs[0]
+        if cell.name not in NEAREST_OUTPUT:
+            raise DatasheetError(f"{cell.name}: no input is named to drive the transistors nearest {output}")
+        design += f" In each stack, input {NEAREST_OUTPUT[cell.name]} drives the transistor nearest {output}."
     lines = [f"# {cell.name}", ""]
     lines += [f"{cell.name} is a cell of the {library.NAME.replace('_', '-')} library for IHP SG13G2 at 1.2 V "
-              f"({cell.description}, LEF class {cell.lef_class}). " + DESIGN.get(cell.name, ""), ""]
+              f"({cell.description}, LEF class {cell.lef_class}). " + design, ""]
 
     section = 0
 
@@ -284,6 +525,12 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
         lines += [f"The output {output} is held at a constant logic {level} while the cell is powered "
                   f"(Liberty function \"{level}\"). Its level is given below.", ""]
         lines += table([output], [[level]])
+    elif logic:
+        lines += [f"The output {output} follows the Liberty function \"{cell.functions[output]}\". "
+                  "Its level for every input vector is given below.", ""]
+        lines += table(cell.inputs + cell.outputs,
+                       [[str(levels[pin]) for pin in cell.inputs] + [str(out[pin]) for pin in cell.outputs]
+                        for levels, out in truth_table(cell)])
     elif cell.functions:
         raise DatasheetError(f"{cell.name}: the datasheet has no truth table for a {cell.kind} cell yet")
     else:
@@ -295,9 +542,14 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
     lines += [f"The pins of {cell.name} are listed below in port order.", ""]
     rows = []
     for pin, direction in cell.pins.items():
-        use = PIN_USE.get(pin) or (f"constant {cell.functions[pin]}" if pin in cell.functions else "signal")
+        use = PIN_USE.get(pin) or (f"constant {cell.functions[pin]}" if cell.kind == "tie" and pin in cell.functions
+                                   else "signal")
         rows.append([pin, direction.lower(), use])
     lines += table(["Pin", "Direction", "Use"], rows) + [""]
+    if logic:
+        lines += [f"The capacitance of each input at {characterised.typical} is given below, in fF.", ""]
+        lines += table(["Pin", "Rise", "Fall"], [[pin, number(rise), number(fall)]
+                                                 for pin, (rise, fall) in characterised.capacitance.items()]) + [""]
 
     # Size
     heading("Size")
@@ -315,6 +567,31 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
     if all(power == 0 for name in corner_names for _, power in leakage[name][1]):
         lines += ["Magic's extraction adds no NWell-to-substrate junction, so the leakage of "
                   f"{cell.name} reads zero here and leaves out the junction leakage of its NWell.", ""]
+    if logic:
+        lines += [least, ""]
+
+    # Timing and energy
+    if logic:
+        loads = spoken([f"{load:g}" for load in LOADS_PF])
+        heading("Timing")
+        lines += [f"Delay and transition of {output} are interpolated in the Liberty tables of each input at an "
+                  f"input slew of {SLEW_NS:g} ns and loads of {loads} pF.", ""]
+        for name in corner_names:
+            lines += [f"Delay and transition at {name} are given below, in ps.", ""]
+            rows = load_rows(characterised.timing[name], cell.inputs, liberty.TIMING_TABLES)
+            lines += table(["Input", "Load (pF)", "Rise delay", "Fall delay", "Rise transition", "Fall transition"],
+                           rows) + [""]
+        lines += [f"The largest load on {output} (max_capacitance) is given below for each corner, in pF.", ""]
+        lines += table(["Pin"] + list(corner_names),
+                       [[output] + [number(characterised.max_capacitance[name]) for name in corner_names]]) + [""]
+
+        heading("Energy")
+        lines += [f"Internal energy is interpolated in the rise_power and fall_power tables of each input at the "
+                  f"same slew and loads. Rise and fall name the edge of {output}.", ""]
+        for name in corner_names:
+            lines += [f"Internal energy at {name} is given below, in fJ.", ""]
+            rows = load_rows(characterised.energy[name], cell.inputs, liberty.POWER_TABLES)
+            lines += table(["Input", "Load (pF)", "Rise", "Fall"], rows) + [""]
 
     # Capacitance against frequency
     if sweep:
@@ -329,7 +606,16 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
 
     # Testbench
     heading("Testbench figures")
-    if bench and cell.kind == "decap":
+    if bench and logic:
+        first, others = cell.inputs[0], spoken(cell.inputs[1:])
+        lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each gate on its own supply. "
+                  "For the leakage it holds one copy of each gate in each input state and reads the DC operating "
+                  "point. For the internal energy one more copy has its input "
+                  f"{first} rise and fall with a 100 ps edge into 10 fF, while {others} are held at "
+                  f"{through_level(cell, first, output)}, the level that lets {first} through. The energy is the "
+                  "supply's, less the leakage and less the CV2 of the load. The figures of the testbench are "
+                  "given below.", ""]
+    elif bench and cell.kind == "decap":
         lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply. "
                   "It reads the leakage from the DC operating point and the capacitance from an AC run. "
                   "Its figures are given below.", ""]
@@ -361,7 +647,7 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
     # Runs
     heading("Runs")
     lines += ["The figures above were made by the runs below, one for each corner.", ""]
-    header = ["Corner", "Leakage"] + (["Testbench"] if bench else [])
+    header = ["Corner", "Liberty" if logic else "Leakage"] + (["Testbench"] if bench else [])
     rows = []
     for name in corner_names:
         row = [name, f"{folder}/{library.NAME}_{name}.lib, from `python3 -m tidy_margins.characterise --corner {name}`"]
@@ -381,16 +667,18 @@ def build(names, out, config=CONFIG, folder=LIBERTY, limits=corners.LIMITS, root
     specs = spec_rows(limits)
     runs, written = {}, []
     for name in names:
+        # Spare gates are drawn before they join the cell table
         cell = library.cell(name)
-        leakage = {corner: read_leakage(Path(root, folder, f"{library.NAME}_{corner}.lib"), name)
-                   for corner in corner_names}
+        paths = {corner: Path(root, folder, f"{library.NAME}_{corner}.lib") for corner in corner_names}
+        leakage = {corner: read_leakage(path, name) for corner, path in paths.items()}
+        tables = {corner: read_tables(path, name) for corner, path in paths.items()} if cell.kind == "logic" else None
         bench, figures = bench_figures(cell)
         values, missed = {}, {}
         for corner in corner_names if bench else []:
             if (bench, corner) not in runs:
                 runs[bench, corner] = run(config, bench, corner, root)
             values[corner], missed[corner] = runs[bench, corner]
-        text = render(cell, corner_names, leakage, bench, figures, values, specs, config, folder, missed)
+        text = render(cell, corner_names, leakage, bench, figures, values, specs, config, folder, missed, tables)
         path = Path(out, f"{name}.md")
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

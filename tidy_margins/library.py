@@ -61,6 +61,16 @@ CELLS = {
     "tm_decap_8": Cell(
         "tm_decap_8", 8, "CORE SPACER", "supply decoupling",
         {"VDD": "INOUT", "VSS": "INOUT"}, counterpart="sg13g2_decap_8", kind="decap"),
+
+    # Pin A drives the transistor of each stack nearest Y
+    "tm_nand3_1": Cell(
+        "tm_nand3_1", 5, "CORE", "spare 3-input NAND",
+        {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
+        {"Y": "!(A&B&C)"}, "sg13g2_nand3_1"),
+    "tm_nor3_1": Cell(
+        "tm_nor3_1", 5, "CORE", "spare 3-input NOR",
+        {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
+        {"Y": "!(A|B|C)"}, "sg13g2_nor3_1"),
 }
 
 # ----------------------------------------------------------------------------
@@ -68,8 +78,6 @@ CELLS = {
 # ----------------------------------------------------------------------------
 
 PLANNED = {
-    "tm_nand3_1":   "spare gates wait for the sizing study",
-    "tm_nor3_1":    "spare gates wait for the sizing study",
     "tm_antenna_1": "drawn after the central cells are proven in the routed monitor block",
     "tm_fill_1":    "drawn after the central cells are proven in the routed monitor block",
     "tm_fill_2":    "drawn after the central cells are proven in the routed monitor block",

@@ -75,6 +75,11 @@ def arc_delays(pin, cell):
                 raise VerilogError(f"{cell}/{pin.name}: arc from {timing.related_pin} has no {name}")
             if table.index_2 is None:
                 raise VerilogError(f"{cell}/{pin.name}: {name} from {timing.related_pin} is not a slew by load table")
+            # Outside a table the nearest entry is its edge, which says nothing of the stated point
+            for index, value, unit in ((table.index_1, SLEW_NS, "ns"), (table.index_2, LOAD_PF, "pF")):
+                if not index[0] <= value <= index[-1]:
+                    raise VerilogError(f"{cell}/{pin.name}: {name} from {timing.related_pin} spans {index[0]:g} to "
+                                       f"{index[-1]:g} {unit}, which leaves out {value:g} {unit}")
             row, column = table.nearest(SLEW_NS, LOAD_PF)
             point.append((table[row, column], table.index_1[row], table.index_2[column]))
         rise, fall = point
@@ -133,7 +138,7 @@ def module(cell, source):
         lines.append(f"// Delays are the cell_rise and cell_fall entries at {slew:g} ns input slew and {load:g} pF load.")
     lines += [
         "",
-        "`timescale 1ns/10ps",
+        "`timescale 1ns/1ps",
         "`celldefine",
         f"module {cell.name} ({', '.join(ports)});" if ports else f"module {cell.name};",
     ]
@@ -149,8 +154,19 @@ def module(cell, source):
     return "\n".join(lines) + "\n"
 
 
+def check_units(library_path):
+    """The delays are written in ns against loads in pF, as the Liberty must give them."""
+    group = liberty.parse(Path(library_path).read_text())
+    time = (group.get("time_unit") or "").replace(" ", "")
+    load = [part.strip().lower() for part in group.complex_attribute("capacitive_load_unit") or []]
+    if time != "1ns" or load not in (["1", "pf"], ["1.0", "pf"]):
+        raise VerilogError(f"{library_path}: time_unit {time or 'missing'} and capacitive_load_unit "
+                           f"{','.join(load) or 'missing'}, where the models need 1ns and 1,pf")
+
+
 def write(library_path, out):
     view = liberty.read(library_path)
+    check_units(library_path)
     folder = Path(out)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

@@ -4,7 +4,7 @@
 
 // Made from tidy_margins_typ_1p20V_25C.lib.
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module tm_tielo_1 (L_LO);
 

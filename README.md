@@ -26,8 +26,8 @@ measured by `signoff run signoff/tidy_margins.toml` (lvs, figure CELL.area_um2).
 | tm_tielo_1 | constant 0 (L_LO) | 3 | 1.44 | CORE TIELOW | sg13g2_tielo (1.92 um) | drawn, passes every cell-level check |
 | tm_decap_4 | supply decoupling | 4 | 1.92 | CORE SPACER | sg13g2_decap_4 (1.92 um) | drawn, passes every cell-level check |
 | tm_decap_8 | supply decoupling | 8 | 3.84 | CORE SPACER | sg13g2_decap_8 (3.36 um) | drawn, passes every cell-level check |
-| tm_nand3_1 | spare 3-input NAND | 5 | 2.40 | CORE | sg13g2_nand3_1 | not drawn yet |
-| tm_nor3_1 | spare 3-input NOR | 5 | 2.40 | CORE | sg13g2_nor3_1 | not drawn yet |
+| tm_nand3_1 | spare 3-input NAND | 5 | 2.40 | CORE | sg13g2_nand3_1 (2.40 um) | drawn, passes every cell-level check |
+| tm_nor3_1 | spare 3-input NOR | 5 | 2.40 | CORE | sg13g2_nor3_1 (2.40 um) | drawn, passes every cell-level check but the leakage row |
 | tm_antenna_1 | antenna diode | 2 | 0.96 | CORE ANTENNACELL | sg13g2_antennanp | not drawn yet |
 | tm_fill_1 to _8 | row fill | 1 to 8 | 0.48 to 3.84 | CORE SPACER | sg13g2_fill_1 to _8 | not drawn yet |
 
@@ -67,6 +67,29 @@ tm_decap_8 is per um of width, because it is one site wider than sg13g2_decap_8.
 | tm_decap_4 | 22.36 | 18.02 | 1.241 | 0.9458 |
 | tm_decap_8 | 55.78 | 35.71 | 1.367 | 0.9304 |
 
+The spare gates are static CMOS gates sized by the study of `doc/spare_sizing.md`
+(`make sizing`). Input A drives the transistor of each series stack nearest Y, and
+the parallel transistors of B and C are narrower than that of A, because the monitor
+chains drive A and hold B and C. Every size of the study must keep a chain of three
+6X modules at or below the energy of the same chain built with the kit's gate, at
+typ and slow, before and after extraction. Their Liberty holds NLDM delay, slew and
+internal power tables on 9 by 9 axes at the three corners (section 6).
+
+The spare gates against their kit counterparts are given in the following table,
+from bench spare_power of `signoff run signoff/tidy_margins.toml` at typ_1p20V_25C
+(`signoff sim signoff/tidy_margins.toml spare_power --corner typ_1p20V_25C`).
+Leakage is the mean over the eight input states, and energy the internal energy of
+one rising and one falling output edge from A into 10 fF.
+
+| Cell | Leakage (pW) | Kit leakage (pW) | Ratio (limit 0.5, stretch 0.2) | Energy (fJ) | Kit energy (fJ) | Ratio (limit 1.0, stretch 0.5) |
+|---|---|---|---|---|---|---|
+| tm_nand3_1 | 17.45 | 55.84 | 0.3126 | 3.491 | 5.984 | 0.5834 |
+| tm_nor3_1 | 34.92 | 48.16 | 0.7250 | 3.391 | 8.494 | 0.3992 |
+
+The NOR3 misses the specification's leakage row. Every NOR3 size whose chain draws
+no more energy than one built with sg13g2_nor3_1 leaks at least 0.61 of it on the
+schematic, so the row stands in `signoff/pending` (design review record, S2).
+
 ## 2. Sign-off
 
 Sign-off is the installed command `signoff`, a tool that this project needs and
@@ -87,6 +110,10 @@ tools on the path (signoff, ngspice, Magic, Netgen, KLayout, OpenSTA, Yosys):
 | `make` | builds every view into `build/`: layouts, LEF, extraction, Liberty at three corners, Verilog, datasheets |
 | `make check` | the above, then the unit tests, then `signoff run signoff/tidy_margins.toml` whole, then prints the pending list |
 
+`make sizing` runs the spare gate sizing study and is
+not part of `make check`. The sweep behind `doc/sizing/` took 36 minutes with
+`--jobs 4`.
+
 `make check` is the test command that CI runs (`.ci/run`, which first installs the
 Python packages klayout and pytest). `make views` copies the built LEF, Liberty,
 Verilog and datasheets to their committed places, and signoff's `rebuilt` check
@@ -106,10 +133,51 @@ The repository is laid out as follows.
 
 | Path | Holds |
 |---|---|
-| `tidy_margins/` | kit reader, scan of the kit cells' side edges, frame, PCells, LEF writer, characteriser, Verilog and datasheet writers, pending-list test |
+| `tidy_margins/` | kit reader, scan of the kit cells' side edges, frame, PCells, spare gate layout, LEF writer, characteriser, sizing study, Verilog and datasheet writers, pending-list test |
 | `cells/CELL/` | generator `CELL.py`, schematic `CELL.cdl`, committed `CELL.lef` and `CELL.v` |
 | `lib/` | committed Liberty, `tidy_margins_CORNER.lib` |
 | `benches/` | SPICE testbenches run by signoff |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted faults |
-| `doc/` | datasheets and the design review record |
+| `doc/` | datasheets, the design review record, the sizing study and its data (`doc/sizing/`) |
+
+## 6. Characterisation
+
+Liberty is written by `python3 -m tidy_margins.characterise` from ngspice runs on the
+netlists that `signoff extract` writes, at each corner of the locked limits. Every
+worker runs one ngspice process with one thread in its own folder under
+`build/characterise/CORNER/`, and steps through its points with `alterparam` and
+`reset`, so the models are loaded once. Leakage is the power drawn from VDD in every
+input state with the outputs open.
+
+A logic cell has an arc from every input to every output that its function depends
+on. The side states of an arc are the levels of the other inputs under which the
+output follows or inverts that input, and the timing sense follows from them. Where
+there are several, each is simulated at the middle point of the table (0.17 ns,
+0.016 pF), and the slowest rising and the slowest falling output are characterised
+over the whole table, a tie keeping the first. The arc is written without `when`.
+
+The tables of every arc share the axes given in the following table. Neighbouring
+points are at most a factor of 2 apart from 18.6 ps to 600 ps and from 1 fF to 32 fF.
+
+| Axis | Points |
+|---|---|
+| input slew (ns) | 0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 1.25, 2.5074 |
+| output load (pF) | 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.07, 0.15, 0.3 |
+
+Each edge starts from the operating point and is driven by a straight ramp whose 20%
+to 80% time is the slew, so the full ramp lasts slew/0.6. Delays are taken from 50%
+in to 50% out and slews from 20% to 80%. The simulated window is the ramp plus 0.5 ns
+plus 80 ns per pF of load. An output that has not come within 1% of VDD of its rail
+by the end is simulated again in a window four times as long, up to three times. The
+quantities of a logic cell are defined in the following table.
+
+| Quantity | Definition |
+|---|---|
+| rise_power, fall_power (pJ) | energy drawn from VDD over the window of that output edge, less the leakage over the window, less C times VDD times the output swing on a rising edge |
+| rise_capacitance, fall_capacitance (pF) | charge drawn from the input source over its swing, divided by VDD, at the middle point of the table |
+| capacitance (pF) | mean of the rise and fall capacitance |
+| max_capacitance (pF) | greatest load at which the slowest output slew of any arc, at 2.5074 ns input slew, stays within default_max_transition (2.5074 ns) |
+
+A missing or unparsed measurement, a crossing out of order, a delay or slew that falls
+as the load grows, or an input that draws no charge stops the run with an error.
