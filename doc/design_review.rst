@@ -374,3 +374,8 @@ for both gates and the seven kit cells of the chains. The kit cells hold 12 arcs
 at the same rate the whole step is expected near 9 min, about 1 min over its row;
 it is measured when the kit cells are characterised in step 5.
 
+The whole of ``.ci/run`` on a clean clone took 9 min 41 s with ``taskset -c 0,1``
+after step 3 (``make check`` 578 s, of which the unit tests took 74 s), against
+the 60 minute budget. The monitor block and the chain
+study are not built yet.
+
