@@ -302,3 +302,44 @@ def test_crossings_out_of_order_fail(tmp_path, monkeypatch):
 def test_missing_crossing_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="tc_stuck_inverter A to Y"):
         measure_one(STUCK, 0.1, 0.01, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# max_capacitance against a second simulation
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["tm_nand3_1", "tm_nor3_1"])
+def test_max_capacitance_gives_max_transition_at_slow(name, tmp_path):
+    """At its max_capacitance and the largest input slew, the slowest edge of Y is the library's max_transition."""
+    from tidy_margins.characterise import spice
+    from tests.conftest import locked_corner
+
+    corner = locked_corner("ss")
+    library_ = liberty.read(ROOT / "build" / "lib" / f"tidy_margins_{corner.name}.lib")
+    load = library_.cell(name).pin("Y").max_capacitance
+    side = 1 if name == "tm_nand3_1" else 0
+    ramp = arcs.MAX_TRANSITION / arcs.RAMP_SHARE
+    low, high = 0.2 * corner.vdd, 0.8 * corner.vdd
+
+    # one copy per input, each edge from its operating point a period apart
+    circuit, control, names = ["vdd supply 0 {vdd}", f"vside side 0 {side * corner.vdd:g}"], ["tran 0.01n 60n"], []
+    for pin in "ABC":
+        rest, active = side * corner.vdd, (1 - side) * corner.vdd
+        circuit.append(f"v{pin} in_{pin} 0 pwl(0 {rest:g} 1n {rest:g} {1 + ramp:g}n {active:g} "
+                       f"30n {active:g} {30 + ramp:g}n {rest:g})")
+        nodes = {other: "side" for other in "ABC"}
+        nodes.update({pin: f"in_{pin}", "Y": f"y_{pin}", "VDD": "supply", "VSS": "0"})
+        ports = spice.subckt_ports(extracted(name), name)
+        circuit.append(f"x{pin} {' '.join(nodes[port] for port in ports)} {name}")
+        circuit.append(f"c{pin} y_{pin} 0 {load}p")
+        first_edge, second_edge = ("rise", "fall") if side else ("fall", "rise")
+        for direction, start in ((first_edge, 0.5), (second_edge, 29.5)):
+            measure = f"{pin.lower()}_{direction}"
+            first, second = (low, high) if direction == "rise" else (high, low)
+            control.append(f"meas tran {measure} trig v(y_{pin}) val={first:g} td={start}n {direction}=1 "
+                           f"targ v(y_{pin}) val={second:g} td={start}n {direction}=1")
+            control.append(f"print {measure} >> {spice.RESULTS}")
+            names.append(measure)
+    values = spice.run(tmp_path, f"{name} at max_capacitance", corner, [extracted(name)], circuit, control, names)
+    slowest = max(values.values()) * 1e9
+    assert slowest == pytest.approx(arcs.MAX_TRANSITION, rel=0.05)
