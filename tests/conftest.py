@@ -36,3 +36,13 @@ def locked_corner(process):
     found = [corner for corner in corners.load() if corner.process == process]
     assert len(found) == 1, f"the locked limits hold {len(found)} corners at {process}"
     return found[0]
+
+
+def deck_figures(deck, folder, includes, corner):
+    """Every figure that a testbench deck prints, run as signoff runs it: models, the cells, then the deck."""
+    from tidy_margins.characterise import spice
+    body = []
+    for line in Path(deck).read_text().splitlines()[1:]:
+        body.append(f"{line} >> {spice.RESULTS}" if line.startswith("print ") else line)
+    names = [word for line in body if line.startswith("print ") for word in line.split()[1:-2]]
+    return spice.run(folder, f"{Path(deck).stem} bench", corner, includes, body, [], names)

@@ -12,7 +12,7 @@ import pytest
 from tidy_margins import datasheet, kit, library, neighbours
 from tidy_margins.characterise import spice
 from tidy_margins.characterise.liberty import read_text
-from tests.conftest import ROOT, agree, extracted, locked_corner
+from tests.conftest import ROOT, agree, deck_figures, extracted, locked_corner
 
 LAYOUTS   = ROOT / "build" / "gds"
 LIBERTY   = ROOT / "build" / "lib"
@@ -142,13 +142,9 @@ def schematic_devices(path):
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     """The figures of the decap_dc deck itself, at the typical corner."""
-    body = []
-    for line in BENCH.read_text().splitlines()[1:]:
-        body.append(f"{line} >> {spice.RESULTS}" if line.startswith("print ") else line)
-    names = [word for line in body if line.startswith("print ") for word in line.split()[1:-2]]
     folder = tmp_path_factory.mktemp("decap_dc_bench")
     netlists = [extracted(name) for name in OWN + KIT]
-    return spice.run(folder, "decap_dc bench", locked_corner("tt"), netlists, body, [], names)
+    return deck_figures(BENCH, folder, netlists, locked_corner("tt"))
 
 
 @pytest.fixture(scope="module")

@@ -2,33 +2,17 @@
 # test_spare_power.py    spare gate leakage and energy testbench
 # ============================================================================
 
-import os
-import re
-import subprocess
-
 import pytest
 
-from tests.conftest import ROOT, locked_corner
-from tidy_margins.characterise import corners
+from tests.conftest import ROOT, deck_figures, locked_corner
+from tidy_margins.characterise import CharacteriseError
 
 DECK = ROOT / "benches" / "spare_power.sp"
 IDEAL = ROOT / "tests" / "cases" / "sizing" / "ideal_gates.sp"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
-def simulate(folder, cells, deck=DECK):
-    """The testbench as signoff runs it: models, the cells' netlists, then the deck after its title."""
-    corner = locked_corner("tt")
-    title, body = deck.read_text().split("\n", 1)
-    lines = [title, *corners.model_lines(corner), f".include {cells}", body, ".end"]
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    assert not re.search(r"^\s*error", done.stdout + done.stderr, re.IGNORECASE | re.MULTILINE)
-    return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+def simulate(folder, cells):
+    return deck_figures(DECK, folder, [cells], locked_corner("tt"))
 
 
 # ----------------------------------------------------------------------------
@@ -56,7 +40,7 @@ def test_energy_and_leakage_of_switch_gates(tmp_path):
 def test_missing_cell_fails(tmp_path):
     empty = tmp_path / "none.sp"
     empty.write_text("* no cells\n")
-    with pytest.raises(AssertionError):
+    with pytest.raises(CharacteriseError):
         simulate(tmp_path, empty)
 
 
