@@ -5,15 +5,16 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/tidy_margins.toml
+MONITOR := signoff/monitor.toml
 CELLS   := $(shell $(PYTHON) -c "from tidy_margins.library import CELLS; print(*CELLS)")
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 # Each step prints its start time, so the CI log gives the time of every step
 STAMP = @echo "==== $@ $$(date +%T)"
 
-.PHONY: all gds lef extract lib verilog datasheets monitor block views sizing unit signoff pending check clean
+.PHONY: all gds lef extract lib verilog datasheets monitor block schematic monitor-extract chains views sizing unit signoff pending check clean
 
-all: datasheets block
+all: datasheets block monitor-extract
 
 # ----------------------------------------------------------------------------
 # Layout and abstracts
@@ -81,6 +82,25 @@ block: lef monitor
 	  "TIEHI_CELL_AND_PORT=tm_tiehi_1 L_HI" "TIELO_CELL_AND_PORT=tm_tielo_1 L_LO"
 	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds build/block/
 
+# Reads the routed block that make block leaves, so a fault copy can route again first
+schematic:
+	$(STAMP)
+	$(PYTHON) -m tidy_margins.monitor.schematic --out build/monitor/monitor.cdl
+
+# The extracted block, for the unit tests and make chains
+monitor-extract: schematic
+	$(STAMP)
+	$(SIGNOFF) extract $(MONITOR) monitor
+
+# ----------------------------------------------------------------------------
+# Chain study outside signoff, not part of check
+# ----------------------------------------------------------------------------
+
+chains: monitor-extract
+	$(STAMP)
+	$(PYTHON) -m tidy_margins.monitor.study --netlist build/extracted/monitor.spice --out build/chains \
+	  $(foreach corner,$(CORNERS),--corner $(corner))
+
 # ----------------------------------------------------------------------------
 # Spare gate sizing study, not part of check
 # ----------------------------------------------------------------------------
@@ -114,6 +134,8 @@ unit:
 signoff:
 	$(STAMP)
 	$(SIGNOFF) run $(CONFIG)
+	@echo "==== signoff monitor $$(date +%T)"
+	$(SIGNOFF) run $(MONITOR)
 
 pending:
 	@echo "---- signoff/pending ----"

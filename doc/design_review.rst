@@ -138,7 +138,7 @@ The findings of the first round are listed in the following table.
 
 The second round read the plan and the specification again, and a third worked the
 chain study through concrete cases. The cases that held are listed in the following
-table. D14, D16 and D17 belong to the chain study and are entered with it.
+table. D14 belongs to the chain prediction and is entered with it.
 
 .. list-table::
    :header-rows: 1
@@ -158,8 +158,11 @@ table. D14, D16 and D17 belong to the chain study and are entered with it.
      - Logic instances and their connections are written into the block schematic
        from ``block/monitor.v``. Only the physical cells, which have no signal
        pins, and antenna diodes added by the router come from the database.
-     - Step 4: a fault that swaps two inputs of one chain stage must fail block
-       LVS. Listed as ``unbuilt:case:monitor_lvs_schematic`` until then.
+     - Step 5: ``tidy_margins/monitor/schematic.py`` writes the schematic, and
+       the ``[[fault]]`` with ``tests/faults/nand3_pin_swap.patch``, which swaps
+       A and B of ``tm_nand3_1x_m20_dut`` before routing, is caught by ``lvs`` of
+       ``signoff run signoff/monitor.toml``. ``tests/test_monitor_schematic.py``
+       holds the schematic to ``block/monitor.v`` on the routed block.
    * - D13
      - Four kit NAND3 modules driven on C, the bottom of the stack, draw 0.392 nA
        at DC but 37.7 nA 5 ns and 3.72 nA 50 ns after the input falls, so a
@@ -171,7 +174,30 @@ table. D14, D16 and D17 belong to the chain study and are entered with it.
        DC figure.
      - ``tests/test_sizing.py``: the operating-point leakage of a NAND3 with all
        inputs high agrees within 2% with the supply current averaged from 200 ns
-       to 400 ns after its input rose. Step 5: the chain bench.
+       to 400 ns after its input rose. Step 5: bench ``chains`` reads leakage
+       from an operating point seeded with ``.nodeset``, and
+       ``tests/test_monitor_stack.py`` runs four kit NAND3 modules driven on C,
+       whose supply current 5 ns after the edge is 55 times the operating point
+       that the study reports, and driven on A, where the two agree.
+   * - D16
+     - Both chain sets and the inverter chains come to about 631 ns simulated over
+       three corners, about 36 core-minutes at 3.4 s per simulated ns, over the
+       20 min row of the monitor run on 2 cores.
+     - high
+     - Each edge's run ends 0.5 ns after the output crosses, from a seeded
+       operating point, and each chain is simulated in segments of eight modules
+       that overlap by one, each driven by the previous segment's waveform.
+     - Section 9: the 2-core CI times, and ``tests/test_monitor_segments.py``
+       (segments against the whole ``inv_1x`` chain at typ_1p20V_25C).
+   * - D17
+     - Cells that the tm set shares with the kit set draw most of a chain's
+       leakage, so even a device with none could not meet the stretch of 0.5.
+     - low
+     - The devices under test and their ties have a supply of their own in each
+       chain deck, and the locked leakage ratio is read on it.
+     - Rows ``nand3_chain_leakage_ratio`` and ``nor3_chain_leakage_ratio`` of
+       ``signoff run signoff/monitor.toml``, and ``tests/test_monitor_study.py``
+       (the ratio is taken on the own supply, not the whole chain).
    * - D15
      - The sizing rule picks a NAND3 of 0.15 um by 0.15 um at 0.13 um, which draws
        1.37 times the kit's energy per pulse in three 6X modules, because its slow
@@ -493,3 +519,128 @@ the flow, detailed routing took 132 s and global routing 83 s. signoff's routed
 check took 214 s of its run. An earlier clean run of the same step, before the kit's
 decks were added to the unit tests, took 15 min 9 s in all (detailed routing 96 s)
 and wrote the same routed database, to its checksum.
+
+
+9. Step 5 results, first part
+=============================
+
+The routed monitor block was signed off as one cell by ``signoff/monitor.toml``, and
+every chain was simulated on its extracted netlist at the three corners by bench
+``chains`` in step 5. The runs that cover each part are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - Run
+   * - Block layout in the kit's DRC deck, LVS against a schematic whose logic
+       comes from ``block/monitor.v``, extraction
+     - ``drc``, ``lvs`` and ``pex`` of ``signoff run signoff/monitor.toml`` in
+       ``.ci/run``
+   * - Pin swap made by the flow (R1)
+     - ``[[fault]]`` with ``tests/faults/nand3_pin_swap.patch``, caught by ``lvs``
+   * - Schematic writer
+     - ``tests/test_monitor_schematic.py``: garbled netlists and instance lists,
+       the physical cells kept and a flow-added buffer left out, the routed block
+   * - Split of the flat netlist by chain
+     - ``tests/test_monitor_study.py``: a two-chain case holds exactly each
+       chain's devices, grounds the coupling to the other chain, leaves the decap
+       out, and feeds exactly the devices under test and the tie from the own
+       supply; garbled netlists, a failing ngspice run
+   * - Segments
+     - ``tests/test_monitor_segments.py``: the plan, every device to one
+       instance, each module and tie counted once, the replayed waveform within
+       0.2% of VDD, and the segmented ``inv_1x`` chain against the whole chain
+       at typ_1p20V_25C (delays within 0.06%, energy within 0.22%)
+   * - Leakage per chain against Liberty
+     - ``tests/test_monitor_figures.py``: the kit NOR3 1X chain with its input
+       high leaks 0.889 of the sum of the kit's Liberty leakage of its cells in
+       their states at typ_1p20V_25C (band 0.8 to 1.2)
+   * - Energy per pulse against switched capacitance
+     - ``tests/test_monitor_figures.py``: the ``inv_1x`` chain draws 1.50 times
+       the wire and Liberty pin capacitance of its toggled nets times VDD squared
+       (band 1.2 to 1.8, drain junctions and crowbar current left out of the hand
+       figure)
+   * - Leakage from the operating point, not the transient (D13)
+     - ``tests/test_monitor_stack.py``
+   * - Leakage and energy ratios against the kit
+     - rows of bench ``chains`` at every corner
+
+The figures of bench ``chains`` that the locked rows bind are given in the following
+table, from the run of ``signoff run signoff/monitor.toml`` in the 2-core CI run
+below. Each ratio is the tm chain over the kit chain of the same load, the greatest
+over loads (and input levels for leakage), and ``signoff/pending`` holds the rows
+that miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (limit 1.0)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - ``nand3_leak_ratio``
+     - 0.9087
+     - 0.9663
+     - 0.9225
+   * - ``nor3_leak_ratio``
+     - 1.303
+     - 0.4800
+     - 1.499
+   * - ``nand3_energy_ratio``
+     - 0.9710
+     - 0.9546
+     - 1.002
+   * - ``nor3_energy_ratio``
+     - 0.9822
+     - 0.9567
+     - 1.040
+
+The cases that the chain study found in the plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the chain input high, ``tm_nor3_1`` draws 2,668 pA from the own supply
+       of the 1X chain against 2,048 pA for ``sg13g2_nor3_1`` at typ_1p20V_25C
+       (4,011 pA against 2,676 pA at fast_1p32V_m40C). The tm gate puts A next
+       to Y, so with A high its conducting PMOS B and C keep VDD across their gate
+       oxide, and their gate current flows from the own supply into the tie. The
+       kit gate puts A at VDD, where its conducting PMOS sit near 0 V, and its
+       remaining gate current enters from the chain net, on the shared supply.
+       The cell-level ``spare_power`` figure, mean over eight states with the
+       inputs driven by ideal sources, does not show this.
+     - high
+     - None in this step. A NOR3 with A at VDD must go through the sizing study
+       and its chain energy bound again, and be drawn again. Row
+       ``nor3_chain_leakage_ratio`` stands in ``signoff/pending``.
+     - Bench ``chains``, row ``nor3_chain_leakage_ratio``.
+   * - C2
+     - The sizing rule of D15 holds three 6X modules to the kit chain's energy at
+       typ and slow only. At fast_1p32V_m40C the 6X chains draw 1.002 (NAND3)
+       and 1.040 (NOR3) times the kit's energy per pulse.
+     - high
+     - None yet. The sizing study must add the fast corner to the chain energy
+       bound, and the gates be sized again. Rows ``nand3_chain_energy_ratio`` and
+       ``nor3_chain_energy_ratio`` stand in ``signoff/pending``.
+     - Bench ``chains``, energy rows at fast_1p32V_m40C.
+   * - C3
+     - With each edge simulated as one run of the whole chain, the typical corner
+       alone took 6 min 2 s on 2 cores (11.7 core-minutes, 3.5 s per simulated
+       ns). In a monitor run on 2 cores with the typical and slow corners so
+       simulated, the spec check took 19 min 17 s, which left the 2-core CI near
+       55 min.
+     - high
+     - Segments of eight modules, as in D16. The typical corner takes 3 min 20 s
+       on 2 cores, and delays agree with the whole chains within 0.1%.
+     - ``tests/test_monitor_segments.py`` and the CI times below.

@@ -68,10 +68,15 @@ def test_a_goal_on_an_unbuilt_cell_must_be_pending():
     assert any("tm_nand3_1.area_um2" in problem for problem in pending.faults(rows, own, included, ROOT))
 
 
-def test_a_study_both_built_and_listed_fails(tmp_path):
+def test_a_study_both_built_and_listed_fails():
     rows, own, included = project()
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "monitor.toml").write_text("")
+    rows["unbuilt:study:chains"] = "listed although built"
+    problems = pending.faults(rows, own, included, ROOT)
+    assert any("study chains" in problem for problem in problems)
+
+
+def test_a_study_neither_built_nor_listed_fails(tmp_path):
+    rows, own, included = project()
     problems = pending.faults(rows, own, included, tmp_path)
     assert any("study chains" in problem for problem in problems)
 

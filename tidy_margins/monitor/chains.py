@@ -147,6 +147,39 @@ def tie_net(chain, position):
     return f"{chain.name}_side{position // TIE_FANOUT}"
 
 # ----------------------------------------------------------------------------
+# Named nets of a chain and their levels
+# ----------------------------------------------------------------------------
+
+def described_nets(chain):
+    nets = {chain.input_port, chain.pulse_port}
+    nets |= {chain.net(module) for module in range(chain.modules + 1)}
+    nets |= {chain.device_output(module) for module in range(chain.modules)}
+    if chain.side_pins:
+        nets |= {f"{chain.name}_side{number}" for number in range(tie_count(chain))}
+    return nets
+
+
+def own_outputs(chain):
+    """Outputs of the devices under test and of their ties."""
+    outputs = {chain.device_output(module) for module in range(chain.modules)}
+    if chain.side_pins:
+        outputs |= {f"{chain.name}_side{number}" for number in range(tie_count(chain))}
+    return outputs
+
+
+def levels(chain, start):
+    """Logic level of every named chain net with the chain input at start."""
+    found = {chain.input_port: start, chain.pulse_port: 0}
+    for module in range(chain.modules + 1):
+        found[chain.net(module)] = start
+    for module in range(chain.modules):
+        found[chain.device_output(module)] = 1 - start
+    if chain.side_pins:
+        for number in range(tie_count(chain)):
+            found[f"{chain.name}_side{number}"] = chain.side_level
+    return found
+
+# ----------------------------------------------------------------------------
 # Spare bank
 # ----------------------------------------------------------------------------
 

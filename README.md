@@ -93,8 +93,9 @@ schematic, so the row stands in `signoff/pending` (design review record, S2).
 ## 2. Sign-off
 
 Sign-off is the installed command `signoff`, a tool that this project needs and
-does not ship. It is configured in `signoff/tidy_margins.toml`, which includes the
-specification's locked limits `signoff/tidy_margins.limits.toml`. Only a run whose
+does not ship. It is configured in `signoff/tidy_margins.toml` for the cells and in
+`signoff/monitor.toml` for the routed monitor block as one cell, each including the
+specification's locked limits of the same name (`signoff/NAME.limits.toml`). Only a run whose
 last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed
 only on rows of `signoff/pending`, which lists every check not met yet and every
 cell, fault, bench and study of the specification not built yet, each with its
@@ -109,9 +110,12 @@ and ORFS in `$FLOW_HOME`):
 | Command | Does |
 |---|---|
 | `make` | builds every view into `build/`: layouts, LEF, extraction, Liberty at three corners, Verilog, datasheets, and the monitor block through ORFS |
-| `make check` | the above, then the unit tests, then `signoff run signoff/tidy_margins.toml` whole, then prints the pending list |
+| `make check` | the above, then the unit tests, then `signoff run signoff/tidy_margins.toml` and `signoff run signoff/monitor.toml` whole, then prints the pending list |
 
 `make block` alone runs the monitor block through ORFS into `build/block/` (section 7).
+`make chains` runs the chain study of section 8 outside signoff, on the extracted
+block, into `build/chains/`. It is not part of `make check`, because the chain study
+runs once there, as bench chains of `signoff/monitor.toml`.
 
 `make sizing` runs the spare gate sizing study and is
 not part of `make check`. The sweep behind `doc/sizing/` took 36 minutes with
@@ -136,7 +140,7 @@ The repository is laid out as follows.
 
 | Path | Holds |
 |---|---|
-| `tidy_margins/` | kit reader, scan of the kit cells' side edges, frame, PCells, spare gate layout, LEF writer, characteriser, sizing study, Verilog and datasheet writers, monitor block description and census, pending-list test |
+| `tidy_margins/` | kit reader, scan of the kit cells' side edges, frame, PCells, spare gate layout, LEF writer, characteriser, sizing study, Verilog and datasheet writers, monitor block description, census, LVS schematic and chain study, pending-list test |
 | `block/` | ORFS configuration of the monitor block, its hooks, and `monitor.v` written by `python3 -m tidy_margins.monitor` |
 | `cells/CELL/` | generator `CELL.py`, schematic `CELL.cdl`, committed `CELL.lef` and `CELL.v` |
 | `lib/` | committed Liberty, `tidy_margins_CORNER.lib` |
@@ -233,3 +237,42 @@ runs the kit's antenna and density decks on the block, and the unit tests hold i
 them. The antenna deck finds no marker. The unfilled block misses the kit's global
 density rules, which stand in `signoff/pending` as `block:density` (design review
 record, B2).
+
+## 8. Chain study
+
+The routed monitor block is signed off as one cell by `signoff/monitor.toml`. Its
+LVS schematic (`python3 -m tidy_margins.monitor.schematic`, into
+`build/monitor/monitor.cdl`) takes every logic instance and its connections from
+`block/monitor.v`, and only the taps, decaps and fill, which have no signal pin, and
+any antenna diode that the router added from `build/block/6_final.odb`. A flow step
+that swaps two pins of a stage therefore fails LVS, and the planted fault
+`tests/faults/nand3_pin_swap.patch` does exactly that to one tm_nand3_1 before
+routing.
+
+Bench chains (`python3 -m tidy_margins.monitor.study`) reads the block's extracted
+netlist at each corner. Each chain's deck is the group of devices reached from its
+input port through signal nets, so the inner nets of ties and cells stay in.
+Capacitors do not connect, and those to another chain go to ground. Decaps, taps
+and fill, which touch only the supplies, are left out. The devices under test and
+their ties are fed from a supply of their own (VDD_DUT), and every supply is ideal.
+The quantities are defined in the following table.
+
+| Quantity | Definition |
+|---|---|
+| delay | chain input at 50% to chain output (the last module's inverter) at 50%, per input edge |
+| pulse | width of the XOR output at 50%, per input edge |
+| leakage | current of a DC operating point with the input held low or high and every named net seeded with .nodeset, on VDD_DUT (own) and on both supplies (whole chain) |
+| energy per pulse | supply charge of both supplies over one rising and one falling input edge, less the DC leakage over the same time, times VDD |
+| leak ratio | own leakage of the tm chain over the kit chain of the same load, the greatest over loads and input levels |
+| energy ratio | energy per pulse of the tm chain over the kit chain of the same load, the greatest over loads |
+
+The leakage subtracted from a run is the start level's until the input crosses 50%,
+the mean of both levels until the output crosses, and the end level's after it.
+Each input edge is simulated in segments of eight modules. A segment after the first
+starts on the previous segment's last module, which that segment carries only as a
+load on a supply that is not counted, and its input replays the previous segment's
+waveform of that net. The first and the last segment hold the XOR, with its other
+input held by a source. Each run starts from its operating point 0.1 ns before its
+input moves and ends 0.5 ns after its output crosses 50%. Every ngspice run has one
+thread, and as many run at once as the process may use cores.
+
