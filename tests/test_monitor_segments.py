@@ -145,7 +145,7 @@ def module_names(chain, module):
 @pytest.mark.parametrize("size", [8, 5])
 def test_module_supplies(size):
     found = segments.plan(LOADED.modules, size)
-    places = [segments.supplies(LOADED, segment, {}) for segment in found]
+    places = [segments.supplies(LOADED, segment) for segment in found]
     for segment, place in zip(found, places):
         for module in range(LOADED.modules):
             dut, others = module_names(LOADED, module)
@@ -165,7 +165,7 @@ def test_module_supplies(size):
 @pytest.mark.parametrize("size", [8, 5])
 def test_each_tie_is_counted_in_one_segment(size):
     found = segments.plan(LOADED.modules, size)
-    places = [segments.supplies(LOADED, segment, {}) for segment in found]
+    places = [segments.supplies(LOADED, segment) for segment in found]
     assert set(TIE_MODULES) == {instance.name for instance in chains.chain_instances(LOADED)
                                 if instance.master == LOADED.tie[0]}
     for tie, served in TIE_MODULES.items():
@@ -181,7 +181,7 @@ def test_each_tie_is_counted_in_one_segment(size):
 def test_buffer_and_xor_segments():
     found = segments.plan(LOADED.modules, 8)
     for segment in found:
-        place = segments.supplies(LOADED, segment, {})
+        place = segments.supplies(LOADED, segment)
         assert place.get(f"{LOADED.name}_buffer") == ("VDD" if segment.index == 0 else None)
         assert place.get(f"{LOADED.name}_pulse") == ("VDD" if segment.index == 0 or segment.last else None)
 
@@ -283,7 +283,7 @@ def test_segments_ground_capacitors_to_nets_outside(start):
         for name in capacitors:
             assert float(words[name][3]) == pytest.approx(values[name])
 
-        places = segments.supplies(SEVEN, segment, owner)
+        places = segments.supplies(SEVEN, segment)
         devices = [device for device in part.devices if owner[device.name] in places]
         assert {device.name for device in devices} == set(words) - set(capacitors)
         for device in devices:

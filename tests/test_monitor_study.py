@@ -177,7 +177,8 @@ def wave(start, end=0.85 * NS, output_end=VDD, output=None, pulse=None):
 
 
 def edge(wave_columns, start):
-    return study.edge(wave_columns, start, VDD, LEAK_START, LEAK_END)
+    """A whole chain's edge from one run."""
+    return study.joined([study.run_figures(wave_columns, start, VDD, LEAK_START, LEAK_END)], [0.0])
 
 
 @pytest.mark.parametrize("start", study.LEVELS)

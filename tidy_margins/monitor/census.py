@@ -35,7 +35,7 @@ class CensusError(RuntimeError):
 
 # Every census line starts with a keyword, so a dump that stops early lacks its end markers
 SCRIPT = r"""
-read_db $::env(CENSUS_ODB)
+read_db $::env(DATABASE_ODB)
 set block [ord::get_db_block]
 if { $block eq "NULL" } {
   error "the database holds no block"
@@ -73,19 +73,19 @@ puts "end census"
 """
 
 
-def dump(odb_path, timeout=TIMEOUT):
-    """Census text of a database, from a batch OpenROAD run."""
+def openroad_batch(script, odb_path, timeout=TIMEOUT):
+    """Standard output of a Tcl script that OpenROAD runs on the database in $DATABASE_ODB."""
     path = Path(odb_path)
     if not path.is_file():
         raise CensusError(f"no database {path}")
     if shutil.which("openroad") is None:
         raise CensusError("openroad is not on PATH")
 
-    with tempfile.TemporaryDirectory(prefix="census_") as folder:
-        script = Path(folder, "census.tcl")
-        script.write_text(SCRIPT)
-        environment = dict(os.environ, CENSUS_ODB=str(path.resolve()))
-        command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)]
+    with tempfile.TemporaryDirectory(prefix="database_") as folder:
+        file = Path(folder, "script.tcl")
+        file.write_text(script)
+        environment = dict(os.environ, DATABASE_ODB=str(path.resolve()))
+        command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(file)]
         try:
             done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
                                   timeout=timeout)
@@ -94,12 +94,17 @@ def dump(odb_path, timeout=TIMEOUT):
         except OSError as error:
             raise CensusError(f"can't run openroad: {error}") from error
 
-    log = (done.stdout + done.stderr).strip().splitlines()
     if done.returncode != 0:
+        log = (done.stdout + done.stderr).strip().splitlines()
         raise CensusError(f"openroad exited {done.returncode} on {path}: " + " | ".join(log[-5:]))
-    lines = done.stdout.splitlines()
+    return done.stdout
+
+
+def dump(odb_path, timeout=TIMEOUT):
+    """Census text of a database, from a batch OpenROAD run."""
+    lines = openroad_batch(SCRIPT, odb_path, timeout).splitlines()
     if "begin census" not in lines:
-        raise CensusError(f"openroad printed no census for {path}: " + " | ".join(log[-5:]))
+        raise CensusError(f"openroad printed no census for {odb_path}: " + " | ".join(lines[-5:]))
     text = "\n".join(lines[lines.index("begin census"):]) + "\n"
     read(text)
     return text

@@ -3,16 +3,12 @@
 # ============================================================================
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from tidy_margins import kit, library
-from tidy_margins.monitor import chains
+from tidy_margins.monitor import census
 
 ROOT    = Path(__file__).resolve().parents[2]
 VERILOG = ROOT / "block" / "monitor.v"
@@ -132,7 +128,7 @@ def own_cdl(cell):
 
 # Masters with no signal pin, and antenna cells with their diode pin
 SCRIPT = r"""
-read_db $::env(SCHEMATIC_ODB)
+read_db $::env(DATABASE_ODB)
 set block [ord::get_db_block]
 if { $block eq "NULL" } {
   error "the database holds no block"
@@ -157,25 +153,12 @@ LINE = re.compile(rf"instance\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+{NAME}=\S+)*)")
 
 def dump(odb_path=ODB, timeout=TIMEOUT):
     """Instance lines of a routed database, from a batch OpenROAD run."""
-    path = Path(odb_path)
-    if not path.is_file():
-        raise SchematicError(f"no database {path}")
-    if shutil.which("openroad") is None:
-        raise SchematicError("openroad is not on PATH")
-    with tempfile.TemporaryDirectory(prefix="schematic_") as folder:
-        script = Path(folder, "physical.tcl")
-        script.write_text(SCRIPT)
-        environment = dict(os.environ, SCHEMATIC_ODB=str(path.resolve()))
-        command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)]
-        try:
-            done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
-                                  timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SchematicError(f"openroad took over {timeout} s on {path}") from error
-    lines = done.stdout.splitlines()
-    if done.returncode != 0 or "begin physical" not in lines or "end physical" not in lines:
-        log = (done.stdout + done.stderr).strip().splitlines()
-        raise SchematicError(f"openroad gave no instance list for {path}: " + " | ".join(log[-5:]))
+    try:
+        lines = census.openroad_batch(SCRIPT, odb_path, timeout).splitlines()
+    except census.CensusError as error:
+        raise SchematicError(str(error)) from error
+    if "begin physical" not in lines or "end physical" not in lines:
+        raise SchematicError(f"openroad gave no instance list for {odb_path}: " + " | ".join(lines[-5:]))
     return "\n".join(lines[lines.index("begin physical"):lines.index("end physical") + 1]) + "\n"
 
 

@@ -111,7 +111,7 @@ def tie_modules(chain):
     return found
 
 
-def supplies(chain, segment, owner):
+def supplies(chain, segment):
     """{instance name: supply} of the instances in a segment."""
     ties = tie_modules(chain)
     found = {}
@@ -150,7 +150,7 @@ def held(chain, segment, start):
 
 def segment_part(chain, segment, part, owner, start):
     """Element lines of one segment and the nets it holds; its devices on their supplies."""
-    places = supplies(chain, segment, owner)
+    places = supplies(chain, segment)
     devices = [device for device in part.devices if owner[device.name] in places]
     nets = {net for device in devices for net in device.nets} - set(netlist.SUPPLIES)
     lines = []

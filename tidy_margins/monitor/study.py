@@ -294,12 +294,6 @@ def run_figures(wave, start, vdd, leak_start, leak_end, pulse=(1, -1)):
                time[-1] - time[0])
 
 
-def edge(wave, start, vdd, leak_start, leak_end):
-    """Delay, pulse width and switching charge of a whole chain in one run."""
-    run = run_figures(wave, start, vdd, leak_start, leak_end)
-    return Edge(run.output_at - run.input_at, run.pulse_at[1] - run.pulse_at[0], run.charge, run.duration)
-
-
 def joined(runs, offsets):
     """Edge of a chain from its segments' runs, each run starting at its offset (s) in chain time."""
     first, last = runs[0], runs[-1]
@@ -340,19 +334,6 @@ class ChainResult:
     leak_own: dict       # input level: A on the own supply
     leak_whole: dict     # input level: A of the whole chain
     energy: float        # J per input pulse
-
-
-def chain_result(chain, runs, vdd):
-    """runs: start level: (results text, wave text) of a whole-chain run."""
-    leak_own, leak_whole = {}, {}
-    for start in LEVELS:
-        leak_own[start], leak_whole[start] = read_leakage(runs[start][0])
-    edges = {}
-    for start in LEVELS:
-        edges[EDGES[start]] = edge(read_wave(runs[start][1]), start, vdd,
-                                   leak_whole[start], leak_whole[1 - start])
-    energy = vdd * sum(item.charge for item in edges.values())
-    return ChainResult(chain.name, edges, leak_own, leak_whole, energy)
 
 
 def greatest_ratio(pairs):
