@@ -592,11 +592,11 @@ that miss.
      - 1.499
    * - ``nand3_energy_ratio``
      - 0.9710
-     - 0.9546
+     - 0.9560
      - 1.002
    * - ``nor3_energy_ratio``
      - 0.9822
-     - 0.9567
+     - 0.9565
      - 1.040
 
 The cases that the chain study found in the plan are listed in the following table.
@@ -644,3 +644,50 @@ The cases that the chain study found in the plan are listed in the following tab
      - Segments of eight modules, as in D16. The typical corner takes 3 min 20 s
        on 2 cores, and delays agree with the whole chains within 0.1%.
      - ``tests/test_monitor_segments.py`` and the CI times below.
+
+The whole of ``.ci/run`` on a clean clone took 40 min 8 s with ``taskset -c 0,1``
+after this step, at commit ``ba62b2b``. Each step's time against its budget in the
+architecture's section 11 is given in the following table, from the start times
+that the Makefile prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Step
+     - Measured
+     - Budget (2 cores)
+   * - Install, layouts, LEF, ``signoff extract``
+     - 21 s
+     - 3 min
+   * - Characterisation of the two spare gates at three corners
+     - 3 min 52 s
+     - 8 min, with the seven kit cells of the prediction
+   * - Verilog and datasheets
+     - 2 min 38 s
+     - none (taken from the margin)
+   * - Monitor block through ORFS
+     - 5 min 30 s
+     - 12 min
+   * - Block schematic and ``signoff extract signoff/monitor.toml monitor``
+     - 52 s
+     - none (taken from the margin)
+   * - Unit tests (704 and one listed miss)
+     - 2 min 53 s
+     - 2 min
+   * - ``signoff run signoff/tidy_margins.toml``, routed check included
+     - 4 min 9 s
+     - 8 min
+   * - ``signoff run signoff/monitor.toml``: ``drc`` 174 s, ``lvs`` 118 s and
+       ``pex`` 119 s, partly at once, ``spec`` (bench ``chains`` at three
+       corners) 814 s, the pin-swap fault 376 s
+     - 19 min 53 s
+     - 20 min
+   * - Total
+     - 40 min 8 s
+     - 60 min
+
+The pin-swap fault routes the block again in a copy, which is most of its 376 s.
+The unit tests are 53 s over their row, because they run the kit's antenna and
+density decks on the block (section 8) and simulate the ``inv_1x`` chain whole and
+in segments and several short chain cases.

@@ -276,3 +276,28 @@ input held by a source. Each run starts from its operating point 0.1 ns before i
 input moves and ends 0.5 ns after its output crosses 50%. Every ngspice run has one
 thread, and as many run at once as the process may use cores.
 
+The tm chains against the kit chains are given in the following table, from bench
+chains of `signoff run signoff/monitor.toml` at typ_1p20V_25C in the 2-core CI run
+recorded in the design review record (section 9). Delays are per input edge, and
+leakage is on the own supply with the input low and high.
+
+| Chain | Rise delay (ps) | Fall delay (ps) | Own leakage lo (pA) | Own leakage hi (pA) | Energy per pulse (fJ) |
+|---|---|---|---|---|---|
+| tm_nand3_1x | 3645.28 | 3467.11 | 3531.88 | 2962.62 | 768.66 |
+| tm_nand3_3x | 5999.65 | 5842.55 | 5245.61 | 2962.61 | 1398.22 |
+| tm_nand3_6x | 9298.86 | 9153.35 | 7816.21 | 2962.61 | 2561.63 |
+| kit_nand3_1x | 4655.28 | 2884.73 | 4317.47 | 7874.82 | 959.00 |
+| kit_nand3_3x | 6945.10 | 4116.71 | 6031.19 | 7874.82 | 1558.93 |
+| kit_nand3_6x | 10266.62 | 5885.74 | 8601.79 | 7874.82 | 2638.23 |
+| tm_nor3_1x | 3601.70 | 5085.91 | 2905.49 | 2668.23 | 743.19 |
+| tm_nor3_3x | 5861.70 | 9050.09 | 4619.21 | 2668.23 | 1402.60 |
+| tm_nor3_6x | 9117.07 | 14905.03 | 7189.78 | 2668.23 | 2810.65 |
+| kit_nor3_1x | 2841.14 | 6321.84 | 5395.60 | 2047.51 | 1031.59 |
+| kit_nor3_3x | 3784.50 | 9678.00 | 7109.32 | 2047.51 | 1672.24 |
+| kit_nor3_6x | 5123.20 | 14508.17 | 9679.92 | 2047.51 | 2861.51 |
+
+The NOR3 chains miss the leakage row with the input high at typ and fast (1.303 and
+1.499), and both 6X chains miss the energy row at fast_1p32V_m40C (1.002 and 1.040).
+These rows stand in `signoff/pending`, with their cases in the design review
+record (C1 and C2). The prediction of chain delay from Liberty is not built yet.
+
