@@ -567,7 +567,7 @@ def main(argv=None):
             results = simulate(block, arguments.header, arguments.vdd, arguments.out, selected, arguments.jobs,
                                None if arguments.whole else SEGMENT)
             print("\n".join(report(results) if not arguments.chain else table(results)))
-    except (StudyError, netlist.NetlistError, CharacteriseError, OSError) as error:
+    except (StudyError, netlist.NetlistError, segments.SegmentError, CharacteriseError, OSError) as error:
         print(f"chains: {error}", file=sys.stderr)
         return 1
     return 0
