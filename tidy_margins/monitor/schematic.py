@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from tidy_margins import kit, library
+from tidy_margins.characterise import CharacteriseError, spice
 from tidy_margins.monitor import census
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -94,23 +95,6 @@ def read_verilog(path=VERILOG):
 # ----------------------------------------------------------------------------
 # Subcircuit pins
 # ----------------------------------------------------------------------------
-
-SUBCKT = re.compile(r"\.subckt\s+(\S+)\s+(.*)", re.IGNORECASE)
-
-
-def subcircuits(text):
-    """{name: (pins, text)} of the subcircuits in a CDL or SPICE file."""
-    found, current = {}, None
-    for line in text.splitlines():
-        if match := SUBCKT.match(line.strip()):
-            current = (match[1], match[2].split(), [line])
-        elif current:
-            current[2].append(line)
-            if line.strip().lower().startswith(".ends"):
-                found[current[0]] = (current[1], "\n".join(current[2]))
-                current = None
-    return found
-
 
 def kit_cdl():
     path = kit.root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
@@ -220,16 +204,16 @@ def schematic(verilog=VERILOG, odb=ODB, dumped=None):
     cells = physical(dumped if dumped is not None else dump(odb), {name for name, _, _ in logic})
     masters = {master for _, master, _ in logic + cells}
 
-    kit_cells = subcircuits(kit_cdl().read_text())
-    pin_orders = {name: pins for name, (pins, _) in kit_cells.items()}
-    own_text = {}
-    for master in sorted(masters):
-        if master in library.CELLS:
-            own = subcircuits(own_cdl(master).read_text())
-            if master not in own:
-                raise SchematicError(f"{own_cdl(master)} holds no subcircuit {master}")
-            pin_orders[master] = own[master][0]
-            own_text[master] = own[master][1]
+    # Own cells' netlists go into the schematic; kit cells come from the kit
+    pin_orders, own_text = {}, {}
+    try:
+        for master in sorted(masters):
+            path = own_cdl(master) if master in library.CELLS else kit_cdl()
+            pin_orders[master] = spice.subckt_ports(path, master)
+            if master in library.CELLS:
+                own_text[master] = path.read_text().strip()
+    except CharacteriseError as error:
+        raise SchematicError(str(error)) from error
     return write(module, ports, logic, cells, pin_orders, own_text)
 
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tidy_margins.characterise import CharacteriseError, corners
-from tidy_margins.characterise.spice import RESULT
+from tidy_margins.characterise.spice import FAILURE, RESULT
 from tidy_margins.monitor import chains, netlist, segments
 from tidy_margins.monitor.chains import described_nets, levels, own_outputs
 
@@ -181,10 +181,10 @@ def run_deck(folder, text, init, transient=True, timeout=TIMEOUT):
     text = (folder / "run.log").read_text(errors="replace")
     if done.returncode != 0:
         raise StudyError(f"ngspice exited with {done.returncode} in {folder}")
-    for marker in ("Error", "error:", "Fatal", "aborted", "timestep too small"):
-        if marker in text:
-            line = next(line for line in text.splitlines() if marker in line)
-            raise StudyError(f"ngspice reported {line.strip()!r} in {folder}")
+    failure = FAILURE.search(text)
+    if failure:
+        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0]
+        raise StudyError(f"ngspice reported {line.strip()!r} in {folder}")
     for name in outputs:
         if not (folder / name).is_file():
             raise StudyError(f"ngspice wrote no {name} in {folder}")
