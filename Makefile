@@ -12,7 +12,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 # Each step prints its start time, so the CI log gives the time of every step
 STAMP = @echo "==== $@ $$(date +%T)"
 
-.PHONY: all gds lef extract lib verilog datasheets monitor block schematic monitor-extract chains views sizing unit signoff pending check clean
+.PHONY: all gds lef extract lib verilog datasheets monitor block schematic monitor-extract chains monitor-doc views sizing unit signoff pending check clean
 
 all: datasheets block monitor-extract
 
@@ -29,10 +29,10 @@ lef: gds
 	$(STAMP)
 	$(PYTHON) -m tidy_margins.lef $(CELLS)
 
-# The kit cells of the testbenches are extracted too, for the unit tests' cross-checks
-# and for the sizing study's confirmation on the extracted layout
-KIT_CELLS := sg13g2_tiehi sg13g2_tielo sg13g2_inv_1 sg13g2_inv_4 sg13g2_decap_4 sg13g2_decap_8 \
-             sg13g2_nand3_1 sg13g2_nor3_1
+# The kit cells of the testbenches are extracted too, for the unit tests' cross-checks,
+# the sizing study's confirmation on the extracted layout and the chain prediction
+KIT_CELLS := sg13g2_tiehi sg13g2_tielo sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_1 sg13g2_xor2_1 \
+             sg13g2_decap_4 sg13g2_decap_8 sg13g2_nand3_1 sg13g2_nor3_1
 
 extract: gds
 	$(STAMP)
@@ -43,9 +43,12 @@ extract: gds
 # Characterisation and the views made from it
 # ----------------------------------------------------------------------------
 
+# kit_CORNER.lib holds the kit cells of the monitor chains on the library's axes, for the
+# chain prediction only; it is never a product view
 lib: extract
 	$(STAMP)
 	$(PYTHON) -m tidy_margins.characterise --all --netlists build/extracted --out build/lib
+	$(PYTHON) -m tidy_margins.characterise --set kit --all --netlists build/extracted --out build/lib
 
 verilog: lib
 	$(STAMP)
@@ -96,10 +99,16 @@ monitor-extract: schematic
 # Chain study outside signoff, not part of check
 # ----------------------------------------------------------------------------
 
+# Reads the Liberty files of make lib for the prediction
 chains: monitor-extract
 	$(STAMP)
 	$(PYTHON) -m tidy_margins.monitor.study --netlist build/extracted/monitor.spice --out build/chains \
 	  $(foreach corner,$(CORNERS),--corner $(corner))
+
+# doc/monitor.md from the figures that make chains leaves, with the run named in RUN
+RUN ?= make chains
+monitor-doc:
+	$(PYTHON) -m tidy_margins.monitor.document --chains build/chains --run "$(RUN)" --out doc
 
 # ----------------------------------------------------------------------------
 # Spare gate sizing study, not part of check

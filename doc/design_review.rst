@@ -88,8 +88,10 @@ The findings of the first round are listed in the following table.
      - medium
      - The chain study reports a prediction from effective load capacitance beside
        the Liberty one, and the 5% rule binds the effective column.
-     - Step 5: chain bench, and a unit test of effective capacitance against C
-       times V.
+     - Bench ``chains`` (library and effective columns) and
+       ``tests/test_monitor_effective.py`` (charge into a load inverter's input
+       against C times V of its gate from the model). Section 10, case C4: the
+       project's pin capacitance already holds the overlap of a switching output.
    * - D8
      - The kit's first two load points (1 fF and 23.4 fF) enclose every monitor load,
        and bilinear interpolation there errs by up to 17%.
@@ -97,8 +99,9 @@ The findings of the first round are listed in the following table.
      - The project's Liberty has load points at most a factor of 2 apart from 1 fF
        to 32 fF and a slew axis of the same kind. Kit cells of the chains are
        characterised on the same axes for the prediction.
-     - Step 3: ``arcs`` on the spare gates. Step 5: chain bench and a unit test of
-       table interpolation at one point.
+     - Step 3: ``arcs`` on the spare gates. Step 5: bench ``chains`` (shipped
+       against library column) and ``tests/test_monitor_predict.py`` (the lookup
+       at one stage worked by hand, and extrapolation past each end of each axis).
    * - D9
      - A decap gate charged through the other device's channel keeps 4.4 fF of
        17.1 fF at 1 GHz at the slow corner.
@@ -138,7 +141,7 @@ The findings of the first round are listed in the following table.
 
 The second round read the plan and the specification again, and a third worked the
 chain study through concrete cases. The cases that held are listed in the following
-table. D14 belongs to the chain prediction and is entered with it.
+table. D14 was entered with the chain prediction in step 5.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +213,20 @@ table. D14 belongs to the chain prediction and is entered with it.
        is legal and 1.0001 at typ or at slow is not; the choice skips a better
        size that is not legal). The sweep gives that size 1.41 (file
        ``doc/sizing/sweep_nand3.csv``).
+   * - D14
+     - The Liberty tables and pin capacitances come from the cells' extracted
+       netlists, which the flat block netlist holds again on the same nets. With
+       the cells' own capacitance counted in the wire as well, a NAND3 3X module
+       is predicted at 178.6 ps against 157.5 ps, about 13% slow.
+     - high
+     - A net's wire capacitance is its capacitance in the extracted block less
+       the driver's output and every load's input capacitance in their own
+       extracted netlists (``build/extracted/CELL.spice``).
+     - ``tests/test_monitor_wires.py``: the wire of ``kit_nand3_3x_y5`` against a
+       line-by-line sum of the block's capacitors on it less the cells' own, the
+       cells' own values above, and the middle module of ``kit_nand3_3x``
+       predicted 1.13 times slower with the cells counted twice. Bench ``chains``
+       in every column.
 
 4. Step 1 results
 =================
@@ -691,3 +708,129 @@ The pin-swap fault routes the block again in a copy, which is most of its 376 s.
 The unit tests are 53 s over their row, because they run the kit's antenna and
 density decks on the block (section 8) and simulate the ``inv_1x`` chain whole and
 in segments and several short chain cases.
+
+
+10. Step 5 results, second part
+===============================
+
+The delay of every chain and input edge was predicted from Liberty by the table
+lookup of Development of a 5V Digital Cell Library (section 4.3.4.2) at the three
+corners, and bench ``chains`` prints the three columns beside the simulated delay.
+The kit cells of the chains were characterised on the library's axes into
+``build/lib/kit_CORNER.lib`` for the library and effective columns. The runs that
+cover each part are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - Run
+   * - Table lookup, extrapolation and timing sense
+     - ``tests/test_monitor_predict.py``: one stage worked by hand, each end of
+       each axis, a swapped sense, Liberty files without the cell, arc, table,
+       template, pin capacitance, units or thresholds, and the miss list and the
+       greatest error in both orders
+   * - Wire capacitance (D14)
+     - ``tests/test_monitor_wires.py``
+   * - Effective capacitance
+     - ``tests/test_monitor_effective.py``: the contexts of ``tm_nand3_6x``, bad
+       results, and the charge into a load inverter's input against C times V of
+       its gate from the model (within 1.3%)
+   * - Ramp against a real edge (C5)
+     - ``tests/test_monitor_waveform.py``
+   * - Kit cells on the library's axes
+     - ``make lib`` in ``.ci/run``; ``tests/test_characterise.py`` and
+       ``tests/test_characterise_arcs.py`` hold every figure to one deck per
+       cell, so that no figure depends on the number of workers
+   * - Errors of the three columns and the chains that miss
+     - rows ``chain_error_*`` of bench ``chains`` at every corner
+
+The error figures are given in the following table, from ``make chains`` on the
+extracted block of this step's working tree. The 5% rule binds the effective
+column, and the others are reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (%)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - ``effective_error_max_pct`` (limit 5)
+     - 5.651
+     - 5.706
+     - 6.353
+   * - ``effective_error_median_pct`` (stretch 2)
+     - 2.354
+     - 2.359
+     - 2.475
+   * - ``library_error_max_pct`` (stretch 5)
+     - 5.663
+     - 5.744
+     - 6.376
+   * - ``shipped_error_max_pct`` (stretch 5)
+     - 11.27
+     - 12.17
+     - 9.802
+
+The chains that miss the effective column are listed in the following table, and
+row ``chain_error_effective`` stands in ``signoff/pending`` with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Corner
+     - Chains over 5%
+   * - typ_1p20V_25C
+     - ``kit_nor3_1x`` rise (-5.65%)
+   * - slow_1p08V_125C
+     - ``kit_nor3_1x`` rise (-5.71%), ``kit_nand3_1x`` fall (-5.09%)
+   * - fast_1p32V_m40C
+     - ``kit_nor3_1x`` rise (-6.35%), ``inv_1x`` rise (-6.01%) and fall
+       (-5.95%), ``kit_nand3_1x`` fall (-5.62%), ``tm_nor3_1x`` fall (+5.18%)
+
+The cases that the prediction found in the plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C4
+     - The effective capacitance of the plan, the charge into a pin over its whole
+       swing in context, depends only on the levels before and after the edge, so
+       every context gives the same value. It equals the pin capacitance of the
+       project's characteriser, which measures the same charge with the output
+       switching (3.095 fF for ``sg13g2_inv_1`` A in both). The effective column
+       differs from the library column by at most 0.063%.
+     - medium
+     - None needed for D7. The library column, with the project's pin
+       capacitance, already holds the Miller share that the shipped column lacks
+       (the 6X chains miss the shipped column by up to 12.2% and the library
+       column by at most 3.1%). A charge counted to the 50% point instead gives
+       about 2.2 fF for the same pin and predicts lower still.
+     - Bench ``chains``, columns library and effective.
+   * - C5
+     - The tables are characterised with straight input ramps. In a chain of
+       ``sg13g2_inv_1`` at fast_1p32V_m40C, stage four driven by stage three's
+       edge (12.8 ps from 20% to 80%) takes 16.8 ps, and the same stage driven by
+       a ramp of the same slew takes 15.4 ps. The lightly loaded chains, whose
+       stages are fastest, are predicted 5% to 6.4% fast in the library and
+       effective columns.
+     - high
+     - None in this step. The characteriser must drive its inputs with a real
+       edge (a kit inverter as the driver), which changes every Liberty view of
+       the library. Row ``chain_error_effective`` stands in ``signoff/pending``.
+     - ``tests/test_monitor_waveform.py``, and the misses above.
+
+A probe, not kept in the project, checked linear extrapolation below the first slew
+point on ``sg13g2_inv_1`` at fast_1p32V_m40C with 3.8 fF, where the converged slews
+of the 1X chains lie (11 ps to 15 ps). At 10.8 ps the table gives 16.76 ps rising and
+the simulation 16.63 ps, so extrapolation accounts for less than 1.5% of the misses.

@@ -154,7 +154,16 @@ def test_liberty_leakage_of_a_tie_cell(tmp_path):
     assert tie.area == pytest.approx(2 * 0.48 * 3.78)
     assert view.cell("tc_capacitor").cell_leakage_power == 0
     assert (view.voltage, view.temperature) == (slow.vdd, slow.temp)
-    assert sorted(path.parent.parent.glob("work/slow_1p08V_125C/worker_*/deck.sp"))
+    assert sorted(path.parent.parent.glob("work/slow_1p08V_125C/leakage_*/deck.sp"))
+
+
+def test_leakage_does_not_hang_on_the_number_of_workers(tmp_path):
+    # Each cell has a deck of its own, so one worker or two write the same file
+    cells = [TIE_RESISTOR, CAPACITOR]
+    texts = [run.characterise(TYPICAL, cells, CASES, tmp_path / f"lib{jobs}", tmp_path / f"work{jobs}",
+                              jobs).read_text() for jobs in (1, 2)]
+    assert texts[0] == texts[1]
+    assert len(list((tmp_path / "work1" / TYPICAL.name).glob("leakage_*"))) == 2
 
 
 def test_current_back_into_the_supply_is_refused(tmp_path):
@@ -207,6 +216,15 @@ def test_logic_cell_without_arcs_is_refused():
 def test_unknown_cell_fails_the_command(tmp_path, capsys):
     assert run.main(["--corner", TYPICAL.name, "--cells", "tm_absent_1", "--out", str(tmp_path)]) == 1
     assert "tm_absent_1" in capsys.readouterr().err
+
+
+def test_kit_set_names_its_own_liberty(tmp_path, capsys):
+    assert run.liberty_name(TYPICAL, library.KIT_NAME) == "kit_typ_1p20V_25C"
+    # A library cell is no kit cell of the chains
+    assert run.main(["--set", "kit", "--corner", TYPICAL.name, "--cells", "tm_nand3_1", "--out", str(tmp_path)]) == 1
+    assert "not a kit cell" in capsys.readouterr().err
+    assert sorted(library.KIT_CHAIN) == sorted(["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_buf_1",
+                                                "sg13g2_xor2_1", "sg13g2_nand3_1", "sg13g2_nor3_1"])
 
 
 # ----------------------------------------------------------------------------

@@ -208,6 +208,19 @@ def test_switch_inverter_against_its_time_constant(tmp_path):
     assert agree(INPUT_CAP * 1e12, -fall.charge / TYPICAL.vdd, 0.01)
 
 
+def test_share_gives_each_deck_one_cell():
+    points = [point(INVERTER, 0.02, 0.001 * number) for number in range(1, 6)]
+    points += [point(SLOW, 0.02, 0.001 * number) for number in range(1, 3)]
+    groups = arcs.share(points, 1)
+    assert [len(group) for group in groups] == [5, 2]
+    assert all(len({item.cell for item in group}) == 1 for group in groups)
+    # More workers than cells: the largest group is halved, largest first
+    assert [len(group) for group in arcs.share(points, 3)] == [3, 2, 2]
+    assert sorted(len(group) for group in arcs.share(points, 4)) == [1, 2, 2, 2]
+    # Never more groups than points
+    assert len(arcs.share(points[:1], 4)) == 1
+
+
 def test_unsettled_output_runs_again_in_a_longer_window(tmp_path):
     rise, fall = measure_one(SLOW, 0.0186, 0.001, tmp_path)
     assert rise.settled and fall.settled

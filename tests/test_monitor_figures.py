@@ -7,7 +7,7 @@ import os
 import pytest
 
 from tidy_margins.characterise import corners, liberty
-from tidy_margins.monitor import chains, netlist, study
+from tidy_margins.monitor import chains, compare, netlist, predict, study
 from tests.conftest import EXTRACTED, ROOT
 
 BLOCK = EXTRACTED / "monitor.spice"
@@ -136,3 +136,54 @@ def test_edges_of_the_inverter_chain_are_alike(inverter_chain):
     rise, fall = result.edges["rise"].delay, result.edges["fall"].delay
     assert 0.8 <= rise / fall <= 1.25
     assert result.edges["rise"].pulse < rise
+
+# ----------------------------------------------------------------------------
+# Prediction of the inverter chain
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def inverter_prediction(inverter_chain, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("inv_1x_prediction")
+    corner = typical()
+    (folder / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
+    header = study.header_file(corner, folder)
+    try:
+        sources = predict.sources(corner.name)
+    except predict.PredictError as error:
+        pytest.fail(f"{error}: run make lib")
+
+    def run(where, text):
+        return study.run_deck(where, text, folder, transient=False)[0]
+
+    found, = compare.predict_chains(block(), [chain("inv_1x")], sources, compare.input_slew(study.RAMP), folder,
+                                    header, corner.vdd, EXTRACTED, run, 2)
+    return found, sources
+
+
+def test_inverter_chain_prediction_against_the_simulation(inverter_chain, inverter_prediction):
+    # Every column within 10% of the simulation: a factor of 2, a lost stage or a swapped
+    # edge would be far outside
+    found, _ = inverter_prediction
+    for column in predict.COLUMNS:
+        for edge in predict.EDGES:
+            predicted = found.traces[column][edge].delay * 1e-9
+            assert 0.9 <= predicted / inverter_chain.edges[edge].delay <= 1.1, f"{column} {edge}"
+
+
+def test_effective_capacitance_is_the_library_pin_capacitance(inverter_prediction):
+    # Design review section 10, case C4: charge over the whole swing does not depend on context
+    found, sources = inverter_prediction
+    _, inverter = sources.model("library", "sg13g2_inv_1")
+    for edge in predict.EDGES:
+        assert found.effective["inv", "A", edge] == pytest.approx(
+            predict.pin_capacitance(inverter, "A", edge), rel=0.005)
+
+
+def test_report_of_one_chain(inverter_chain, inverter_prediction):
+    found, _ = inverter_prediction
+    lines = compare.report([found], {("inv_1x", edge): inverter_chain.edges[edge].delay for edge in predict.EDGES},
+                           5.0, complete=False)
+    figures = compare.read_figures("\n".join(lines))
+    assert set(figures) == {f"inv_1x_{edge}_{kind}_ps" for edge in predict.EDGES
+                            for kind in (*predict.COLUMNS, "converged", "converged_slew")}
+    assert sum(line.startswith("chains that miss") for line in lines) == 3

@@ -344,3 +344,23 @@ def test_main_fails_when_ngspice_fails(monkeypatch, capsys, tmp_path):
                             "--chain", INV_CHAIN.name, "--out", str(tmp_path), "--jobs", "1"])
     assert "ngspice" in error
     assert (tmp_path / "typ_1p20V_25C" / INV_CHAIN.name / "rise" / "segment0" / "deck.sp").is_file()
+
+
+def test_main_inside_signoff_needs_the_corner(monkeypatch, capsys, tmp_path):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    error = failed(capsys, ["--netlist", str(CASES / "broken_device.spice"), "--header", str(tmp_path / "h.spice"),
+                            "--vdd", "1.2", "--out", str(tmp_path)])
+    assert "corner" in error
+
+
+def test_main_with_a_corner_of_no_kit_fails(capsys, tmp_path):
+    failed(capsys, ["--netlist", str(CASES / "broken_device.spice"), "--header", str(tmp_path / "h.spice"),
+                    "--vdd", "1.2", "--signoff-corner", "nokit_1p20V_25C", "--out", str(tmp_path)])
+
+
+def test_main_without_liberty_fails_before_any_run(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(chains, "CHAINS", [INV_CHAIN])
+    error = failed(capsys, ["--netlist", str(CASES / "broken_device.spice"), "--corner", "typ_1p20V_25C",
+                            "--chain", INV_CHAIN.name, "--out", str(tmp_path), "--libs", str(tmp_path / "none")])
+    assert "can't read" in error
+    assert not (tmp_path / "typ_1p20V_25C" / INV_CHAIN.name).exists()

@@ -101,3 +101,33 @@ BESIDE = (
     "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_xor2_1",
     "sg13g2_nand3_1", "sg13g2_nor3_1", "sg13g2_tiehi", "sg13g2_tielo",
 )
+
+# ----------------------------------------------------------------------------
+# Kit cells of the monitor chains, characterised for the chain prediction only
+# ----------------------------------------------------------------------------
+
+KIT_NAME = "kit"
+
+
+def _kit_gate(name, sites, inputs, output, function, description):
+    pins = {pin: "INPUT" for pin in inputs}
+    pins.update({output: "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
+    return Cell(name, sites, "CORE", description, pins, {output: function})
+
+
+# Sites from the kit's LEF, pins and functions as in the kit's Liberty
+KIT_CHAIN = {cell.name: cell for cell in (
+    _kit_gate("sg13g2_inv_1", 3, ("A",), "Y", "!A", "inverter, module and 1X load"),
+    _kit_gate("sg13g2_inv_2", 4, ("A",), "Y", "!A", "inverter, 3X load"),
+    _kit_gate("sg13g2_inv_4", 6, ("A",), "Y", "!A", "inverter, 6X load"),
+    _kit_gate("sg13g2_buf_1", 4, ("A",), "X", "A", "buffer at each chain's head"),
+    _kit_gate("sg13g2_xor2_1", 8, ("A", "B"), "X", "A^B", "pulse of each chain"),
+    _kit_gate("sg13g2_nand3_1", 5, ("A", "B", "C"), "Y", "!(A&B&C)", "kit NAND3 under test"),
+    _kit_gate("sg13g2_nor3_1", 5, ("A", "B", "C"), "Y", "!(A|B|C)", "kit NOR3 under test"),
+)}
+
+
+def kit_cell(name):
+    if name not in KIT_CHAIN:
+        raise KeyError(f"{name} is not a kit cell of the monitor chains")
+    return KIT_CHAIN[name]

@@ -352,10 +352,21 @@ def read_edge(point, values, vdd, rising, where):
 # ----------------------------------------------------------------------------
 
 def share(points, jobs):
-    """Contiguous shares, so most workers simulate one cell."""
-    count = max(1, min(jobs, len(points)))
-    size = math.ceil(len(points) / count)
-    return [points[start:start + size] for start in range(0, len(points), size)]
+    """Groups of points of one cell each, so that every deck holds one cell; the largest
+    group is halved until there are jobs groups. Largest first, so the last to finish
+    are short."""
+    groups = {}
+    for point in points:
+        groups.setdefault(point.cell, []).append(point)
+    groups = list(groups.values())
+    while len(groups) < jobs:
+        largest = max(groups, key=len)
+        if len(largest) < 2:
+            break
+        groups.remove(largest)
+        half = math.ceil(len(largest) / 2)
+        groups += [largest[:half], largest[half:]]
+    return sorted(groups, key=len, reverse=True)
 
 
 def measure(points, cells, netlists, corner, folder, jobs, phase):
@@ -367,7 +378,7 @@ def measure(points, cells, netlists, corner, folder, jobs, phase):
             break
         groups = share(pending, jobs)
         label = phase if attempt == 0 else f"{phase}_settle{attempt}"
-        with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max(1, min(jobs, len(groups)))) as pool:
             futures = [pool.submit(simulate, group, cells, netlists, corner, folder / f"{label}_{number}")
                        for number, group in enumerate(groups)]
             outcomes = [future.result() for future in futures]

@@ -14,8 +14,13 @@ from tidy_margins import kit, library
 from tidy_margins.characterise import CharacteriseError, arcs, corners, leakage, liberty
 
 
-def liberty_name(corner):
-    return f"{library.NAME}_{corner.name}"
+# Cell sets the characteriser writes: the library's views, and the kit cells of the
+# monitor chains for the chain prediction only (never a product view)
+SETS = {library.NAME: (library.CELLS, library.cell), library.KIT_NAME: (library.KIT_CHAIN, library.kit_cell)}
+
+
+def liberty_name(corner, name=library.NAME):
+    return f"{name}_{corner.name}"
 
 
 # ----------------------------------------------------------------------------
@@ -86,13 +91,8 @@ def netlist_paths(cells, folder):
     return paths
 
 
-def batches(cells, jobs):
-    count = max(1, min(jobs, len(cells)))
-    return [cells[worker::count] for worker in range(count)]
-
-
-def characterise(corner, cells, netlists, out, work="build/characterise", jobs=None):
-    """Writes tidy_margins_CORNER.lib for cells and returns its path."""
+def characterise(corner, cells, netlists, out, work="build/characterise", jobs=None, name=library.NAME):
+    """Writes NAME_CORNER.lib for cells and returns its path."""
     if not cells:
         raise CharacteriseError("no cells to characterise")
     paths = netlist_paths(cells, netlists)
@@ -100,19 +100,19 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
     shutil.rmtree(folder, ignore_errors=True)
     jobs = jobs or os.cpu_count() or 1
 
-    # One ngspice process per worker, so every worker has its own run folder
-    groups = batches(cells, jobs)
+    # One ngspice process and run folder per cell, so that no figure depends on the number
+    # of workers (cells sharing a deck moved leakage in the sixth digit)
     states = {}
-    with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
-        futures = [pool.submit(leakage.measure, group, paths, corner, folder / f"worker_{number}")
-                   for number, group in enumerate(groups)]
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(jobs, len(cells)))) as pool:
+        futures = [pool.submit(leakage.measure, [cell], paths, corner, folder / f"leakage_{cell.name}")
+                   for cell in cells]
         for future in futures:
             states.update(future.result())
 
     logic = [cell for cell in cells if cell.kind == "logic"]
     timing = arcs.characterise(logic, paths, corner, folder, jobs) if logic else {}
 
-    view = liberty.Library(liberty_name(corner), corner.vdd, corner.temp, max_transition=arcs.MAX_TRANSITION)
+    view = liberty.Library(liberty_name(corner, name), corner.vdd, corner.temp, max_transition=arcs.MAX_TRANSITION)
     if logic:
         view.templates = arcs.templates()
     view.cells = [describe(cell, states[cell.name], timing.get(cell.name)) for cell in cells]
@@ -123,27 +123,33 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
 # Command line
 # ----------------------------------------------------------------------------
 
-def main(argv=None, lookup=library.cell):
-    """Command line; lookup turns a cell name into its library.Cell."""
+def main(argv=None, lookup=None):
+    """Command line; lookup turns a cell name into its library.Cell (default: the set's)."""
     parser = argparse.ArgumentParser(prog="python3 -m tidy_margins.characterise",
                                      description="Liberty views from ngspice runs on the extracted netlists")
     which = parser.add_mutually_exclusive_group(required=True)
     which.add_argument("--corner", help="a corner of the locked limits file")
     which.add_argument("--all", action="store_true", help="every locked corner")
-    parser.add_argument("--cells", nargs="+", default=list(library.CELLS))
+    parser.add_argument("--set", choices=sorted(SETS), default=library.NAME,
+                        help="the library's cells, or the kit cells of the monitor chains")
+    parser.add_argument("--cells", nargs="+", help="some cells of the set (default: all)")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--out", default="build/lib")
-    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--work", help="run folders (default: build/characterise/SET)")
     parser.add_argument("--limits", default=str(corners.LIMITS))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
 
+    table, own_lookup = SETS[arguments.set]
+    lookup = lookup or own_lookup
+    work = arguments.work or str(Path("build/characterise", arguments.set))
     try:
-        cells = [lookup(name) for name in arguments.cells]
+        cells = [lookup(name) for name in (arguments.cells or list(table))]
         chosen = corners.load(arguments.limits) if arguments.all else [corners.find(arguments.corner, arguments.limits)]
         for corner in chosen:
             start = time.monotonic()
-            path = characterise(corner, cells, arguments.netlists, arguments.out, arguments.work, arguments.jobs)
+            path = characterise(corner, cells, arguments.netlists, arguments.out, work, arguments.jobs,
+                                arguments.set)
             print(f"wrote {path} ({len(cells)} cells, {time.monotonic() - start:.1f} s)")
     except (CharacteriseError, liberty.LibertyError, kit.KitError, KeyError) as error:
         print(f"characterise: {error}", file=sys.stderr)

@@ -11,9 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tidy_margins.characterise import CharacteriseError, corners
+from tidy_margins import kit
+from tidy_margins.characterise import CharacteriseError, corners, liberty
 from tidy_margins.characterise.spice import FAILURE, RESULT
-from tidy_margins.monitor import chains, netlist, segments
+from tidy_margins.monitor import chains, compare, netlist, predict, segments
 from tidy_margins.monitor.chains import described_nets, levels, own_outputs
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -520,6 +521,17 @@ def report(results):
     return lines + table(results)
 
 
+def predicted(block, selected, results, sources, header, vdd, folder, jobs=None, extracted="build/extracted"):
+    """Lines of the Liberty prediction of every selected chain against its simulated delay."""
+    def run(where, text):
+        return run_deck(where, text, folder, transient=False)[0]
+
+    found = compare.predict_chains(block, selected, sources, compare.input_slew(RAMP), folder, header, vdd,
+                                   extracted, run, jobs or workers())
+    simulated = {(result.chain, edge): item.delay for result in results for edge, item in result.edges.items()}
+    return compare.report(found, simulated, compare.miss_limit(LIMITS), complete=len(selected) == len(chains.CHAINS))
+
+
 def header_file(corner, folder):
     """Model setup of a corner for runs outside signoff."""
     folder = Path(folder)
@@ -529,17 +541,31 @@ def header_file(corner, folder):
     return path
 
 
+def corner_lines(block, selected, corner, header, vdd, folder, arguments):
+    """Everything the bench prints for one corner; the Liberty files are read before any run."""
+    sources = predict.sources(corner, arguments.libs)
+    results = simulate(block, header, vdd, folder, selected, arguments.jobs, None if arguments.whole else SEGMENT)
+    lines = report(results) if not arguments.chain else table(results)
+    return lines + predicted(block, selected, results, sources, header, vdd, folder, arguments.jobs,
+                             arguments.extracted)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="chain delay, leakage and energy of the extracted monitor block")
+    parser = argparse.ArgumentParser(description="chain delay, leakage and energy of the extracted monitor block, "
+                                                 "and chain delay predicted from Liberty")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--signoff-corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="the corner whose Liberty the prediction reads, inside signoff")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/chains"))
     parser.add_argument("--corner", action="append",
                         help="a corner of the monitor limits, run with the kit's models (outside signoff)")
     parser.add_argument("--chain", action="append", help="only these chains")
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--whole", action="store_true", help="each chain in one run, not in segments")
+    parser.add_argument("--libs", default="build/lib", help="folder of the characterised Liberty files")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of the cells' extracted netlists")
     arguments = parser.parse_args(argv)
 
     try:
@@ -555,19 +581,19 @@ def main(argv=None):
                 corner = corners.find(name, LIMITS)
                 folder = Path(arguments.out) / corner.name
                 header = header_file(corner, folder)
-                results = simulate(block, header, corner.vdd, folder, selected, arguments.jobs,
-                                   None if arguments.whole else SEGMENT)
-                lines = report(results) if not arguments.chain else table(results)
+                lines = corner_lines(block, selected, corner.name, header, corner.vdd, folder, arguments)
                 (folder / "chains.txt").write_text("\n".join(lines) + "\n")
                 print(f"## {corner.name}")
                 print("\n".join(lines))
         else:
-            if not arguments.header or arguments.vdd is None:
-                raise StudyError("no header or supply: give --header and --vdd, or run inside signoff")
-            results = simulate(block, arguments.header, arguments.vdd, arguments.out, selected, arguments.jobs,
-                               None if arguments.whole else SEGMENT)
-            print("\n".join(report(results) if not arguments.chain else table(results)))
-    except (StudyError, netlist.NetlistError, segments.SegmentError, CharacteriseError, OSError) as error:
+            if not arguments.header or arguments.vdd is None or not arguments.signoff_corner:
+                raise StudyError("no header, supply or corner: give --header, --vdd and --signoff-corner, "
+                                 "or run inside signoff")
+            corner = corners.find(arguments.signoff_corner, LIMITS)
+            print("\n".join(corner_lines(block, selected, corner.name, arguments.header, arguments.vdd,
+                                         arguments.out, arguments)))
+    except (StudyError, netlist.NetlistError, segments.SegmentError, CharacteriseError, predict.PredictError,
+            liberty.LibertyError, kit.KitError, OSError) as error:
         print(f"chains: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,385 @@
+# ============================================================================
+# test_monitor_predict.py    table lookup and stage-by-stage chain prediction
+# ============================================================================
+
+import copy
+
+import pytest
+
+from tidy_margins.characterise import liberty
+from tidy_margins.monitor import chains, compare, predict
+from tidy_margins.monitor.predict import PredictError
+
+# ----------------------------------------------------------------------------
+# Small libraries built here
+# ----------------------------------------------------------------------------
+
+SLEWS = [0.01, 0.03, 0.09]          # ns
+LOADS = [0.002, 0.006, 0.018]       # pF
+TEMPLATE = "delay_3x3"
+
+
+def grid(base, per_slew, per_load, bend=0.0):
+    """Table values base + per_slew.X + per_load.Y, bent in the last interval of each axis,
+    so that an interval picked wrongly changes the answer."""
+    rows = []
+    for slew in SLEWS:
+        row = []
+        for load in LOADS:
+            value = base + per_slew * slew + per_load * load
+            value += bend * max(0.0, slew - SLEWS[1]) * max(0.0, load - LOADS[1]) * 1e3
+            row.append(value)
+        rows.append(row)
+    return rows
+
+
+def timing(pin, sense, rise, fall):
+    tables = {}
+    for edge, (base, per_slew, per_load) in (("rise", rise), ("fall", fall)):
+        tables[f"cell_{edge}"] = liberty.Table(TEMPLATE, SLEWS, LOADS, grid(base, per_slew, per_load))
+        tables[f"{edge}_transition"] = liberty.Table(TEMPLATE, SLEWS, LOADS, grid(base / 2, per_slew / 4, per_load))
+    return liberty.Timing(pin, sense, tables)
+
+
+def gate(name, inputs, output, sense, rise=(0.010, 0.5, 2.0), fall=(0.008, 0.4, 1.5), capacitance=0.003):
+    pins = [liberty.Pin(pin, "input", capacitance=capacitance, rise_capacitance=capacitance,
+                        fall_capacitance=capacitance) for pin in inputs]
+    pins.append(liberty.Pin(output, "output", "x", timings=[timing(pin, sense, rise, fall) for pin in inputs]))
+    return liberty.Cell(name, 1.0, pins, [liberty.Leakage(1.0)])
+
+
+def library_of(*cells, name="case"):
+    model = liberty.Library(name, 1.2, 25, templates=[
+        liberty.Template(TEMPLATE, [predict.SLEW_AXIS, predict.LOAD_AXIS], [SLEWS, LOADS])])
+    model.cells = list(cells)
+    model.time_unit, model.capacitance_unit = predict.TIME_UNIT, predict.CAPACITANCE_UNIT
+    model.thresholds = {name: float(value) for name, value in liberty.THRESHOLDS}
+    return model
+
+
+def chain_library(inverter_sense="negative_unate"):
+    """Every cell of the reference chains, the inverter's timing sense as given."""
+    return library_of(
+        gate("sg13g2_buf_1", ["A"], "X", "positive_unate"),
+        gate("sg13g2_inv_1", ["A"], "Y", inverter_sense, rise=(0.012, 0.6, 2.5), fall=(0.009, 0.3, 1.8)),
+        gate("sg13g2_inv_2", ["A"], "Y", "negative_unate", capacitance=0.006),
+        gate("sg13g2_inv_4", ["A"], "Y", "negative_unate", capacitance=0.012),
+        gate("sg13g2_xor2_1", ["A", "B"], "X", "positive_unate", capacitance=0.005))
+
+
+def sources(model):
+    return predict.Sources(model, model, model)
+
+
+def chain(name):
+    return next(item for item in chains.CHAINS if item.name == name)
+
+
+def no_wires(selected):
+    return {net: 0.0 for net in predict.wire_capacitances(selected, FLAT, ZERO_OWN)}
+
+
+class ZeroOwn:
+    def __call__(self, cell, pin):
+        return 0.0
+
+
+ZERO_OWN = ZeroOwn()
+
+
+class Everywhere(dict):
+    """Block capacitance of 1 fF on every net."""
+    def __contains__(self, net):
+        return True
+
+    def __getitem__(self, net):
+        return 1e-15
+
+
+FLAT = Everywhere()
+
+# ----------------------------------------------------------------------------
+# Bilinear lookup
+# ----------------------------------------------------------------------------
+
+def test_surface_worked_by_hand():
+    # Points (0.01, 0.002, 10), (0.01, 0.006, 20), (0.03, 0.002, 14), (0.03, 0.006, 30):
+    # D = (30 - 14 - 20 + 10) / (0.02 * 0.004) = 75000
+    # B = (14 - 10) / 0.02 - D * 0.002 = 50
+    # C = (20 - 10) / 0.004 - D * 0.01 = 1750
+    # A = 10 - 50 * 0.01 - 1750 * 0.002 - 75000 * 0.01 * 0.002 = 4.5
+    a, b, c, d = predict.surface(0.01, 0.03, 0.002, 0.006, 10, 20, 14, 30)
+    assert (a, b, c, d) == pytest.approx((4.5, 50, 1750, 75000))
+    # Z(0.02, 0.003) = 4.5 + 1 + 5.25 + 4.5
+    assert predict.bilinear([0.01, 0.03], [0.002, 0.006], [[10, 20], [14, 30]], 0.02, 0.003) == pytest.approx(15.25)
+
+
+def test_one_stage_worked_by_hand():
+    # sg13g2_inv_1 fall: base 0.009 ns, 0.3 ns/ns of slew, 1.8 ns/pF of load, flat inside
+    # the first interval, so at 0.02 ns and 0.004 pF:
+    #   delay = 0.009 + 0.3 * 0.02 + 1.8 * 0.004 = 0.0222 ns
+    #   slew  = 0.0045 + 0.075 * 0.02 + 1.8 * 0.004 = 0.0132 ns
+    model = chain_library()
+    cell = model.cell("sg13g2_inv_1")
+    stage = predict.path(chain("inv_1x"))[1]
+    delay, slew, edge = predict.step(model, cell, stage, "rise", 0.02, 0.004)
+    assert edge == "fall"
+    assert delay == pytest.approx(0.0222)
+    assert slew == pytest.approx(0.0132)
+
+
+def test_lookup_reads_a_transposed_template():
+    model = chain_library()
+    table = model.cell("sg13g2_inv_1").pin("Y").timings[0].tables["cell_rise"]
+    transposed = copy.deepcopy(model)
+    transposed.templates = [liberty.Template("load_first", [predict.LOAD_AXIS, predict.SLEW_AXIS], [LOADS, SLEWS])]
+    flipped = liberty.Table("load_first", LOADS, SLEWS, [list(column) for column in zip(*table.values)])
+    assert predict.lookup(transposed, flipped, 0.05, 0.01) == pytest.approx(predict.lookup(model, table, 0.05, 0.01))
+
+
+def test_lookup_refuses_other_axes():
+    model = library_of()
+    model.templates = [liberty.Template(TEMPLATE, ["constrained_pin_transition", predict.LOAD_AXIS], [SLEWS, LOADS])]
+    with pytest.raises(PredictError, match="not slew and load"):
+        predict.lookup(model, liberty.Table(TEMPLATE, SLEWS, LOADS, grid(1, 1, 1)), 0.02, 0.004)
+
+# ----------------------------------------------------------------------------
+# Linear extrapolation just past each end of each axis
+# ----------------------------------------------------------------------------
+
+BENT = grid(0.01, 0.5, 2.0, bend=3.0)
+
+
+def plane(slew, load):
+    return 0.01 + 0.5 * slew + 2.0 * load
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    # below the first slew and load: the first interval's plane, no bend
+    (0.009, 0.004, plane(0.009, 0.004)),
+    (0.02, 0.0019, plane(0.02, 0.0019)),
+    # past the last slew and load: the last interval's surface, bend included
+    (0.091, 0.012, plane(0.091, 0.012) + 3.0 * (0.091 - 0.03) * (0.012 - 0.006) * 1e3),
+    (0.06, 0.0181, plane(0.06, 0.0181) + 3.0 * (0.06 - 0.03) * (0.0181 - 0.006) * 1e3),
+])
+def test_extrapolation_past_each_end(slew, load, expected):
+    assert predict.bilinear(SLEWS, LOADS, BENT, slew, load) == pytest.approx(expected)
+
+
+def test_extrapolation_is_linear_not_clamped():
+    # Held at the edge, the value past the end would not move
+    edge = predict.bilinear(SLEWS, LOADS, BENT, 0.09, 0.018)
+    past = predict.bilinear(SLEWS, LOADS, BENT, 0.1, 0.018)
+    assert past > edge
+
+# ----------------------------------------------------------------------------
+# Stages and timing sense
+# ----------------------------------------------------------------------------
+
+def test_path_of_a_chain():
+    stages = predict.path(chain("tm_nand3_3x"))
+    assert len(stages) == 1 + 2 * 42
+    assert [stage.cell for stage in stages[:3]] == ["sg13g2_buf_1", "tm_nand3_1", "sg13g2_inv_1"]
+    assert stages[1].sides == (("B", 1), ("C", 1))
+    assert stages[-1].out == "tm_nand3_3x_tail"
+
+
+def test_edges_alternate_with_the_timing_sense():
+    selected = chain("inv_1x")
+    result = predict.trace(selected, "library", sources(chain_library()), no_wires(selected), "rise", 0.06)
+    assert result.edges[:4] == ("rise", "fall", "rise", "fall")
+    assert result.edges[-1] == "rise"
+
+
+def test_a_swapped_timing_sense_changes_the_answer():
+    selected = chain("inv_1x")
+    wires = no_wires(selected)
+    right = predict.trace(selected, "library", sources(chain_library()), wires, "rise", 0.06)
+    swapped = predict.trace(selected, "library", sources(chain_library("positive_unate")), wires, "rise", 0.06)
+    assert swapped.edges[-1] == "rise" and set(swapped.edges) == {"rise"}
+    assert abs(swapped.delay - right.delay) > 0.01 * right.delay
+
+
+def test_loads_follow_the_edge_of_the_net():
+    # Rise and fall capacitance of a load pin are read for the edge of its net
+    model = chain_library()
+    for cell in model.cells:
+        for pin in cell.pins:
+            if pin.direction == "input":
+                pin.rise_capacitance, pin.fall_capacitance = 0.003, 0.005
+    selected = chain("inv_1x")
+    result = predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
+    # head rises (module input 0.003 plus XOR A 0.003), y0 falls (module inverter 0.005)
+    assert result.loads[0] == pytest.approx(0.006)
+    assert result.loads[1] == pytest.approx(0.005)
+
+
+def test_columns_read_their_own_libraries():
+    own, shipped, kit = chain_library(), chain_library(), chain_library()
+    shipped.cell("sg13g2_inv_1").pin("A").rise_capacitance = 0.03
+    both = predict.Sources(own, shipped, kit)
+    selected = chain("inv_1x")
+    wires = no_wires(selected)
+    assert predict.trace(selected, "shipped", both, wires, "fall", 0.06).delay > \
+        predict.trace(selected, "library", both, wires, "fall", 0.06).delay
+
+# ----------------------------------------------------------------------------
+# Liberty that lacks what the prediction needs
+# ----------------------------------------------------------------------------
+
+def test_a_missing_cell_fails():
+    model = chain_library()
+    model.cells = [cell for cell in model.cells if cell.name != "sg13g2_xor2_1"]
+    selected = chain("inv_1x")
+    with pytest.raises(PredictError, match="sg13g2_xor2_1"):
+        predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
+
+
+@pytest.mark.parametrize("table", ["cell_fall", "fall_transition"])
+def test_a_missing_table_fails(table):
+    model = chain_library()
+    del model.cell("sg13g2_inv_1").pin("Y").timings[0].tables[table]
+    selected = chain("inv_1x")
+    with pytest.raises(PredictError, match=table):
+        predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
+
+
+def test_a_missing_arc_fails():
+    model = chain_library()
+    model.cell("sg13g2_inv_1").pin("Y").timings = []
+    stage = predict.path(chain("inv_1x"))[1]
+    with pytest.raises(PredictError, match="0 arcs"):
+        predict.step(model, model.cell("sg13g2_inv_1"), stage, "rise", 0.02, 0.004)
+
+
+def test_a_non_unate_arc_fails():
+    model = chain_library()
+    model.cell("sg13g2_inv_1").pin("Y").timings[0].timing_sense = "non_unate"
+    stage = predict.path(chain("inv_1x"))[1]
+    with pytest.raises(PredictError, match="non_unate"):
+        predict.step(model, model.cell("sg13g2_inv_1"), stage, "rise", 0.02, 0.004)
+
+
+def test_a_missing_pin_capacitance_fails():
+    model = chain_library()
+    pin = model.cell("sg13g2_xor2_1").pin("B")
+    pin.capacitance = pin.rise_capacitance = pin.fall_capacitance = None
+    selected = chain("inv_1x")
+    with pytest.raises(PredictError, match="no capacitance"):
+        predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
+
+
+def test_an_undefined_template_fails():
+    model = chain_library()
+    model.templates = []
+    selected = chain("inv_1x")
+    with pytest.raises(PredictError, match="template"):
+        predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("time_unit", "1ps"),
+    ("capacitance_unit", ("1", "ff")),
+    ("thresholds", {"slew_lower_threshold_pct_rise": 10.0}),
+])
+def test_other_units_or_thresholds_fail(field, value, tmp_path):
+    model = chain_library()
+    setattr(model, field, value)
+    with pytest.raises(PredictError, match="units|thresholds"):
+        predict.check_library(model, tmp_path / "case.lib")
+
+
+def test_a_liberty_file_without_the_cell_fails_when_read(tmp_path):
+    path = liberty.write(chain_library(), tmp_path / "case.lib")
+    model = predict.read_library(path)
+    with pytest.raises(PredictError, match="no cell tm_nand3_1"):
+        predict.Sources(model, model, model).model("library", "tm_nand3_1")
+
+
+def test_a_garbled_liberty_file_fails(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text("library (case) {\n  cell (x) {\n")
+    with pytest.raises(PredictError):
+        predict.read_library(path)
+
+# ----------------------------------------------------------------------------
+# Converged slew
+# ----------------------------------------------------------------------------
+
+def test_converged_slew_is_a_fixed_point():
+    model = chain_library()
+    selected = chain("inv_1x")
+    delay, slew = predict.converged(selected, "library", sources(model), (0.004, 0.004), "rise", 0.06)
+    stages = predict.path(selected)[1:3]
+    total, now, edge = 0.0, slew, "rise"
+    for stage in stages:
+        step_delay, now, edge = predict.step(model, model.cell(stage.cell), stage, edge, now, 0.004)
+        total += step_delay
+    assert now == pytest.approx(slew, abs=1e-6)
+    assert total == pytest.approx(delay, rel=1e-5)
+
+
+def test_a_slew_that_grows_without_bound_fails():
+    # Output slew three times the input slew never settles
+    model = chain_library()
+    for cell in model.cells:
+        for pin in cell.pins:
+            for item in pin.timings:
+                for edge in ("rise", "fall"):
+                    item.tables[f"{edge}_transition"] = liberty.Table(
+                        TEMPLATE, SLEWS, LOADS, [[3 * slew for _ in LOADS] for slew in SLEWS])
+    with pytest.raises(PredictError, match="did not converge"):
+        predict.converged(chain("inv_1x"), "library", sources(model), (0.004, 0.004), "rise", 0.06)
+
+# ----------------------------------------------------------------------------
+# Errors, misses and fits
+# ----------------------------------------------------------------------------
+
+def test_error_sign_and_size():
+    assert predict.error_pct(105.0, 100.0) == pytest.approx(5.0)
+    assert predict.error_pct(95.0, 100.0) == pytest.approx(-5.0)
+    with pytest.raises(PredictError):
+        predict.error_pct(1.0, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_and_misses_in_both_orders(order):
+    errors = dict(list({("a", "rise"): 6.0, ("b", "fall"): -7.5, ("c", "rise"): 4.0,
+                        ("d", "fall"): 5.0001}.items())[::order])
+    assert predict.worst(errors) == (7.5, ("b", "fall"))
+    assert predict.misses(errors, 5.0) == [("b", "fall"), ("a", "rise"), ("d", "fall")]
+
+
+def test_an_error_at_the_limit_is_no_miss():
+    assert predict.misses({("a", "rise"): 5.0, ("b", "rise"): -5.0}, 5.0) == []
+
+
+def test_median_of_sizes():
+    assert predict.median({1: -3.0, 2: 1.0, 3: 2.0}) == 2.0
+    with pytest.raises(PredictError):
+        predict.median({})
+    with pytest.raises(PredictError):
+        predict.worst({})
+
+
+def test_fit_by_hand():
+    # y = 2x + 10 at x = 1, 3, 6
+    assert predict.fit([(1, 12), (3, 16), (6, 22)]) == pytest.approx((2.0, 10.0))
+    with pytest.raises(PredictError):
+        predict.fit([(1, 12), (1, 13)])
+
+
+def test_miss_limit_from_the_locked_row(tmp_path):
+    from tidy_margins.monitor import study
+    assert compare.miss_limit(study.LIMITS) == 5.0
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "other"\nmax = 1\n')
+    with pytest.raises(PredictError, match="chain_error_effective"):
+        compare.miss_limit(path)
+
+
+def test_figures_read_back():
+    text = "a_rise_effective_ps = 12.5\n# b = 3\n| x = 1 |\nchains that miss shipped (over 5%): none\n"
+    assert compare.read_figures(text) == {"a_rise_effective_ps": 12.5}
+    with pytest.raises(PredictError):
+        compare.read_figures("a_rise_effective_ps = twelve\n")

@@ -115,7 +115,9 @@ and ORFS in `$FLOW_HOME`):
 `make block` alone runs the monitor block through ORFS into `build/block/` (section 7).
 `make chains` runs the chain study of section 8 outside signoff, on the extracted
 block, into `build/chains/`. It is not part of `make check`, because the chain study
-runs once there, as bench chains of `signoff/monitor.toml`.
+runs once there, as bench chains of `signoff/monitor.toml`. `make monitor-doc` writes
+`doc/monitor.md` and its plots from what `make chains` left, naming the run given in
+`RUN`.
 
 `make sizing` runs the spare gate sizing study and is
 not part of `make check`. The sweep behind `doc/sizing/` took 36 minutes with
@@ -140,23 +142,29 @@ The repository is laid out as follows.
 
 | Path | Holds |
 |---|---|
-| `tidy_margins/` | kit reader, scan of the kit cells' side edges, frame, PCells, spare gate layout, LEF writer, characteriser, sizing study, Verilog and datasheet writers, monitor block description, census, LVS schematic and chain study, pending-list test |
+| `tidy_margins/` | kit reader, scan of the kit cells' side edges, frame, PCells, spare gate layout, LEF writer, characteriser, sizing study, Verilog and datasheet writers, monitor block description, census, LVS schematic, chain study and chain prediction, pending-list test |
 | `block/` | ORFS configuration of the monitor block, its hooks, and `monitor.v` written by `python3 -m tidy_margins.monitor` |
 | `cells/CELL/` | generator `CELL.py`, schematic `CELL.cdl`, committed `CELL.lef` and `CELL.v` |
 | `lib/` | committed Liberty, `tidy_margins_CORNER.lib` |
 | `benches/` | SPICE testbenches run by signoff |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted faults |
-| `doc/` | datasheets, the design review record, the sizing study and its data (`doc/sizing/`) |
+| `doc/` | datasheets, the design review record, the sizing study and its data (`doc/sizing/`), the monitor block's datasheet (`monitor.md`, plots in `doc/monitor/`) |
 
 ## 6. Characterisation
 
 Liberty is written by `python3 -m tidy_margins.characterise` from ngspice runs on the
-netlists that `signoff extract` writes, at each corner of the locked limits. Every
-worker runs one ngspice process with one thread in its own folder under
-`build/characterise/CORNER/`, and steps through its points with `alterparam` and
-`reset`, so the models are loaded once. Leakage is the power drawn from VDD in every
-input state with the outputs open.
+netlists that `signoff extract` writes, at each corner of the locked limits. Each
+cell's points run in ngspice processes of their own, with one thread, in their own
+folders under `build/characterise/SET/CORNER/`, and each process steps through its
+points with `alterparam` and `reset`, so the models are loaded once. No figure
+depends on the number of workers. Leakage is the power drawn from VDD in every input
+state with the outputs open.
+
+With `--set kit` the same characteriser writes `build/lib/kit_CORNER.lib` for the kit
+cells of the monitor chains (sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_buf_1,
+sg13g2_xor2_1, sg13g2_nand3_1 and sg13g2_nor3_1) from their extracted netlists. That
+file is read by the chain prediction only and is never a view of the library.
 
 A logic cell has an arc from every input to every output that its function depends
 on. The side states of an arc are the levels of the other inputs under which the
@@ -299,5 +307,50 @@ leakage is on the own supply with the input low and high.
 The NOR3 chains miss the leakage row with the input high at typ and fast (1.303 and
 1.499), and both 6X chains miss the energy row at fast_1p32V_m40C (1.002 and 1.040).
 These rows stand in `signoff/pending`, with their cases in the design review
-record (C1 and C2). The prediction of chain delay from Liberty is not built yet.
+record (C1 and C2).
+
+Each chain's delay is also predicted from Liberty by the table lookup of Development
+of a 5V Digital Cell Library (section 4.3.4.2). Stage by stage from the chain input,
+delay and output slew are read at the stage's input slew and load by bilinear
+interpolation on the four neighbouring table points, with linear extrapolation off
+the grid, and the output slew and edge feed the next stage. The first stage sees the
+study's input ramp (60 ps from 20% to 80%). The load of a net is the input
+capacitance of its loads plus its wire capacitance, which is the net's capacitance in
+the extracted block less the capacitance that the driver's output and every load's
+input carry in their own extracted netlists. The columns are defined in the following
+table. The project's own cells use `build/lib/tidy_margins_CORNER.lib` in every
+column.
+
+| Column | Tables of kit cells | Input capacitance of a load |
+|---|---|---|
+| shipped | the kit's Liberty as shipped | Liberty pin capacitance |
+| library | `build/lib/kit_CORNER.lib` | Liberty pin capacitance |
+| effective | `build/lib/kit_CORNER.lib` | charge into the pin over its swing, divided by VDD, in one ngspice copy per load kind and edge |
+
+An effective copy drives the load's cell from its extracted netlist with a ramp of
+the slew that the library column predicts on its net in the middle module, holds its
+other inputs at their chain levels and loads its output as in the chain. Every chain
+is one ngspice run per corner. The bench prints each column's greatest error over
+every chain and input edge, the effective column's median, every prediction, a table
+with the errors, the chains that miss each column (over 5%), and the per-module fit
+of section 5.2.3.2.1 of the thesis (delay per module against load, a straight line
+per chain set, device, edge and corner). The converged-slew estimate of that section
+is given beside each chain, as the module delay of the effective column with the
+input slew equal to the output slew.
+
+The error figures are given in the following table, from `make chains` on the
+extracted block of step 5 (design review record, section 10). `doc/monitor.md` gives
+every chain.
+
+| Figure (%) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| effective_error_max_pct (limit 5) | 5.651 | 5.706 | 6.353 |
+| effective_error_median_pct (stretch 2) | 2.354 | 2.359 | 2.475 |
+| library_error_max_pct (stretch 5) | 5.663 | 5.744 | 6.376 |
+| shipped_error_max_pct (stretch 5) | 11.27 | 12.17 | 9.802 |
+
+The lightly loaded chains miss the effective column at every corner, because the
+tables are characterised with straight ramps and a real edge drives a fast stage
+later than a ramp of the same slew (case C5). Row `chain_error_effective` stands in
+`signoff/pending` with the chains that miss.
 
