@@ -67,7 +67,7 @@ def parse_results(text, source="results"):
         try:
             value = float(match[2])
         except ValueError:
-            raise CharacteriseError(f"{source}:{number}: {match[2]!r} is not a number") from None
+            raise CharacteriseError(f"{source}:{number}: {match[1]} is {match[2]!r}, not a number") from None
         if not math.isfinite(value):
             raise CharacteriseError(f"{source}:{number}: {match[1]} is {match[2]}")
         if match[1] in values:

@@ -2,14 +2,14 @@
 # compare.py    predicted chain delay in three columns against the simulation
 # ============================================================================
 
-import math
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from tidy_margins.characterise import CharacteriseError
 from tidy_margins.characterise.arcs import RAMP_SHARE
-from tidy_margins.characterise.spice import RESULT
+from tidy_margins.characterise.spice import parse_results
 from tidy_margins.monitor import chains, effective, predict
 from tidy_margins.monitor.predict import COLUMNS, EDGES, PredictError
 
@@ -17,13 +17,18 @@ from tidy_margins.monitor.predict import COLUMNS, EDGES, PredictError
 LOAD_UNITS = {"1x": 1, "3x": 3, "6x": 6}
 
 
-def miss_limit(limits):
-    """The greatest error (%) of a chain, from the locked row chain_error_effective."""
+def spec_rows(limits):
+    """The [[spec]] rows of a limits file."""
     try:
         table = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PredictError(f"can't read {limits}: {error}") from None
-    rows = [row for row in table.get("spec", []) if row.get("name") == "chain_error_effective"]
+    return table.get("spec", [])
+
+
+def miss_limit(limits):
+    """The greatest error (%) of a chain, from the locked row chain_error_effective."""
+    rows = [row for row in spec_rows(limits) if row.get("name") == "chain_error_effective"]
     if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
         raise PredictError(f"{limits} holds no max of row chain_error_effective")
     return float(rows[0]["max"])
@@ -120,23 +125,11 @@ def read_figures(text):
     """{name: number} of the "name = number" lines of the bench's output; comments (#),
     table rows (|) and lines without " = " are skipped, and a figure line that does not
     parse, is not finite or comes twice fails."""
-    found = {}
-    for line in text.splitlines():
-        if line.startswith(("#", "|")) or " = " not in line:
-            continue
-        match = RESULT.fullmatch(line.strip())
-        if not match:
-            raise PredictError(f"figure line {line!r} not understood")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise PredictError(f"figure line {line!r} is not a number") from None
-        if not math.isfinite(value):
-            raise PredictError(f"figure line {line!r} is not finite")
-        if match[1] in found:
-            raise PredictError(f"figure {match[1]} comes twice")
-        found[match[1]] = value
-    return found
+    lines = [line for line in text.splitlines() if " = " in line and not line.startswith(("#", "|"))]
+    try:
+        return parse_results("\n".join(lines), "figures")
+    except CharacteriseError as error:
+        raise PredictError(str(error)) from None
 
 
 def from_figures(values, selected=None):

@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -88,12 +87,8 @@ def read_corner(folder, corner):
 
 def spec_bounds(limits):
     """{figure: [(max, stretch)]} of the locked rows on the chain study's figures."""
-    try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DocumentError(f"can't read {limits}: {error}") from None
     bounds = {}
-    for row in table.get("spec", []):
+    for row in compare.spec_rows(limits):
         figure = row.get("figure", "")
         if figure.startswith("chains.") and isinstance(row.get("max"), (int, float)):
             bounds.setdefault(figure.removeprefix("chains."), []).append((row["max"], bool(row.get("stretch"))))
