@@ -134,7 +134,8 @@ def test_every_figure_table_names_the_run(study_folder, tmp_path):
     text = built(study_folder, tmp_path / "doc")
     introductions = [line for line in text.splitlines() if "following table" in line]
     figure_tables = [line for line in introductions if not line.startswith("The chains of the block")]
-    assert len(figure_tables) == 6 * len(CORNERS) + 1
+    # Per corner: errors, chains, pulses, misses and leakage; one fit table and one ratio table
+    assert len(figure_tables) == 5 * len(CORNERS) + 2
     assert all(line.endswith(f"from {RUN}.") for line in figure_tables)
     assert text.count(f"one run, {RUN}.") == 1
 

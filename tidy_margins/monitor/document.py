@@ -368,17 +368,19 @@ def fit_text(study_figures, run):
         "Following section 5.2.3.2.1 of the thesis, the delay per module is fitted against the load "
         "(1X, 3X and 6X) by a straight line for each chain set, device, input edge and corner. The "
         "simulation's slope (ps per X) and intercept (ps) are given, and each prediction as its "
-        "variation from them in %, as in Table 5.5 of the thesis.",
+        "variation from them in %, all corners in one table as in Table 5.5 of the thesis. The delay "
+        "per module is the whole chain's delay, head buffer included, over its module count.",
         "",
     ]
-    for number, data in enumerate(study_figures, 1):
-        rows = compare.fit_rows(compare.module_fits(data.predicted, data.simulated))
-        if not rows:
+    rows = []
+    for data in study_figures:
+        found = compare.fit_rows(compare.module_fits(data.predicted, data.simulated))
+        if not found:
             raise DocumentError(f"{data.corner.name}: no chain set has all three loads to fit")
-        lines += [f"### 3.{number} {data.corner.name}", "",
-                  f"The fits at {data.corner.name} are given in the following table, from {run}.", ""]
-        lines += table(rows) + [""]
-    return lines
+        rows = rows or [("Corner", *found[0])]
+        rows += [(data.corner.name, *row) for row in found[1:]]
+    lines += [f"The fits are given in the following table, from {run}.", ""]
+    return lines + table(rows) + [""]
 
 
 def power_text(study_figures, bounds, run):

@@ -270,52 +270,36 @@ The plot below shows every prediction at fast_1p32V_m40C against the simulation,
 
 ## 3. Per-module delay
 
-Following section 5.2.3.2.1 of the thesis, the delay per module is fitted against the load (1X, 3X and 6X) by a straight line for each chain set, device, input edge and corner. The simulation's slope (ps per X) and intercept (ps) are given, and each prediction as its variation from them in %, as in Table 5.5 of the thesis.
+Following section 5.2.3.2.1 of the thesis, the delay per module is fitted against the load (1X, 3X and 6X) by a straight line for each chain set, device, input edge and corner. The simulation's slope (ps per X) and intercept (ps) are given, and each prediction as its variation from them in %, all corners in one table as in Table 5.5 of the thesis. The delay per module is the whole chain's delay, head buffer included, over its module count.
 
-### 3.1 typ_1p20V_25C
+The fits are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
 
-The fits at typ_1p20V_25C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
-
-| Input | Source | sg13g2_inv_1 slope | Intercept | tm_nand3_1 slope | Intercept | tm_nor3_1 slope | Intercept | sg13g2_nand3_1 slope | Intercept | sg13g2_nor3_1 slope | Intercept |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| rise | simulation | 11.401 ps | 45.09 ps | 26.864 ps | 60.80 ps | 26.230 ps | 60.03 ps | 26.692 ps | 84.57 ps | 10.848 ps | 57.09 ps |
-| rise | shipped | -11.6% | +2.8% | -13.4% | +4.2% | -15.1% | +0.1% | -11.6% | -0.9% | -8.4% | +4.1% |
-| rise | library | -0.4% | -6.5% | -0.1% | +3.2% | -2.5% | -1.4% | -0.4% | +2.0% | +1.5% | -7.2% |
-| rise | effective | -0.4% | -6.5% | -0.1% | +3.2% | -2.5% | -1.4% | -0.4% | +2.0% | +1.6% | -7.2% |
-| fall | simulation | 14.602 ps | 41.96 ps | 27.014 ps | 56.48 ps | 46.735 ps | 74.70 ps | 14.271 ps | 54.71 ps | 38.932 ps | 112.36 ps |
-| fall | shipped | -11.1% | +3.2% | -14.0% | +4.5% | -13.8% | +12.6% | -9.5% | -4.2% | -14.2% | +7.8% |
-| fall | library | -1.3% | -6.0% | -3.9% | +1.2% | -4.4% | +11.9% | -0.3% | -5.6% | -4.8% | +3.3% |
-| fall | effective | -1.3% | -6.0% | -3.9% | +1.2% | -4.4% | +11.9% | -0.2% | -5.6% | -4.8% | +3.3% |
-
-### 3.2 slow_1p08V_125C
-
-The fits at slow_1p08V_125C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
-
-| Input | Source | sg13g2_inv_1 slope | Intercept | tm_nand3_1 slope | Intercept | tm_nor3_1 slope | Intercept | sg13g2_nand3_1 slope | Intercept | sg13g2_nor3_1 slope | Intercept |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| rise | simulation | 18.647 ps | 71.45 ps | 43.852 ps | 99.08 ps | 44.073 ps | 99.49 ps | 43.450 ps | 139.19 ps | 17.762 ps | 91.65 ps |
-| rise | shipped | -8.3% | -1.2% | -15.2% | +5.0% | -16.7% | +0.9% | -14.7% | +0.8% | -7.7% | +3.7% |
-| rise | library | -0.1% | -6.8% | -0.1% | +2.6% | -2.4% | -1.8% | +0.4% | +1.2% | +1.9% | -7.4% |
-| rise | effective | -0.1% | -6.8% | -0.1% | +2.7% | -2.4% | -1.7% | +0.3% | +1.3% | +1.9% | -7.3% |
-| fall | simulation | 22.570 ps | 67.67 ps | 41.936 ps | 91.96 ps | 72.429 ps | 122.67 ps | 22.030 ps | 88.71 ps | 60.299 ps | 181.95 ps |
-| fall | shipped | -10.1% | +0.1% | -15.2% | +4.4% | -14.1% | +10.9% | -10.7% | -4.2% | -13.9% | +5.5% |
-| fall | library | -1.6% | -6.3% | -3.5% | -0.5% | -3.8% | +10.0% | -0.5% | -6.4% | -4.3% | +2.2% |
-| fall | effective | -1.6% | -6.3% | -3.5% | -0.4% | -3.8% | +10.0% | -0.5% | -6.4% | -4.3% | +2.2% |
-
-### 3.3 fast_1p32V_m40C
-
-The fits at fast_1p32V_m40C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
-
-| Input | Source | sg13g2_inv_1 slope | Intercept | tm_nand3_1 slope | Intercept | tm_nor3_1 slope | Intercept | sg13g2_nand3_1 slope | Intercept | sg13g2_nor3_1 slope | Intercept |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| rise | simulation | 7.670 ps | 29.66 ps | 18.528 ps | 40.01 ps | 17.219 ps | 38.54 ps | 18.470 ps | 55.42 ps | 7.317 ps | 37.58 ps |
-| rise | shipped | -15.4% | +10.5% | -11.5% | +3.7% | -13.3% | -0.3% | -9.3% | -1.0% | -13.1% | +9.5% |
-| rise | library | +0.6% | -8.0% | -2.1% | +6.0% | -3.8% | +0.4% | -2.1% | +3.9% | +2.0% | -7.8% |
-| rise | effective | +0.6% | -8.0% | -2.1% | +6.0% | -3.8% | +0.4% | -2.1% | +3.9% | +2.0% | -7.7% |
-| fall | simulation | 9.276 ps | 27.99 ps | 17.149 ps | 36.58 ps | 29.634 ps | 46.60 ps | 9.075 ps | 35.78 ps | 24.579 ps | 70.65 ps |
-| fall | shipped | -15.3% | +11.8% | -12.0% | +2.2% | -10.1% | +9.1% | -14.1% | +2.9% | -9.4% | +6.6% |
-| fall | library | +0.3% | -7.7% | -4.2% | +1.3% | -4.8% | +12.7% | +1.3% | -6.9% | -5.1% | +3.2% |
-| fall | effective | +0.3% | -7.7% | -4.2% | +1.3% | -4.8% | +12.7% | +1.3% | -6.9% | -5.1% | +3.2% |
+| Corner | Input | Source | sg13g2_inv_1 slope | Intercept | tm_nand3_1 slope | Intercept | tm_nor3_1 slope | Intercept | sg13g2_nand3_1 slope | Intercept | sg13g2_nor3_1 slope | Intercept |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | rise | simulation | 11.401 ps | 45.09 ps | 26.864 ps | 60.80 ps | 26.230 ps | 60.03 ps | 26.692 ps | 84.57 ps | 10.848 ps | 57.09 ps |
+| typ_1p20V_25C | rise | shipped | -11.6% | +2.8% | -13.4% | +4.2% | -15.1% | +0.1% | -11.6% | -0.9% | -8.4% | +4.1% |
+| typ_1p20V_25C | rise | library | -0.4% | -6.5% | -0.1% | +3.2% | -2.5% | -1.4% | -0.4% | +2.0% | +1.5% | -7.2% |
+| typ_1p20V_25C | rise | effective | -0.4% | -6.5% | -0.1% | +3.2% | -2.5% | -1.4% | -0.4% | +2.0% | +1.6% | -7.2% |
+| typ_1p20V_25C | fall | simulation | 14.602 ps | 41.96 ps | 27.014 ps | 56.48 ps | 46.735 ps | 74.70 ps | 14.271 ps | 54.71 ps | 38.932 ps | 112.36 ps |
+| typ_1p20V_25C | fall | shipped | -11.1% | +3.2% | -14.0% | +4.5% | -13.8% | +12.6% | -9.5% | -4.2% | -14.2% | +7.8% |
+| typ_1p20V_25C | fall | library | -1.3% | -6.0% | -3.9% | +1.2% | -4.4% | +11.9% | -0.3% | -5.6% | -4.8% | +3.3% |
+| typ_1p20V_25C | fall | effective | -1.3% | -6.0% | -3.9% | +1.2% | -4.4% | +11.9% | -0.2% | -5.6% | -4.8% | +3.3% |
+| slow_1p08V_125C | rise | simulation | 18.647 ps | 71.45 ps | 43.852 ps | 99.08 ps | 44.073 ps | 99.49 ps | 43.450 ps | 139.19 ps | 17.762 ps | 91.65 ps |
+| slow_1p08V_125C | rise | shipped | -8.3% | -1.2% | -15.2% | +5.0% | -16.7% | +0.9% | -14.7% | +0.8% | -7.7% | +3.7% |
+| slow_1p08V_125C | rise | library | -0.1% | -6.8% | -0.1% | +2.6% | -2.4% | -1.8% | +0.4% | +1.2% | +1.9% | -7.4% |
+| slow_1p08V_125C | rise | effective | -0.1% | -6.8% | -0.1% | +2.7% | -2.4% | -1.7% | +0.3% | +1.3% | +1.9% | -7.3% |
+| slow_1p08V_125C | fall | simulation | 22.570 ps | 67.67 ps | 41.936 ps | 91.96 ps | 72.429 ps | 122.67 ps | 22.030 ps | 88.71 ps | 60.299 ps | 181.95 ps |
+| slow_1p08V_125C | fall | shipped | -10.1% | +0.1% | -15.2% | +4.4% | -14.1% | +10.9% | -10.7% | -4.2% | -13.9% | +5.5% |
+| slow_1p08V_125C | fall | library | -1.6% | -6.3% | -3.5% | -0.5% | -3.8% | +10.0% | -0.5% | -6.4% | -4.3% | +2.2% |
+| slow_1p08V_125C | fall | effective | -1.6% | -6.3% | -3.5% | -0.4% | -3.8% | +10.0% | -0.5% | -6.4% | -4.3% | +2.2% |
+| fast_1p32V_m40C | rise | simulation | 7.670 ps | 29.66 ps | 18.528 ps | 40.01 ps | 17.219 ps | 38.54 ps | 18.470 ps | 55.42 ps | 7.317 ps | 37.58 ps |
+| fast_1p32V_m40C | rise | shipped | -15.4% | +10.5% | -11.5% | +3.7% | -13.3% | -0.3% | -9.3% | -1.0% | -13.1% | +9.5% |
+| fast_1p32V_m40C | rise | library | +0.6% | -8.0% | -2.1% | +6.0% | -3.8% | +0.4% | -2.1% | +3.9% | +2.0% | -7.8% |
+| fast_1p32V_m40C | rise | effective | +0.6% | -8.0% | -2.1% | +6.0% | -3.8% | +0.4% | -2.1% | +3.9% | +2.0% | -7.7% |
+| fast_1p32V_m40C | fall | simulation | 9.276 ps | 27.99 ps | 17.149 ps | 36.58 ps | 29.634 ps | 46.60 ps | 9.075 ps | 35.78 ps | 24.579 ps | 70.65 ps |
+| fast_1p32V_m40C | fall | shipped | -15.3% | +11.8% | -12.0% | +2.2% | -10.1% | +9.1% | -14.1% | +2.9% | -9.4% | +6.6% |
+| fast_1p32V_m40C | fall | library | +0.3% | -7.7% | -4.2% | +1.3% | -4.8% | +12.7% | +1.3% | -6.9% | -5.1% | +3.2% |
+| fast_1p32V_m40C | fall | effective | +0.3% | -7.7% | -4.2% | +1.3% | -4.8% | +12.7% | +1.3% | -6.9% | -5.1% | +3.2% |
 
 ## 4. Leakage and energy
 
