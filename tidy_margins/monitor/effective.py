@@ -47,7 +47,7 @@ def contexts(chain, traces, wires):
     nets = (chain.net(middle), chain.device_output(middle), head, tail)
     found = {}
     for trace in traces.values():
-        for net in dict.fromkeys(nets):
+        for net in nets:
             edge, slew, _ = trace.at(net)
             for load in loads.get(net, ()):
                 if load.role == "pulse":
