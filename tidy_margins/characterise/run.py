@@ -83,6 +83,12 @@ def logic_pins(cell, timing):
     return pins
 
 
+def workers():
+    """Cores this process may use, so that a run under taskset starts no more ngspice
+    processes than it has cores."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def netlist_paths(cells, folder):
     paths = {cell.name: Path(folder, f"{cell.name}.spice") for cell in cells}
     missing = [str(path) for path in paths.values() if not path.is_file()]
@@ -98,7 +104,7 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
     paths = netlist_paths(cells, netlists)
     folder = Path(work, corner.name)
     shutil.rmtree(folder, ignore_errors=True)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or workers()
 
     # One ngspice process and run folder per cell, so that no figure depends on the number
     # of workers (cells sharing a deck moved leakage in the sixth digit)
@@ -137,7 +143,7 @@ def main(argv=None, lookup=None):
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", help="run folders (default: build/characterise/SET)")
     parser.add_argument("--limits", default=str(corners.LIMITS))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=workers())
     arguments = parser.parse_args(argv)
 
     table, own_lookup = SETS[arguments.set]
