@@ -383,3 +383,33 @@ def test_figures_read_back():
     assert compare.read_figures(text) == {"a_rise_effective_ps": 12.5}
     with pytest.raises(PredictError):
         compare.read_figures("a_rise_effective_ps = twelve\n")
+
+
+@pytest.mark.parametrize("text", ["a_rise_effective_ps = nan\n", "a_rise_effective_ps = 1\na_rise_effective_ps = 2\n",
+                                  "a rise = 1\n"])
+def test_figures_that_are_not_finite_twice_or_garbled_fail(text):
+    with pytest.raises(PredictError):
+        compare.read_figures(text)
+
+
+def test_a_fit_against_a_zero_simulated_slope_fails():
+    fits = {("reference", "sg13g2_inv_1", edge, source): ((0.0, 10.0) if source == "simulation" else (1.0, 10.0))
+            for edge in predict.EDGES for source in ("simulation", *predict.COLUMNS)}
+    with pytest.raises(PredictError, match="zero"):
+        compare.fit_rows(fits)
+
+
+def test_fits_by_hand_through_the_tables():
+    # Per-module delay 2 ps per X plus 10 ps simulated, 10% steeper in every column
+    simulated, predicted = {}, {column: {} for column in predict.COLUMNS}
+    for selected in chains.CHAINS:
+        x = compare.LOAD_UNITS[selected.load]
+        for edge in predict.EDGES:
+            simulated[selected.name, edge] = (2 * x + 10) * selected.modules
+            for column in predict.COLUMNS:
+                predicted[column][selected.name, edge] = (2.2 * x + 10) * selected.modules
+    fits = compare.module_fits(predicted, simulated)
+    assert fits["tm", "tm_nand3_1", "rise", "simulation"] == pytest.approx((2.0, 10.0))
+    rows = compare.fit_rows(fits)
+    shipped = next(row for row in rows if row[:2] == ("rise", "shipped"))
+    assert shipped[2:4] == ("+10.0%", "+0.0%")

@@ -232,6 +232,11 @@ def module_fits(predicted, simulated):
     return fits
 
 
+def variation(value, base):
+    """(value - base) / |base| in %, one decimal, with no negative zero."""
+    return f"{round((value - base) / abs(base) * 100, 1) + 0.0:+.1f}%"
+
+
 def fit_rows(fits):
     """Slope and intercept of the simulation, and each column's variation from them in %,
     laid out as Table 5.5 of the thesis: edges down, devices across."""
@@ -253,8 +258,7 @@ def fit_rows(fits):
                     base_slope, base_intercept = fits[family, device, edge, "simulation"]
                     if base_slope == 0 or base_intercept == 0:
                         raise PredictError(f"{device} {edge}: a simulated slope or intercept of zero has no variation")
-                    row += [f"{(slope - base_slope) / abs(base_slope) * 100:+.1f}%",
-                            f"{(intercept - base_intercept) / abs(base_intercept) * 100:+.1f}%"]
+                    row += [variation(slope, base_slope), variation(intercept, base_intercept)]
             rows.append(tuple(row))
     return rows
 
