@@ -834,3 +834,54 @@ A probe, not kept in the project, checked linear extrapolation below the first s
 point on ``sg13g2_inv_1`` at fast_1p32V_m40C with 3.8 fF, where the converged slews
 of the 1X chains lie (11 ps to 15 ps). At 10.8 ps the table gives 16.76 ps rising and
 the simulation 16.63 ps, so extrapolation accounts for less than 1.5% of the misses.
+
+The whole of ``.ci/run`` on a clean clone took 45 min 53 s with ``taskset -c 0,1``
+after this step, at commit ``08decd8``. Each step's time against its budget in the
+architecture's section 11 is given in the following table, from the start times that
+the Makefile prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Step
+     - Measured
+     - Budget (2 cores)
+   * - Install, layouts, LEF, ``signoff extract``
+     - 23 s
+     - 3 min
+   * - Characterisation of the two spare gates and the seven kit cells at three
+       corners (kit cells 104 s, 99 s and 133 s)
+     - 8 min 43 s
+     - 8 min
+   * - Verilog and datasheets
+     - 2 min 37 s
+     - none (taken from the margin)
+   * - Monitor block through ORFS
+     - 5 min 19 s
+     - 12 min
+   * - Block schematic and ``signoff extract signoff/monitor.toml monitor``
+     - 51 s
+     - none (taken from the margin)
+   * - Unit tests (793 and one listed miss)
+     - 3 min 14 s
+     - 2 min
+   * - ``signoff run signoff/tidy_margins.toml``, routed check included
+     - 4 min 6 s
+     - 8 min
+   * - ``signoff run signoff/monitor.toml``: ``drc`` 157 s, ``lvs`` 102 s and
+       ``pex`` 102 s, partly at once, ``spec`` (bench ``chains`` with the
+       prediction at three corners) 895 s, the pin-swap fault 343 s
+     - 20 min 38 s
+     - 20 min
+   * - Total
+     - 45 min 53 s
+     - 60 min
+
+The characterisation is 43 s over its row and the monitor run 38 s over its own, and
+the unit tests stay 1 min 14 s over theirs. The margin of 7 min holds all three. Before
+this step each cell set shared one deck per worker, and with the kit cells the worker
+that held five cells ran twice as long as the one that held two. Each cell now has a
+deck of its own, which cut the kit cells at typ_1p20V_25C from 4 min 28 s to 1 min 27 s
+on 2 cores in a run outside CI. With the prediction, the monitor run's ``spec`` took
+895 s against 814 s in the 2-core run of section 9.
