@@ -2,11 +2,11 @@
 # compare.py    predicted chain delay in three columns against the simulation
 # ============================================================================
 
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from tidy_margins import datasheet
 from tidy_margins.characterise import CharacteriseError
 from tidy_margins.characterise.arcs import RAMP_SHARE
 from tidy_margins.characterise.spice import parse_results
@@ -20,10 +20,9 @@ LOAD_UNITS = {"1x": 1, "3x": 3, "6x": 6}
 def spec_rows(limits):
     """The [[spec]] rows of a limits file."""
     try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PredictError(f"can't read {limits}: {error}") from None
-    return table.get("spec", [])
+        return datasheet.spec_rows(limits)
+    except datasheet.DatasheetError as error:
+        raise PredictError(str(error)) from None
 
 
 def miss_limit(limits):
