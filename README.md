@@ -335,8 +335,8 @@ every chain and input edge, the effective column's median, every prediction, a t
 with the errors, the chains that miss each column (over 5%), and the per-module fit
 of section 5.2.3.2.1 of the thesis (delay per module against load, a straight line
 per chain set, device, edge and corner). The converged-slew estimate of that section
-is given beside each chain, as the module delay of the effective column with the
-input slew equal to the output slew.
+is given beside each chain: the head stage plus every module at the effective
+column's module delay with the input slew equal to the output slew.
 
 The error figures are given in the following table, from `make chains` on the
 extracted block of step 5 (design review record, section 10). `doc/monitor.md` gives
