@@ -129,8 +129,7 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
 # Command line
 # ----------------------------------------------------------------------------
 
-def main(argv=None, lookup=None):
-    """Command line; lookup turns a cell name into its library.Cell (default: the set's)."""
+def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tidy_margins.characterise",
                                      description="Liberty views from ngspice runs on the extracted netlists")
     which = parser.add_mutually_exclusive_group(required=True)
@@ -146,8 +145,7 @@ def main(argv=None, lookup=None):
     parser.add_argument("--jobs", type=int, default=workers())
     arguments = parser.parse_args(argv)
 
-    table, own_lookup = SETS[arguments.set]
-    lookup = lookup or own_lookup
+    table, lookup = SETS[arguments.set]
     work = arguments.work or str(Path("build/characterise", arguments.set))
     try:
         cells = [lookup(name) for name in (arguments.cells or list(table))]

@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tidy_margins import datasheet
 from tidy_margins.characterise import CharacteriseError, corners
 from tidy_margins.monitor import chains, compare, study
 from tidy_margins.monitor.predict import COLUMNS, EDGES, PredictError
@@ -108,9 +109,8 @@ def bound_text(bounds, name):
 # ----------------------------------------------------------------------------
 
 def table(rows):
-    head, *body = rows
-    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    return lines + ["| " + " | ".join(row) + " |" for row in body]
+    """Markdown table of rows, the first being the header."""
+    return datasheet.table(rows[0], rows[1:])
 
 
 def chain_description_rows():

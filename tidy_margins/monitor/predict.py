@@ -303,9 +303,10 @@ def output_edge(timing, edge):
     return edge if timing.timing_sense == "positive_unate" else FLIP[edge]
 
 
-def step(model, cell, stage, edge, slew, load):
-    """(delay ns, output slew ns, output edge) of one stage for an input edge."""
-    timing = arc(model, cell, stage)
+def step(model, cell, stage, edge, slew, load, timing=None):
+    """(delay ns, output slew ns, output edge) of one stage for an input edge; timing is
+    the stage's arc, when the caller has it already."""
+    timing = timing or arc(model, cell, stage)
     out = output_edge(timing, edge)
     tables = [f"cell_{out}", f"{out}_transition"]
     missing = [name for name in tables if name not in timing.tables]
@@ -361,9 +362,10 @@ def trace(chain, column, sources, wires, edge, slew, effective=None):
     delays, slews, stage_loads, edges = [], [], [], []
     for stage in stages:
         model, cell = sources.model(column, stage.cell)
-        out = output_edge(arc(model, cell, stage), edge)
-        load = net_load(loads.get(stage.out, ()), wires[stage.out], column, sources, out, effective)
-        delay, slew, edge = step(model, cell, stage, edge, slew, load)
+        timing = arc(model, cell, stage)
+        load = net_load(loads.get(stage.out, ()), wires[stage.out], column, sources, output_edge(timing, edge),
+                        effective)
+        delay, slew, edge = step(model, cell, stage, edge, slew, load, timing)
         delays.append(delay)
         slews.append(slew)
         stage_loads.append(load)

@@ -394,8 +394,7 @@ def table(results):
                      *(f"{result.leak_own[level] * 1e12:.2f}" for level in LEVELS),
                      *(f"{result.leak_whole[level] * 1e12:.1f}" for level in LEVELS),
                      f"{result.energy * 1e15:.2f}"))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(head))]
-    return ["| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |" for row in rows]
+    return compare.aligned(rows)
 
 # ----------------------------------------------------------------------------
 # Study
