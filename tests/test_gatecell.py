@@ -173,9 +173,9 @@ def test_fits_agrees_with_plan():
 # Drawn layout
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind", gatecell.KINDS)
-def test_pins_carry_their_labels(kind):
-    layout, cell = flat(gatecell.build("probe", kind, 0.42, 0.42, 0.42, 0.13))
+@pytest.mark.parametrize("kind, position", list(itertools.product(gatecell.KINDS, gatecell.POSITIONS)))
+def test_pins_carry_their_labels(kind, position):
+    layout, cell = flat(gatecell.build("probe", kind, 0.42, 0.42, 0.42, 0.13, position))
     pins = region(layout, cell, "Metal1.pin")
     labels = {}
     for shape in cell.shapes(layout.layer(*kit.layer("Metal1.text"))).each():
@@ -184,15 +184,17 @@ def test_pins_carry_their_labels(kind):
     for name, point in labels.items():
         assert pins.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, name
 
-    # A drives the gate line next to the Y column
-    plan = gatecell.plan(kind, 0.42, 0.42, 0.42, 0.13)
+    # each input drives the gate line of its place, and no other
+    plan = gatecell.plan(kind, 0.42, 0.42, 0.42, 0.13, position)
+    assert plan.order == gatecell.ORDERS[position]
     l2n, layers = lef.extract(layout, cell)
     circuit = l2n.netlist().circuit_by_name(cell.name)
-    for pin, gate in zip(gatecell.INPUTS, plan.gates):
+    for pin in gatecell.INPUTS:
         poly = l2n.shapes_of_net(circuit.net_by_name(pin), layers["poly"], True)
-        line = db.Region(db.Box(units(gate), units(plan.nmos_bottom), units(gate + plan.length),
-                                units(plan.nmos_bottom + plan.nmos_w)))
-        assert not (poly & line).is_empty(), pin
+        for number, gate in enumerate(plan.gates):
+            line = db.Region(db.Box(units(gate), units(plan.nmos_bottom), units(gate + plan.length),
+                                    units(plan.nmos_bottom + plan.nmos_w)))
+            assert (poly & line).is_empty() is (plan.order[number] != pin), (pin, number)
 
 
 def uncontacted_nodes(layout, cell, low, high):
@@ -203,12 +205,13 @@ def uncontacted_nodes(layout, cell, low, high):
     return diffusion.merged().not_interacting(contacts).count()
 
 
+@pytest.mark.parametrize("position", gatecell.POSITIONS)
 @pytest.mark.parametrize("kind, nmos_w, pmos_w, side_w, length",
                          [("nor3", 0.42, 0.42, 0.42, 0.13), ("nor3", 0.15, 0.15, 0.15, 0.25),
                           ("nand3", 0.42, 0.42, 0.42, 0.13), ("nand3", 0.15, 0.15, 0.15, 0.25),
                           ("nor3", 0.30, 0.74, 0.15, 0.13), ("nand3", 0.74, 0.56, 0.15, 0.13)])
-def test_series_stack_has_two_inner_nodes(kind, nmos_w, pmos_w, side_w, length):
-    layout, cell = flat(gatecell.build("probe", kind, nmos_w, pmos_w, side_w, length))
+def test_series_stack_has_two_inner_nodes(kind, nmos_w, pmos_w, side_w, length, position):
+    layout, cell = flat(gatecell.build("probe", kind, nmos_w, pmos_w, side_w, length, position))
     nmos = uncontacted_nodes(layout, cell, 0, kit.WELL_BOTTOM)
     pmos = uncontacted_nodes(layout, cell, kit.WELL_BOTTOM, kit.ROW_HEIGHT)
     assert (nmos, pmos) == ((0, 2) if kind == "nor3" else (2, 0))
@@ -222,22 +225,24 @@ NARROW = [("nand3", 0.74, 0.56, 0.15, 0.13), ("nor3", 0.30, 0.74, 0.15, 0.13), (
           ("nor3", 0.96, 0.42, 0.22, 0.25), ("nand3", 0.56, 0.74, 0.42, 0.13), ("nor3", 0.22, 0.56, 0.15, 0.15)]
 
 
-def channels(kind, nmos_w, pmos_w, side_w, length):
+def channels(kind, nmos_w, pmos_w, side_w, length, position="output"):
     """Channel boxes of the parallel bank, left to right, and the plan."""
-    plan = gatecell.plan(kind, nmos_w, pmos_w, side_w, length)
-    layout, cell = flat(gatecell.build("probe", kind, nmos_w, pmos_w, side_w, length))
+    plan = gatecell.plan(kind, nmos_w, pmos_w, side_w, length, position)
+    layout, cell = flat(gatecell.build("probe", kind, nmos_w, pmos_w, side_w, length, position))
     low, high = (kit.WELL_BOTTOM, kit.ROW_HEIGHT) if kind == "nand3" else (0.0, kit.WELL_BOTTOM)
     band = db.Region(db.Box(units(-1), units(low), units(10), units(high)))
     gates = region(layout, cell, "Activ") & region(layout, cell, "GatPoly") & band
     return sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left), plan
 
 
+@pytest.mark.parametrize("position", gatecell.POSITIONS)
 @pytest.mark.parametrize("kind, nmos_w, pmos_w, side_w, length", NARROW)
-def test_narrow_fingers_keep_the_band_edge_of_a(kind, nmos_w, pmos_w, side_w, length):
-    boxes, plan = channels(kind, nmos_w, pmos_w, side_w, length)
+def test_narrow_fingers_keep_the_band_edge_of_a(kind, nmos_w, pmos_w, side_w, length, position):
+    boxes, plan = channels(kind, nmos_w, pmos_w, side_w, length, position)
     assert len(boxes) == 3
     widest = even(kind, nmos_w, pmos_w)
-    assert [box.height() * DBU for box in boxes] == pytest.approx([widest, side_w, side_w])
+    expected = [widest if pin == "A" else side_w for pin in gatecell.ORDERS[position]]
+    assert [box.height() * DBU for box in boxes] == pytest.approx(expected)
     if kind == "nand3":
         edge = units(plan.pmos_bottom)
         assert [box.bottom for box in boxes] == [edge] * 3
@@ -256,16 +261,63 @@ def test_narrow_fingers_in_tabs_leave_the_plan_alone(kind, nmos_w, pmos_w):
         assert dataclasses.replace(plan, side_w=reference.side_w) == reference
 
 
-@pytest.mark.parametrize("kind, nmos_w, pmos_w, side_w, length", NARROW)
-def test_narrow_fingers_keep_the_front_end_rules(kind, nmos_w, pmos_w, side_w, length):
-    layout, cell = flat(gatecell.build("probe", kind, nmos_w, pmos_w, side_w, length))
-    activ, poly, contacts = (region(layout, cell, name) for name in ("Activ", "GatPoly", "Cont"))
+def front_end_faults(layout, cell):
+    """Rules of Activ, poly, contacts and Metal1 that a layout breaks."""
+    activ, poly, contacts, metal = (region(layout, cell, name) for name in ("Activ", "GatPoly", "Cont", "Metal1"))
     on_activ = contacts & activ
-    assert activ.enclosing_check(on_activ, units(kit.rule("Cnt.c"))).is_empty()
-    assert poly.separation_check(activ, units(kit.rule("Gat.d"))).is_empty()
-    assert activ.space_check(units(kit.rule("Act.b"))).is_empty()
-    assert activ.width_check(units(kit.rule("Act.a"))).is_empty()
-    assert on_activ.separation_check(poly, units(kit.rule("Cnt.f"))).is_empty()
+    checks = {
+        "Cnt.c": activ.enclosing_check(on_activ, units(kit.rule("Cnt.c"))),
+        "Gat.d": poly.separation_check(activ, units(kit.rule("Gat.d"))),
+        "Act.b": activ.space_check(units(kit.rule("Act.b"))),
+        "Act.a": activ.width_check(units(kit.rule("Act.a"))),
+        "Cnt.f": on_activ.separation_check(poly, units(kit.rule("Cnt.f"))),
+        "M1.b":  metal.space_check(units(kit.rule("M1.b"))),
+    }
+    return sorted(name for name, found in checks.items() if not found.is_empty())
+
+
+@pytest.mark.parametrize("position", gatecell.POSITIONS)
+@pytest.mark.parametrize("kind, nmos_w, pmos_w, side_w, length", NARROW)
+def test_narrow_fingers_keep_the_front_end_rules(kind, nmos_w, pmos_w, side_w, length, position):
+    layout, cell = flat(gatecell.build("probe", kind, nmos_w, pmos_w, side_w, length, position))
+    assert front_end_faults(layout, cell) == []
+
+
+# ----------------------------------------------------------------------------
+# Place of A in the series stack
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, nmos_w, pmos_w, side_w, length", NARROW)
+def test_positions_keep_every_gate_line_in_place(kind, nmos_w, pmos_w, side_w, length):
+    reference = gatecell.plan(kind, nmos_w, pmos_w, side_w, length)
+    for position in gatecell.POSITIONS:
+        plan = gatecell.plan(kind, nmos_w, pmos_w, side_w, length, position)
+        assert (plan.gates, plan.contacts, plan.columns) == (reference.gates, reference.contacts, reference.columns)
+        for number, pin in enumerate(plan.order):
+            assert plan.pins[pin] == reference.pins[gatecell.INPUTS[number]], (position, pin)
+        assert plan.pins["Y"] == reference.pins["Y"]
+
+
+def test_fits_agrees_with_plan_at_every_position():
+    widths = (0.15, 0.22, 0.30, 0.56, 0.96, 1.04, 1.12)
+    for kind, position, length, nmos_w, pmos_w in itertools.product(
+            gatecell.KINDS, gatecell.POSITIONS, (0.13, 0.15, 0.25, 0.255), widths, widths):
+        for side_w in (0.15, 0.22, 0.42):
+            try:
+                gatecell.plan(kind, nmos_w, pmos_w, side_w, length, position)
+                planned = True
+            except GateError:
+                planned = False
+            assert gatecell.fits(kind, nmos_w, pmos_w, side_w, length, position) is planned
+
+
+def test_unknown_position_is_refused():
+    for position in ("left", "Output", None, 1, ["output"]):
+        with pytest.raises(GateError):
+            gatecell.plan("nand3", 0.42, 0.42, 0.42, 0.13, position)
+        assert not gatecell.fits("nor3", 0.42, 0.42, 0.42, 0.13, position)
+        with pytest.raises(GateError):
+            gatecell.build("probe", "nor3", 0.42, 0.42, 0.42, 0.13, position)
 
 
 # ----------------------------------------------------------------------------
@@ -328,22 +380,68 @@ def test_mos_tabs_may_not_meet_the_gate_contact():
     assert MosShape("n", 0.2, 0.13, 1, gate_contact="bottom").tabs == "top"
 
 
-def test_mos_widths_narrow_to_the_right_only():
-    shape = MosShape("p", 0.56, 0.13, 3, tabs="top", widths=(0.56, 0.15, 0.15))
-    assert shape.narrow and not shape.uniform
+def test_mos_widths_in_any_order_up_to_w():
+    for widths in ((0.56, 0.15, 0.15), (0.15, 0.15, 0.56), (0.15, 0.56, 0.15), (0.15, 0.56, 0.56), (0.22, 0.56, 0.15)):
+        shape = MosShape("p", 0.56, 0.13, 3, tabs="top", widths=widths)
+        assert shape.narrow and not shape.uniform
     assert MosShape("p", 0.42, 0.13, 3, widths=(0.42, 0.42, 0.42)).uniform
-    for widths in ((0.15, 0.56, 0.56), (0.56, 0.15, 0.22), (0.42, 0.15, 0.15), (0.56, 0.155, 0.155), (0.56, 0.15)):
+    for widths in ((0.42, 0.15, 0.15), (0.15, 0.42, 0.15), (0.56, 0.155, 0.155), (0.56, 0.15)):
         with pytest.raises(ValueError):
             MosShape("p", 0.56, 0.13, 3, tabs="top", widths=widths)
     with pytest.raises(ValueError):
         MosShape("n", 0.56, 0.13, 2, gate_contact="top", widths=(0.56, 0.42))
 
 
+def test_mos_narrow_finger_between_wider_ones_needs_room_for_two_pads():
+    # both pads give way to a wider gate line, towards each other
+    for widths in ((0.56, 0.15, 0.56), (0.56, 0.15, 0.22)):
+        with pytest.raises(ValueError):
+            MosShape("n", 0.56, 0.13, 3, tabs="bottom", widths=widths)
+        shape = MosShape("n", 0.56, 0.19, 3, tabs="bottom", widths=widths)
+        assert front_end_faults(*drawn(shape)) == []
+
+
+WIDER = [(0.56, 0.15, 0.15), (0.15, 0.15, 0.56), (0.15, 0.56, 0.15), (0.22, 0.56, 0.15), (0.15, 0.22, 0.56),
+         (0.30, 0.74, 0.42), (0.42, 0.42, 0.74)]
+
+
+@pytest.mark.parametrize("widths", WIDER)
+@pytest.mark.parametrize("kind, tabs", [("n", "bottom"), ("p", "top")])
+def test_mos_pads_and_activ_keep_clear_of_the_wider_gate(kind, tabs, widths):
+    for length in (0.13, 0.15, 0.25):
+        shape = MosShape(kind, max(widths), length, 3, min_area=False, tabs=tabs, widths=widths)
+        assert front_end_faults(*drawn(shape)) == [], length
+
+        # a pad beside a wider gate line sits at Gat.d from it: one grid step closer breaks the rule
+        for column, centre in shape.pads.items():
+            side = shape.wider_side(column)
+            if side == 0:
+                continue
+            shape.pads[column] = kit.snap(centre + side * GRID)
+            assert "Gat.d" in front_end_faults(*drawn(shape)), (length, column)
+            shape.pads[column] = centre
+
+
+@pytest.mark.parametrize("widths", [(0.30, 0.74, 0.42), (0.42, 0.42, 0.74), (0.74, 0.30, 0.30)])
+@pytest.mark.parametrize("kind, tabs", [("n", "bottom"), ("p", "top")])
+def test_mos_activ_beside_a_wider_finger_keeps_clear_of_the_narrower_gate(monkeypatch, kind, tabs, widths):
+    shape = MosShape(kind, max(widths), 0.13, 3, min_area=False, tabs=tabs, widths=widths)
+    assert not shape.narrow
+    assert front_end_faults(*drawn(shape)) == []
+
+    # Gat.d one grid step short moves only that Activ when no finger needs tabs
+    rule = kit.rule
+    with monkeypatch.context() as patch:
+        patch.setattr(kit, "rule", lambda name: rule(name) - GRID if name == "Gat.d" else rule(name))
+        layout, cell = drawn(shape)
+    assert front_end_faults(layout, cell) == ["Gat.d"]
+
+
 @pytest.mark.parametrize("kind, tabs", [("n", "bottom"), ("p", "top")])
 def test_mos_strips_of_narrow_fingers_match_the_drawn_metal(kind, tabs):
-    for widths, length in itertools.product(((0.56, 0.15, 0.15), (0.74, 0.42, 0.42), (0.3, 0.22, 0.22)),
+    for widths, length in itertools.product(((0.56, 0.15, 0.15), (0.74, 0.42, 0.42), (0.3, 0.22, 0.22), *WIDER),
                                             (0.13, 0.14, 0.25)):
-        shape = MosShape(kind, widths[0], length, 3, min_area=False, tabs=tabs, widths=widths)
+        shape = MosShape(kind, max(widths), length, 3, min_area=False, tabs=tabs, widths=widths)
         layout, cell = drawn(shape)
         metal = region(layout, cell, "Metal1")
         for column in shape.contacted():

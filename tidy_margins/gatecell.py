@@ -7,14 +7,18 @@ import math
 import numbers
 from dataclasses import dataclass
 
-from tidy_margins import kit
+from tidy_margins import kit, library
 from tidy_margins.draw import DBU, units
 from tidy_margins.frame import Frame
 from tidy_margins.pcells import MosShape
 
-KINDS   = ("nand3", "nor3")
-INPUTS  = ("A", "B", "C")
-SITES   = 5
+KINDS     = ("nand3", "nor3")
+INPUTS    = ("A", "B", "C")
+SITES     = 5
+
+# Inputs on the gate lines from the stack's Y column to its rail column, by A's place in the stack
+ORDERS    = library.ORDERS
+POSITIONS = library.POSITIONS
 
 # Metal2 is vertical at this pitch from the cell origin (technology LEF of the kit)
 TRACK_PITCH = 0.48
@@ -28,20 +32,23 @@ class GateError(ValueError):
 class Plan:
     """Sizes and positions of one spare gate, in um.
 
-    The series stack has its Y column on the left and A, B, C from there to its rail column.
-    nmos_w and pmos_w give the parallel transistor of A, side_w those of B and C.
+    The series stack runs from its Y column on the left to its rail column on the right, its gate
+    lines carrying the inputs as order gives them. nmos_w and pmos_w give the stack and the
+    parallel transistor of A, side_w the parallel transistors of B and C.
     Boxes are (left, bottom, right, top)."""
     kind: str
     length: float
     nmos_w: float
     pmos_w: float
     side_w: float
+    position: str           # A's place in the stack, one of POSITIONS
+    order: tuple            # inputs on the gate lines, left to right
     activ_left: float
     nmos_bottom: float
     pmos_bottom: float
     columns: tuple          # source and drain column centres
-    gates: tuple            # left edges of the gate lines of A, B and C
-    contacts: tuple         # left edges of the gate contacts of A, B and C
+    gates: tuple            # left edges of the gate lines, left to right
+    contacts: tuple         # left edges of their gate contacts
     contact_bottom: float
     pins: dict              # A, B, C and Y
     bar: tuple              # joins the Y columns of the parallel devices
@@ -72,15 +79,24 @@ def to_um(value):
 # Devices
 # ----------------------------------------------------------------------------
 
-def devices(kind, nmos_w, pmos_w, side_w, length):
+def order(position):
+    """Inputs on the gate lines, left to right, with A in this place of the stack."""
+    if position not in POSITIONS:
+        raise GateError(f"position is one of {', '.join(POSITIONS)}, not {position!r}")
+    return ORDERS[position]
+
+
+def devices(kind, nmos_w, pmos_w, side_w, length, position="output"):
     """The two MosShapes: NMOS contact tabs below, PMOS above, away from the gate contacts.
 
     B and C of the parallel bank keep A's channel edge towards the gate contacts."""
     stack = (1, 2)
+    widest = pmos_w if kind == "nand3" else nmos_w
+    bank = tuple(widest if name == "A" else side_w for name in order(position))
     nmos = MosShape("n", nmos_w, length, 3, min_area=False, uncontacted=stack if kind == "nand3" else (),
-                    tabs="bottom", widths=(nmos_w, side_w, side_w) if kind == "nor3" else ())
+                    tabs="bottom", widths=bank if kind == "nor3" else ())
     pmos = MosShape("p", pmos_w, length, 3, min_area=False, uncontacted=stack if kind == "nor3" else (),
-                    tabs="top", widths=(pmos_w, side_w, side_w) if kind == "nand3" else ())
+                    tabs="top", widths=bank if kind == "nand3" else ())
     return nmos, pmos
 
 
@@ -229,28 +245,30 @@ def check_size(name, value):
     return kit.snap(value)
 
 
-def plan(kind, nmos_w, pmos_w, side_w, length):
+def plan(kind, nmos_w, pmos_w, side_w, length, position="output"):
     """Every position of a spare gate, or GateError when the sizes do not fit five sites."""
     if kind not in KINDS:
         raise GateError(f"kind is nand3 or nor3, not {kind!r}")
+    inputs = order(position)
     nmos_w, pmos_w = check_size("NMOS width", nmos_w), check_size("PMOS width", pmos_w)
     side_w, length = check_size("width of B and C", side_w), check_size("length", length)
     widest = pmos_w if kind == "nand3" else nmos_w
     if side_w > widest + 1e-9:
         raise GateError(f"B and C of {side_w} um are wider than A's parallel transistor of {widest} um")
     try:
-        nmos, pmos = devices(kind, nmos_w, pmos_w, side_w, length)
+        nmos, pmos = devices(kind, nmos_w, pmos_w, side_w, length, position)
         even = devices(kind, nmos_w, pmos_w, widest, length) if side_w < widest else (nmos, pmos)
     except ValueError as error:
         raise GateError(str(error)) from error
     horizontal = across(units(length))
     stack, bank = (nmos, pmos) if kind == "nand3" else (pmos, nmos)
 
-    # tab pads moved right beside a wider finger stay clear of the side edges
+    # tab pads moved aside from a wider finger stay clear of the side edges
     margin, cell = units(kit.snap_up(kit.rule("Act.b") / 2)), units(SITES * kit.SITE_WIDTH)
     left, right = (horizontal.left + units(value) for value in bank.activ_sides())
     if left < margin or right > cell - margin:
-        raise GateError(f"the tab pads of B and C of {side_w} um come within Act.b / 2 of the cell edge")
+        raise GateError(f"the tab pads of B and C of {side_w} um with A at the {position} "
+                        f"come within Act.b / 2 of the cell edge")
 
     size, endcap = rule_dbu("Cnt.a"), rule_dbu("M1.c1")
     metal_space, rail_space = rule_dbu("M1.b"), rule_dbu("M1.e")
@@ -302,22 +320,26 @@ def plan(kind, nmos_w, pmos_w, side_w, length):
         low, high = span(near, far)
         return tuple(to_um(value) for value in (left, low, right, high))
 
-    pins = {pin: box(left, right, pin_row - grow, pin_row + row)
-            for pin, (left, right), grow in zip(INPUTS, horizontal.pins, horizontal.grow)}
+    # each input takes the pin of the gate line it drives
+    lines = {pin: line for line, pin in enumerate(inputs)}
+    pins = {}
+    for pin in INPUTS:
+        (left, right), grow = horizontal.pins[lines[pin]], horizontal.grow[lines[pin]]
+        pins[pin] = box(left, right, pin_row - grow, pin_row + row)
     y_left, y_right = horizontal.y_pin
     y_height = max(rule_dbu("V1.a") + 2 * rule_dbu("V1.c"), ceil_to_grid(area_rule_dbu("M1.d") / (y_right - y_left)))
     pins["Y"] = box(y_left, y_right, bar, bar + y_height)
 
-    return Plan(kind, length, nmos_w, pmos_w, side_w, to_um(horizontal.left), to_um(nmos_bottom),
-                to_um(pmos_bottom), tuple(to_um(value) for value in horizontal.columns),
+    return Plan(kind, length, nmos_w, pmos_w, side_w, position, inputs, to_um(horizontal.left),
+                to_um(nmos_bottom), to_um(pmos_bottom), tuple(to_um(value) for value in horizontal.columns),
                 tuple(to_um(value) for value in horizontal.gates),
                 tuple(to_um(value) for value in horizontal.contacts), to_um(span(contact, contact + size)[0]),
                 pins, box(*horizontal.bar, bar, bar_top))
 
 
-def fits(kind, nmos_w, pmos_w, side_w, length):
+def fits(kind, nmos_w, pmos_w, side_w, length, position="output"):
     try:
-        plan(kind, nmos_w, pmos_w, side_w, length)
+        plan(kind, nmos_w, pmos_w, side_w, length, position)
     except GateError:
         return False
     return True
@@ -327,13 +349,13 @@ def fits(kind, nmos_w, pmos_w, side_w, length):
 # Layout
 # ----------------------------------------------------------------------------
 
-def build(name, kind, nmos_w, pmos_w, side_w, length):
-    """NAND3 or NOR3: the stack in series from Y (A) to its rail (C), the bank in parallel."""
-    layout = plan(kind, nmos_w, pmos_w, side_w, length)
+def build(name, kind, nmos_w, pmos_w, side_w, length, position="output"):
+    """NAND3 or NOR3: the stack in series from Y to its rail in the position's order, the bank in parallel."""
+    layout = plan(kind, nmos_w, pmos_w, side_w, length, position)
     frame = Frame(name, SITES)
     frame.psd_band()
     canvas = frame.canvas
-    nmos, pmos = devices(kind, layout.nmos_w, layout.pmos_w, layout.side_w, layout.length)
+    nmos, pmos = devices(kind, layout.nmos_w, layout.pmos_w, layout.side_w, layout.length, layout.position)
     size, poly_enclosure = kit.rule("Cnt.a"), kit.rule("Cnt.d")
     half = size / 2
     left, length = layout.activ_left, layout.length

@@ -2,11 +2,15 @@
 # library.py    the cell table of tidy-margins
 # ============================================================================
 
+import math
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from tidy_margins import kit
 
 NAME = "tidy_margins"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @dataclass(frozen=True)
@@ -62,7 +66,7 @@ CELLS = {
         "tm_decap_8", 8, "CORE SPACER", "supply decoupling",
         {"VDD": "INOUT", "VSS": "INOUT"}, counterpart="sg13g2_decap_8", kind="decap"),
 
-    # Pin A drives the transistor of each stack nearest Y
+    # A's place in the series stack is the POSITION of each generator
     "tm_nand3_1": Cell(
         "tm_nand3_1", 5, "CORE", "spare 3-input NAND",
         {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
@@ -131,3 +135,76 @@ def kit_cell(name):
     if name not in KIT_CHAIN:
         raise KeyError(f"{name} is not a kit cell of the monitor chains")
     return KIT_CHAIN[name]
+
+
+# ----------------------------------------------------------------------------
+# Sizes that a spare gate's generator draws
+# ----------------------------------------------------------------------------
+
+# Inputs along the series stack, from Y to the rail, for each place of A
+ORDERS = {
+    "output": ("A", "B", "C"),
+    "middle": ("B", "A", "C"),
+    "rail":   ("B", "C", "A"),
+}
+POSITIONS = tuple(ORDERS)
+
+CONSTANTS = ("NMOS_W", "PMOS_W", "SIDE_W", "LENGTH", "POSITION")
+CONSTANT  = re.compile(r"([A-Z_][A-Z0-9_]*)\s*=\s*(.*?)\s*(?:#.*)?")
+QUOTED    = re.compile(r"([\"'])(.*)\1")
+
+
+class GeneratorError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sizes:
+    nmos_w: float       # um
+    pmos_w: float
+    side_w: float       # parallel transistors of B and C
+    length: float
+    position: str       # A's place in the series stack, one of POSITIONS
+
+
+def generator_path(name, root=ROOT):
+    return Path(root, "cells", name, f"{name}.py")
+
+
+def constant_value(name, value, where):
+    if name == "POSITION":
+        quoted = QUOTED.fullmatch(value)
+        if not quoted or quoted[2] not in POSITIONS:
+            raise GeneratorError(f"{where}: POSITION is {', '.join(POSITIONS)} in quotes")
+        return quoted[2]
+    try:
+        number = float(value)
+    except ValueError:
+        raise GeneratorError(f"{where}: {name} is not a number") from None
+    if not math.isfinite(number) or number <= 0:
+        raise GeneratorError(f"{where}: {name} is not a positive size")
+    return number
+
+
+def generator_sizes(name, root=ROOT):
+    """Module constants of a cell's generator, read from its text so that klayout is not needed."""
+    path = generator_path(name, root)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise GeneratorError(f"no generator for {name}: {error}") from None
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = CONSTANT.fullmatch(line)
+        if not match or match[1] not in CONSTANTS:
+            continue
+        where = f"{path}:{number}: {line.strip()!r}"
+        if match[1] in values:
+            raise GeneratorError(f"{where}: {match[1]} is set a second time")
+        values[match[1]] = constant_value(match[1], match[2], where)
+
+    missing = [constant for constant in CONSTANTS if constant not in values]
+    if missing:
+        raise GeneratorError(f"{path} sets no {', '.join(missing)}")
+    return Sizes(values["NMOS_W"], values["PMOS_W"], values["SIDE_W"], values["LENGTH"], values["POSITION"])

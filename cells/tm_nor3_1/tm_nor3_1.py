@@ -12,9 +12,13 @@ PMOS_W = 0.90
 SIDE_W = 0.15
 LENGTH = 0.13
 
+# A's place in the PMOS stack, one of gatecell.POSITIONS
+POSITION = "output"
+
 
 def build():
-    return gatecell.build("tm_nor3_1", "nor3", nmos_w=NMOS_W, pmos_w=PMOS_W, side_w=SIDE_W, length=LENGTH)
+    return gatecell.build("tm_nor3_1", "nor3", nmos_w=NMOS_W, pmos_w=PMOS_W, side_w=SIDE_W, length=LENGTH,
+                          position=POSITION)
 
 
 if __name__ == "__main__":

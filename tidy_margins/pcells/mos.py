@@ -26,9 +26,8 @@ class MosShape:
     A finger too narrow to enclose a contact is contacted in tabs beyond its gate ends, on the
     side away from any gate contact unless tabs says otherwise.
 
-    widths, one per finger, narrows fingers from the left to the right, the first of them w wide.
-    Every finger keeps the channel edge away from the tabs, so a narrower finger gives up width on
-    the tab side."""
+    widths gives each finger its own width, left to right, w being the widest. Every finger keeps
+    the channel edge away from the tabs, so a narrower finger gives up width on the tab side."""
 
     def __init__(self, kind="n", w=0.3, l=0.13, fingers=1, contacts=0, gate_contact="none", min_area=True,
                  uncontacted=(), tabs="away", widths=()):
@@ -51,9 +50,8 @@ class MosShape:
         self.widths = tuple(kit.snap(float(value)) for value in widths) or (self.w,) * self.fingers
         if len(self.widths) != self.fingers:
             raise ValueError(f"{len(self.widths)} widths for {self.fingers} fingers")
-        if abs(self.widths[0] - self.w) > 1e-9 or any(
-                right > left + 1e-9 for left, right in zip(self.widths, self.widths[1:])):
-            raise ValueError(f"fingers of {list(self.widths)} um do not narrow from w = {self.w} um to the right")
+        if abs(max(self.widths) - self.w) > 1e-9:
+            raise ValueError(f"the widest of the fingers of {list(self.widths)} um is not w = {self.w} um")
         for width in self.widths:
             if width < 0.3 and abs(width * 100 - round(width * 100)) > 1e-6:
                 raise ValueError(f"a finger of {width} um must be a multiple of 10 nm")
@@ -118,6 +116,15 @@ class MosShape:
         """Widths of the fingers on either side of a column, left to right."""
         return [self.widths[finger] for finger in (column - 1, column) if 0 <= finger < self.fingers]
 
+    def wider_side(self, column):
+        """-1 when the finger left of a column is the wider one, 1 when the right one is, else 0."""
+        widths = self.beside(column)
+        if widths[0] > widths[-1] + 1e-9:
+            return -1
+        if widths[-1] > widths[0] + 1e-9:
+            return 1
+        return 0
+
     # ------------------------------------------------------------------------
     # Contact tabs of narrow fingers
     # ------------------------------------------------------------------------
@@ -134,26 +141,34 @@ class MosShape:
     def _place_pads(self):
         """Contact centres of the tab pads, left to right."""
         columns, pad = self.columns(), kit.rule("Cnt.a") + 2 * kit.rule("Cnt.c")
+        space = kit.rule("Act.b")
         shift = max(0.0, kit.rule("Gat.d") - (kit.rule("Cnt.f") - kit.rule("Cnt.c")))
-        centres, previous = {}, None
-        for column in self.contacted():
-            depth = self.depths[column]
-            if depth is None:
-                continue
+        placed = [column for column in self.contacted() if self.depths[column] is not None]
 
-            # A pad just past a narrower finger lies beside the wider finger's gate end, where centred it
-            # would come within Cnt.f - Cnt.c of that gate line, so it moves right to keep Gat.d
-            centre = columns[column]
-            widths = self.beside(column)
-            if widths[0] > widths[-1] + 1e-9:
-                centre += shift
+        # A pad just past a narrower finger lies beside the wider finger's gate end, where centred it
+        # would come within Cnt.f - Cnt.c of that gate line, so it moves away from it to keep Gat.d
+        centres = {column: columns[column] - shift * self.wider_side(column) for column in placed}
 
-            # then every pad on the same level keeps Act.b from the one to its left
-            if previous is not None and previous[0] == depth:
-                centre = max(centre, previous[1] + kit.rule("Act.b") + pad / 2)
-            centres[column] = kit.snap(centre)
-            previous = depth, centres[column] + pad / 2
-        return centres
+        def facing(left, right):
+            """Whether two pads share some height, give or take Act.b."""
+            low, high = self.tab_span(left)
+            other_low, other_high = self.tab_span(right)
+            return low < other_high + space - 1e-9 and other_low < high + space - 1e-9
+
+        # then each pad keeps Act.b from its neighbours, pushed right past the one to its left and left
+        # past the one to its right, but never back towards the gate line it gave way to
+        for left, right in zip(placed, placed[1:]):
+            if self.wider_side(right) <= 0 and facing(left, right):
+                centres[right] = max(centres[right], kit.snap(centres[left]) + pad + space)
+            centres[right] = kit.snap(centres[right])
+        for left, right in reversed(list(zip(placed, placed[1:]))):
+            if self.wider_side(left) >= 0 and facing(left, right):
+                centres[left] = kit.snap(min(centres[left], centres[right] - pad - space))
+        for left, right in zip(placed, placed[1:]):
+            if facing(left, right) and centres[right] - centres[left] < pad + space - 1e-9:
+                raise ValueError(f"the tab pads of columns {left} and {right}, moved aside for wider fingers, "
+                                 f"come within Act.b of each other")
+        return {column: kit.snap(centres[column]) for column in placed}
 
     def contact_centre(self, column):
         """Centre of a column's contacts, relative to the origin."""
@@ -226,10 +241,14 @@ class MosShape:
             low, high = self.span(0.0, min(widths))
             canvas.box("Activ", x + left, y + low, x + right, y + high)
 
-            # beside a wider finger on the left, clear of the narrower one's gate end
-            if widths[0] > widths[-1] + 1e-9:
-                low, high = self.span(widths[-1], widths[0])
-                canvas.box("Activ", x + left, y + low, x + right - space, y + high)
+            # beside the wider finger, clear of the narrower one's gate end
+            side = self.wider_side(column)
+            if side:
+                low, high = self.span(min(widths), max(widths))
+                if side < 0:
+                    canvas.box("Activ", x + left, y + low, x + right - space, y + high)
+                else:
+                    canvas.box("Activ", x + left + space, y + low, x + right, y + high)
 
     # ------------------------------------------------------------------------
     # Drawing
