@@ -4,11 +4,14 @@
 
 import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
-from tidy_margins import datasheet, kit, library
+from tidy_margins import datasheet, gatecell, kit, library
 from tidy_margins.characterise import corners
+from tidy_margins.sizing import bench
 from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -224,9 +227,25 @@ def spare_run(leave_out=None):
     return run
 
 
-def spare_sheet(tmp_path, name, case="spare.lib"):
+def generator_text(nmos_w, pmos_w, side_w=0.15, position="output"):
+    return (f"NMOS_W = {nmos_w}\nPMOS_W = {pmos_w}\nSIDE_W = {side_w}   # B and C\nLENGTH = 0.13\n\n"
+            f'# A\'s place in the stack\nPOSITION = "{position}"\n')
+
+
+GENERATORS = {"tm_nand3_1": generator_text(0.74, 0.56), "tm_nor3_1": generator_text(0.30, 0.90)}
+
+
+def generator(root, name, text):
+    folder = root / "cells" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.py").write_text(text)
+
+
+def spare_sheet(tmp_path, name, case="spare.lib", text=None):
+    root = tmp_path / "root"
+    generator(root, name, text or GENERATORS[name])
     folder = liberty_folder(tmp_path / "lib", case)
-    return datasheet.build([name], tmp_path / "out", folder=folder, run=spare_run())[0].read_text()
+    return datasheet.build([name], tmp_path / "out", folder=folder, root=root, run=spare_run())[0].read_text()
 
 
 def check_layout(text):
@@ -298,8 +317,10 @@ def test_nand3_datasheet(tmp_path):
     text = spare_sheet(tmp_path, "tm_nand3_1")
     lines, titles = check_layout(text)
     assert titles == ["Function", "Pins", "Size", "Leakage", "Timing", "Energy", "Testbench figures", "Runs"]
-    assert "In each stack, input A drives the transistor nearest Y." in lines[2]
-    assert "The PMOS of A is 0.56 um wide" in lines[2]
+    assert "In the series stack, A drives the NMOS next to Y, B the middle one and C the one next to VSS." in lines[2]
+    assert "The PMOS of A is 0.56 um wide and those of B and C 0.15 um" in lines[2]
+    assert "B and C therefore drive Y high more weakly than A." in lines[2]
+    assert "chains built with sg13g2_nand3_1 and the kit's ties" in lines[2]
 
     start = lines.index("| A | B | C | Y |")
     assert lines[start + 2:start + 10] == [
@@ -330,6 +351,8 @@ def test_nand3_datasheet(tmp_path):
 def test_nor3_datasheet(tmp_path):
     text = spare_sheet(tmp_path, "tm_nor3_1")
     lines, _ = check_layout(text)
+    assert "Three thin-oxide PMOS (w = 0.90 um) in series pull Y high" in lines[2]
+    assert "The NMOS of A is 0.30 um wide" in lines[2]
     start = lines.index("| A | B | C | Y |")
     assert [row[-5:] for row in lines[start + 2:start + 10]] == ["| 1 |"] + ["| 0 |"] * 7
     assert "drawn with A B C at 111 (state A&B&C) at every corner" in text
@@ -371,3 +394,68 @@ def test_spare_datasheet_fails_without_liberty_tables():
     values = {name: spare_run()(None, bench, name, None)[0] for name in names}
     with pytest.raises(datasheet.DatasheetError, match="no Liberty tables"):
         datasheet.render(NAND3, names, leakage, bench, figures, values, [])
+
+
+# ----------------------------------------------------------------------------
+# Sizes from the spare gate generators
+# ----------------------------------------------------------------------------
+
+PLACES = {"output": ("A", "B", "C"), "middle": ("B", "A", "C"), "rail": ("B", "C", "A")}
+
+
+@pytest.mark.parametrize("position", PLACES)
+@pytest.mark.parametrize("name, stack, rail", [("tm_nand3_1", "NMOS", "VSS"), ("tm_nor3_1", "PMOS", "VDD")])
+def test_spare_paragraph_places_each_input(tmp_path, name, stack, rail, position):
+    widths = (0.42, 0.56) if stack == "NMOS" else (0.3, 0.745)
+    text = generator_text(*widths, 0.22, position)
+    design = spare_sheet(tmp_path, name, text=text).splitlines()[2]
+    near, middle, far = PLACES[position]
+    assert (f"In the series stack, {near} drives the {stack} next to Y, {middle} the middle one and {far} "
+            f"the one next to {rail}.") in design
+    width = "0.42" if stack == "NMOS" else "0.745"
+    assert f"Three thin-oxide {stack} (w = {width} um) in series" in design
+    assert "those of B and C 0.22 um" in design and "all of l = 0.13 um" in design
+    assert "more weakly than A" in design
+    assert "The sizes and the place of A come from the spare gate sizing study." in design
+
+
+def test_spare_paragraph_with_b_and_c_as_wide_as_a(tmp_path):
+    design = spare_sheet(tmp_path, "tm_nand3_1", text=generator_text(0.74, 0.3, 0.3)).splitlines()[2]
+    assert "The PMOS of A, B and C are 0.30 um wide each." in design
+    assert "more weakly" not in design
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("LENGTH = 0.13\n", ""), "sets no LENGTH"),
+    (lambda text: text.replace('POSITION = "output"\n', ""), "sets no POSITION"),
+    (lambda text: text.replace("0.56", "wide"), r"tm_nand3_1\.py:2: .*PMOS_W is not a number"),
+    (lambda text: text.replace("0.74", "nan"), r"tm_nand3_1\.py:1: .*NMOS_W is not a positive size"),
+    (lambda text: text.replace('"output"', '"top"'), r"tm_nand3_1\.py:7: .*POSITION is output, middle, rail"),
+    (lambda text: text.replace('"output"', "output"), "POSITION is output, middle, rail in quotes"),
+    (lambda text: text + "SIDE_W = 0.22\n", "SIDE_W is set a second time"),
+    (lambda text: text.replace("0.15", "0.9"), "B and C of 0.9 um are wider than A's PMOS"),
+])
+def test_garbled_spare_generator_fails(tmp_path, change, message):
+    text = change(GENERATORS["tm_nand3_1"])
+    assert text != GENERATORS["tm_nand3_1"]
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        spare_sheet(tmp_path, "tm_nand3_1", text=text)
+    assert not (tmp_path / "out" / "tm_nand3_1.md").exists()
+
+
+def test_missing_spare_generator_fails(tmp_path):
+    folder = liberty_folder(tmp_path / "lib", "spare.lib")
+    with pytest.raises(datasheet.DatasheetError, match="no generator for tm_nor3_1"):
+        datasheet.build(["tm_nor3_1"], tmp_path / "out", folder=folder, root=tmp_path, run=spare_run())
+
+
+def test_generator_sizes_are_read_without_klayout(tmp_path):
+    generator(tmp_path, "tm_nor3_1", GENERATORS["tm_nor3_1"].replace('"output"', "'rail'"))
+    assert library.generator_sizes("tm_nor3_1", tmp_path) == library.Sizes(0.3, 0.9, 0.15, 0.13, "rail")
+    found = subprocess.run([sys.executable, "-c", "import sys, tidy_margins.datasheet; "
+                            "print('klayout' in sys.modules)"], cwd=ROOT, capture_output=True, text=True)
+    assert found.stdout == "False\n", found.stderr
+
+
+def test_stack_orders_agree_with_the_layout_and_the_study():
+    assert library.ORDERS == gatecell.ORDERS == bench.ORDERS == PLACES

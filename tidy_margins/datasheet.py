@@ -57,24 +57,29 @@ DESIGN = {
                   "the charge. Each gate is contacted along a poly bar and wired in Metal1 to its rail, so no "
                   "gate charges through a channel. Two fingers, not one, keep each channel short enough to "
                   "charge within a small part of a 1 GHz cycle. The NMOS share is sized as in tm_decap_4.",
-    "tm_nand3_1": "Three thin-oxide NMOS (w = 0.74 um) in series pull Y low and three PMOS in parallel pull it "
-                  "high, all of l = 0.13 um. The PMOS of A is 0.56 um wide and those of B and C 0.15 um, because "
-                  "the monitor chains drive A and hold B and C, so their PMOS only add leakage and load on Y. "
-                  "The sizes come from the spare gate sizing study: of the sizes whose 6X chain draws no more "
-                  "energy than one built with sg13g2_nand3_1, ranked by leakage times internal energy, the first "
-                  "that stays within that bound once drawn and extracted. The drive of B and C is weaker than "
-                  "that of A.",
-    "tm_nor3_1":  "Three thin-oxide PMOS (w = 0.90 um) in series pull Y high and three NMOS in parallel pull it "
-                  "low, all of l = 0.13 um. The NMOS of A is 0.30 um wide and those of B and C 0.15 um, because "
-                  "the monitor chains drive A and hold B and C, so their NMOS only add leakage and load on Y. "
-                  "The sizes come from the spare gate sizing study: of the sizes whose 6X chain draws no more "
-                  "energy than one built with sg13g2_nor3_1, ranked by leakage times internal energy, the first "
-                  "that stays within that bound once drawn and extracted. The drive of B and C is weaker than "
-                  "that of A.",
 }
 
-# Input that drives the transistor of each stack nearest the output
-NEAREST_OUTPUT = {"tm_nand3_1": "A", "tm_nor3_1": "A"}
+
+@dataclass(frozen=True)
+class Stack:
+    series: str         # transistors in series from Y to the rail
+    parallel: str
+    rail: str           # at the stack's far end from Y
+    series_pull: str    # level that each bank pulls Y to
+    parallel_pull: str
+
+
+SPARE_GATES = {
+    "tm_nand3_1": Stack("NMOS", "PMOS", "VSS", "low", "high"),
+    "tm_nor3_1":  Stack("PMOS", "NMOS", "VDD", "high", "low"),
+}
+
+SIZING = ("The sizes and the place of A come from the spare gate sizing study. It keeps the sizes that draw no "
+          "more chain energy at each load (1X, 3X and 6X), and leak no more from the chain's own supply at each "
+          "input level, than chains built with {counterpart} and the kit's ties, at the typical, slow and fast "
+          "corners. Of those it prefers the one of least mean leakage and, among the sizes within 2% of that "
+          "leakage, the one with the most margin under those bounds. The cell draws the first size in that order "
+          "that stays legal once drawn and extracted.")
 
 # Frequencies of the decap_dc sweep, as named in its figures
 FREQUENCIES = [("1mhz", "1 MHz"), ("10mhz", "10 MHz"), ("100mhz", "100 MHz"), ("1ghz", "1 GHz"), ("10ghz", "10 GHz")]
@@ -476,10 +481,199 @@ def load_rows(values, inputs, kinds):
             for pin in inputs for position, load in enumerate(LOADS_PF)]
 
 
-def render(cell, corner_names, leakage, bench, figures, values, specs, config=CONFIG, folder=LIBERTY, missed=None,
-           tables=None):
-    """Datasheet text. leakage: {corner: (area, [(state, pW)])}, values: {corner: {figure: value}},
-    missed: {corner: [rows that signoff reported missed]}, tables: {corner: Tables} of a logic cell."""
+def microns(value):
+    """A size in um with two decimals, or more where the grid needs them."""
+    text = f"{value:.2f}"
+    return text if float(text) == value else f"{value:g}"
+
+
+def spare_design(cell, sizes):
+    """Design paragraph of a spare gate from the sizes its generator draws."""
+    stack = SPARE_GATES.get(cell.name)
+    if stack is None:
+        raise DatasheetError(f"{cell.name}: the datasheet knows no stack of this gate")
+    if sizes is None:
+        raise DatasheetError(f"{cell.name}: no sizes from its generator")
+    output = cell.outputs[0]
+    widths = {"NMOS": sizes.nmos_w, "PMOS": sizes.pmos_w}
+    series, parallel = widths[stack.series], widths[stack.parallel]
+    if sizes.side_w > parallel:
+        raise DatasheetError(f"{cell.name}: B and C of {sizes.side_w:g} um are wider than A's {stack.parallel} "
+                             f"of {parallel:g} um")
+    near, middle, far = library.ORDERS[sizes.position]
+
+    sentences = [
+        f"Three thin-oxide {stack.series} (w = {microns(series)} um) in series pull {output} {stack.series_pull} "
+        f"and three {stack.parallel} in parallel pull it {stack.parallel_pull}, all of l = {microns(sizes.length)} um.",
+        f"In the series stack, {near} drives the {stack.series} next to {output}, {middle} the middle one and "
+        f"{far} the one next to {stack.rail}.",
+    ]
+    if sizes.side_w < parallel:
+        sentences += [
+            f"The {stack.parallel} of A is {microns(parallel)} um wide and those of B and C {microns(sizes.side_w)} "
+            f"um, because the monitor chains drive A and hold B and C, so their {stack.parallel} only add leakage "
+            f"and load on {output}.",
+            f"B and C therefore drive {output} {stack.parallel_pull} more weakly than A.",
+        ]
+    else:
+        sentences.append(f"The {stack.parallel} of A, B and C are {microns(parallel)} um wide each.")
+    sentences.append(SIZING.format(counterpart=cell.counterpart))
+    return " ".join(sentences)
+
+
+def opening_lines(cell, sizes):
+    design = spare_design(cell, sizes) if cell.kind == "logic" else DESIGN.get(cell.name, "")
+    return [f"# {cell.name}", "",
+            f"{cell.name} is a cell of the {library.NAME.replace('_', '-')} library for IHP SG13G2 at 1.2 V "
+            f"({cell.description}, LEF class {cell.lef_class}). " + design, ""]
+
+
+def function_lines(cell):
+    if cell.kind == "tie":
+        output = cell.outputs[0]
+        level = cell.functions[output]
+        lines = [f"The output {output} is held at a constant logic {level} while the cell is powered "
+                 f"(Liberty function \"{level}\"). Its level is given below.", ""]
+        return lines + table([output], [[level]]) + [""]
+    if cell.kind == "logic":
+        output = cell.outputs[0]
+        lines = [f"The output {output} follows the Liberty function \"{cell.functions[output]}\". "
+                 "Its level for every input vector is given below.", ""]
+        rows = [[str(levels[pin]) for pin in cell.inputs] + [str(out[pin]) for pin in cell.outputs]
+                for levels, out in truth_table(cell)]
+        return lines + table(cell.inputs + cell.outputs, rows) + [""]
+    if cell.functions:
+        raise DatasheetError(f"{cell.name}: the datasheet has no truth table for a {cell.kind} cell yet")
+    return [f"{cell.name} has no logic and no signal pin.", ""]
+
+
+def pin_lines(cell, characterised):
+    rows = []
+    for pin, direction in cell.pins.items():
+        constant = cell.kind == "tie" and pin in cell.functions
+        use = PIN_USE.get(pin) or (f"constant {cell.functions[pin]}" if constant else "signal")
+        rows.append([pin, direction.lower(), use])
+    lines = [f"The pins of {cell.name} are listed below in port order.", ""]
+    lines += table(["Pin", "Direction", "Use"], rows) + [""]
+    if characterised is not None:
+        lines += [f"The capacitance of each input at {characterised.typical} is given below, in fF.", ""]
+        lines += table(["Pin", "Rise", "Fall"], [[pin, number(rise), number(fall)]
+                                                 for pin, (rise, fall) in characterised.capacitance.items()]) + [""]
+    return lines
+
+
+def size_lines(cell, area):
+    lines = [f"The cell is placed in the kit's {kit.ROW_HEIGHT:g} um rows. Its size is given below.", ""]
+    return lines + table(["Sites", "Width (um)", "Height (um)", "Area (um2)"],
+                         [[str(cell.sites), f"{cell.width:.2f}", f"{kit.ROW_HEIGHT:.2f}", f"{area:.4f}"]]) + [""]
+
+
+def leakage_lines(cell, corner_names, leakage, states, folder):
+    rows = [[state or "no inputs"] + [number(leakage[name][1][position][1]) for name in corner_names]
+            for position, state in enumerate(states)]
+    lines = ["Leakage power from the Liberty files is given below for each state and corner, in pW.", ""]
+    lines += table(["State"] + list(corner_names), rows) + [""]
+    if all(power == 0 for name in corner_names for _, power in leakage[name][1]):
+        lines += ["Magic's extraction adds no NWell-to-substrate junction, so the leakage of "
+                  f"{cell.name} reads zero here and leaves out the junction leakage of its NWell.", ""]
+    if cell.kind == "logic":
+        lines += [leakage_sentence(cell, corner_names, leakage, folder), ""]
+    return lines
+
+
+def timing_lines(cell, corner_names, characterised):
+    output = cell.outputs[0]
+    loads = spoken([f"{load:g}" for load in LOADS_PF])
+    lines = [f"Delay and transition of {output} are interpolated in the Liberty tables of each input at an "
+             f"input slew of {SLEW_NS:g} ns and loads of {loads} pF.", ""]
+    for name in corner_names:
+        lines += [f"Delay and transition at {name} are given below, in ps.", ""]
+        rows = load_rows(characterised.timing[name], cell.inputs, liberty.TIMING_TABLES)
+        lines += table(["Input", "Load (pF)", "Rise delay", "Fall delay", "Rise transition", "Fall transition"],
+                       rows) + [""]
+    lines += [f"The largest load on {output} (max_capacitance) is given below for each corner, in pF.", ""]
+    return lines + table(["Pin"] + list(corner_names),
+                         [[output] + [number(characterised.max_capacitance[name]) for name in corner_names]]) + [""]
+
+
+def energy_lines(cell, corner_names, characterised):
+    lines = [f"Internal energy is interpolated in the rise_power and fall_power tables of each input at the "
+             f"same slew and loads. Rise and fall name the edge of {cell.outputs[0]}.", ""]
+    for name in corner_names:
+        lines += [f"Internal energy at {name} is given below, in fJ.", ""]
+        rows = load_rows(characterised.energy[name], cell.inputs, liberty.POWER_TABLES)
+        lines += table(["Input", "Load (pF)", "Rise", "Fall"], rows) + [""]
+    return lines
+
+
+def capacitance_lines(corner_names, bench, values, sweep):
+    lines = [f"The capacitance between VDD and VSS, -Im(I)/(2 pi f) of the VDD source in an AC run of "
+             f"the testbench {bench}, is given below for each corner, in fF.", ""]
+    rows = [[label] + [number(values[name][figure]) for name in corner_names] for label, figure in sweep]
+    lines += table(["Frequency"] + list(corner_names), rows) + [""]
+    return lines + ["The device models are quasi-static, so the spread of charge along each channel is not in "
+                    "these figures. The finger length is chosen to keep at least 90% of the capacitance at 1 GHz "
+                    "at the slow corner in the models' non-quasi-static mode (tests/test_decap_dc.py).", ""]
+
+
+def bench_lines(cell, corner_names, bench, figures, values):
+    if not bench:
+        return [f"No testbench holds {cell.name} yet.", ""]
+    if cell.kind == "logic":
+        output, first, others = cell.outputs[0], cell.inputs[0], spoken(cell.inputs[1:])
+        lines = [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each gate on its own supply. "
+                 "For the leakage it holds one copy of each gate in each input state and reads the DC operating "
+                 "point. For the internal energy one more copy has its input "
+                 f"{first} rise and fall with a 100 ps edge into 10 fF, while {others} are held at "
+                 f"{through_level(cell, first, output)}, the level that lets {first} through. The energy is the "
+                 "supply's, less the leakage and less the CV2 of the load. The figures of the testbench are "
+                 "given below.", ""]
+    elif cell.kind == "decap":
+        lines = [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply. "
+                 "It reads the leakage from the DC operating point and the capacitance from an AC run. "
+                 "Its figures are given below.", ""]
+    else:
+        lines = [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply "
+                 "with the output unloaded, and a second copy of the cell that drives eight sg13g2_inv_1 inputs. "
+                 "It reads the DC operating point. Its figures are given below.", ""]
+    rows = [[figure.label, figure.unit] + [number(values[name][figure.name]) for name in corner_names]
+            for figure in figures]
+    return lines + table(["Figure", "Unit"] + list(corner_names), rows) + [""]
+
+
+def limit_lines(corner_names, bench, figures, specs, missed):
+    """A sentence for each specification row on a figure of the testbench."""
+    lines = []
+    for row in specs if bench else []:
+        for figure in figures:
+            if row.get("figure") != f"{bench}.{figure.name}":
+                continue
+            if row.get("stretch"):
+                sentence = (f"The specification sets {figure.name} a stretch goal of {bound(row)}, "
+                            f"which gates nothing (row {row.get('name')}).")
+            else:
+                sentence = (f"The specification bounds {figure.name} to {bound(row)} at every corner "
+                            f"(row {row.get('name')}).")
+            where = [name for name in corner_names if row.get("name") in (missed or {}).get(name, [])]
+            if where:
+                sentence += f" signoff sim reported the row missed at {', '.join(where)}."
+            lines += [sentence, ""]
+    return lines
+
+
+def run_lines(cell, corner_names, bench, config, folder):
+    header = ["Corner", "Liberty" if cell.kind == "logic" else "Leakage"] + (["Testbench"] if bench else [])
+    rows = []
+    for name in corner_names:
+        row = [name, f"{folder}/{library.NAME}_{name}.lib, from `python3 -m tidy_margins.characterise --corner {name}`"]
+        if bench:
+            row.append(f"`{' '.join(sim_command(config, bench, name))}`")
+        rows.append(row)
+    return ["The figures above were made by the runs below, one for each corner.", ""] + table(header, rows)
+
+
+def checked_leakage(cell, corner_names, leakage, folder):
+    """Drawn area and the leakage states, the same at every corner."""
     missing = [name for name in corner_names if name not in leakage]
     if missing:
         raise DatasheetError(f"{cell.name}: no leakage at {', '.join(missing)}")
@@ -490,177 +684,52 @@ def render(cell, corner_names, leakage, bench, figures, values, specs, config=CO
     area = check_area(cell, leakage[corner_names[0]][0], f"{folder}/{library.NAME}_{corner_names[0]}.lib")
     for name in corner_names[1:]:
         check_area(cell, leakage[name][0], f"{folder}/{library.NAME}_{name}.lib")
+    return area, states
+
+
+def render(cell, corner_names, leakage, bench, figures, values, specs, config=CONFIG, folder=LIBERTY, missed=None,
+           tables=None, sizes=None):
+    """Datasheet text. leakage: {corner: (area, [(state, pW)])}, values: {corner: {figure: value}},
+    missed: {corner: [rows that signoff reported missed]}, tables: {corner: Tables} of a logic cell,
+    sizes: library.Sizes of a spare gate."""
+    area, states = checked_leakage(cell, corner_names, leakage, folder)
     sweep = sweep_figures(cell)
     if bench:
+        wanted = [figure.name for figure in figures] + [figure for _, figure in sweep]
         for name in corner_names:
-            wanted = [figure.name for figure in figures] + [figure for _, figure in sweep]
             pick(values.get(name, {}), wanted, f"{bench} at {name}")
     logic = cell.kind == "logic"
+    characterised = logic_figures(cell, corner_names, tables or {}) if logic else None
+
+    sections = [("Function", function_lines(cell)),
+                ("Pins", pin_lines(cell, characterised)),
+                ("Size", size_lines(cell, area)),
+                ("Leakage", leakage_lines(cell, corner_names, leakage, states, folder))]
     if logic:
-        characterised = logic_figures(cell, corner_names, tables or {})
-        least = leakage_sentence(cell, corner_names, leakage, folder)
-
-    design = DESIGN.get(cell.name, "")
-    if logic:
-        output = cell.outputs[0]
-        if cell.name not in NEAREST_OUTPUT:
-            raise DatasheetError(f"{cell.name}: no input is named to drive the transistors nearest {output}")
-        design += f" In each stack, input {NEAREST_OUTPUT[cell.name]} drives the transistor nearest {output}."
-    lines = [f"# {cell.name}", ""]
-    lines += [f"{cell.name} is a cell of the {library.NAME.replace('_', '-')} library for IHP SG13G2 at 1.2 V "
-              f"({cell.description}, LEF class {cell.lef_class}). " + design, ""]
-
-    section = 0
-
-    def heading(title):
-        nonlocal section
-        section += 1
-        lines.extend([f"## {section}. {title}", ""])
-
-    # Function
-    heading("Function")
-    if cell.kind == "tie":
-        output = cell.outputs[0]
-        level = cell.functions[output]
-        lines += [f"The output {output} is held at a constant logic {level} while the cell is powered "
-                  f"(Liberty function \"{level}\"). Its level is given below.", ""]
-        lines += table([output], [[level]])
-    elif logic:
-        lines += [f"The output {output} follows the Liberty function \"{cell.functions[output]}\". "
-                  "Its level for every input vector is given below.", ""]
-        lines += table(cell.inputs + cell.outputs,
-                       [[str(levels[pin]) for pin in cell.inputs] + [str(out[pin]) for pin in cell.outputs]
-                        for levels, out in truth_table(cell)])
-    elif cell.functions:
-        raise DatasheetError(f"{cell.name}: the datasheet has no truth table for a {cell.kind} cell yet")
-    else:
-        lines += [f"{cell.name} has no logic and no signal pin."]
-    lines.append("")
-
-    # Pins
-    heading("Pins")
-    lines += [f"The pins of {cell.name} are listed below in port order.", ""]
-    rows = []
-    for pin, direction in cell.pins.items():
-        use = PIN_USE.get(pin) or (f"constant {cell.functions[pin]}" if cell.kind == "tie" and pin in cell.functions
-                                   else "signal")
-        rows.append([pin, direction.lower(), use])
-    lines += table(["Pin", "Direction", "Use"], rows) + [""]
-    if logic:
-        lines += [f"The capacitance of each input at {characterised.typical} is given below, in fF.", ""]
-        lines += table(["Pin", "Rise", "Fall"], [[pin, number(rise), number(fall)]
-                                                 for pin, (rise, fall) in characterised.capacitance.items()]) + [""]
-
-    # Size
-    heading("Size")
-    lines += [f"The cell is placed in the kit's {kit.ROW_HEIGHT:g} um rows. Its size is given below.", ""]
-    lines += table(["Sites", "Width (um)", "Height (um)", "Area (um2)"],
-                   [[str(cell.sites), f"{cell.width:.2f}", f"{kit.ROW_HEIGHT:.2f}", f"{area:.4f}"]]) + [""]
-
-    # Leakage
-    heading("Leakage")
-    lines += ["Leakage power from the Liberty files is given below for each state and corner, in pW.", ""]
-    rows = []
-    for position, state in enumerate(states):
-        rows.append([state or "no inputs"] + [number(leakage[name][1][position][1]) for name in corner_names])
-    lines += table(["State"] + list(corner_names), rows) + [""]
-    if all(power == 0 for name in corner_names for _, power in leakage[name][1]):
-        lines += ["Magic's extraction adds no NWell-to-substrate junction, so the leakage of "
-                  f"{cell.name} reads zero here and leaves out the junction leakage of its NWell.", ""]
-    if logic:
-        lines += [least, ""]
-
-    # Timing and energy
-    if logic:
-        loads = spoken([f"{load:g}" for load in LOADS_PF])
-        heading("Timing")
-        lines += [f"Delay and transition of {output} are interpolated in the Liberty tables of each input at an "
-                  f"input slew of {SLEW_NS:g} ns and loads of {loads} pF.", ""]
-        for name in corner_names:
-            lines += [f"Delay and transition at {name} are given below, in ps.", ""]
-            rows = load_rows(characterised.timing[name], cell.inputs, liberty.TIMING_TABLES)
-            lines += table(["Input", "Load (pF)", "Rise delay", "Fall delay", "Rise transition", "Fall transition"],
-                           rows) + [""]
-        lines += [f"The largest load on {output} (max_capacitance) is given below for each corner, in pF.", ""]
-        lines += table(["Pin"] + list(corner_names),
-                       [[output] + [number(characterised.max_capacitance[name]) for name in corner_names]]) + [""]
-
-        heading("Energy")
-        lines += [f"Internal energy is interpolated in the rise_power and fall_power tables of each input at the "
-                  f"same slew and loads. Rise and fall name the edge of {output}.", ""]
-        for name in corner_names:
-            lines += [f"Internal energy at {name} is given below, in fJ.", ""]
-            rows = load_rows(characterised.energy[name], cell.inputs, liberty.POWER_TABLES)
-            lines += table(["Input", "Load (pF)", "Rise", "Fall"], rows) + [""]
-
-    # Capacitance against frequency
+        sections += [("Timing", timing_lines(cell, corner_names, characterised)),
+                     ("Energy", energy_lines(cell, corner_names, characterised))]
     if sweep:
-        heading("Capacitance")
-        lines += [f"The capacitance between VDD and VSS, -Im(I)/(2 pi f) of the VDD source in an AC run of "
-                  f"the testbench {bench}, is given below for each corner, in fF.", ""]
-        rows = [[label] + [number(values[name][figure]) for name in corner_names] for label, figure in sweep]
-        lines += table(["Frequency"] + list(corner_names), rows) + [""]
-        lines += ["The device models are quasi-static, so the spread of charge along each channel is not in "
-                  "these figures. The finger length is chosen to keep at least 90% of the capacitance at 1 GHz "
-                  "at the slow corner in the models' non-quasi-static mode (tests/test_decap_dc.py).", ""]
+        sections.append(("Capacitance", capacitance_lines(corner_names, bench, values, sweep)))
+    sections += [("Testbench figures", bench_lines(cell, corner_names, bench, figures, values)
+                  + limit_lines(corner_names, bench, figures, specs, missed)),
+                 ("Runs", run_lines(cell, corner_names, bench, config, folder))]
 
-    # Testbench
-    heading("Testbench figures")
-    if bench and logic:
-        first, others = cell.inputs[0], spoken(cell.inputs[1:])
-        lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each gate on its own supply. "
-                  "For the leakage it holds one copy of each gate in each input state and reads the DC operating "
-                  "point. For the internal energy one more copy has its input "
-                  f"{first} rise and fall with a 100 ps edge into 10 fF, while {others} are held at "
-                  f"{through_level(cell, first, output)}, the level that lets {first} through. The energy is the "
-                  "supply's, less the leakage and less the CV2 of the load. The figures of the testbench are "
-                  "given below.", ""]
-    elif bench and cell.kind == "decap":
-        lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply. "
-                  "It reads the leakage from the DC operating point and the capacitance from an AC run. "
-                  "Its figures are given below.", ""]
-    elif bench:
-        lines += [f"The testbench {bench} holds {cell.name} beside {cell.counterpart}, each on its own supply "
-                  "with the output unloaded, and a second copy of the cell that drives eight sg13g2_inv_1 inputs. "
-                  "It reads the DC operating point. Its figures are given below.", ""]
-    if bench:
-        rows = [[figure.label, figure.unit] + [number(values[name][figure.name]) for name in corner_names]
-                for figure in figures]
-        lines += table(["Figure", "Unit"] + list(corner_names), rows) + [""]
-        for row in specs:
-            for figure in figures:
-                if row.get("figure") != f"{bench}.{figure.name}":
-                    continue
-                if row.get("stretch"):
-                    sentence = (f"The specification sets {figure.name} a stretch goal of {bound(row)}, "
-                                f"which gates nothing (row {row.get('name')}).")
-                else:
-                    sentence = (f"The specification bounds {figure.name} to {bound(row)} at every corner "
-                                f"(row {row.get('name')}).")
-                where = [name for name in corner_names if row.get("name") in (missed or {}).get(name, [])]
-                if where:
-                    sentence += f" signoff sim reported the row missed at {', '.join(where)}."
-                lines += [sentence, ""]
-    else:
-        lines += [f"No testbench holds {cell.name} yet.", ""]
-
-    # Runs
-    heading("Runs")
-    lines += ["The figures above were made by the runs below, one for each corner.", ""]
-    header = ["Corner", "Liberty" if logic else "Leakage"] + (["Testbench"] if bench else [])
-    rows = []
-    for name in corner_names:
-        row = [name, f"{folder}/{library.NAME}_{name}.lib, from `python3 -m tidy_margins.characterise --corner {name}`"]
-        if bench:
-            row.append(f"`{' '.join(sim_command(config, bench, name))}`")
-        rows.append(row)
-    lines += table(header, rows)
+    lines = opening_lines(cell, sizes)
+    for position, (title, body) in enumerate(sections, 1):
+        lines += [f"## {position}. {title}", ""] + body
     return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+
+def spare_sizes(cell, root):
+    try:
+        return library.generator_sizes(cell.name, root)
+    except library.GeneratorError as error:
+        raise DatasheetError(str(error)) from None
+
 
 def build(names, out, config=CONFIG, folder=LIBERTY, limits=corners.LIMITS, root=ROOT, run=simulate):
     corner_names = [corner.name for corner in corners.load(limits)]
@@ -678,7 +747,9 @@ def build(names, out, config=CONFIG, folder=LIBERTY, limits=corners.LIMITS, root
             if (bench, corner) not in runs:
                 runs[bench, corner] = run(config, bench, corner, root)
             values[corner], missed[corner] = runs[bench, corner]
-        text = render(cell, corner_names, leakage, bench, figures, values, specs, config, folder, missed, tables)
+        sizes = spare_sizes(cell, root) if cell.kind == "logic" else None
+        text = render(cell, corner_names, leakage, bench, figures, values, specs, config, folder, missed, tables,
+                      sizes)
         path = Path(out, f"{name}.md")
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
