@@ -196,7 +196,7 @@ def routed_schematic():
 
 
 def test_routed_schematic_holds_every_instance(routed_schematic):
-    assert routed_schematic.count("\nX") == 7417
+    assert routed_schematic.count("\nX") == 7412
 
 
 def test_routed_schematic_keeps_the_netlist_connections(routed_schematic):

@@ -8,7 +8,7 @@ from tidy_margins import gatecell
 
 # Sizes from the sizing study (um); SIDE_W is the PMOS of B and C
 NMOS_W = 0.74
-PMOS_W = 0.56
+PMOS_W = 0.74
 SIDE_W = 0.15
 LENGTH = 0.13
 

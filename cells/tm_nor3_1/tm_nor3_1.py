@@ -7,13 +7,13 @@ import sys
 from tidy_margins import gatecell
 
 # Sizes from the sizing study (um); SIDE_W is the NMOS of B and C
-NMOS_W = 0.30
-PMOS_W = 0.90
+NMOS_W = 0.56
+PMOS_W = 1.12
 SIDE_W = 0.15
 LENGTH = 0.13
 
 # A's place in the PMOS stack, one of gatecell.POSITIONS
-POSITION = "output"
+POSITION = "rail"
 
 
 def build():

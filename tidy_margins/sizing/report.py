@@ -8,6 +8,9 @@ from pathlib import Path
 from tidy_margins.sizing import SizingError, bench, study
 
 PINS = bench.PINS
+LEAKAGE_ROW = 0.5              # the cell row's bound on mean leakage over the kit's
+
+PLACES = {"output": "next to Y", "middle": "in the middle", "rail": "next to the rail"}
 
 
 def vector(state):
@@ -19,15 +22,13 @@ def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def summary(candidates):
-    chosen = study.choose(candidates)
-    legal = sum(point.legal for point in candidates)
-    size = chosen.size
-    return (f"{chosen.kind}: {len(candidates)} points, {legal} legal; chosen w_n {size.nmos_w:g} um, "
-            f"w_p {size.pmos_w:g} um, w_side {size.side_w:g} um, l {size.length:g} um, "
-            f"leakage ratio {chosen.leak_ratio:.4f}, "
-            f"energy ratio {chosen.energy_ratio:.4f}, chain ratio {chosen.chain_ratio_typical:.4f} (typ) "
-            f"{chosen.chain_ratio_slow:.4f} (slow), least-leaking {vector(chosen.typical.least_state)}")
+def summary(found):
+    chosen, final = study.choose(found.candidates), found.final
+    legal = sum(point.legal for point in found.candidates)
+    return (f"{found.kind}: {len(found.candidates)} points, {legal} legal; chosen {chosen.size.label()} "
+            f"(leakage ratio {chosen.leak_ratio:.4f}, greatest chain ratio {chosen.greatest:.4f}); "
+            f"drawn {final.size.label()} after {len(found.tried)} extracted, leakage ratio {final.leak_ratio:.4f}, "
+            f"greatest chain ratio {final.greatest:.4f}, least-leaking {vector(final.figures[study.TYPICAL].least_state)}")
 
 
 # ----------------------------------------------------------------------------
@@ -36,6 +37,7 @@ def summary(candidates):
 
 WIDTH, HEIGHT = 640, 440
 MARGIN = {"left": 70, "right": 20, "top": 20, "bottom": 50}
+COLOURS = {"output": "#2b6cb0", "middle": "#2f855a", "rail": "#b7791f"}
 
 
 def decades(low, high):
@@ -43,12 +45,12 @@ def decades(low, high):
 
 
 def plot(candidates, chosen, path):
-    """Leakage against internal energy at typ, log scales, legal points filled."""
-    kit = candidates[0].kit_typical
-    xs = [point.typical.energy * 1e15 for point in candidates] + [kit.energy * 1e15]
-    ys = [point.typical.leak_mean * 1e12 for point in candidates] + [kit.leak_mean * 1e12]
-    if min(xs) <= 0 or min(ys) <= 0:
-        raise SizingError("a point has no positive energy or leakage to plot on a log scale")
+    """Mean leakage at typ against the greatest chain ratio, legal points filled, the kit's gate at 1.0."""
+    kit = candidates[0].kit[study.TYPICAL]
+    xs = [point.greatest for point in candidates] + [1.0]
+    ys = [point.mean_leak * 1e12 for point in candidates] + [kit.leak_mean * 1e12]
+    if min(xs) <= 0 or min(ys) <= 0 or not all(math.isfinite(value) for value in xs + ys):
+        raise SizingError("a point has no positive ratio or leakage to plot on a log scale")
     x_decades, y_decades = list(decades(min(xs), max(xs))), list(decades(min(ys), max(ys)))
     x_low, x_high = x_decades[0], x_decades[-1]
     y_low, y_high = y_decades[0], y_decades[-1]
@@ -71,30 +73,33 @@ def plot(candidates, chosen, path):
         _, v = place(10 ** x_low, 10 ** exponent)
         parts.append(f'<line x1="{MARGIN["left"]}" y1="{v:.1f}" x2="{WIDTH - MARGIN["right"]}" y2="{v:.1f}" stroke="#ddd"/>')
         parts.append(f'<text x="{MARGIN["left"] - 6}" y="{v + 4:.1f}" text-anchor="end">{10.0 ** exponent:g}</text>')
+    u, _ = place(1.0, 10 ** y_low)
+    parts.append(f'<line x1="{u:.1f}" y1="{MARGIN["top"]}" x2="{u:.1f}" y2="{HEIGHT - MARGIN["bottom"]}" '
+                 'stroke="#c53030" stroke-dasharray="4 3"/>')
     parts.append(f'<text x="{MARGIN["left"] + inner_w / 2}" y="{HEIGHT - 12}" text-anchor="middle">'
-                 'internal energy per output edge at typ (fJ)</text>')
+                 'greatest chain ratio over loads, levels and corners</text>')
     parts.append(f'<text transform="translate(16 {MARGIN["top"] + inner_h / 2}) rotate(-90)" text-anchor="middle">'
                  'mean leakage at typ (pW)</text>')
 
     for point in candidates:
-        u, v = place(point.typical.energy * 1e15, point.typical.leak_mean * 1e12)
-        style = 'fill="#2b6cb0"' if point.legal else 'fill="none" stroke="#999"'
+        u, v = place(point.greatest, point.mean_leak * 1e12)
+        colour = COLOURS[point.size.position]
+        style = f'fill="{colour}"' if point.legal else f'fill="none" stroke="{colour}"'
         parts.append(f'<circle cx="{u:.1f}" cy="{v:.1f}" r="3" {style}/>')
-    u, v = place(chosen.typical.energy * 1e15, chosen.typical.leak_mean * 1e12)
+    u, v = place(chosen.greatest, chosen.mean_leak * 1e12)
     parts.append(f'<circle cx="{u:.1f}" cy="{v:.1f}" r="7" fill="none" stroke="#c53030" stroke-width="2"/>')
-    u, v = place(kit.energy * 1e15, kit.leak_mean * 1e12)
+    u, v = place(1.0, kit.leak_mean * 1e12)
     parts.append(f'<rect x="{u - 5:.1f}" y="{v - 5:.1f}" width="10" height="10" fill="black"/>')
 
-    legend = [("filled", "legal"), ("open", "not legal"), ("ring", "drawn"), ("square", study.KINDS[chosen.kind])]
-    for row, (mark, text) in enumerate(legend):
+    legend = [(f"A {PLACES[position]}", position) for position in bench.POSITIONS]
+    legend += [("open: not legal", None), ("ring: chosen", "ring"), (study.KINDS[chosen.kind], "square")]
+    for row, (text, mark) in enumerate(legend):
         x, y = MARGIN["left"] + 12, MARGIN["top"] + 16 + 16 * row
-        if mark == "filled":
-            parts.append(f'<circle cx="{x}" cy="{y - 4}" r="3" fill="#2b6cb0"/>')
-        elif mark == "open":
-            parts.append(f'<circle cx="{x}" cy="{y - 4}" r="3" fill="none" stroke="#999"/>')
+        if mark in COLOURS:
+            parts.append(f'<circle cx="{x}" cy="{y - 4}" r="3" fill="{COLOURS[mark]}"/>')
         elif mark == "ring":
             parts.append(f'<circle cx="{x}" cy="{y - 4}" r="6" fill="none" stroke="#c53030" stroke-width="2"/>')
-        else:
+        elif mark == "square":
             parts.append(f'<rect x="{x - 5}" y="{y - 9}" width="10" height="10" fill="black"/>')
         parts.append(f'<text x="{x + 12}" y="{y}">{text}</text>')
     parts.append("</svg>")
@@ -105,7 +110,7 @@ def plot(candidates, chosen, path):
 
 
 # ----------------------------------------------------------------------------
-# Document
+# Tables
 # ----------------------------------------------------------------------------
 
 DOCUMENT = "spare_sizing.md"
@@ -118,190 +123,292 @@ def table(header, rows):
 
 def size_cells(kind, size):
     if size is None:
-        return ["kit"] * 4
-    return [f"{size.nmos_w:g}", f"{size.pmos_w:g}", f"{size.side_w:g}", f"{size.length:g}"]
+        return ["kit"] * 5
+    return [PLACES[size.position], f"{size.series_w(kind):g}", f"{size.parallel_w(kind):g}", f"{size.side_w:g}",
+            f"{size.length:g}"]
 
 
-def figure_row(name, kind, size, typical, slow, kit_typical, kit_slow):
-    return [name, *size_cells(kind, size),
-            number(typical.leak_mean * 1e12), number(typical.leak_worst * 1e12),
-            number(slow.leak_mean * 1e12), number(slow.leak_worst * 1e12),
-            number(typical.energy * 1e15), number(slow.slew),
-            number(typical.chain * 1e15), number(slow.chain * 1e15),
-            f"{typical.leak_mean / kit_typical.leak_mean:.4f}", f"{typical.energy / kit_typical.energy:.4f}",
-            f"{typical.chain / kit_typical.chain:.4f}", f"{slow.chain / kit_slow.chain:.4f}"]
+def worst(ratios, corner):
+    return max(ratio for key, ratio in ratios.items() if key[0] == corner)
 
 
-HEADER = ["Gate", "w_n (um)", "w_p (um)", "w_side (um)", "l (um)", "Leakage typ, mean (pW)",
-          "Leakage typ, worst (pW)", "Leakage slow, mean (pW)", "Leakage slow, worst (pW)",
-          "Energy per edge typ (fJ)", "Slew slow (ns)", "Chain typ (fJ)", "Chain slow (fJ)",
-          "Leakage ratio", "Energy ratio", "Chain ratio typ", "Chain ratio slow"]
+def figure_row(name, kind, point):
+    """A gate's figures; figures by corner alone are the kit's gate, whose ratios are 1."""
+    if isinstance(point, study.Point):
+        size, figures, kit = point.size, point.figures, point.kit
+        leaks, energies = point.leak_ratios(), point.energy_ratios()
+        ratios = [f"{point.leak_ratio:.4f}", *(f"{worst(leaks, corner):.4f}" for corner in study.CORNERS),
+                  *(f"{worst(energies, corner):.4f}" for corner in study.CORNERS)]
+    else:
+        size, figures = None, point
+        ratios = ["1.0000"] * 7
+    typical = figures[study.TYPICAL]
+    return [name, *size_cells(kind, size), number(typical.leak_mean * 1e12), number(typical.energy * 1e15),
+            number(figures[study.SLOW].slew), *ratios]
 
 
-def counts(candidates):
-    reasons = {"slew": 0, "fit": 0, "chain": 0}
+HEADER = ["Gate", "A", "Series (um)", "Parallel A (um)", "Parallel B, C (um)", "Length (um)",
+          "Leakage typ, mean (pW)", "Energy per edge typ (fJ)", "Slew slow (ns)", "Leakage ratio",
+          "Chain leakage typ", "Chain leakage slow", "Chain leakage fast", "Chain energy typ", "Chain energy slow",
+          "Chain energy fast"]
+
+
+def fault_counts(candidates):
+    """How many points each kind of bound stops; a point can fail more than one."""
+    counts = {"held": 0, "energy": {corner: 0 for corner in study.CORNERS}, "slew": 0}
     for point in candidates:
-        for fault in point.faults():
-            if fault.startswith("slow slew"):
-                reasons["slew"] += 1
-            elif fault.startswith("does not fit"):
-                reasons["fit"] += 1
-        if any(fault.startswith("chain") for fault in point.faults()):
-            reasons["chain"] += 1
-    return reasons
+        faults = point.faults()
+        if any(fault.startswith("own leakage") for fault in faults):
+            counts["held"] += 1
+        for corner in study.CORNERS:
+            if any(fault.startswith("chain energy") and corner in fault for fault in faults):
+                counts["energy"][corner] += 1
+        if any(fault.startswith("slow slew") for fault in faults):
+            counts["slew"] += 1
+    return counts
 
 
-def held(candidates, extracted):
-    """The extracted sizes in the order the search tried them, and the first that stayed legal."""
-    merit = {point.size: point.merit for point in candidates}
-    unknown = [point.size for point in extracted if point.size not in merit]
-    if unknown:
-        raise SizingError(f"extracted sizes {unknown} are not in the sweep")
-    tried = sorted(extracted, key=lambda point: merit[point.size])
-    legal = [point for point in tried if point.legal]
-    if not legal:
-        raise SizingError("no extracted size is legal")
-    if legal[0] is not tried[-1]:
-        raise SizingError("the search went on past a size that held")
-    return tried, legal[0]
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
 
-
-def section(kind, candidates, extracted, folder, drawn):
-    chosen = study.choose(candidates)
+def section(found, folder):
+    kind, candidates = found.kind, found.candidates
     cell, kit_cell = study.CELLS[kind], study.KINDS[kind]
-    first = [point for point in candidates if point.size.side_w == point.size.parallel_w(kind)]
-    legal_first = [point for point in first if point.legal]
-    reasons = counts(candidates)
-    kit = candidates[0]
-    lines = [f"The sweep of {cell} holds {len(candidates)} sizes, {len(first)} of them with B and C as wide as A. "
-             f"{sum(point.legal for point in candidates)} are legal. Of the others, {reasons['chain']} draw more "
-             f"chain energy than {kit_cell} at typ or slow, {reasons['fit']} do not fit 5 sites and "
-             f"{reasons['slew']} are too slow (a size can fail more than one bound).", ""]
+    chosen = study.choose(candidates)
+    kit = candidates[0].kit
+    lines = ["The passes of the sweep are given in the following table. A size that fails a bound of the held "
+             "copies is not switched.", ""]
+    lines += table(["Pass", "Sizes", "Fit 5 sites", "Switched", "Legal"],
+                   [[f"{sweep}" + (" (coarse)" if sweep == 1 else " (fine)"), *(f"{value}" for value in values)]
+                    for sweep, *values in found.passes]) + [""]
 
-    lines += [f"The best legal size, the best legal size with B and C as wide as A, and {kit_cell} are compared "
-              "in the following table, all on the schematic.", ""]
-    rows = [figure_row("best legal", kind, chosen.size, chosen.typical, chosen.slow, kit.kit_typical, kit.kit_slow)]
-    if legal_first:
-        best = study.choose(legal_first)
-        rows.append(figure_row("best legal, B and C as A", kind, best.size, best.typical, best.slow,
-                               kit.kit_typical, kit.kit_slow))
-    rows.append(figure_row(kit_cell, kind, None, kit.kit_typical, kit.kit_slow, kit.kit_typical, kit.kit_slow))
+    counts = fault_counts(candidates)
+    energy = ", ".join(f"{counts['energy'][corner]} at {corner}" for corner in study.CORNERS)
+    lines += [f"Of the {len(candidates)} sizes that fit, {sum(point.legal for point in candidates)} are legal. "
+              f"{counts['held']} leak more than {kit_cell} with its ties in a chain at some load, level and corner, "
+              f"chain energy stops {energy}, and {counts['slew']} are too slow (a size can fail more than one "
+              "bound).", ""]
+
+    lines += [f"The choice, the best legal size at each place of A, and {kit_cell} are compared in the following "
+              "table, all on the schematic. The chain columns give the greatest ratio over loads (and input "
+              "levels for leakage) at each corner.", ""]
+    rows = [figure_row(f"{kind} chosen", kind, chosen)]
+    for position in bench.POSITIONS:
+        placed = [point for point in candidates if point.size.position == position]
+        if any(point.legal for point in placed):
+            rows.append(figure_row(f"{kind}, A {PLACES[position]}", kind, study.choose(placed)))
+        else:
+            rows.append([f"{kind}, A {PLACES[position]}", "no legal size", *[""] * (len(HEADER) - 2)])
+    rows.append(figure_row(kit_cell, kind, kit))
     lines += table(HEADER, rows) + [""]
-    least = min((point for point in candidates if point.legal), key=lambda point: point.leak_ratio)
-    lines += [f"The least leakage of any legal size is {least.leak_ratio:.4f} times that of {kit_cell} "
-              f"({'/'.join(size_cells(kind, least.size))} um, on the schematic).", ""]
 
-    tried, final = held(candidates, extracted)
-    lines += [f"The legal sizes were then drawn and extracted in order of merit, and each was simulated again "
-              f"beside the extracted {kit_cell}, until one stayed legal. The sizes tried are given in the following "
+    final = found.final
+    lines += ["The sizes were then drawn and extracted in order of trial (the legal sizes in order of choice, "
+              "then the nearest misses), and each was simulated again beside the extracted "
+              f"{kit_cell} and its ties, until one stayed legal. The sizes tried are given in the following "
               "table, extracted.", ""]
-    rows = [figure_row("tried" if point is not final else cell, kind, point.size, point.typical, point.slow,
-                       point.kit_typical, point.kit_slow) for point in tried]
-    rows.append(figure_row(kit_cell, kind, None, final.kit_typical, final.kit_slow, final.kit_typical,
-                           final.kit_slow))
+    rows = [figure_row(cell if point is final else f"{kind} tried", kind, point) for point in found.tried]
+    rows.append(figure_row(kit_cell, kind, final.kit))
     lines += table(HEADER, rows) + [""]
-    for point in tried:
-        if point is not final:
-            lines += [f"The size {'/'.join(size_cells(kind, point.size))} um is not legal once extracted: "
-                      f"{'; '.join(point.faults())}.", ""]
-    if drawn != final.size:
-        raise SizingError(f"{cell} is drawn at {drawn}, but the search holds at {final.size}")
-    lines += [f"{cell} is drawn at the size that held. Its least-leaking input vector is "
-              f"{vector(final.typical.least_state)} at typ and {vector(final.slow.least_state)} at slow "
-              "(extracted).", ""]
+    for point in found.tried:
+        if not point.legal:
+            lines += [f"The size {point.size.label()} is not legal once extracted: {'; '.join(point.faults())}.", ""]
+    vectors = ", ".join(f"{vector(final.figures[corner].least_state)} at {corner}" for corner in study.CORNERS)
+    if final.legal:
+        lines += [f"{cell} is drawn at the size that held.", ""]
+    else:
+        lines += [f"None of the {len(found.tried)} sizes tried stayed legal once extracted, so {cell} is drawn at "
+                  f"the try of least greatest chain ratio ({final.greatest:.4f}), and the bounds that it misses "
+                  "stand in the pending list.", ""]
+    lines += [f"Its least-leaking input vector is {vectors} (extracted).", ""]
 
-    drawn_point = next(point for point in candidates if point.size == final.size)
-    svg = plot(candidates, drawn_point, Path(folder, f"{kind}.svg"))
-    lines += [f"The plot below shows every size of the sweep on the schematic, with the drawn size ringed.", "",
-              f"![Leakage against energy of every {kind.upper()} size]({Path(folder).name}/{svg.name})", ""]
+    svg = plot(candidates, chosen, Path(folder, f"{kind}.svg"))
+    lines += ["The plot below shows every size of the sweep on the schematic, the choice ringed.", "",
+              f"![Mean leakage against the greatest chain ratio of every {kind.upper()} size]"
+              f"({Path(folder).name}/{svg.name})", ""]
     return lines
 
 
-def write(kinds, folder, out=None, drawn=None):
-    """The document and its plots; drawn(kind) gives the size that the generator draws."""
+# ----------------------------------------------------------------------------
+# Attempts on the cell row of a gate that misses it
+# ----------------------------------------------------------------------------
+
+# The first round, as its document recorded it; its sweep files were replaced by this round's
+FIRST_ROUND = {
+    "nor3": [("First sizing round", "one length for every transistor, the widths of the series transistors, of "
+              "the parallel transistor of A and of the parallel transistors of B and C, A next to Y, 6X chain "
+              "energy bound at typ and slow", "0.6127 (0.3/0.74/0.15/0.13 um)",
+              "6X chain energy at typ: 0.9993 of the kit's on the schematic, 1.0295 once extracted"),
+             ("Probes of the first round", "a tapered series PMOS stack, and PMOS longer than the NMOS",
+              "not kept; neither came below the first sweep's figure", "not kept")],
+}
+
+
+def binding(candidates, chosen):
+    """The bound that stops most of the sizes that leak less than the choice, and how many it stops."""
+    below = [point for point in candidates if point.mean_leak < chosen.mean_leak]
+    counts = {}
+    for point in below:
+        for fault in {bound_name(fault) for fault in point.faults()}:
+            counts[fault] = counts.get(fault, 0) + 1
+    if not counts:
+        return "none", 0, 0
+    name = max(sorted(counts), key=lambda key: counts[key])
+    return name, counts[name], len(below)
+
+
+def bound_name(fault):
+    """A fault without its figure: the kind of bound, its corner and load."""
+    if fault.startswith("chain energy ratio"):
+        return "chain energy at " + fault.split(" at ")[1].replace(" is over 1", "")
+    if fault.startswith("own leakage ratio"):
+        corner, load, level = fault.split(" at ")[1].replace(" is over 1", "").split(", ")
+        return f"chain leakage at {corner}, {level}"
+    return fault
+
+
+def attempts(found):
+    """The attempts table, for a gate whose drawn size misses the cell row at some corner."""
+    kind, final = found.kind, found.final
+    ratios = {corner: final.figures[corner].leak_mean / final.kit[corner].leak_mean for corner in study.CORNERS}
+    if max(ratios.values()) <= LEAKAGE_ROW:
+        return []
+    chosen = study.choose(found.candidates)
+    least = min((point for point in found.candidates if point.legal), key=lambda point: point.mean_leak)
+    name, stopped, below = binding(found.candidates, chosen)
+    figures = ", ".join(f"{ratios[corner]:.4f} at {corner}" for corner in study.CORNERS)
+    lines = [f"The drawn {study.CELLS[kind]} leaks {figures} times the mean of {study.KINDS[kind]} once extracted, "
+             f"against the cell row's {LEAKAGE_ROW:g}. The attempts on that row are given in the following table, "
+             "each with its least leakage ratio of a legal size at typ on the schematic.", ""]
+    rows = [list(row) for row in FIRST_ROUND.get(kind, [])]
+    stopped_text = f"{name}, which stops {stopped} of the {below} sizes that leak less than the choice on the schematic"
+    missed = [point for point in found.tried if not point.legal]
+    if missed:
+        bounds = sorted({bound_name(fault) for point in missed for fault in point.faults()})
+        stopped_text += (f", and once extracted {' and '.join(bounds)} stops each of the {len(missed)} legal sizes "
+                         f"tried before the drawn one ({final.leak_ratio:.4f} extracted)")
+    rows.append(["This round", "the place of A in the series stack as well, chain energy at 1X, 3X and 6X and "
+                 "chain leakage at the block's counts, at typ, slow and fast",
+                 f"{least.leak_ratio:.4f} ({least.size.label()})", stopped_text])
+    return lines + table(["Attempt", "What was tried", "Least leakage ratio", "Bound that stopped it"], rows) + [""]
+
+
+def write(results, folder, out=None):
+    """The document and its plots from the study's results."""
     folder = Path(folder)
     out = Path(out) if out else folder.parent / DOCUMENT
-    drawn = drawn or study.drawn_size
     lines = design_text().splitlines() + [""]
-    for number_, kind in enumerate(kinds, 4):
-        candidates = study.points(study.read_rows(study.sweep_path(kind, folder)), kind, study.layout_fits)
-        extracted = study.points(study.read_rows(study.confirm_path(kind, folder)), kind, lambda kind, size: True)
-        lines += [f"## {number_}. {study.CELLS[kind]}", ""] + section(kind, candidates, extracted, folder, drawn(kind))
-    lines += run_text(4 + len(kinds)).splitlines()
+    heading = 4
+    for found in results:
+        lines += [f"## {heading}. {study.CELLS[found.kind]}", ""] + section(found, folder)
+        heading += 1
+    for found in results:
+        rows = attempts(found)
+        if rows:
+            lines += [f"## {heading}. Leakage row of {study.CELLS[found.kind]}", ""] + rows
+            heading += 1
+    lines += run_text(heading).splitlines()
     out.write_text("\n".join(lines).rstrip() + "\n")
     return out
 
 
 def design_text():
-    lengths = ", ".join(f"{value:g}" for value in study.LENGTHS)
-    widths = ", ".join(f"{value:g}" for value in study.WIDTHS)
-    sides = ", ".join(f"{value:g}" for value in study.SIDE_WIDTHS)
+    def values(items):
+        return ", ".join(f"{value:g}" for value in items)
+    modules, groups = bench.MODULES, bench.tie_groups("nand3")
+    devices = sum(size * count for size, count in groups)
+    ties = sum(count for _, count in groups)
     return f"""<!-- generated by python3 -m tidy_margins.sizing report from the files in doc/sizing; do not edit -->
 
 # Spare gate sizing
 
-tm_nand3_1 and tm_nor3_1 are static CMOS gates of one thin-oxide length. In each gate,
-input A drives the transistor of the series stack nearest Y, because the monitor
-chains drive A and a transistor next to the output switches no inner stack node. The
-parallel transistors of B and C may be narrower than that of A. In the chains B and C
-are held, so those transistors only add leakage and capacitance on Y, and a gate
-with all three alike draws more chain energy at the same leakage.
+tm_nand3_1 and tm_nor3_1 are static CMOS gates of one thin-oxide length. The study
+chooses the width of the series transistors, of the parallel transistor of A and of
+the parallel transistors of B and C, the length, and the place of A in the series
+stack (next to Y, in the middle or next to the rail). In the monitor chains A is
+driven while B and C are held at the level that lets A through, so their parallel
+transistors only add leakage and capacitance on Y and may be narrower than A's.
+
+The place of A decides which held series transistors keep the whole supply across
+their gate oxide. With A next to Y and A high, the conducting PMOS B and C of a NOR3
+sit at VDD with their gates low, and their gate current flows from the gate's supply
+into the tie. With A next to the rail they sit near 0 V instead, but then the inner
+stack nodes swing with Y and cost switching energy. Stack order and widths are
+therefore chosen together.
 
 ## 1. Sweep
 
-Every size was simulated in ngspice on the schematic, with the kit's device models
-at typ_1p20V_25C and slow_1p08V_125C, and the kit's gate was simulated in the same
-testbench. The first pass held B and C as wide as A. The second pass took every
-first-pass size whose chain energy was at most {study.REFINE_CHAIN:.2f} times the kit's at
-both corners and narrowed B and C to each smaller width of its list. The values swept
-are given in the following table, in um.
+Every size was simulated in ngspice on the schematic, with the kit's device models at
+typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and the kit's gate with the kit's
+ties was simulated in the same testbench. The coarse pass took every combination of
+the coarse values below at each place of A. Each fine pass took as seeds the first
+{study.SEEDS} legal sizes in order of choice and the {study.SEEDS} sizes of least greatest chain
+ratio, which lead towards margin and out of a pass with no legal size. It simulated
+every size one fine step or less from a seed on every axis at the seed's place of A,
+and the seed's widths at the other two places, that no earlier pass had tried. There are at most {study.FINE_PASSES} fine passes, and the
+sweep stops at a pass that adds no size. Sizes that do not fit 5 sites are not
+simulated. The values are given in the following table, in um.
 
-| Size | Values |
-|---|---|
-| Length of every transistor | {lengths} |
-| Width of the series transistors | {widths} |
-| Width of the parallel transistor of A | {widths} |
-| Width of the parallel transistors of B and C (second pass) | {sides} |
+| Axis | Coarse values | Fine values |
+|---|---|---|
+| Length of every transistor | {values(study.COARSE_LENGTHS)} | {values(study.LENGTHS)} |
+| Width of the series transistors | {values(study.COARSE_WIDTHS)} | {values(study.WIDTHS)} |
+| Width of the parallel transistor of A | {values(study.COARSE_WIDTHS)} | {values(study.WIDTHS)} |
+| Width of the parallel transistors of B and C | {values(study.COARSE_SIDES)}, no wider than A's | {values(study.WIDTHS)}, no wider than A's |
 
-The figures of each size are defined in the following table.
+Each pass first simulates the held copies of its sizes at every corner, and then the
+switching copies of the sizes that the held bounds leave legal. The figures of each
+size are defined in the following table.
 
 | Figure | Definition |
 |---|---|
-| Leakage | power drawn from VDD at the DC operating point in each of the eight input states, mean and worst, at both corners |
+| Leakage | power drawn from VDD at the DC operating point in each of the eight input states, inputs from ideal sources; its mean at typ is the figure of the cell row |
+| Chain leakage | power drawn from the own supply of a chain's devices and ties at the DC operating point, A at each input level, B and C held by the ties, each device loaded as in its module, at the counts of the monitor block ({devices} devices, {ties} ties driving at most {bench.monitor.TIE_FANOUT} inputs) |
 | Energy per edge | internal energy of one rising and one falling output edge from A, halved, at typ: supply energy less the leakage over the same time and less the load's CV2, with a {bench.SLEW_NS * 1000:g} ps input edge into {bench.LOAD_1X_FF:g} fF (the input of sg13g2_inv_1) and a {bench.WIRE_FF:g} fF wire |
 | Slew | slowest 20% to 80% output edge at slow, from each input in turn, into {bench.SLEW_LOADS} sg13g2_inv_1 inputs |
-| Chain energy | supply energy per input pulse of {bench.MODULES} modules (the gate on A, then sg13g2_inv_1, with sg13g2_inv_4 and sg13g2_inv_1 inputs as load, the 6X load of the monitor block), less the DC leakage at each input level, at both corners |
+| Chain energy | supply energy per input pulse of {modules} modules (the gate on A, then sg13g2_inv_1, with the 1X, 3X or 6X load of the monitor block), less their DC leakage at each input level |
 
 ## 2. Legality and choice
 
-A size is legal when its slow slew is below {study.MAX_TRANSITION_NS} ns (the kit's
-default_max_transition), its layout fits 5 sites (tidy_margins/gatecell.py), and its
-chain energy is at most {study.CHAIN_RATIO_MAX:.1f} times that of the same chain built with the kit's gate, at
-typ and at slow. Without the chain bound the least-leaking gates are the narrowest,
-whose slow edges cause crowbar current in the load inverters. Legal sizes are ranked
-by the product of mean leakage and energy per edge at typ, the least first.
+A size is legal when all of the following hold: its slow slew is below
+{study.MAX_TRANSITION_NS} ns (the kit's default_max_transition), its layout fits 5
+sites, and at every corner its chain energy at each load and its chain leakage at each
+load and input level are at most {study.RATIO_MAX:g} times those of the kit's gate with the
+kit's ties. The chain leakage is taken at the block's counts, because a short chain
+with one tie weighs the tie more than the block does.
+
+The choice is the legal size of least mean leakage. Stack order leaves that mean
+unchanged and only moves which state leaks, so among the legal sizes within
+{(study.LEAK_WINDOW - 1) * 100:g}% of the least, the one whose greatest chain ratio (leakage and energy, over
+loads, levels and corners) is least is chosen. The order of choice is the choice, then
+the choice among the remaining legal sizes, and so on.
 
 ## 3. Confirmation on the layout
 
 Extraction adds the capacitance of the drawn diffusion and wiring, so a size close to
-the chain bound on the schematic can cross it once drawn. The legal sizes are
-therefore drawn and extracted in order of rank (`signoff extract`, as for the cell
-itself), and each is simulated again in the same testbench beside the extracted
-kit gate. The first that stays legal is drawn as the cell, and its least-leaking
-input vector, the state of least leakage, is the one to tie a spare's inputs to
-while it is unused.
+the chain energy bound on the schematic can cross it once drawn. The legal sizes are
+therefore drawn and extracted (`signoff extract`, as for the cell itself), at most
+{study.SEARCH_LIMIT}, and each is simulated again at every corner beside the extracted kit gate
+and ties. The legal sizes are tried first, in order of choice, and then
+the switched sizes that are not legal, the least greatest chain ratio first, since a
+size near a bound on the schematic can also move back within it. The first that
+stays legal is drawn as the cell. When none does, the try of least greatest chain
+ratio is drawn and the bounds that it misses are left open. The least-leaking input
+vector of the drawn size is the one to tie a spare's inputs to while it is unused.
 """
 
 
-def run_text(number):
-    return f"""## {number}. Runs
+def run_text(heading):
+    return f"""## {heading}. Runs
 
 The sweep files doc/sizing/sweep_nand3.csv and doc/sizing/sweep_nor3.csv were written by
-`python3 -m tidy_margins.sizing sweep`, which runs both passes. The files
+`python3 -m tidy_margins.sizing sweep`, which runs every pass. The files
 doc/sizing/extracted_nand3.csv and doc/sizing/extracted_nor3.csv were written by
 `python3 -m tidy_margins.sizing confirm`, which draws and extracts each size it tries
-and reads the kit's netlists from `make extract`, and this
-document and its plots by `python3 -m tidy_margins.sizing report`. `make sizing` runs
-the three in that order. Each ngspice process runs with one thread in its own folder
-under build/sizing.
+and reads the kit's netlists from `make extract`, and this document and its plots by
+`python3 -m tidy_margins.sizing report`, which replays the passes from the sweep files
+and refuses files that the code would not have written. `make sizing` runs the three
+in that order. Each ngspice process runs with one thread in its own folder under
+build/sizing.
 """

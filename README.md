@@ -67,28 +67,58 @@ tm_decap_8 is per um of width, because it is one site wider than sg13g2_decap_8.
 | tm_decap_4 | 22.36 | 18.02 | 1.241 | 0.9458 |
 | tm_decap_8 | 55.78 | 35.71 | 1.367 | 0.9304 |
 
+The decap PMOS fills the NWell between NW.c and the pSD enclosure of its gate
+(pSD.i) under the VDD tie, which leaves 1.24 um of width, and its gate length fills
+the cell between the Activ keep-outs. That leaves the NMOS width as the only free
+size. A schematic sweep made while designing, which is not kept in the project,
+gave an NMOS gate leakage per fF of about 6, 5 and 8 times the PMOS figure at the
+typical, slow and fast corners. It put the leakage per fF of tm_decap_4 at the kit's
+figure near an NMOS width of 0.57 um, with about 1.32 times the capacitance of
+sg13g2_decap_4. The NMOS is drawn 0.48 um wide, which keeps the leakage ratio about
+5% under 1.0 at every corner (0.9458, 0.9475 and 0.9438 in bench decap_dc). With the
+leakage row binding, the capacitance stretch of 1.5 is out of reach in four sites,
+and row decap4_capacitance_stretch is printed and missed (1.241).
+
+The models are quasi-static, so the 1 GHz rows of decap_dc see only how the gates
+are driven and not the spread of charge along a channel. tm_decap_8 therefore uses
+two fingers of 1.285 um, not one of 2.95 um, to meet the non-quasi-static bound of
+section 2.1.
+
 The spare gates are static CMOS gates sized by the study of `doc/spare_sizing.md`
-(`make sizing`). Input A drives the transistor of each series stack nearest Y, and
-the parallel transistors of B and C are narrower than that of A, because the monitor
-chains drive A and hold B and C. Every size of the study must keep a chain of three
-6X modules at or below the energy of the same chain built with the kit's gate, at
-typ and slow, before and after extraction. Their Liberty holds NLDM delay, slew and
-internal power tables on 9 by 9 axes at the three corners (section 6).
+(`make sizing`). The parallel transistors of B and C are narrower than that of A,
+because the monitor chains drive A and hold B and C. The place of A in the series
+stack is chosen with the widths. In tm_nand3_1, A drives the NMOS next to Y, and in
+tm_nor3_1 the PMOS next to VDD, so that with A high the held PMOS of B and C sit
+near 0 V and keep no supply across their gate oxide. Every size of the study must
+keep chains of three modules at each load (1X, 3X and 6X) at or below the energy of
+chains built with the kit's gate, and the chain's devices and ties at the block's
+counts at or below the kit's leakage at each input level, at typ, slow and fast, and
+the drawn size is the first in order of choice that still does so once extracted.
+Their Liberty holds NLDM delay, slew and internal power tables on 9 by 9 axes at the
+three corners (section 6).
+
+The drawn sizes are given in the following table, in um.
+
+| Cell | Series transistors | Parallel transistor of A | Parallel transistors of B and C | Length | Series stack from Y |
+|---|---|---|---|---|---|
+| tm_nand3_1 | NMOS, 0.74 | PMOS, 0.74 | PMOS, 0.15 | 0.13 | A, B, C |
+| tm_nor3_1 | PMOS, 1.12 | NMOS, 0.56 | NMOS, 0.15 | 0.13 | B, C, A |
 
 The spare gates against their kit counterparts are given in the following table,
-from bench spare_power of `signoff run signoff/tidy_margins.toml` at typ_1p20V_25C
-(`signoff sim signoff/tidy_margins.toml spare_power --corner typ_1p20V_25C`).
-Leakage is the mean over the eight input states, and energy the internal energy of
-one rising and one falling output edge from A into 10 fF.
+from bench spare_power at typ_1p20V_25C (`signoff sim signoff/tidy_margins.toml
+spare_power --corner typ_1p20V_25C`, as `make datasheets` runs it on the redrawn
+cells). Leakage is the mean over the eight input states, and energy the internal
+energy of one rising and one falling output edge from A into 10 fF.
 
 | Cell | Leakage (pW) | Kit leakage (pW) | Ratio (limit 0.5, stretch 0.2) | Energy (fJ) | Kit energy (fJ) | Ratio (limit 1.0, stretch 0.5) |
 |---|---|---|---|---|---|---|
-| tm_nand3_1 | 17.45 | 55.84 | 0.3126 | 3.491 | 5.984 | 0.5834 |
-| tm_nor3_1 | 34.92 | 48.16 | 0.7250 | 3.391 | 8.494 | 0.3992 |
+| tm_nand3_1 | 20.08 | 55.84 | 0.3596 | 3.754 | 5.984 | 0.6274 |
+| tm_nor3_1 | 43.18 | 48.16 | 0.8966 | 6.983 | 8.493 | 0.8222 |
 
-The NOR3 misses the specification's leakage row. Every NOR3 size whose chain draws
-no more energy than one built with sg13g2_nor3_1 leaks at least 0.61 of it on the
-schematic, so the row stands in `signoff/pending` (design review record, S2).
+The NOR3 misses the specification's leakage row at every corner (0.8966, 0.9236 and
+0.9757). The NOR3 sizes that leak less draw more chain energy than sg13g2_nor3_1 on
+the 6X load at fast_1p32V_m40C once drawn and extracted, so the row stands in
+`signoff/pending`, and `doc/spare_sizing.md` (section 6) lists the attempts on it.
 
 ## 2. Sign-off
 
@@ -100,6 +130,50 @@ last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has fa
 only on rows of `signoff/pending`, which lists every check not met yet and every
 cell, fault, bench and study of the specification not built yet, each with its
 reason. No release is made while that list holds a row.
+
+### 2.1 Verification
+
+The signoff run, bench or unit test that covers each part of the cells and the
+block is given in the following table. Both signoff runs are those of `.ci/run`.
+
+| Part | Covered by |
+|---|---|
+| Layout, abutment, LVS, LEF, original, logic, Liberty and arcs of every cell | `signoff run signoff/tidy_margins.toml` |
+| Tie leakage against the kit | bench tie_dc, and `tests/test_tie_dc.py` (DC against a transient average) |
+| Tie fault (output contact removed) | `[[fault]]` with `tests/faults/tiehi_output_contact.patch`, caught by lvs |
+| Pending list held to the configuration | `tests/test_pending.py` |
+| Decap capacitance at 1 MHz and 1 GHz and leakage per fF against the kit | bench decap_dc at every corner (logic and arcs take the bench in place of a simulation, since a decap has no logic) |
+| Decap capacitance against Cox times the drawn gate area | `tests/test_decap_dc.py`, simulated capacitance between 0.6 and 1.0 of the hand figure (0.745 for both decaps at typ_1p20V_25C) |
+| Decap capacitance against a second simulation | `tests/test_decap_dc.py`, charge drawn by a 50 mV supply step within 2% of the AC figure, for both decaps and both kit decaps |
+| Decap Liberty leakage against the bench | `tests/test_decap_dc.py`, within 1% at typ_1p20V_25C |
+| Decap finger length at 1 GHz | `tests/test_decap_dc.py`, at least 90% of the 1 MHz capacitance at 1 GHz at slow_1p08V_125C in the models' non-quasi-static mode (`rfmode=1`), and a 2.95 um finger, which keeps 52%, fails |
+| Spare gate sweep, legality, choice and confirmation on the layout | `make sizing`, and `tests/test_sizing.py` (energy, chain energy at each load, slew, leakage and chain leakage at the block's counts of switch-level gates against a hand calculation, multiplied copies against every copy drawn out, each bound just past its limit at each corner, the choice and the order of trial in both orders, the passes replayed from the sweep files, garbled sweep files) |
+| Place of A and chain leakage (design review C1 and D18) | `tests/test_sizing.py`: three NOR3 modules on one tie with A next to Y draw more than 1.5 times the own-supply current of A next to the rail with the input high, and the stored 0.68 um NOR3 passes on three modules and fails at the block's counts |
+| Chain energy at every corner (design review C2) | `tests/test_sizing.py`: the first round's tm_nand3_1, under the kit's energy at typ and slow and over it at fast, is not legal |
+| Chain leakage of the drawn NOR3, sizing study against the block | `tests/test_sizing.py`: the own-supply ratio of the extracted confirmation within 5% of the chain study's operating points on the routed block, 1X chains with the input high, at typ_1p20V_25C and fast_1p32V_m40C |
+| Spare gate leakage and internal energy against the kit | bench spare_power at every corner, and `tests/test_spare_power.py` (the bench's definitions on switch-level gates against a hand calculation, its leakage against the Liberty leakage of a separate characterisation run) |
+| NOR3 fault (one node between series PMOS cut) | `[[fault]]` with `tests/faults/nor3_series_pmos_cut.patch`, caught by lvs |
+| Chains, loads, ties and spare bank of `block/monitor.v` | `tests/test_monitor_chains.py` (every chain traced from its input port, a switch-level walk in which the tail follows the head and a swapped tie level fails, at most eight inputs per tie and no tie shared by two chains, the spare vector from the typical Liberty, Yosys reading the netlist) |
+| Stages removed, resized or buffered by the flow | `tests/test_monitor_census.py` (every master of `6_final.odb` against the netlist, the stated decap counts, no foreign master, no supply pin on no net, and a pin disconnected in a copy of the database is found) |
+| Routed block with every central cell | routed check of `signoff run signoff/tidy_margins.toml` (no violation in the kit's DRC deck, LVS matches 7,130 devices) |
+| Antenna rules on the routed block, which signoff does not judge | `tests/test_monitor_kitdrc.py` (the kit's antenna deck finds no marker on the block and fires on a small gate with a large Metal1 plate) |
+| Density rules on the routed block, which signoff does not judge | `tests/test_monitor_kitdrc.py`, the kit's density deck, a listed miss (design review record, B2) |
+| Committed block netlist against the generator | `[[rebuilt]]` entry for `block/monitor.v` |
+| Block DRC, LVS against a schematic whose logic comes from `block/monitor.v`, extraction | drc, lvs and pex of `signoff run signoff/monitor.toml` |
+| Pin swap made by the flow | `[[fault]]` with `tests/faults/nand3_pin_swap.patch`, caught by lvs |
+| Block schematic writer | `tests/test_monitor_schematic.py` (garbled netlists and instance lists, the physical cells kept and a flow-added buffer left out, the routed block) |
+| Split of the flat netlist by chain | `tests/test_monitor_study.py` (a two-chain case holds exactly each chain's devices, grounds the coupling to the other chain, leaves the decap out and feeds exactly the devices under test and the tie from the own supply, garbled netlists, a failing ngspice run) |
+| Segments | `tests/test_monitor_segments.py` (the plan, every device to one instance, each module and tie counted once, the replayed waveform within 0.2% of VDD, and the segmented inv_1x chain against the whole chain at typ_1p20V_25C, delays within 0.06% and energy within 0.22%) |
+| Chain leakage against Liberty | `tests/test_monitor_figures.py` (the kit NOR3 1X chain with its input high leaks 0.889 of the sum of the kit's Liberty leakage of its cells in their states at typ_1p20V_25C, band 0.8 to 1.2) |
+| Energy per pulse against switched capacitance | `tests/test_monitor_figures.py` (the inv_1x chain draws 1.50 times the wire and Liberty pin capacitance of its toggled nets times VDD squared, band 1.2 to 1.8, with drain junctions and crowbar current left out of the hand figure) |
+| Leakage from the operating point, not the transient | `tests/test_monitor_stack.py` |
+| Chain leakage and energy ratios against the kit | rows of bench chains at every corner |
+| Table lookup, extrapolation and timing sense | `tests/test_monitor_predict.py` (one stage worked by hand, each end of each axis, a swapped sense, Liberty files without the cell, arc, table, template, pin capacitance, units or thresholds, the miss list and the greatest error in both orders) |
+| Wire capacitance | `tests/test_monitor_wires.py` |
+| Effective capacitance | `tests/test_monitor_effective.py` (the contexts of tm_nand3_6x, bad results, and the charge into a load inverter's input within 1.3% of C times V of its gate from the model) |
+| Ramp against a real edge | `tests/test_monitor_waveform.py` |
+| Kit cells on the library's axes | `make lib`, and `tests/test_characterise.py` and `tests/test_characterise_arcs.py`, which hold every figure to one deck per cell so that no figure depends on the number of workers |
+| Errors of the three prediction columns and the chains that miss | rows chain_error_* of bench chains at every corner |
 
 ## 3. Commands
 
@@ -119,15 +193,38 @@ runs once there, as bench chains of `signoff/monitor.toml`. `make monitor-doc` w
 `doc/monitor.md` and its plots from what `make chains` left, naming the run given in
 `RUN`.
 
-`make sizing` runs the spare gate sizing study and is
-not part of `make check`. The sweep behind `doc/sizing/` took 36 minutes with
-`--jobs 4`.
+`make sizing` runs the spare gate sizing study and is not part of `make check`. The
+sweeps behind `doc/sizing/` took 25 min (NAND3) and 18 min (NOR3), run at once with
+`--jobs 3` each on an 8-core machine, and the confirmation on the layout about 1 min
+(NAND3, one try) and 10 min (NOR3, nine tries).
 
 `make check` is the test command that CI runs (`.ci/run`, which first installs the
 Python packages klayout and pytest). `make views` copies the built LEF, Liberty,
 Verilog, datasheets and block netlist to their committed places, and signoff's `rebuilt` check
 compares the committed views with the ones just built. Layouts, extraction results
 and logs stay in `build/` and are never committed.
+
+### 3.1 CI step times
+
+The step times of the latest 2-core CI run (`.ci/run` on a clean clone of 08decd8
+with `taskset -c 0,1`, from the start times that the Makefile prints) are given in
+the following table, against the 2-core budgets that section 11 of the
+tidy-margins Architecture set at that commit.
+
+| Step | Measured | Budget (2 cores) |
+|---|---|---|
+| Install, layouts, LEF, `signoff extract` | 23 s | 3 min |
+| Characterisation of the two spare gates and the seven kit cells at three corners (kit cells 104 s, 99 s and 133 s) | 8 min 43 s | 8 min |
+| Verilog and datasheets | 2 min 37 s | none (taken from the margin) |
+| Monitor block through ORFS | 5 min 19 s | 12 min |
+| Block schematic and `signoff extract signoff/monitor.toml monitor` | 51 s | none (taken from the margin) |
+| Unit tests (793 and one listed miss) | 3 min 14 s | 2 min |
+| `signoff run signoff/tidy_margins.toml`, routed check included | 4 min 6 s | 8 min |
+| `signoff run signoff/monitor.toml` (drc 157 s, lvs 102 s and pex 102 s, partly at once, spec with bench chains and the prediction at three corners 895 s, the pin-swap fault 343 s) | 20 min 38 s | 20 min |
+| Total | 45 min 53 s | 60 min |
+
+The characterisation is 43 s over its row, the monitor run 38 s over its own and
+the unit tests 1 min 14 s over theirs. The margin of 7 min holds all three.
 
 ## 4. PCells in the KLayout GUI
 
@@ -284,30 +381,37 @@ input held by a source. Each run starts from its operating point 0.1 ns before i
 input moves and ends 0.5 ns after its output crosses 50%. Every ngspice run has one
 thread, and as many run at once as the process may use cores.
 
-The tm chains against the kit chains are given in the following table, from bench
-chains of `signoff run signoff/monitor.toml` at typ_1p20V_25C in the 2-core CI run
-recorded in the design review record (section 9). Delays are per input edge, and
-leakage is on the own supply with the input low and high.
+The tm chains against the kit chains are given in the following table, from
+`make chains` at typ_1p20V_25C on the extracted block with the spare gates of the
+second sizing round. Delays are per input edge, and leakage is on the own supply with
+the input low and high.
 
 | Chain | Rise delay (ps) | Fall delay (ps) | Own leakage lo (pA) | Own leakage hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
-| tm_nand3_1x | 3645.28 | 3467.11 | 3531.88 | 2962.62 | 768.66 |
-| tm_nand3_3x | 5999.65 | 5842.55 | 5245.61 | 2962.61 | 1398.22 |
-| tm_nand3_6x | 9298.86 | 9153.35 | 7816.21 | 2962.61 | 2561.63 |
-| kit_nand3_1x | 4655.28 | 2884.73 | 4317.47 | 7874.82 | 959.00 |
-| kit_nand3_3x | 6945.10 | 4116.71 | 6031.19 | 7874.82 | 1558.93 |
-| kit_nand3_6x | 10266.62 | 5885.74 | 8601.79 | 7874.82 | 2638.23 |
-| tm_nor3_1x | 3601.70 | 5085.91 | 2905.49 | 2668.23 | 743.19 |
-| tm_nor3_3x | 5861.70 | 9050.09 | 4619.21 | 2668.23 | 1402.60 |
-| tm_nor3_6x | 9117.07 | 14905.03 | 7189.78 | 2668.23 | 2810.65 |
-| kit_nor3_1x | 2841.14 | 6321.84 | 5395.60 | 2047.51 | 1031.59 |
-| kit_nor3_3x | 3784.50 | 9678.00 | 7109.32 | 2047.51 | 1672.24 |
-| kit_nor3_6x | 5123.20 | 14508.17 | 9679.92 | 2047.51 | 2861.51 |
+| tm_nand3_1x | 3847.25 | 3084.88 | 3645.65 | 3243.00 | 814.13 |
+| tm_nand3_3x | 6071.90 | 4838.31 | 5359.37 | 3243.00 | 1405.23 |
+| tm_nand3_6x | 9447.69 | 7466.61 | 7929.95 | 3242.99 | 2529.06 |
+| kit_nand3_1x | 4600.32 | 2846.60 | 4317.47 | 7874.82 | 942.14 |
+| kit_nand3_3x | 6870.23 | 4068.98 | 6031.19 | 7874.82 | 1545.26 |
+| kit_nand3_6x | 10208.80 | 5855.78 | 8601.79 | 7874.82 | 2624.87 |
+| tm_nor3_1x | 3148.08 | 5832.19 | 3578.77 | 1625.53 | 950.67 |
+| tm_nor3_3x | 4400.64 | 9111.86 | 5292.48 | 1625.53 | 1569.56 |
+| tm_nor3_6x | 6287.44 | 14017.50 | 7863.08 | 1625.53 | 2789.10 |
+| kit_nor3_1x | 2820.38 | 6252.49 | 5395.60 | 2047.51 | 1025.77 |
+| kit_nor3_3x | 3750.47 | 9613.14 | 7109.32 | 2047.51 | 1661.57 |
+| kit_nor3_6x | 5126.31 | 14518.70 | 9679.92 | 2047.51 | 2866.25 |
 
-The NOR3 chains miss the leakage row with the input high at typ and fast (1.303 and
-1.499), and both 6X chains miss the energy row at fast_1p32V_m40C (1.002 and 1.040).
-These rows stand in `signoff/pending`, with their cases in the design review
-record (C1 and C2).
+The locked chain rows, each the greatest ratio over loads (and input levels for
+leakage), are given in the following table from the same run. Every row holds at
+every corner. The least margin is the NOR3 leakage at slow_1p08V_125C with the input
+low, and the NOR3 energy at fast_1p32V_m40C on the 6X load.
+
+| Figure (limit 1.0) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| nand3_leak_ratio | 0.9219 | 0.9719 | 0.9322 |
+| nor3_leak_ratio | 0.8123 | 0.9968 | 0.9334 |
+| nand3_energy_ratio | 0.9635 | 0.9557 | 0.9803 |
+| nor3_energy_ratio | 0.9731 | 0.9690 | 0.9855 |
 
 Each chain's delay is also predicted from Liberty by the table lookup of Development
 of a 5V Digital Cell Library (section 4.3.4.2). Stage by stage from the chain input,
@@ -338,16 +442,15 @@ per chain set, device, edge and corner). The converged-slew estimate of that sec
 is given beside each chain: the head stage plus every module at the effective
 column's module delay with the input slew equal to the output slew.
 
-The error figures are given in the following table, from `make chains` on the
-extracted block of step 5 (design review record, section 10). `doc/monitor.md` gives
-every chain.
+The error figures are given in the following table, from the same `make chains` run
+with the spare gates of the second sizing round. `doc/monitor.md` gives every chain.
 
 | Figure (%) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| effective_error_max_pct (limit 5) | 5.651 | 5.706 | 6.353 |
-| effective_error_median_pct (stretch 2) | 2.354 | 2.359 | 2.475 |
-| library_error_max_pct (stretch 5) | 5.663 | 5.744 | 6.376 |
-| shipped_error_max_pct (stretch 5) | 11.27 | 12.17 | 9.802 |
+| effective_error_max_pct (limit 5) | 5.454 | 5.515 | 6.242 |
+| effective_error_median_pct (stretch 2) | 2.673 | 2.603 | 2.691 |
+| library_error_max_pct (stretch 5) | 5.485 | 5.550 | 6.274 |
+| shipped_error_max_pct (stretch 5) | 11.22 | 11.14 | 10.55 |
 
 The lightly loaded chains miss the effective column at every corner, because the
 tables are characterised with straight ramps and a real edge drives a fast stage

@@ -36,77 +36,77 @@ The error of a prediction is (predicted - simulated) / simulated. A chain input 
 
 ### 2.1 typ_1p20V_25C (tt, 1.20 V, 25 °C)
 
-The error figures at typ_1p20V_25C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The error figures at typ_1p20V_25C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 5.65 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 2.35 | stretch goal 2 |
-| library_error_max_pct | library | greatest of abs(error) | 5.66 | stretch goal 5 |
-| shipped_error_max_pct | shipped | greatest of abs(error) | 11.27 | stretch goal 5 |
+| effective_error_max_pct | effective | greatest of abs(error) | 5.45 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 2.67 | stretch goal 2 |
+| library_error_max_pct | library | greatest of abs(error) | 5.49 | stretch goal 5 |
+| shipped_error_max_pct | shipped | greatest of abs(error) | 11.22 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at typ_1p20V_25C is given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at typ_1p20V_25C is given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 1804.0 | 1808.2 | +0.23 | 1719.5 | -4.69 | 1719.4 | -4.69 | 1710.4 | -5.19 | 21.6 |
-| inv_1x | fall | 1802.9 | 1802.8 | -0.00 | 1716.5 | -4.79 | 1715.9 | -4.82 | 1708.1 | -5.26 | 16.5 |
-| inv_3x | rise | 2544.0 | 2446.3 | -3.84 | 2428.8 | -4.53 | 2429.3 | -4.51 | 2422.5 | -4.77 | 23.2 |
-| inv_3x | fall | 2756.0 | 2628.0 | -4.65 | 2658.1 | -3.55 | 2657.8 | -3.57 | 2653.7 | -3.71 | 20.4 |
-| inv_6x | rise | 3629.5 | 3419.6 | -5.78 | 3534.1 | -2.63 | 3534.5 | -2.62 | 3528.3 | -2.79 | 29.2 |
-| inv_6x | fall | 4141.5 | 3878.3 | -6.35 | 4025.3 | -2.81 | 4025.0 | -2.81 | 4022.9 | -2.86 | 29.0 |
-| tm_nand3_1x | rise | 3645.3 | 3551.0 | -2.59 | 3701.3 | +1.54 | 3701.9 | +1.55 | 3696.9 | +1.42 | 24.3 |
-| tm_nand3_1x | fall | 3467.1 | 3366.4 | -2.90 | 3431.6 | -1.03 | 3431.6 | -1.02 | 3426.4 | -1.17 | 19.0 |
-| tm_nand3_3x | rise | 5999.6 | 5737.0 | -4.38 | 6118.3 | +1.98 | 6118.9 | +1.99 | 6118.3 | +1.98 | 36.4 |
-| tm_nand3_3x | fall | 5842.6 | 5549.4 | -5.02 | 5772.0 | -1.21 | 5771.7 | -1.21 | 5770.9 | -1.23 | 30.2 |
-| tm_nand3_6x | rise | 9298.9 | 8464.5 | -8.97 | 9355.5 | +0.61 | 9356.4 | +0.62 | 9366.7 | +0.73 | 51.6 |
-| tm_nand3_6x | fall | 9153.4 | 8271.5 | -9.63 | 8903.0 | -2.73 | 8903.1 | -2.73 | 8912.8 | -2.63 | 44.6 |
-| tm_nor3_1x | rise | 3601.7 | 3393.3 | -5.79 | 3515.0 | -2.41 | 3515.3 | -2.40 | 3510.7 | -2.53 | 22.4 |
-| tm_nor3_1x | fall | 5085.9 | 5133.9 | +0.94 | 5334.2 | +4.88 | 5334.5 | +4.89 | 5335.8 | +4.91 | 27.8 |
-| tm_nor3_3x | rise | 5861.7 | 5435.6 | -7.27 | 5785.4 | -1.30 | 5786.0 | -1.29 | 5786.7 | -1.28 | 33.7 |
-| tm_nor3_3x | fall | 9050.1 | 8759.9 | -3.21 | 9230.7 | +2.00 | 9230.4 | +1.99 | 9237.8 | +2.07 | 45.3 |
-| tm_nor3_6x | rise | 9117.1 | 8089.9 | -11.27 | 8901.5 | -2.36 | 8902.6 | -2.35 | 8910.9 | -2.26 | 48.1 |
-| tm_nor3_6x | fall | 14905.0 | 13624.7 | -8.59 | 14732.5 | -1.16 | 14733.5 | -1.15 | 14748.9 | -1.05 | 65.9 |
-| kit_nand3_1x | rise | 4655.3 | 4442.2 | -4.58 | 4693.8 | +0.83 | 4694.4 | +0.84 | 4681.8 | +0.57 | 29.4 |
-| kit_nand3_1x | fall | 2884.7 | 2741.7 | -4.96 | 2752.9 | -4.57 | 2752.9 | -4.57 | 2733.2 | -5.25 | 18.3 |
-| kit_nand3_3x | rise | 6945.1 | 6608.2 | -4.85 | 7045.2 | +1.44 | 7045.1 | +1.44 | 7049.9 | +1.51 | 41.8 |
-| kit_nand3_3x | fall | 4116.7 | 3832.9 | -6.89 | 3986.3 | -3.17 | 3986.3 | -3.17 | 3982.3 | -3.26 | 23.0 |
-| kit_nand3_6x | rise | 10266.6 | 9421.3 | -8.23 | 10289.7 | +0.23 | 10290.2 | +0.23 | 10300.0 | +0.33 | 57.1 |
-| kit_nand3_6x | fall | 5885.7 | 5454.9 | -7.32 | 5746.9 | -2.36 | 5747.0 | -2.36 | 5748.1 | -2.34 | 31.7 |
-| kit_nor3_1x | rise | 2841.1 | 2905.9 | +2.28 | 2680.3 | -5.66 | 2680.6 | -5.65 | 2672.0 | -5.95 | 22.5 |
-| kit_nor3_1x | fall | 6321.8 | 6402.8 | +1.28 | 6364.9 | +0.68 | 6364.9 | +0.68 | 6366.6 | +0.71 | 30.4 |
-| kit_nor3_3x | rise | 3784.5 | 3757.6 | -0.71 | 3624.3 | -4.23 | 3625.3 | -4.21 | 3617.6 | -4.41 | 25.0 |
-| kit_nor3_3x | fall | 9678.0 | 9445.0 | -2.41 | 9649.0 | -0.30 | 9648.8 | -0.30 | 9660.4 | -0.18 | 45.7 |
-| kit_nor3_6x | rise | 5123.2 | 4995.2 | -2.50 | 4995.3 | -2.50 | 4996.6 | -2.47 | 4994.5 | -2.51 | 31.2 |
-| kit_nor3_6x | fall | 14508.2 | 13448.0 | -7.31 | 14168.0 | -2.34 | 14168.7 | -2.34 | 14184.5 | -2.23 | 64.2 |
+| inv_1x | rise | 1792.4 | 1799.8 | +0.41 | 1709.9 | -4.60 | 1709.9 | -4.60 | 1701.6 | -5.06 | 21.4 |
+| inv_1x | fall | 1791.8 | 1795.2 | +0.19 | 1708.1 | -4.67 | 1707.5 | -4.71 | 1700.3 | -5.11 | 16.4 |
+| inv_3x | rise | 2559.2 | 2465.4 | -3.67 | 2448.8 | -4.31 | 2449.3 | -4.29 | 2436.3 | -4.80 | 23.2 |
+| inv_3x | fall | 2770.6 | 2647.9 | -4.43 | 2679.2 | -3.30 | 2679.4 | -3.29 | 2671.0 | -3.59 | 20.5 |
+| inv_6x | rise | 3660.2 | 3451.9 | -5.69 | 3563.6 | -2.64 | 3564.0 | -2.63 | 3548.4 | -3.05 | 29.2 |
+| inv_6x | fall | 4165.4 | 3906.7 | -6.21 | 4050.6 | -2.76 | 4050.5 | -2.76 | 4042.3 | -2.96 | 29.0 |
+| tm_nand3_1x | rise | 3847.2 | 3728.6 | -3.08 | 3885.8 | +1.00 | 3886.5 | +1.02 | 3883.3 | +0.94 | 25.7 |
+| tm_nand3_1x | fall | 3084.9 | 2979.9 | -3.40 | 2984.8 | -3.25 | 2984.6 | -3.25 | 2979.7 | -3.41 | 17.8 |
+| tm_nand3_3x | rise | 6071.9 | 5842.5 | -3.78 | 6232.6 | +2.65 | 6233.3 | +2.66 | 6233.8 | +2.67 | 37.1 |
+| tm_nand3_3x | fall | 4838.3 | 4582.6 | -5.29 | 4762.7 | -1.56 | 4762.8 | -1.56 | 4760.1 | -1.62 | 25.8 |
+| tm_nand3_6x | rise | 9447.7 | 8608.7 | -8.88 | 9522.7 | +0.79 | 9523.7 | +0.80 | 9532.6 | +0.90 | 52.7 |
+| tm_nand3_6x | fall | 7466.6 | 6802.1 | -8.90 | 7265.8 | -2.69 | 7266.0 | -2.69 | 7270.5 | -2.63 | 37.8 |
+| tm_nor3_1x | rise | 3148.1 | 2951.4 | -6.25 | 2976.6 | -5.45 | 2977.5 | -5.42 | 2970.7 | -5.63 | 21.9 |
+| tm_nor3_1x | fall | 5832.2 | 5482.7 | -5.99 | 5666.8 | -2.84 | 5666.7 | -2.84 | 5665.8 | -2.85 | 27.0 |
+| tm_nor3_3x | rise | 4400.6 | 4067.0 | -7.58 | 4278.9 | -2.77 | 4279.8 | -2.75 | 4275.9 | -2.83 | 27.0 |
+| tm_nor3_3x | fall | 9111.9 | 8467.5 | -7.07 | 8889.0 | -2.45 | 8888.8 | -2.45 | 8894.9 | -2.38 | 42.0 |
+| tm_nor3_6x | rise | 6287.4 | 5674.9 | -9.74 | 6131.2 | -2.49 | 6132.7 | -2.46 | 6133.2 | -2.45 | 36.2 |
+| tm_nor3_6x | fall | 14017.5 | 12444.5 | -11.22 | 13434.2 | -4.16 | 13435.0 | -4.16 | 13447.3 | -4.07 | 60.5 |
+| kit_nand3_1x | rise | 4600.3 | 4390.7 | -4.56 | 4643.0 | +0.93 | 4643.6 | +0.94 | 4643.5 | +0.94 | 29.4 |
+| kit_nand3_1x | fall | 2846.6 | 2704.4 | -5.00 | 2714.9 | -4.63 | 2714.9 | -4.63 | 2707.2 | -4.90 | 18.3 |
+| kit_nand3_3x | rise | 6870.2 | 6552.8 | -4.62 | 6987.5 | +1.71 | 6988.3 | +1.72 | 6992.5 | +1.78 | 41.4 |
+| kit_nand3_3x | fall | 4069.0 | 3797.8 | -6.67 | 3951.3 | -2.89 | 3951.2 | -2.90 | 3947.8 | -2.98 | 22.8 |
+| kit_nand3_6x | rise | 10208.8 | 9383.2 | -8.09 | 10250.3 | +0.41 | 10251.1 | +0.41 | 10258.6 | +0.49 | 56.8 |
+| kit_nand3_6x | fall | 5855.8 | 5433.6 | -7.21 | 5725.3 | -2.23 | 5725.4 | -2.23 | 5724.5 | -2.24 | 31.5 |
+| kit_nor3_1x | rise | 2820.4 | 2892.3 | +2.55 | 2665.7 | -5.49 | 2666.6 | -5.45 | 2658.3 | -5.75 | 22.5 |
+| kit_nor3_1x | fall | 6252.5 | 6342.9 | +1.45 | 6304.7 | +0.84 | 6304.9 | +0.84 | 6306.4 | +0.86 | 30.2 |
+| kit_nor3_3x | rise | 3750.5 | 3732.6 | -0.48 | 3601.7 | -3.97 | 3602.7 | -3.94 | 3595.2 | -4.14 | 24.8 |
+| kit_nor3_3x | fall | 9613.1 | 9401.7 | -2.20 | 9604.3 | -0.09 | 9604.1 | -0.09 | 9610.7 | -0.03 | 45.3 |
+| kit_nor3_6x | rise | 5126.3 | 4996.8 | -2.53 | 4997.6 | -2.51 | 4998.9 | -2.49 | 4994.6 | -2.57 | 31.1 |
+| kit_nor3_6x | fall | 14518.7 | 13462.3 | -7.28 | 14181.3 | -2.32 | 14181.9 | -2.32 | 14194.0 | -2.24 | 64.1 |
 
-The pulse at each chain's output port at typ_1p20V_25C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The pulse at each chain's output port at typ_1p20V_25C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
-| inv_1x | 1804.0 | 1672.1 | 1802.9 | 1738.9 |
-| inv_3x | 2544.0 | 2420.7 | 2756.0 | 2693.3 |
-| inv_6x | 3629.5 | 3498.3 | 4141.5 | 4074.3 |
-| tm_nand3_1x | 3645.3 | 3518.3 | 3467.1 | 3407.3 |
-| tm_nand3_3x | 5999.6 | 5874.2 | 5842.6 | 5781.9 |
-| tm_nand3_6x | 9298.9 | 9186.8 | 9153.4 | 9106.6 |
-| tm_nor3_1x | 3601.7 | 3479.8 | 5085.9 | 5033.8 |
-| tm_nor3_3x | 5861.7 | 5742.8 | 9050.1 | 9005.7 |
-| tm_nor3_6x | 9117.1 | 8999.9 | 14905.0 | 14862.3 |
-| kit_nand3_1x | 4655.3 | 4486.4 | 2884.7 | 2790.0 |
-| kit_nand3_3x | 6945.1 | 6819.8 | 4116.7 | 4054.5 |
-| kit_nand3_6x | 10266.6 | 10147.5 | 5885.7 | 5819.6 |
-| kit_nor3_1x | 2841.1 | 2711.3 | 6321.8 | 6265.7 |
-| kit_nor3_3x | 3784.5 | 3653.8 | 9678.0 | 9623.2 |
-| kit_nor3_6x | 5123.2 | 4999.2 | 14508.2 | 14465.5 |
+| inv_1x | 1792.4 | 1662.1 | 1791.8 | 1729.3 |
+| inv_3x | 2559.2 | 2419.8 | 2770.6 | 2701.4 |
+| inv_6x | 3660.2 | 3505.5 | 4165.4 | 4086.1 |
+| tm_nand3_1x | 3847.2 | 3723.7 | 3084.9 | 3024.7 |
+| tm_nand3_3x | 6071.9 | 5948.5 | 4838.3 | 4778.2 |
+| tm_nand3_6x | 9447.7 | 9334.5 | 7466.6 | 7413.2 |
+| tm_nor3_1x | 3148.1 | 3021.9 | 5832.2 | 5776.9 |
+| tm_nor3_3x | 4400.6 | 4276.5 | 9111.9 | 9059.9 |
+| tm_nor3_6x | 6287.4 | 6165.3 | 14017.5 | 13975.1 |
+| kit_nand3_1x | 4600.3 | 4472.4 | 2846.6 | 2782.1 |
+| kit_nand3_3x | 6870.2 | 6750.3 | 4069.0 | 4008.8 |
+| kit_nand3_6x | 10208.8 | 10086.2 | 5855.8 | 5786.3 |
+| kit_nor3_1x | 2820.4 | 2689.8 | 6252.5 | 6193.4 |
+| kit_nor3_3x | 3750.5 | 3622.1 | 9613.1 | 9554.6 |
+| kit_nor3_6x | 5126.3 | 4997.0 | 14518.7 | 14472.4 |
 
-The chains that miss each column at typ_1p20V_25C are listed in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The chains that miss each column at typ_1p20V_25C are listed in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
-| shipped | 13 | tm_nor3_6x rise (-11.27%), tm_nand3_6x fall (-9.63%), tm_nand3_6x rise (-8.97%), tm_nor3_6x fall (-8.59%), kit_nand3_6x rise (-8.23%), kit_nand3_6x fall (-7.32%), kit_nor3_6x fall (-7.31%), tm_nor3_3x rise (-7.27%), kit_nand3_3x fall (-6.89%), inv_6x fall (-6.35%), tm_nor3_1x rise (-5.79%), inv_6x rise (-5.78%), tm_nand3_3x fall (-5.02%) |
-| library | 1 | kit_nor3_1x rise (-5.66%) |
-| effective | 1 | kit_nor3_1x rise (-5.65%) |
+| shipped | 15 | tm_nor3_6x fall (-11.22%), tm_nor3_6x rise (-9.74%), tm_nand3_6x fall (-8.90%), tm_nand3_6x rise (-8.88%), kit_nand3_6x rise (-8.09%), tm_nor3_3x rise (-7.58%), kit_nor3_6x fall (-7.28%), kit_nand3_6x fall (-7.21%), tm_nor3_3x fall (-7.07%), kit_nand3_3x fall (-6.67%), tm_nor3_1x rise (-6.25%), inv_6x fall (-6.21%), tm_nor3_1x fall (-5.99%), inv_6x rise (-5.69%), tm_nand3_3x fall (-5.29%) |
+| library | 2 | kit_nor3_1x rise (-5.49%), tm_nor3_1x rise (-5.45%) |
+| effective | 2 | kit_nor3_1x rise (-5.45%), tm_nor3_1x rise (-5.42%) |
 
 The plot below shows every prediction at typ_1p20V_25C against the simulation, with the lines at ±5%.
 
@@ -114,77 +114,77 @@ The plot below shows every prediction at typ_1p20V_25C against the simulation, w
 
 ### 2.2 slow_1p08V_125C (ss, 1.08 V, 125 °C)
 
-The error figures at slow_1p08V_125C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The error figures at slow_1p08V_125C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 5.71 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 2.36 | stretch goal 2 |
-| library_error_max_pct | library | greatest of abs(error) | 5.74 | stretch goal 5 |
-| shipped_error_max_pct | shipped | greatest of abs(error) | 12.17 | stretch goal 5 |
+| effective_error_max_pct | effective | greatest of abs(error) | 5.51 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 2.60 | stretch goal 2 |
+| library_error_max_pct | library | greatest of abs(error) | 5.55 | stretch goal 5 |
+| shipped_error_max_pct | shipped | greatest of abs(error) | 11.14 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at slow_1p08V_125C is given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at slow_1p08V_125C is given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 2879.8 | 2807.2 | -2.52 | 2740.3 | -4.84 | 2740.7 | -4.83 | 2726.2 | -5.33 | 33.3 |
-| inv_1x | fall | 2877.2 | 2799.2 | -2.71 | 2737.9 | -4.84 | 2737.4 | -4.86 | 2724.1 | -5.32 | 26.6 |
-| inv_3x | rise | 4082.3 | 3900.5 | -4.45 | 3896.0 | -4.56 | 3896.9 | -4.54 | 3886.9 | -4.79 | 35.5 |
-| inv_3x | fall | 4349.4 | 4148.6 | -4.62 | 4165.2 | -4.24 | 4165.4 | -4.23 | 4157.8 | -4.40 | 31.7 |
-| inv_6x | rise | 5864.4 | 5541.7 | -5.50 | 5716.1 | -2.53 | 5716.6 | -2.52 | 5706.9 | -2.69 | 44.6 |
-| inv_6x | fall | 6491.8 | 6052.9 | -6.76 | 6291.6 | -3.08 | 6291.0 | -3.09 | 6286.0 | -3.17 | 44.5 |
-| tm_nand3_1x | rise | 5942.4 | 5810.1 | -2.23 | 6014.9 | +1.22 | 6015.8 | +1.24 | 6008.0 | +1.10 | 37.2 |
-| tm_nand3_1x | fall | 5560.3 | 5405.9 | -2.78 | 5456.3 | -1.87 | 5456.3 | -1.87 | 5446.9 | -2.04 | 29.8 |
-| tm_nand3_3x | rise | 9788.5 | 9264.1 | -5.36 | 9952.6 | +1.68 | 9953.8 | +1.69 | 9952.5 | +1.68 | 56.2 |
-| tm_nand3_3x | fall | 9251.8 | 8718.8 | -5.76 | 9092.0 | -1.73 | 9092.5 | -1.72 | 9089.7 | -1.75 | 46.9 |
-| tm_nand3_6x | rise | 15171.7 | 13664.9 | -9.93 | 15249.2 | +0.51 | 15249.9 | +0.52 | 15263.3 | +0.60 | 81.2 |
-| tm_nand3_6x | fall | 14388.0 | 12917.7 | -10.22 | 13985.4 | -2.80 | 13984.5 | -2.80 | 13997.4 | -2.71 | 69.8 |
-| tm_nor3_1x | rise | 5995.7 | 5658.0 | -5.63 | 5839.0 | -2.61 | 5839.9 | -2.60 | 5832.8 | -2.72 | 34.9 |
-| tm_nor3_1x | fall | 8168.9 | 8202.3 | +0.41 | 8504.3 | +4.11 | 8504.3 | +4.11 | 8504.9 | +4.11 | 43.5 |
-| tm_nor3_3x | rise | 9788.0 | 9013.7 | -7.91 | 9644.8 | -1.46 | 9646.1 | -1.45 | 9647.7 | -1.43 | 53.3 |
-| tm_nor3_3x | fall | 14320.7 | 13754.0 | -3.96 | 14598.7 | +1.94 | 14599.2 | +1.94 | 14610.5 | +2.02 | 71.7 |
-| tm_nor3_6x | rise | 15262.4 | 13404.6 | -12.17 | 14894.9 | -2.41 | 14895.2 | -2.41 | 14909.7 | -2.31 | 77.7 |
-| tm_nor3_6x | fall | 23387.5 | 21307.6 | -8.89 | 23163.2 | -0.96 | 23162.9 | -0.96 | 23187.7 | -0.85 | 105.6 |
-| kit_nand3_1x | rise | 7640.4 | 7362.3 | -3.64 | 7679.1 | +0.51 | 7680.1 | +0.52 | 7657.5 | +0.22 | 45.3 |
-| kit_nand3_1x | fall | 4632.2 | 4354.3 | -6.00 | 4396.2 | -5.09 | 4396.4 | -5.09 | 4362.3 | -5.83 | 29.4 |
-| kit_nand3_3x | rise | 11371.5 | 10713.2 | -5.79 | 11531.6 | +1.41 | 11532.5 | +1.42 | 11537.2 | +1.46 | 65.1 |
-| kit_nand3_3x | fall | 6532.9 | 6118.8 | -6.34 | 6271.5 | -4.00 | 6271.6 | -4.00 | 6262.3 | -4.14 | 35.8 |
-| kit_nand3_6x | rise | 16775.0 | 15172.8 | -9.55 | 16861.4 | +0.52 | 16859.9 | +0.51 | 16875.6 | +0.60 | 90.5 |
-| kit_nand3_6x | fall | 9264.8 | 8501.0 | -8.24 | 9004.1 | -2.81 | 9003.6 | -2.82 | 9002.3 | -2.83 | 48.7 |
-| kit_nor3_1x | rise | 4577.6 | 4652.7 | +1.64 | 4314.7 | -5.74 | 4316.4 | -5.71 | 4302.9 | -6.00 | 34.1 |
-| kit_nor3_1x | fall | 10121.8 | 10125.1 | +0.03 | 10129.2 | +0.07 | 10129.3 | +0.07 | 10129.5 | +0.08 | 47.5 |
-| kit_nor3_3x | rise | 6117.1 | 6099.7 | -0.29 | 5864.6 | -4.13 | 5866.4 | -4.10 | 5854.3 | -4.30 | 38.1 |
-| kit_nor3_3x | fall | 15327.2 | 14804.3 | -3.41 | 15251.2 | -0.50 | 15251.7 | -0.49 | 15265.1 | -0.41 | 71.5 |
-| kit_nor3_6x | rise | 8313.6 | 8103.6 | -2.53 | 8118.8 | -2.34 | 8121.4 | -2.31 | 8117.6 | -2.36 | 47.8 |
-| kit_nor3_6x | fall | 22802.2 | 21069.4 | -7.60 | 22277.9 | -2.30 | 22277.7 | -2.30 | 22302.2 | -2.19 | 101.4 |
+| inv_1x | rise | 2860.0 | 2792.4 | -2.36 | 2725.5 | -4.70 | 2725.9 | -4.69 | 2712.7 | -5.15 | 33.1 |
+| inv_1x | fall | 2858.7 | 2785.6 | -2.56 | 2724.5 | -4.69 | 2723.8 | -4.72 | 2711.6 | -5.14 | 26.4 |
+| inv_3x | rise | 4107.5 | 3934.2 | -4.22 | 3928.9 | -4.35 | 3929.8 | -4.32 | 3910.2 | -4.80 | 35.4 |
+| inv_3x | fall | 4373.6 | 4183.2 | -4.35 | 4199.6 | -3.98 | 4199.8 | -3.97 | 4184.9 | -4.31 | 31.7 |
+| inv_6x | rise | 5914.0 | 5593.3 | -5.42 | 5763.0 | -2.55 | 5763.6 | -2.54 | 5739.3 | -2.95 | 44.6 |
+| inv_6x | fall | 6531.2 | 6098.4 | -6.63 | 6333.8 | -3.02 | 6333.1 | -3.03 | 6317.4 | -3.27 | 44.5 |
+| tm_nand3_1x | rise | 6273.9 | 6110.0 | -2.61 | 6317.8 | +0.70 | 6318.7 | +0.71 | 6313.4 | +0.63 | 39.4 |
+| tm_nand3_1x | fall | 4935.6 | 4752.1 | -3.72 | 4737.8 | -4.01 | 4737.9 | -4.01 | 4728.8 | -4.19 | 28.6 |
+| tm_nand3_3x | rise | 9903.8 | 9431.1 | -4.77 | 10136.4 | +2.35 | 10137.7 | +2.36 | 10137.6 | +2.36 | 57.4 |
+| tm_nand3_3x | fall | 7641.8 | 7287.6 | -4.63 | 7488.6 | -2.00 | 7489.2 | -2.00 | 7483.5 | -2.07 | 39.8 |
+| tm_nand3_6x | rise | 15410.0 | 13897.3 | -9.82 | 15521.8 | +0.73 | 15522.2 | +0.73 | 15535.4 | +0.81 | 83.0 |
+| tm_nand3_6x | fall | 11705.6 | 10627.4 | -9.21 | 11406.9 | -2.55 | 11406.0 | -2.56 | 11412.1 | -2.51 | 59.0 |
+| tm_nor3_1x | rise | 5121.6 | 4802.3 | -6.23 | 4847.0 | -5.36 | 4848.7 | -5.33 | 4838.3 | -5.53 | 33.6 |
+| tm_nor3_1x | fall | 9316.6 | 8784.0 | -5.72 | 9012.2 | -3.27 | 9012.4 | -3.27 | 9009.6 | -3.30 | 42.1 |
+| tm_nor3_3x | rise | 7181.4 | 6713.4 | -6.52 | 6989.2 | -2.68 | 6991.4 | -2.65 | 6985.3 | -2.73 | 41.5 |
+| tm_nor3_3x | fall | 14394.2 | 13324.5 | -7.43 | 14037.6 | -2.48 | 14038.2 | -2.47 | 14047.5 | -2.41 | 65.8 |
+| tm_nor3_6x | rise | 10302.9 | 9234.5 | -10.37 | 10055.6 | -2.40 | 10058.3 | -2.37 | 10059.1 | -2.37 | 56.3 |
+| tm_nor3_6x | fall | 21999.6 | 19549.5 | -11.14 | 21114.9 | -4.02 | 21114.4 | -4.02 | 21133.9 | -3.94 | 95.7 |
+| kit_nand3_1x | rise | 7550.6 | 7280.6 | -3.58 | 7597.6 | +0.62 | 7598.6 | +0.64 | 7595.7 | +0.60 | 45.3 |
+| kit_nand3_1x | fall | 4567.2 | 4289.5 | -6.08 | 4332.5 | -5.14 | 4332.6 | -5.14 | 4319.6 | -5.42 | 29.4 |
+| kit_nand3_3x | rise | 11247.7 | 10618.0 | -5.60 | 11435.6 | +1.67 | 11436.8 | +1.68 | 11442.0 | +1.73 | 64.5 |
+| kit_nand3_3x | fall | 6454.1 | 6059.2 | -6.12 | 6214.7 | -3.71 | 6214.9 | -3.71 | 6207.5 | -3.82 | 35.4 |
+| kit_nand3_6x | rise | 16678.3 | 15109.6 | -9.41 | 16790.7 | +0.67 | 16789.4 | +0.67 | 16801.8 | +0.74 | 90.0 |
+| kit_nand3_6x | fall | 9216.0 | 8469.3 | -8.10 | 8970.3 | -2.67 | 8969.8 | -2.67 | 8965.6 | -2.72 | 48.5 |
+| kit_nor3_1x | rise | 4541.2 | 4627.8 | +1.91 | 4289.2 | -5.55 | 4290.8 | -5.51 | 4277.6 | -5.80 | 34.2 |
+| kit_nor3_1x | fall | 10007.4 | 10034.5 | +0.27 | 10032.7 | +0.25 | 10032.7 | +0.25 | 10032.5 | +0.25 | 47.0 |
+| kit_nor3_3x | rise | 6062.0 | 6058.0 | -0.07 | 5828.0 | -3.86 | 5830.1 | -3.83 | 5818.4 | -4.02 | 37.7 |
+| kit_nor3_3x | fall | 15222.0 | 14734.1 | -3.21 | 15177.7 | -0.29 | 15177.9 | -0.29 | 15186.0 | -0.24 | 71.0 |
+| kit_nor3_6x | rise | 8320.1 | 8106.9 | -2.56 | 8123.1 | -2.37 | 8125.6 | -2.34 | 8118.7 | -2.42 | 47.7 |
+| kit_nor3_6x | fall | 22819.8 | 21092.3 | -7.57 | 22297.8 | -2.29 | 22297.5 | -2.29 | 22317.2 | -2.20 | 101.2 |
 
-The pulse at each chain's output port at slow_1p08V_125C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The pulse at each chain's output port at slow_1p08V_125C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
-| inv_1x | 2879.8 | 2683.9 | 2877.2 | 2790.4 |
-| inv_3x | 4082.3 | 3900.4 | 4349.4 | 4264.7 |
-| inv_6x | 5864.4 | 5669.4 | 6491.8 | 6399.5 |
-| tm_nand3_1x | 5942.4 | 5753.6 | 5560.3 | 5480.1 |
-| tm_nand3_3x | 9788.5 | 9602.5 | 9251.8 | 9170.1 |
-| tm_nand3_6x | 15171.7 | 15007.6 | 14388.0 | 14329.3 |
-| tm_nor3_1x | 5995.7 | 5815.9 | 8168.9 | 8101.7 |
-| tm_nor3_3x | 9788.0 | 9612.9 | 14320.7 | 14265.9 |
-| tm_nor3_6x | 15262.4 | 15091.3 | 23387.5 | 23336.2 |
-| kit_nand3_1x | 7640.4 | 7384.8 | 4632.2 | 4492.8 |
-| kit_nand3_3x | 11371.5 | 11186.3 | 6532.9 | 6448.4 |
-| kit_nand3_6x | 16775.0 | 16600.8 | 9264.8 | 9175.1 |
-| kit_nor3_1x | 4577.6 | 4384.5 | 10121.8 | 10047.7 |
-| kit_nor3_3x | 6117.1 | 5922.8 | 15327.2 | 15255.4 |
-| kit_nor3_6x | 8313.6 | 8129.8 | 22802.2 | 22750.6 |
+| inv_1x | 2860.0 | 2666.7 | 2858.7 | 2774.4 |
+| inv_3x | 4107.5 | 3899.1 | 4373.6 | 4277.4 |
+| inv_6x | 5914.0 | 5681.0 | 6531.2 | 6417.6 |
+| tm_nand3_1x | 6273.9 | 6091.2 | 4935.6 | 4854.8 |
+| tm_nand3_3x | 9903.8 | 9721.0 | 7641.8 | 7560.7 |
+| tm_nand3_6x | 15410.0 | 15244.5 | 11705.6 | 11635.7 |
+| tm_nor3_1x | 5121.6 | 4934.4 | 9316.6 | 9244.0 |
+| tm_nor3_3x | 7181.4 | 6997.7 | 14394.2 | 14327.0 |
+| tm_nor3_6x | 10302.9 | 10122.1 | 21999.6 | 21948.1 |
+| kit_nand3_1x | 7550.6 | 7361.2 | 4567.2 | 4479.4 |
+| kit_nand3_3x | 11247.7 | 11070.9 | 6454.1 | 6373.3 |
+| kit_nand3_6x | 16678.3 | 16498.1 | 9216.0 | 9119.9 |
+| kit_nor3_1x | 4541.2 | 4347.4 | 10007.4 | 9928.9 |
+| kit_nor3_3x | 6062.0 | 5871.3 | 15222.0 | 15144.3 |
+| kit_nor3_6x | 8320.1 | 8128.1 | 22819.8 | 22762.3 |
 
-The chains that miss each column at slow_1p08V_125C are listed in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The chains that miss each column at slow_1p08V_125C are listed in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
-| shipped | 16 | tm_nor3_6x rise (-12.17%), tm_nand3_6x fall (-10.22%), tm_nand3_6x rise (-9.93%), kit_nand3_6x rise (-9.55%), tm_nor3_6x fall (-8.89%), kit_nand3_6x fall (-8.24%), tm_nor3_3x rise (-7.91%), kit_nor3_6x fall (-7.60%), inv_6x fall (-6.76%), kit_nand3_3x fall (-6.34%), kit_nand3_1x fall (-6.00%), kit_nand3_3x rise (-5.79%), tm_nand3_3x fall (-5.76%), tm_nor3_1x rise (-5.63%), inv_6x rise (-5.50%), tm_nand3_3x rise (-5.36%) |
-| library | 2 | kit_nor3_1x rise (-5.74%), kit_nand3_1x fall (-5.09%) |
-| effective | 2 | kit_nor3_1x rise (-5.71%), kit_nand3_1x fall (-5.09%) |
+| shipped | 16 | tm_nor3_6x fall (-11.14%), tm_nor3_6x rise (-10.37%), tm_nand3_6x rise (-9.82%), kit_nand3_6x rise (-9.41%), tm_nand3_6x fall (-9.21%), kit_nand3_6x fall (-8.10%), kit_nor3_6x fall (-7.57%), tm_nor3_3x fall (-7.43%), inv_6x fall (-6.63%), tm_nor3_3x rise (-6.52%), tm_nor3_1x rise (-6.23%), kit_nand3_3x fall (-6.12%), kit_nand3_1x fall (-6.08%), tm_nor3_1x fall (-5.72%), kit_nand3_3x rise (-5.60%), inv_6x rise (-5.42%) |
+| library | 3 | kit_nor3_1x rise (-5.55%), tm_nor3_1x rise (-5.36%), kit_nand3_1x fall (-5.14%) |
+| effective | 3 | kit_nor3_1x rise (-5.51%), tm_nor3_1x rise (-5.33%), kit_nand3_1x fall (-5.14%) |
 
 The plot below shows every prediction at slow_1p08V_125C against the simulation, with the lines at ±5%.
 
@@ -192,77 +192,77 @@ The plot below shows every prediction at slow_1p08V_125C against the simulation,
 
 ### 2.3 fast_1p32V_m40C (ff, 1.32 V, -40 °C)
 
-The error figures at fast_1p32V_m40C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The error figures at fast_1p32V_m40C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 6.35 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 2.48 | stretch goal 2 |
-| library_error_max_pct | library | greatest of abs(error) | 6.38 | stretch goal 5 |
-| shipped_error_max_pct | shipped | greatest of abs(error) | 9.80 | stretch goal 5 |
+| effective_error_max_pct | effective | greatest of abs(error) | 6.24 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 2.69 | stretch goal 2 |
+| library_error_max_pct | library | greatest of abs(error) | 6.27 | stretch goal 5 |
+| shipped_error_max_pct | shipped | greatest of abs(error) | 10.55 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at fast_1p32V_m40C is given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at fast_1p32V_m40C is given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 1191.0 | 1258.3 | +5.65 | 1119.8 | -5.98 | 1119.4 | -6.01 | 1112.2 | -6.62 | 13.1 |
-| inv_1x | fall | 1187.8 | 1255.5 | +5.69 | 1117.8 | -5.89 | 1117.2 | -5.95 | 1110.7 | -6.49 | 10.8 |
-| inv_3x | rise | 1691.7 | 1669.0 | -1.34 | 1615.2 | -4.52 | 1615.7 | -4.49 | 1611.8 | -4.72 | 16.0 |
-| inv_3x | fall | 1793.8 | 1751.9 | -2.34 | 1730.9 | -3.51 | 1731.0 | -3.50 | 1728.3 | -3.65 | 14.3 |
-| inv_6x | rise | 2419.4 | 2296.4 | -5.08 | 2354.2 | -2.69 | 2354.2 | -2.69 | 2351.2 | -2.82 | 20.6 |
-| inv_6x | fall | 2673.5 | 2511.6 | -6.06 | 2608.1 | -2.45 | 2608.1 | -2.44 | 2606.8 | -2.49 | 20.2 |
-| tm_nand3_1x | rise | 2437.1 | 2397.4 | -1.63 | 2502.0 | +2.66 | 2502.2 | +2.67 | 2500.3 | +2.59 | 17.0 |
-| tm_nand3_1x | fall | 2233.1 | 2177.2 | -2.51 | 2202.7 | -1.36 | 2202.7 | -1.36 | 2199.3 | -1.51 | 13.2 |
-| tm_nand3_3x | rise | 4050.6 | 3865.6 | -4.57 | 4135.6 | +2.10 | 4136.0 | +2.11 | 4136.4 | +2.12 | 25.6 |
-| tm_nand3_3x | fall | 3736.5 | 3514.6 | -5.94 | 3699.9 | -0.98 | 3699.9 | -0.98 | 3699.5 | -0.99 | 20.7 |
-| tm_nand3_6x | rise | 6335.1 | 5852.2 | -7.62 | 6323.6 | -0.18 | 6324.3 | -0.17 | 6330.2 | -0.08 | 35.3 |
-| tm_nand3_6x | fall | 5842.3 | 5353.8 | -8.36 | 5667.0 | -3.00 | 5666.8 | -3.00 | 5671.9 | -2.92 | 29.5 |
-| tm_nor3_1x | rise | 2329.7 | 2225.0 | -4.49 | 2285.1 | -1.91 | 2285.2 | -1.91 | 2282.8 | -2.01 | 15.3 |
-| tm_nor3_1x | fall | 3195.5 | 3196.5 | +0.03 | 3361.2 | +5.19 | 3361.1 | +5.18 | 3362.8 | +5.24 | 18.9 |
-| tm_nor3_3x | rise | 3809.1 | 3520.8 | -7.57 | 3773.6 | -0.93 | 3773.8 | -0.92 | 3775.4 | -0.88 | 23.1 |
-| tm_nor3_3x | fall | 5701.6 | 5586.1 | -2.03 | 5808.4 | +1.87 | 5808.4 | +1.87 | 5812.5 | +1.95 | 29.7 |
-| tm_nor3_6x | rise | 5949.7 | 5366.5 | -9.80 | 5775.4 | -2.93 | 5776.2 | -2.92 | 5781.7 | -2.82 | 32.1 |
-| tm_nor3_6x | fall | 9420.6 | 8810.2 | -6.48 | 9293.4 | -1.35 | 9294.1 | -1.34 | 9302.9 | -1.25 | 42.5 |
-| kit_nand3_1x | rise | 3092.4 | 2981.2 | -3.60 | 3147.1 | +1.77 | 3147.6 | +1.78 | 3138.8 | +1.50 | 20.8 |
-| kit_nand3_1x | fall | 1876.2 | 1874.6 | -0.08 | 1770.6 | -5.63 | 1770.7 | -5.62 | 1756.7 | -6.37 | 12.5 |
-| kit_nand3_3x | rise | 4673.1 | 4461.3 | -4.53 | 4749.9 | +1.64 | 4750.4 | +1.65 | 4752.4 | +1.70 | 29.3 |
-| kit_nand3_3x | fall | 2659.0 | 2527.3 | -4.95 | 2583.1 | -2.85 | 2583.2 | -2.85 | 2580.0 | -2.97 | 16.0 |
-| kit_nand3_6x | rise | 6974.8 | 6509.4 | -6.67 | 6955.5 | -0.28 | 6956.5 | -0.26 | 6963.6 | -0.16 | 39.3 |
-| kit_nand3_6x | fall | 3784.6 | 3512.1 | -7.20 | 3706.9 | -2.05 | 3706.9 | -2.05 | 3708.0 | -2.02 | 22.0 |
-| kit_nor3_1x | rise | 1876.0 | 1992.7 | +6.22 | 1756.4 | -6.38 | 1756.8 | -6.35 | 1750.4 | -6.70 | 14.6 |
-| kit_nor3_1x | fall | 3979.7 | 4043.3 | +1.60 | 4006.5 | +0.67 | 4006.5 | +0.67 | 4009.5 | +0.75 | 20.8 |
-| kit_nor3_3x | rise | 2516.6 | 2534.3 | +0.70 | 2417.5 | -3.93 | 2417.6 | -3.93 | 2413.8 | -4.08 | 17.3 |
-| kit_nor3_3x | fall | 6097.1 | 6056.5 | -0.67 | 6062.7 | -0.56 | 6062.5 | -0.57 | 6068.8 | -0.47 | 30.3 |
-| kit_nor3_6x | rise | 3415.8 | 3328.4 | -2.56 | 3327.4 | -2.59 | 3328.0 | -2.57 | 3328.3 | -2.56 | 22.0 |
-| kit_nor3_6x | fall | 9147.8 | 8737.4 | -4.49 | 8918.4 | -2.51 | 8918.5 | -2.51 | 8928.1 | -2.40 | 41.9 |
+| inv_1x | rise | 1182.3 | 1253.4 | +6.01 | 1114.3 | -5.75 | 1114.0 | -5.78 | 1107.2 | -6.36 | 13.0 |
+| inv_1x | fall | 1180.6 | 1250.9 | +5.96 | 1113.0 | -5.73 | 1112.3 | -5.78 | 1106.0 | -6.31 | 10.7 |
+| inv_3x | rise | 1701.0 | 1680.2 | -1.22 | 1628.0 | -4.29 | 1628.4 | -4.27 | 1620.8 | -4.71 | 15.9 |
+| inv_3x | fall | 1803.2 | 1763.5 | -2.21 | 1744.4 | -3.27 | 1744.3 | -3.27 | 1738.7 | -3.58 | 14.4 |
+| inv_6x | rise | 2438.2 | 2315.7 | -5.02 | 2372.6 | -2.69 | 2373.0 | -2.67 | 2364.3 | -3.03 | 20.6 |
+| inv_6x | fall | 2688.4 | 2529.3 | -5.92 | 2624.4 | -2.38 | 2624.3 | -2.38 | 2619.2 | -2.58 | 20.2 |
+| tm_nand3_1x | rise | 2569.0 | 2512.3 | -2.21 | 2627.0 | +2.26 | 2627.5 | +2.27 | 2628.3 | +2.31 | 17.9 |
+| tm_nand3_1x | fall | 2000.2 | 1949.1 | -2.56 | 1919.9 | -4.01 | 1919.9 | -4.01 | 1916.3 | -4.19 | 12.5 |
+| tm_nand3_3x | rise | 4101.5 | 3936.2 | -4.03 | 4212.7 | +2.71 | 4213.1 | +2.72 | 4214.1 | +2.74 | 26.1 |
+| tm_nand3_3x | fall | 3111.9 | 2938.0 | -5.59 | 3069.3 | -1.37 | 3069.5 | -1.36 | 3067.8 | -1.42 | 17.9 |
+| tm_nand3_6x | rise | 6435.7 | 5949.4 | -7.55 | 6437.2 | +0.02 | 6438.2 | +0.04 | 6444.0 | +0.13 | 36.2 |
+| tm_nand3_6x | fall | 4785.2 | 4387.5 | -8.31 | 4662.5 | -2.56 | 4662.4 | -2.57 | 4665.2 | -2.51 | 25.6 |
+| tm_nor3_1x | rise | 2076.4 | 1971.0 | -5.07 | 1957.2 | -5.74 | 1957.9 | -5.70 | 1953.7 | -5.91 | 14.8 |
+| tm_nor3_1x | fall | 3689.8 | 3428.4 | -7.09 | 3577.4 | -3.05 | 3577.2 | -3.05 | 3577.1 | -3.05 | 18.5 |
+| tm_nor3_3x | rise | 2916.0 | 2693.0 | -7.65 | 2833.5 | -2.83 | 2834.1 | -2.81 | 2832.3 | -2.87 | 18.8 |
+| tm_nor3_3x | fall | 5764.1 | 5395.7 | -6.39 | 5607.8 | -2.71 | 5608.0 | -2.71 | 5613.2 | -2.62 | 28.1 |
+| tm_nor3_6x | rise | 4168.5 | 3728.8 | -10.55 | 4044.5 | -2.97 | 4045.2 | -2.96 | 4046.4 | -2.93 | 25.1 |
+| tm_nor3_6x | fall | 8859.4 | 8041.2 | -9.23 | 8476.3 | -4.32 | 8476.3 | -4.32 | 8482.8 | -4.25 | 39.6 |
+| kit_nand3_1x | rise | 3058.0 | 2950.1 | -3.53 | 3114.7 | +1.85 | 3115.2 | +1.87 | 3114.4 | +1.84 | 20.8 |
+| kit_nand3_1x | fall | 1853.2 | 1852.2 | -0.05 | 1745.9 | -5.79 | 1746.1 | -5.78 | 1739.7 | -6.13 | 12.5 |
+| kit_nand3_3x | rise | 4625.0 | 4422.9 | -4.37 | 4711.6 | +1.87 | 4712.2 | +1.89 | 4716.1 | +1.97 | 29.1 |
+| kit_nand3_3x | fall | 2629.2 | 2506.6 | -4.67 | 2561.7 | -2.57 | 2562.0 | -2.56 | 2560.1 | -2.63 | 15.8 |
+| kit_nand3_6x | rise | 6936.5 | 6484.2 | -6.52 | 6928.6 | -0.11 | 6929.4 | -0.10 | 6936.4 | -0.00 | 39.1 |
+| kit_nand3_6x | fall | 3766.0 | 3499.7 | -7.07 | 3694.3 | -1.91 | 3694.3 | -1.91 | 3694.8 | -1.89 | 21.9 |
+| kit_nor3_1x | rise | 1863.2 | 1984.6 | +6.52 | 1746.2 | -6.27 | 1746.8 | -6.24 | 1740.6 | -6.58 | 14.6 |
+| kit_nor3_1x | fall | 3937.2 | 4009.4 | +1.84 | 3970.5 | +0.85 | 3970.7 | +0.85 | 3972.9 | +0.91 | 20.6 |
+| kit_nor3_3x | rise | 2494.2 | 2519.4 | +1.01 | 2402.9 | -3.66 | 2403.3 | -3.64 | 2399.1 | -3.81 | 17.2 |
+| kit_nor3_3x | fall | 6056.6 | 6030.2 | -0.44 | 6035.4 | -0.35 | 6035.4 | -0.35 | 6039.1 | -0.29 | 30.1 |
+| kit_nor3_6x | rise | 3417.5 | 3329.2 | -2.58 | 3328.8 | -2.60 | 3329.7 | -2.57 | 3328.1 | -2.61 | 22.0 |
+| kit_nor3_6x | fall | 9154.2 | 8745.9 | -4.46 | 8926.0 | -2.49 | 8926.0 | -2.49 | 8933.2 | -2.41 | 41.9 |
 
-The pulse at each chain's output port at fast_1p32V_m40C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The pulse at each chain's output port at fast_1p32V_m40C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
-| inv_1x | 1191.0 | 1099.6 | 1187.8 | 1139.1 |
-| inv_3x | 1691.7 | 1606.2 | 1793.8 | 1746.2 |
-| inv_6x | 2419.4 | 2329.3 | 2673.5 | 2623.2 |
-| tm_nand3_1x | 2437.1 | 2349.0 | 2233.1 | 2187.1 |
-| tm_nand3_3x | 4050.6 | 3964.4 | 3736.5 | 3689.9 |
-| tm_nand3_6x | 6335.1 | 6256.6 | 5842.3 | 5804.6 |
-| tm_nor3_1x | 2329.7 | 2244.3 | 3195.5 | 3154.4 |
-| tm_nor3_3x | 3809.1 | 3725.9 | 5701.6 | 5665.2 |
-| tm_nor3_6x | 5949.7 | 5868.6 | 9420.6 | 9385.1 |
-| kit_nand3_1x | 3092.4 | 2979.0 | 1876.2 | 1808.1 |
-| kit_nand3_3x | 4673.1 | 4586.6 | 2659.0 | 2611.7 |
-| kit_nand3_6x | 6974.8 | 6892.9 | 3784.6 | 3734.2 |
-| kit_nor3_1x | 1876.0 | 1785.7 | 3979.7 | 3935.8 |
-| kit_nor3_3x | 2516.6 | 2426.4 | 6097.1 | 6053.9 |
-| kit_nor3_6x | 3415.8 | 3329.6 | 9147.8 | 9112.0 |
+| inv_1x | 1182.3 | 1091.8 | 1180.6 | 1132.6 |
+| inv_3x | 1701.0 | 1605.3 | 1803.2 | 1751.5 |
+| inv_6x | 2438.2 | 2333.8 | 2688.4 | 2630.4 |
+| tm_nand3_1x | 2569.0 | 2483.2 | 2000.2 | 1953.8 |
+| tm_nand3_3x | 4101.5 | 4016.1 | 3111.9 | 3065.7 |
+| tm_nand3_6x | 6435.7 | 6356.8 | 4785.2 | 4743.2 |
+| tm_nor3_1x | 2076.4 | 1988.1 | 3689.8 | 3646.5 |
+| tm_nor3_3x | 2916.0 | 2829.8 | 5764.1 | 5722.7 |
+| tm_nor3_6x | 4168.5 | 4083.8 | 8859.4 | 8824.0 |
+| kit_nand3_1x | 3058.0 | 2969.7 | 1853.2 | 1804.3 |
+| kit_nand3_3x | 4625.0 | 4541.4 | 2629.2 | 2583.2 |
+| kit_nand3_6x | 6936.5 | 6852.1 | 3766.0 | 3714.2 |
+| kit_nor3_1x | 1863.2 | 1772.6 | 3937.2 | 3891.4 |
+| kit_nor3_3x | 2494.2 | 2405.5 | 6056.6 | 6011.1 |
+| kit_nor3_6x | 3417.5 | 3328.5 | 9154.2 | 9116.0 |
 
-The chains that miss each column at fast_1p32V_m40C are listed in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The chains that miss each column at fast_1p32V_m40C are listed in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
-| shipped | 13 | tm_nor3_6x rise (-9.80%), tm_nand3_6x fall (-8.36%), tm_nand3_6x rise (-7.62%), tm_nor3_3x rise (-7.57%), kit_nand3_6x fall (-7.20%), kit_nand3_6x rise (-6.67%), tm_nor3_6x fall (-6.48%), kit_nor3_1x rise (+6.22%), inv_6x fall (-6.06%), tm_nand3_3x fall (-5.94%), inv_1x fall (+5.69%), inv_1x rise (+5.65%), inv_6x rise (-5.08%) |
-| library | 5 | kit_nor3_1x rise (-6.38%), inv_1x rise (-5.98%), inv_1x fall (-5.89%), kit_nand3_1x fall (-5.63%), tm_nor3_1x fall (+5.19%) |
-| effective | 5 | kit_nor3_1x rise (-6.35%), inv_1x rise (-6.01%), inv_1x fall (-5.95%), kit_nand3_1x fall (-5.62%), tm_nor3_1x fall (+5.18%) |
+| shipped | 16 | tm_nor3_6x rise (-10.55%), tm_nor3_6x fall (-9.23%), tm_nand3_6x fall (-8.31%), tm_nor3_3x rise (-7.65%), tm_nand3_6x rise (-7.55%), tm_nor3_1x fall (-7.09%), kit_nand3_6x fall (-7.07%), kit_nand3_6x rise (-6.52%), kit_nor3_1x rise (+6.52%), tm_nor3_3x fall (-6.39%), inv_1x rise (+6.01%), inv_1x fall (+5.96%), inv_6x fall (-5.92%), tm_nand3_3x fall (-5.59%), tm_nor3_1x rise (-5.07%), inv_6x rise (-5.02%) |
+| library | 5 | kit_nor3_1x rise (-6.27%), kit_nand3_1x fall (-5.79%), inv_1x rise (-5.75%), tm_nor3_1x rise (-5.74%), inv_1x fall (-5.73%) |
+| effective | 5 | kit_nor3_1x rise (-6.24%), inv_1x fall (-5.78%), kit_nand3_1x fall (-5.78%), inv_1x rise (-5.78%), tm_nor3_1x rise (-5.70%) |
 
 The plot below shows every prediction at fast_1p32V_m40C against the simulation, with the lines at ±5%.
 
@@ -272,34 +272,34 @@ The plot below shows every prediction at fast_1p32V_m40C against the simulation,
 
 Following section 5.2.3.2.1 of the thesis, the delay per module is fitted against the load (1X, 3X and 6X) by a straight line for each chain set, device, input edge and corner. The simulation's slope (ps per X) and intercept (ps) are given, and each prediction as its variation from them in %, all corners in one table as in Table 5.5 of the thesis. The delay per module is the whole chain's delay, head buffer included, over its module count.
 
-The fits are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The fits are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Corner | Input | Source | sg13g2_inv_1 slope | Intercept | tm_nand3_1 slope | Intercept | tm_nor3_1 slope | Intercept | sg13g2_nand3_1 slope | Intercept | sg13g2_nor3_1 slope | Intercept |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | rise | simulation | 11.401 ps | 45.09 ps | 26.864 ps | 60.80 ps | 26.230 ps | 60.03 ps | 26.692 ps | 84.57 ps | 10.848 ps | 57.09 ps |
-| typ_1p20V_25C | rise | shipped | -11.6% | +2.8% | -13.4% | +4.2% | -15.1% | +0.1% | -11.6% | -0.9% | -8.4% | +4.1% |
-| typ_1p20V_25C | rise | library | -0.4% | -6.5% | -0.1% | +3.2% | -2.5% | -1.4% | -0.4% | +2.0% | +1.5% | -7.2% |
-| typ_1p20V_25C | rise | effective | -0.4% | -6.5% | -0.1% | +3.2% | -2.5% | -1.4% | -0.4% | +2.0% | +1.6% | -7.2% |
-| typ_1p20V_25C | fall | simulation | 14.602 ps | 41.96 ps | 27.014 ps | 56.48 ps | 46.735 ps | 74.70 ps | 14.271 ps | 54.71 ps | 38.932 ps | 112.36 ps |
-| typ_1p20V_25C | fall | shipped | -11.1% | +3.2% | -14.0% | +4.5% | -13.8% | +12.6% | -9.5% | -4.2% | -14.2% | +7.8% |
-| typ_1p20V_25C | fall | library | -1.3% | -6.0% | -3.9% | +1.2% | -4.4% | +11.9% | -0.3% | -5.6% | -4.8% | +3.3% |
-| typ_1p20V_25C | fall | effective | -1.3% | -6.0% | -3.9% | +1.2% | -4.4% | +11.9% | -0.2% | -5.6% | -4.8% | +3.3% |
-| slow_1p08V_125C | rise | simulation | 18.647 ps | 71.45 ps | 43.852 ps | 99.08 ps | 44.073 ps | 99.49 ps | 43.450 ps | 139.19 ps | 17.762 ps | 91.65 ps |
-| slow_1p08V_125C | rise | shipped | -8.3% | -1.2% | -15.2% | +5.0% | -16.7% | +0.9% | -14.7% | +0.8% | -7.7% | +3.7% |
-| slow_1p08V_125C | rise | library | -0.1% | -6.8% | -0.1% | +2.6% | -2.4% | -1.8% | +0.4% | +1.2% | +1.9% | -7.4% |
-| slow_1p08V_125C | rise | effective | -0.1% | -6.8% | -0.1% | +2.7% | -2.4% | -1.7% | +0.3% | +1.3% | +1.9% | -7.3% |
-| slow_1p08V_125C | fall | simulation | 22.570 ps | 67.67 ps | 41.936 ps | 91.96 ps | 72.429 ps | 122.67 ps | 22.030 ps | 88.71 ps | 60.299 ps | 181.95 ps |
-| slow_1p08V_125C | fall | shipped | -10.1% | +0.1% | -15.2% | +4.4% | -14.1% | +10.9% | -10.7% | -4.2% | -13.9% | +5.5% |
-| slow_1p08V_125C | fall | library | -1.6% | -6.3% | -3.5% | -0.5% | -3.8% | +10.0% | -0.5% | -6.4% | -4.3% | +2.2% |
-| slow_1p08V_125C | fall | effective | -1.6% | -6.3% | -3.5% | -0.4% | -3.8% | +10.0% | -0.5% | -6.4% | -4.3% | +2.2% |
-| fast_1p32V_m40C | rise | simulation | 7.670 ps | 29.66 ps | 18.528 ps | 40.01 ps | 17.219 ps | 38.54 ps | 18.470 ps | 55.42 ps | 7.317 ps | 37.58 ps |
-| fast_1p32V_m40C | rise | shipped | -15.4% | +10.5% | -11.5% | +3.7% | -13.3% | -0.3% | -9.3% | -1.0% | -13.1% | +9.5% |
-| fast_1p32V_m40C | rise | library | +0.6% | -8.0% | -2.1% | +6.0% | -3.8% | +0.4% | -2.1% | +3.9% | +2.0% | -7.8% |
-| fast_1p32V_m40C | rise | effective | +0.6% | -8.0% | -2.1% | +6.0% | -3.8% | +0.4% | -2.1% | +3.9% | +2.0% | -7.7% |
-| fast_1p32V_m40C | fall | simulation | 9.276 ps | 27.99 ps | 17.149 ps | 36.58 ps | 29.634 ps | 46.60 ps | 9.075 ps | 35.78 ps | 24.579 ps | 70.65 ps |
-| fast_1p32V_m40C | fall | shipped | -15.3% | +11.8% | -12.0% | +2.2% | -10.1% | +9.1% | -14.1% | +2.9% | -9.4% | +6.6% |
-| fast_1p32V_m40C | fall | library | +0.3% | -7.7% | -4.2% | +1.3% | -4.8% | +12.7% | +1.3% | -6.9% | -5.1% | +3.2% |
-| fast_1p32V_m40C | fall | effective | +0.3% | -7.7% | -4.2% | +1.3% | -4.8% | +12.7% | +1.3% | -6.9% | -5.1% | +3.2% |
+| typ_1p20V_25C | rise | simulation | 11.658 ps | 44.60 ps | 26.678 ps | 64.78 ps | 14.951 ps | 59.97 ps | 26.690 ps | 83.09 ps | 10.976 ps | 56.25 ps |
+| typ_1p20V_25C | rise | shipped | -11.5% | +3.1% | -13.3% | +3.7% | -13.4% | -4.0% | -11.3% | -0.8% | -8.7% | +4.6% |
+| typ_1p20V_25C | rise | library | -0.6% | -6.2% | +0.4% | +2.8% | +0.3% | -6.2% | -0.2% | +2.1% | +1.2% | -6.8% |
+| typ_1p20V_25C | rise | effective | -0.6% | -6.2% | +0.4% | +2.8% | +0.3% | -6.2% | -0.2% | +2.2% | +1.2% | -6.8% |
+| typ_1p20V_25C | fall | simulation | 14.811 ps | 41.55 ps | 20.865 ps | 52.59 ps | 38.974 ps | 99.94 ps | 14.318 ps | 53.63 ps | 39.329 ps | 110.05 ps |
+| typ_1p20V_25C | fall | shipped | -10.9% | +3.5% | -13.0% | +1.7% | -15.3% | -0.5% | -9.2% | -4.1% | -14.1% | +8.3% |
+| typ_1p20V_25C | fall | library | -1.3% | -5.7% | -2.5% | -2.4% | -5.3% | -0.8% | +0.0% | -5.6% | -4.9% | +3.7% |
+| typ_1p20V_25C | fall | effective | -1.3% | -5.7% | -2.5% | -2.4% | -5.3% | -0.9% | +0.0% | -5.6% | -4.9% | +3.7% |
+| slow_1p08V_125C | rise | simulation | 19.066 ps | 70.63 ps | 43.521 ps | 105.63 ps | 24.681 ps | 97.14 ps | 43.436 ps | 136.77 ps | 17.989 ps | 90.22 ps |
+| slow_1p08V_125C | rise | shipped | -8.3% | -0.8% | -15.1% | +4.6% | -14.8% | -2.6% | -14.5% | +1.0% | -8.0% | +4.2% |
+| slow_1p08V_125C | rise | library | -0.4% | -6.5% | +0.5% | +2.2% | +0.3% | -6.1% | +0.6% | +1.4% | +1.5% | -7.0% |
+| slow_1p08V_125C | rise | effective | -0.4% | -6.5% | +0.5% | +2.2% | +0.4% | -6.1% | +0.5% | +1.5% | +1.5% | -6.9% |
+| slow_1p08V_125C | fall | simulation | 22.916 ps | 66.98 ps | 32.239 ps | 85.26 ps | 60.392 ps | 161.47 ps | 22.120 ps | 86.88 ps | 60.955 ps | 178.16 ps |
+| slow_1p08V_125C | fall | shipped | -9.9% | +0.5% | -13.6% | +2.1% | -15.4% | -0.8% | -10.3% | -4.2% | -13.9% | +6.1% |
+| slow_1p08V_125C | fall | library | -1.7% | -6.0% | -1.7% | -4.0% | -4.8% | -1.7% | -0.2% | -6.4% | -4.4% | +2.6% |
+| slow_1p08V_125C | fall | effective | -1.7% | -6.0% | -1.7% | -3.9% | -4.8% | -1.7% | -0.2% | -6.4% | -4.4% | +2.6% |
+| fast_1p32V_m40C | rise | simulation | 7.836 ps | 29.31 ps | 18.421 ps | 42.61 ps | 9.961 ps | 39.50 ps | 18.459 ps | 54.50 ps | 7.396 ps | 37.05 ps |
+| fast_1p32V_m40C | rise | shipped | -15.3% | +11.1% | -11.3% | +3.1% | -16.1% | -1.9% | -9.0% | -0.9% | -13.4% | +10.2% |
+| fast_1p32V_m40C | rise | library | +0.3% | -7.6% | -1.7% | +5.7% | -0.5% | -6.1% | -1.9% | +4.1% | +1.7% | -7.5% |
+| fast_1p32V_m40C | rise | effective | +0.3% | -7.6% | -1.7% | +5.7% | -0.5% | -6.1% | -1.8% | +4.1% | +1.7% | -7.5% |
+| fast_1p32V_m40C | fall | simulation | 9.408 ps | 27.73 ps | 13.263 ps | 34.34 ps | 24.613 ps | 63.30 ps | 9.102 ps | 35.12 ps | 24.823 ps | 69.23 ps |
+| fast_1p32V_m40C | fall | shipped | -15.1% | +12.2% | -12.5% | +1.7% | -11.1% | -3.8% | -13.8% | +3.1% | -9.5% | +7.1% |
+| fast_1p32V_m40C | fall | library | +0.2% | -7.4% | -1.8% | -3.4% | -5.4% | -1.2% | +1.7% | -7.0% | -5.1% | +3.7% |
+| fast_1p32V_m40C | fall | effective | +0.2% | -7.4% | -1.8% | -3.4% | -5.4% | -1.2% | +1.7% | -7.0% | -5.1% | +3.7% |
 
 ## 4. Leakage and energy
 
@@ -307,81 +307,81 @@ Leakage is the DC current of a chain with its input held low or high. The own su
 
 ### 4.1 typ_1p20V_25C
 
-The leakage and energy of every chain at typ_1p20V_25C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The leakage and energy of every chain at typ_1p20V_25C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
-| inv_1x | 1652.35 | 1440.87 | 3325.25 | 3312.44 | 615.66 |
+| inv_1x | 1652.35 | 1440.87 | 3325.25 | 3312.44 | 612.68 |
 | inv_3x | 2958.04 | 1440.87 | 7512.69 | 5311.43 | 1066.34 |
-| inv_6x | 4916.59 | 1440.87 | 13793.90 | 8309.93 | 1791.47 |
-| tm_nand3_1x | 3531.88 | 2962.62 | 5655.05 | 5337.02 | 768.66 |
-| tm_nand3_3x | 5245.61 | 2962.61 | 11151.10 | 7960.72 | 1398.22 |
-| tm_nand3_6x | 7816.21 | 2962.61 | 19395.20 | 11896.30 | 2561.63 |
-| tm_nor3_1x | 2905.49 | 2668.23 | 5028.67 | 4432.69 | 743.19 |
-| tm_nor3_3x | 4619.21 | 2668.23 | 10524.70 | 7056.38 | 1402.60 |
-| tm_nor3_6x | 7189.78 | 2668.23 | 18768.90 | 10991.90 | 2810.65 |
-| kit_nand3_1x | 4317.47 | 7874.82 | 6440.63 | 10262.70 | 959.00 |
-| kit_nand3_3x | 6031.19 | 7874.82 | 11936.70 | 12886.40 | 1558.93 |
-| kit_nand3_6x | 8601.79 | 7874.82 | 20180.70 | 16822.00 | 2638.23 |
-| kit_nor3_1x | 5395.60 | 2047.51 | 7518.79 | 4469.65 | 1031.59 |
-| kit_nor3_3x | 7109.32 | 2047.51 | 13014.90 | 7093.34 | 1672.24 |
-| kit_nor3_6x | 9679.92 | 2047.51 | 21259.10 | 11028.90 | 2861.51 |
+| inv_6x | 4916.59 | 1440.87 | 13793.90 | 8309.93 | 1801.11 |
+| tm_nand3_1x | 3645.65 | 3243.00 | 5768.82 | 5621.75 | 814.13 |
+| tm_nand3_3x | 5359.37 | 3243.00 | 11264.80 | 8245.44 | 1405.23 |
+| tm_nand3_6x | 7929.95 | 3242.99 | 19508.90 | 12181.00 | 2529.06 |
+| tm_nor3_1x | 3578.77 | 1625.53 | 5701.95 | 3746.44 | 950.67 |
+| tm_nor3_3x | 5292.48 | 1625.53 | 11198.00 | 6370.12 | 1569.56 |
+| tm_nor3_6x | 7863.08 | 1625.53 | 19442.20 | 10305.70 | 2789.10 |
+| kit_nand3_1x | 4317.47 | 7874.82 | 6440.63 | 10262.70 | 942.14 |
+| kit_nand3_3x | 6031.19 | 7874.82 | 11936.70 | 12886.40 | 1545.26 |
+| kit_nand3_6x | 8601.79 | 7874.82 | 20180.70 | 16822.00 | 2624.87 |
+| kit_nor3_1x | 5395.60 | 2047.51 | 7518.79 | 4469.65 | 1025.77 |
+| kit_nor3_3x | 7109.32 | 2047.51 | 13014.90 | 7093.34 | 1661.57 |
+| kit_nor3_6x | 9679.92 | 2047.51 | 21259.10 | 11028.90 | 2866.25 |
 
 ### 4.2 slow_1p08V_125C
 
-The leakage and energy of every chain at slow_1p08V_125C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The leakage and energy of every chain at slow_1p08V_125C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
-| inv_1x | 4035.99 | 13946.70 | 19118.30 | 19575.90 | 493.93 |
-| inv_3x | 4290.69 | 13946.70 | 47265.90 | 27385.50 | 850.43 |
-| inv_6x | 4672.75 | 13946.70 | 89487.50 | 39103.90 | 1416.43 |
-| tm_nand3_1x | 5516.82 | 11686.40 | 24957.50 | 18571.10 | 617.95 |
-| tm_nand3_3x | 5851.11 | 11686.40 | 61901.40 | 28821.50 | 1107.24 |
-| tm_nand3_6x | 6352.56 | 11686.40 | 117318.00 | 44202.00 | 1958.69 |
-| tm_nor3_1x | 4036.52 | 15078.50 | 23477.30 | 21852.00 | 597.72 |
-| tm_nor3_3x | 4370.82 | 15078.50 | 60421.30 | 32102.40 | 1098.56 |
-| tm_nor3_6x | 4872.25 | 15078.50 | 115838.00 | 47482.90 | 2095.44 |
-| kit_nand3_1x | 5738.04 | 55377.30 | 25178.70 | 62268.30 | 771.93 |
-| kit_nand3_3x | 6072.34 | 55377.30 | 62122.40 | 72519.70 | 1240.19 |
-| kit_nand3_6x | 6573.79 | 55377.30 | 117538.00 | 87901.70 | 2048.87 |
-| kit_nor3_1x | 16486.30 | 31416.20 | 35927.60 | 38310.30 | 826.37 |
-| kit_nor3_3x | 16820.60 | 31416.20 | 72872.80 | 48560.50 | 1320.86 |
-| kit_nor3_6x | 17322.00 | 31416.20 | 128291.00 | 63941.00 | 2190.66 |
+| inv_1x | 4035.99 | 13946.70 | 19118.30 | 19575.90 | 491.49 |
+| inv_3x | 4290.69 | 13946.70 | 47265.90 | 27385.50 | 850.39 |
+| inv_6x | 4672.74 | 13946.70 | 89487.50 | 39103.90 | 1424.18 |
+| tm_nand3_1x | 5553.10 | 14776.30 | 24993.80 | 21662.90 | 654.51 |
+| tm_nand3_3x | 5887.40 | 14776.30 | 61937.60 | 31913.30 | 1115.07 |
+| tm_nand3_6x | 6388.84 | 14776.30 | 117354.00 | 47294.00 | 1948.81 |
+| tm_nor3_1x | 6085.46 | 31316.50 | 25526.30 | 38154.30 | 761.15 |
+| tm_nor3_3x | 6419.75 | 31316.50 | 62470.40 | 48404.70 | 1237.67 |
+| tm_nor3_6x | 6921.21 | 31316.50 | 117887.00 | 63785.30 | 2127.07 |
+| kit_nand3_1x | 5738.03 | 55377.30 | 25178.70 | 62268.30 | 758.34 |
+| kit_nand3_3x | 6072.34 | 55377.30 | 62122.40 | 72519.70 | 1229.03 |
+| kit_nand3_6x | 6573.79 | 55377.30 | 117538.00 | 87901.70 | 2039.15 |
+| kit_nor3_1x | 16486.30 | 31416.20 | 35927.60 | 38310.30 | 821.62 |
+| kit_nor3_3x | 16820.60 | 31416.20 | 72872.80 | 48560.50 | 1312.31 |
+| kit_nor3_6x | 17322.00 | 31416.20 | 128291.00 | 63941.00 | 2195.03 |
 
 ### 4.3 fast_1p32V_m40C
 
-The leakage and energy of every chain at fast_1p32V_m40C are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+The leakage and energy of every chain at fast_1p32V_m40C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
-| inv_1x | 4556.86 | 701.15 | 5698.26 | 5671.43 | 757.96 |
-| inv_3x | 10485.00 | 701.15 | 13028.70 | 8856.99 | 1328.13 |
-| inv_6x | 19377.20 | 701.15 | 24024.40 | 13635.30 | 2299.49 |
-| tm_nand3_1x | 12729.10 | 8593.17 | 14089.60 | 14954.20 | 946.18 |
-| tm_nand3_3x | 20509.80 | 8593.17 | 23710.90 | 19135.20 | 1797.22 |
-| tm_nand3_6x | 32180.80 | 8593.16 | 38142.80 | 25406.80 | 3583.72 |
-| tm_nor3_1x | 8743.20 | 4011.27 | 10103.70 | 7448.60 | 916.50 |
-| tm_nor3_3x | 16523.80 | 4011.27 | 19725.00 | 11629.60 | 1844.42 |
-| tm_nor3_6x | 28194.70 | 4011.27 | 34156.90 | 17901.20 | 4050.83 |
-| kit_nand3_1x | 15431.70 | 12341.10 | 16792.20 | 18735.40 | 1177.88 |
-| kit_nand3_3x | 23212.40 | 12341.10 | 26413.40 | 22916.50 | 1979.32 |
-| kit_nand3_6x | 34883.40 | 12341.10 | 40845.30 | 29188.00 | 3576.48 |
-| kit_nor3_1x | 12150.90 | 2676.48 | 13511.40 | 9255.28 | 1272.67 |
-| kit_nor3_3x | 19931.60 | 2676.48 | 23132.70 | 13436.30 | 2137.83 |
-| kit_nor3_6x | 31601.30 | 2676.48 | 37563.50 | 19707.90 | 3893.73 |
+| inv_1x | 4556.86 | 701.15 | 5698.26 | 5671.43 | 754.43 |
+| inv_3x | 10485.00 | 701.15 | 13028.70 | 8856.99 | 1328.54 |
+| inv_6x | 19377.20 | 701.15 | 24024.40 | 13635.30 | 2312.06 |
+| tm_nand3_1x | 13064.90 | 8686.55 | 14425.40 | 15058.30 | 1001.47 |
+| tm_nand3_3x | 20845.60 | 8686.55 | 24046.70 | 19239.30 | 1794.88 |
+| tm_nand3_6x | 32516.60 | 8686.54 | 38478.50 | 25510.80 | 3488.13 |
+| tm_nor3_1x | 10044.60 | 984.05 | 11405.10 | 6129.88 | 1174.11 |
+| tm_nor3_3x | 17825.20 | 984.05 | 21026.40 | 10310.90 | 2016.32 |
+| tm_nor3_6x | 29496.10 | 984.05 | 35458.30 | 16582.50 | 3843.47 |
+| kit_nand3_1x | 15431.70 | 12341.10 | 16792.20 | 18735.40 | 1157.53 |
+| kit_nand3_3x | 23212.40 | 12341.10 | 26413.40 | 22916.50 | 1962.70 |
+| kit_nand3_6x | 34883.40 | 12341.10 | 40845.30 | 29188.00 | 3558.19 |
+| kit_nor3_1x | 12150.90 | 2676.48 | 13511.40 | 9255.28 | 1265.81 |
+| kit_nor3_3x | 19931.60 | 2676.48 | 23132.70 | 13436.30 | 2124.62 |
+| kit_nor3_6x | 31601.30 | 2676.48 | 37563.50 | 19707.90 | 3900.12 |
 
 ### 4.4 Ratios
 
-Each tm chain is compared with the kit chain of the same device kind and load. The ratios below are the tm figure over the kit figure, the greatest over the three loads (and for leakage, over both input levels), with leakage from the own supply. They are given in the following table, from make chains on the extracted block of step 5, at the commit that adds this document.
+Each tm chain is compared with the kit chain of the same device kind and load. The ratios below are the tm figure over the kit figure, the greatest over the three loads (and for leakage, over both input levels), with leakage from the own supply. They are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | Limit |
 |---|---|---|---|---|
-| nand3_leak_ratio | 0.9087 | 0.9663 | 0.9225 | at most 1 (stretch goal 0.5) |
-| nor3_leak_ratio | 1.303 | 0.4800 | 1.499 | at most 1 (stretch goal 0.5) |
-| nand3_energy_ratio | 0.9710 | 0.9560 | 1.002 | at most 1 (stretch goal 0.8) |
-| nor3_energy_ratio | 0.9822 | 0.9565 | 1.040 | at most 1 (stretch goal 0.8) |
+| nand3_leak_ratio | 0.9219 | 0.9719 | 0.9322 | at most 1 (stretch goal 0.5) |
+| nor3_leak_ratio | 0.8123 | 0.9968 | 0.9334 | at most 1 (stretch goal 0.5) |
+| nand3_energy_ratio | 0.9635 | 0.9557 | 0.9803 | at most 1 (stretch goal 0.8) |
+| nor3_energy_ratio | 0.9731 | 0.9690 | 0.9855 | at most 1 (stretch goal 0.8) |
 
 ## 5. Runs
 
-Every figure in this document was made by one run, make chains on the extracted block of step 5, at the commit that adds this document. It ran the chain study (`python3 -m tidy_margins.monitor.study`, as `make chains` does) at each corner with one thread per ngspice process, and the study wrote the figures of each corner to build/chains/CORNER/chains.txt. This document and its plots were written from those files by `python3 -m tidy_margins.monitor.document` (`make monitor-doc`).
+Every figure in this document was made by one run, make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document. It ran the chain study (`python3 -m tidy_margins.monitor.study`, as `make chains` does) at each corner with one thread per ngspice process, and the study wrote the figures of each corner to build/chains/CORNER/chains.txt. This document and its plots were written from those files by `python3 -m tidy_margins.monitor.document` (`make monitor-doc`).

@@ -2,142 +2,198 @@
 
 # Spare gate sizing
 
-tm_nand3_1 and tm_nor3_1 are static CMOS gates of one thin-oxide length. In each gate,
-input A drives the transistor of the series stack nearest Y, because the monitor
-chains drive A and a transistor next to the output switches no inner stack node. The
-parallel transistors of B and C may be narrower than that of A. In the chains B and C
-are held, so those transistors only add leakage and capacitance on Y, and a gate
-with all three alike draws more chain energy at the same leakage.
+tm_nand3_1 and tm_nor3_1 are static CMOS gates of one thin-oxide length. The study
+chooses the width of the series transistors, of the parallel transistor of A and of
+the parallel transistors of B and C, the length, and the place of A in the series
+stack (next to Y, in the middle or next to the rail). In the monitor chains A is
+driven while B and C are held at the level that lets A through, so their parallel
+transistors only add leakage and capacitance on Y and may be narrower than A's.
+
+The place of A decides which held series transistors keep the whole supply across
+their gate oxide. With A next to Y and A high, the conducting PMOS B and C of a NOR3
+sit at VDD with their gates low, and their gate current flows from the gate's supply
+into the tie. With A next to the rail they sit near 0 V instead, but then the inner
+stack nodes swing with Y and cost switching energy. Stack order and widths are
+therefore chosen together.
 
 ## 1. Sweep
 
-Every size was simulated in ngspice on the schematic, with the kit's device models
-at typ_1p20V_25C and slow_1p08V_125C, and the kit's gate was simulated in the same
-testbench. The first pass held B and C as wide as A. The second pass took every
-first-pass size whose chain energy was at most 1.10 times the kit's at
-both corners and narrowed B and C to each smaller width of its list. The values swept
-are given in the following table, in um.
+Every size was simulated in ngspice on the schematic, with the kit's device models at
+typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and the kit's gate with the kit's
+ties was simulated in the same testbench. The coarse pass took every combination of
+the coarse values below at each place of A. Each fine pass took as seeds the first
+3 legal sizes in order of choice and the 3 sizes of least greatest chain
+ratio, which lead towards margin and out of a pass with no legal size. It simulated
+every size one fine step or less from a seed on every axis at the seed's place of A,
+and the seed's widths at the other two places, that no earlier pass had tried. There are at most 4 fine passes, and the
+sweep stops at a pass that adds no size. Sizes that do not fit 5 sites are not
+simulated. The values are given in the following table, in um.
 
-| Size | Values |
-|---|---|
-| Length of every transistor | 0.13, 0.15, 0.17, 0.19, 0.21, 0.23, 0.25 |
-| Width of the series transistors | 0.15, 0.22, 0.3, 0.42, 0.56, 0.74, 0.9, 1.12 |
-| Width of the parallel transistor of A | 0.15, 0.22, 0.3, 0.42, 0.56, 0.74, 0.9, 1.12 |
-| Width of the parallel transistors of B and C (second pass) | 0.15, 0.22, 0.3, 0.42 |
+| Axis | Coarse values | Fine values |
+|---|---|---|
+| Length of every transistor | 0.13, 0.19, 0.25 | 0.13, 0.15, 0.17, 0.19, 0.21, 0.23, 0.25 |
+| Width of the series transistors | 0.15, 0.3, 0.56, 0.9, 1.12 | 0.15, 0.22, 0.3, 0.42, 0.56, 0.74, 0.9, 1.12 |
+| Width of the parallel transistor of A | 0.15, 0.3, 0.56, 0.9, 1.12 | 0.15, 0.22, 0.3, 0.42, 0.56, 0.74, 0.9, 1.12 |
+| Width of the parallel transistors of B and C | 0.15, 0.3, no wider than A's | 0.15, 0.22, 0.3, 0.42, 0.56, 0.74, 0.9, 1.12, no wider than A's |
 
-The figures of each size are defined in the following table.
+Each pass first simulates the held copies of its sizes at every corner, and then the
+switching copies of the sizes that the held bounds leave legal. The figures of each
+size are defined in the following table.
 
 | Figure | Definition |
 |---|---|
-| Leakage | power drawn from VDD at the DC operating point in each of the eight input states, mean and worst, at both corners |
+| Leakage | power drawn from VDD at the DC operating point in each of the eight input states, inputs from ideal sources; its mean at typ is the figure of the cell row |
+| Chain leakage | power drawn from the own supply of a chain's devices and ties at the DC operating point, A at each input level, B and C held by the ties, each device loaded as in its module, at the counts of the monitor block (42 devices, 11 ties driving at most 8 inputs) |
 | Energy per edge | internal energy of one rising and one falling output edge from A, halved, at typ: supply energy less the leakage over the same time and less the load's CV2, with a 100 ps input edge into 2.87 fF (the input of sg13g2_inv_1) and a 2 fF wire |
 | Slew | slowest 20% to 80% output edge at slow, from each input in turn, into 4 sg13g2_inv_1 inputs |
-| Chain energy | supply energy per input pulse of 3 modules (the gate on A, then sg13g2_inv_1, with sg13g2_inv_4 and sg13g2_inv_1 inputs as load, the 6X load of the monitor block), less the DC leakage at each input level, at both corners |
+| Chain energy | supply energy per input pulse of 3 modules (the gate on A, then sg13g2_inv_1, with the 1X, 3X or 6X load of the monitor block), less their DC leakage at each input level |
 
 ## 2. Legality and choice
 
-A size is legal when its slow slew is below 2.5074 ns (the kit's
-default_max_transition), its layout fits 5 sites (tidy_margins/gatecell.py), and its
-chain energy is at most 1.0 times that of the same chain built with the kit's gate, at
-typ and at slow. Without the chain bound the least-leaking gates are the narrowest,
-whose slow edges cause crowbar current in the load inverters. Legal sizes are ranked
-by the product of mean leakage and energy per edge at typ, the least first.
+A size is legal when all of the following hold: its slow slew is below
+2.5074 ns (the kit's default_max_transition), its layout fits 5
+sites, and at every corner its chain energy at each load and its chain leakage at each
+load and input level are at most 1 times those of the kit's gate with the
+kit's ties. The chain leakage is taken at the block's counts, because a short chain
+with one tie weighs the tie more than the block does.
+
+The choice is the legal size of least mean leakage. Stack order leaves that mean
+unchanged and only moves which state leaks, so among the legal sizes within
+2% of the least, the one whose greatest chain ratio (leakage and energy, over
+loads, levels and corners) is least is chosen. The order of choice is the choice, then
+the choice among the remaining legal sizes, and so on.
 
 ## 3. Confirmation on the layout
 
 Extraction adds the capacitance of the drawn diffusion and wiring, so a size close to
-the chain bound on the schematic can cross it once drawn. The legal sizes are
-therefore drawn and extracted in order of rank (`signoff extract`, as for the cell
-itself), and each is simulated again in the same testbench beside the extracted
-kit gate. The first that stays legal is drawn as the cell, and its least-leaking
-input vector, the state of least leakage, is the one to tie a spare's inputs to
-while it is unused.
+the chain energy bound on the schematic can cross it once drawn. The legal sizes are
+therefore drawn and extracted (`signoff extract`, as for the cell itself), at most
+12, and each is simulated again at every corner beside the extracted kit gate
+and ties. The legal sizes are tried first, in order of choice, and then
+the switched sizes that are not legal, the least greatest chain ratio first, since a
+size near a bound on the schematic can also move back within it. The first that
+stays legal is drawn as the cell. When none does, the try of least greatest chain
+ratio is drawn and the bounds that it misses are left open. The least-leaking input
+vector of the drawn size is the one to tie a spare's inputs to while it is unused.
 
 ## 4. tm_nand3_1
 
-The sweep of tm_nand3_1 holds 831 sizes, 448 of them with B and C as wide as A. 91 are legal. Of the others, 687 draw more chain energy than sg13g2_nand3_1 at typ or slow, 165 do not fit 5 sites and 0 are too slow (a size can fail more than one bound).
+The passes of the sweep are given in the following table. A size that fails a bound of the held copies is not switched.
 
-The best legal size, the best legal size with B and C as wide as A, and sg13g2_nand3_1 are compared in the following table, all on the schematic.
+| Pass | Sizes | Fit 5 sites | Switched | Legal |
+|---|---|---|---|---|
+| 1 (coarse) | 405 | 315 | 149 | 0 |
+| 2 (fine) | 126 | 126 | 62 | 4 |
+| 3 (fine) | 78 | 77 | 36 | 5 |
+| 4 (fine) | 38 | 38 | 16 | 3 |
+| 5 (fine) | 20 | 20 | 8 | 3 |
 
-| Gate | w_n (um) | w_p (um) | w_side (um) | l (um) | Leakage typ, mean (pW) | Leakage typ, worst (pW) | Leakage slow, mean (pW) | Leakage slow, worst (pW) | Energy per edge typ (fJ) | Slew slow (ns) | Chain typ (fJ) | Chain slow (fJ) | Leakage ratio | Energy ratio | Chain ratio typ | Chain ratio slow |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| best legal | 0.74 | 0.56 | 0.15 | 0.13 | 18.68 | 35.48 | 96.44 | 291.9 | 1.3 | 0.6817 | 168.2 | 124.7 | 0.3094 | 0.4699 | 0.9748 | 0.9527 |
-| best legal, B and C as A | 0.74 | 0.56 | 0.56 | 0.13 | 34.31 | 92.51 | 149.2 | 694.1 | 1.75 | 0.261 | 171.4 | 127.3 | 0.5680 | 0.6326 | 0.9933 | 0.9730 |
-| sg13g2_nand3_1 | kit | kit | kit | kit | 60.39 | 162.3 | 244 | 1412 | 2.766 | 0.2672 | 172.6 | 130.8 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+Of the 576 sizes that fit, 15 are legal. 305 leak more than sg13g2_nand3_1 with its ties in a chain at some load, level and corner, chain energy stops 236 at typ_1p20V_25C, 226 at slow_1p08V_125C, 256 at fast_1p32V_m40C, and 0 are too slow (a size can fail more than one bound).
 
-The least leakage of any legal size is 0.3087 times that of sg13g2_nand3_1 (0.9/0.42/0.15/0.13 um, on the schematic).
+The choice, the best legal size at each place of A, and sg13g2_nand3_1 are compared in the following table, all on the schematic. The chain columns give the greatest ratio over loads (and input levels for leakage) at each corner.
 
-The legal sizes were then drawn and extracted in order of merit, and each was simulated again beside the extracted sg13g2_nand3_1, until one stayed legal. The sizes tried are given in the following table, extracted.
+| Gate | A | Series (um) | Parallel A (um) | Parallel B, C (um) | Length (um) | Leakage typ, mean (pW) | Energy per edge typ (fJ) | Slew slow (ns) | Leakage ratio | Chain leakage typ | Chain leakage slow | Chain leakage fast | Chain energy typ | Chain energy slow | Chain energy fast |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nand3 chosen | next to Y | 0.74 | 0.74 | 0.15 | 0.13 | 21.55 | 1.429 | 0.6865 | 0.3568 | 0.9181 | 0.9687 | 0.9294 | 0.9562 | 0.9448 | 0.9777 |
+| nand3, A next to Y | next to Y | 0.74 | 0.74 | 0.15 | 0.13 | 21.55 | 1.429 | 0.6865 | 0.3568 | 0.9181 | 0.9687 | 0.9294 | 0.9562 | 0.9448 | 0.9777 |
+| nand3, A in the middle | no legal size |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| nand3, A next to the rail | no legal size |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| sg13g2_nand3_1 | kit | kit | kit | kit | kit | 60.39 | 2.766 | 0.2672 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 
-| Gate | w_n (um) | w_p (um) | w_side (um) | l (um) | Leakage typ, mean (pW) | Leakage typ, worst (pW) | Leakage slow, mean (pW) | Leakage slow, worst (pW) | Energy per edge typ (fJ) | Slew slow (ns) | Chain typ (fJ) | Chain slow (fJ) | Leakage ratio | Energy ratio | Chain ratio typ | Chain ratio slow |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tm_nand3_1 | 0.74 | 0.56 | 0.15 | 0.13 | 17.45 | 35.44 | 95.9 | 291.9 | 1.6 | 0.5863 | 164.8 | 125.5 | 0.3126 | 0.5617 | 0.9821 | 0.9635 |
-| sg13g2_nand3_1 | kit | kit | kit | kit | 55.84 | 162.1 | 242.4 | 1412 | 2.848 | 0.2333 | 167.8 | 130.2 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+The sizes were then drawn and extracted in order of trial (the legal sizes in order of choice, then the nearest misses), and each was simulated again beside the extracted sg13g2_nand3_1 and its ties, until one stayed legal. The sizes tried are given in the following table, extracted.
 
-tm_nand3_1 is drawn at the size that held. Its least-leaking input vector is A=1 B=0 C=0 at typ and A=0 B=0 C=0 at slow (extracted).
+| Gate | A | Series (um) | Parallel A (um) | Parallel B, C (um) | Length (um) | Leakage typ, mean (pW) | Energy per edge typ (fJ) | Slew slow (ns) | Leakage ratio | Chain leakage typ | Chain leakage slow | Chain leakage fast | Chain energy typ | Chain energy slow | Chain energy fast |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tm_nand3_1 | next to Y | 0.74 | 0.74 | 0.15 | 0.13 | 20.08 | 1.723 | 0.5916 | 0.3596 | 0.9219 | 0.9719 | 0.9322 | 0.9680 | 0.9562 | 0.9916 |
+| sg13g2_nand3_1 | kit | kit | kit | kit | kit | 55.84 | 2.848 | 0.2333 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 
-The plot below shows every size of the sweep on the schematic, with the drawn size ringed.
+tm_nand3_1 is drawn at the size that held.
 
-![Leakage against energy of every NAND3 size](sizing/nand3.svg)
+Its least-leaking input vector is A=1 B=0 C=0 at typ_1p20V_25C, A=0 B=0 C=0 at slow_1p08V_125C, A=1 B=0 C=0 at fast_1p32V_m40C (extracted).
+
+The plot below shows every size of the sweep on the schematic, the choice ringed.
+
+![Mean leakage against the greatest chain ratio of every NAND3 size](sizing/nand3.svg)
 
 ## 5. tm_nor3_1
 
-The sweep of tm_nor3_1 holds 679 sizes, 448 of them with B and C as wide as A. 118 are legal. Of the others, 542 draw more chain energy than sg13g2_nor3_1 at typ or slow, 89 do not fit 5 sites and 53 are too slow (a size can fail more than one bound).
+The passes of the sweep are given in the following table. A size that fails a bound of the held copies is not switched.
 
-The best legal size, the best legal size with B and C as wide as A, and sg13g2_nor3_1 are compared in the following table, all on the schematic.
+| Pass | Sizes | Fit 5 sites | Switched | Legal |
+|---|---|---|---|---|
+| 1 (coarse) | 405 | 306 | 107 | 6 |
+| 2 (fine) | 144 | 128 | 99 | 12 |
+| 3 (fine) | 3 | 3 | 0 | 0 |
 
-| Gate | w_n (um) | w_p (um) | w_side (um) | l (um) | Leakage typ, mean (pW) | Leakage typ, worst (pW) | Leakage slow, mean (pW) | Leakage slow, worst (pW) | Energy per edge typ (fJ) | Slew slow (ns) | Chain typ (fJ) | Chain slow (fJ) | Leakage ratio | Energy ratio | Chain ratio typ | Chain ratio slow |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| best legal | 0.3 | 0.74 | 0.15 | 0.13 | 31.18 | 65.52 | 263.6 | 528.4 | 1.175 | 0.5123 | 195.7 | 139.8 | 0.6127 | 0.2294 | 0.9993 | 0.9493 |
-| best legal, B and C as A | 0.15 | 0.9 | 0.15 | 0.13 | 36.74 | 78.73 | 317.8 | 645.6 | 1.159 | 0.426 | 193.7 | 138.3 | 0.7218 | 0.2263 | 0.9895 | 0.9391 |
-| sg13g2_nor3_1 | kit | kit | kit | kit | 50.9 | 125 | 434.4 | 804.9 | 5.122 | 0.3827 | 195.8 | 147.3 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+Of the 437 sizes that fit, 18 are legal. 231 leak more than sg13g2_nor3_1 with its ties in a chain at some load, level and corner, chain energy stops 167 at typ_1p20V_25C, 127 at slow_1p08V_125C, 188 at fast_1p32V_m40C, and 9 are too slow (a size can fail more than one bound).
 
-The least leakage of any legal size is 0.6127 times that of sg13g2_nor3_1 (0.3/0.74/0.15/0.13 um, on the schematic).
+The choice, the best legal size at each place of A, and sg13g2_nor3_1 are compared in the following table, all on the schematic. The chain columns give the greatest ratio over loads (and input levels for leakage) at each corner.
 
-The legal sizes were then drawn and extracted in order of merit, and each was simulated again beside the extracted sg13g2_nor3_1, until one stayed legal. The sizes tried are given in the following table, extracted.
+| Gate | A | Series (um) | Parallel A (um) | Parallel B, C (um) | Length (um) | Leakage typ, mean (pW) | Energy per edge typ (fJ) | Slew slow (ns) | Leakage ratio | Chain leakage typ | Chain leakage slow | Chain leakage fast | Chain energy typ | Chain energy slow | Chain energy fast |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3 chosen | in the middle | 0.9 | 0.56 | 0.15 | 0.13 | 37.97 | 2.579 | 0.4346 | 0.7461 | 0.9584 | 0.6252 | 0.9447 | 0.9618 | 0.9372 | 0.9910 |
+| nor3, A next to Y | no legal size |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| nor3, A in the middle | in the middle | 0.9 | 0.56 | 0.15 | 0.13 | 37.97 | 2.579 | 0.4346 | 0.7461 | 0.9584 | 0.6252 | 0.9447 | 0.9618 | 0.9372 | 0.9910 |
+| nor3, A next to the rail | next to the rail | 1.12 | 0.56 | 0.15 | 0.13 | 45.84 | 4.126 | 0.358 | 0.9007 | 0.8190 | 0.9965 | 0.9329 | 0.9713 | 0.9593 | 0.9855 |
+| sg13g2_nor3_1 | kit | kit | kit | kit | kit | 50.9 | 5.122 | 0.3827 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 
-| Gate | w_n (um) | w_p (um) | w_side (um) | l (um) | Leakage typ, mean (pW) | Leakage typ, worst (pW) | Leakage slow, mean (pW) | Leakage slow, worst (pW) | Energy per edge typ (fJ) | Slew slow (ns) | Chain typ (fJ) | Chain slow (fJ) | Leakage ratio | Energy ratio | Chain ratio typ | Chain ratio slow |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tried | 0.3 | 0.74 | 0.15 | 0.13 | 29.44 | 61.73 | 263 | 528.4 | 1.503 | 0.4469 | 190.1 | 139.7 | 0.6113 | 0.3550 | 1.0295 | 0.9911 |
-| tried | 0.42 | 0.74 | 0.15 | 0.13 | 29.84 | 61.73 | 265.6 | 528.4 | 1.591 | 0.4497 | 186.6 | 138 | 0.6197 | 0.3760 | 1.0102 | 0.9792 |
-| tried | 0.15 | 0.9 | 0.15 | 0.13 | 34.62 | 74.08 | 317.1 | 645.6 | 1.642 | 0.3764 | 189.2 | 139 | 0.7188 | 0.3879 | 1.0243 | 0.9864 |
-| tried | 0.42 | 0.74 | 0.22 | 0.13 | 29.99 | 61.73 | 266 | 528.4 | 1.654 | 0.4521 | 187 | 138.4 | 0.6227 | 0.3907 | 1.0128 | 0.9819 |
-| tried | 0.22 | 0.9 | 0.15 | 0.13 | 34.69 | 74.08 | 317.3 | 645.6 | 1.695 | 0.3777 | 187.4 | 138.8 | 0.7203 | 0.4005 | 1.0148 | 0.9847 |
-| tried | 0.56 | 0.74 | 0.15 | 0.13 | 30.36 | 61.73 | 269.1 | 528.4 | 1.699 | 0.453 | 185.6 | 138 | 0.6304 | 0.4014 | 1.0051 | 0.9793 |
-| tried | 0.42 | 0.9 | 0.15 | 0.15 | 30.18 | 69.1 | 326.3 | 637.3 | 1.766 | 0.4356 | 188.1 | 138.6 | 0.6267 | 0.4173 | 1.0189 | 0.9832 |
-| tried | 0.42 | 0.74 | 0.3 | 0.13 | 30.44 | 61.73 | 268.7 | 528.4 | 1.653 | 0.4515 | 187.1 | 138.4 | 0.6320 | 0.3906 | 1.0134 | 0.9819 |
-| tm_nor3_1 | 0.3 | 0.9 | 0.15 | 0.13 | 34.92 | 74.08 | 318.7 | 645.6 | 1.601 | 0.3741 | 182.1 | 135.2 | 0.7250 | 0.3783 | 0.9860 | 0.9593 |
-| sg13g2_nor3_1 | kit | kit | kit | kit | 48.16 | 115.5 | 433.5 | 804.8 | 4.232 | 0.3323 | 184.7 | 140.9 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+The sizes were then drawn and extracted in order of trial (the legal sizes in order of choice, then the nearest misses), and each was simulated again beside the extracted sg13g2_nor3_1 and its ties, until one stayed legal. The sizes tried are given in the following table, extracted.
 
-The size 0.3/0.74/0.15/0.13 um is not legal once extracted: chain energy ratio 1.0295 at typ is over 1.0.
+| Gate | A | Series (um) | Parallel A (um) | Parallel B, C (um) | Length (um) | Leakage typ, mean (pW) | Energy per edge typ (fJ) | Slew slow (ns) | Leakage ratio | Chain leakage typ | Chain leakage slow | Chain leakage fast | Chain energy typ | Chain energy slow | Chain energy fast |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3 tried | in the middle | 0.9 | 0.56 | 0.15 | 0.13 | 35.84 | 2.489 | 0.3814 | 0.7441 | 0.9333 | 0.6244 | 0.8946 | 0.9833 | 0.9688 | 1.0278 |
+| nor3 tried | in the middle | 0.9 | 0.74 | 0.15 | 0.13 | 36.56 | 2.586 | 0.3836 | 0.7591 | 0.9333 | 0.6244 | 0.8964 | 0.9886 | 0.9726 | 1.0138 |
+| nor3 tried | in the middle | 0.9 | 0.56 | 0.22 | 0.13 | 35.98 | 2.567 | 0.384 | 0.7471 | 0.9333 | 0.6244 | 0.8951 | 0.9863 | 0.9720 | 1.0311 |
+| nor3 tried | in the middle | 0.9 | 0.74 | 0.22 | 0.13 | 36.71 | 2.665 | 0.3861 | 0.7621 | 0.9333 | 0.6244 | 0.8969 | 0.9913 | 0.9756 | 1.0163 |
+| nor3 tried | in the middle | 0.9 | 0.56 | 0.3 | 0.13 | 36.43 | 2.449 | 0.3797 | 0.7565 | 0.9333 | 0.6244 | 0.8964 | 0.9818 | 0.9666 | 1.0268 |
+| nor3 tried | in the middle | 0.9 | 0.9 | 0.15 | 0.13 | 37.25 | 2.682 | 0.3858 | 0.7734 | 0.9333 | 0.6244 | 0.8981 | 0.9856 | 0.9813 | 1.0462 |
+| nor3 tried | in the middle | 0.9 | 0.9 | 0.22 | 0.13 | 37.39 | 2.757 | 0.3881 | 0.7764 | 0.9333 | 0.6244 | 0.8986 | 0.9891 | 0.9843 | 1.0494 |
+| nor3 tried | in the middle | 0.9 | 0.74 | 0.3 | 0.13 | 37.16 | 2.575 | 0.3828 | 0.7715 | 0.9333 | 0.6244 | 0.8982 | 0.9882 | 0.9715 | 1.0137 |
+| tm_nor3_1 | next to the rail | 1.12 | 0.56 | 0.15 | 0.13 | 43.18 | 3.477 | 0.3146 | 0.8966 | 0.8123 | 0.9968 | 0.9333 | 0.9731 | 0.9705 | 0.9979 |
+| sg13g2_nor3_1 | kit | kit | kit | kit | kit | 48.16 | 4.232 | 0.3322 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 
-The size 0.42/0.74/0.15/0.13 um is not legal once extracted: chain energy ratio 1.0102 at typ is over 1.0.
+The size 0.56/0.9/0.15/0.13 middle is not legal once extracted: chain energy ratio 1.0278 at fast_1p32V_m40C, 6x is over 1.
 
-The size 0.15/0.9/0.15/0.13 um is not legal once extracted: chain energy ratio 1.0243 at typ is over 1.0.
+The size 0.74/0.9/0.15/0.13 middle is not legal once extracted: chain energy ratio 1.0138 at fast_1p32V_m40C, 6x is over 1.
 
-The size 0.42/0.74/0.22/0.13 um is not legal once extracted: chain energy ratio 1.0128 at typ is over 1.0.
+The size 0.56/0.9/0.22/0.13 middle is not legal once extracted: chain energy ratio 1.0311 at fast_1p32V_m40C, 6x is over 1.
 
-The size 0.22/0.9/0.15/0.13 um is not legal once extracted: chain energy ratio 1.0148 at typ is over 1.0.
+The size 0.74/0.9/0.22/0.13 middle is not legal once extracted: chain energy ratio 1.0163 at fast_1p32V_m40C, 6x is over 1.
 
-The size 0.56/0.74/0.15/0.13 um is not legal once extracted: chain energy ratio 1.0051 at typ is over 1.0.
+The size 0.56/0.9/0.3/0.13 middle is not legal once extracted: chain energy ratio 1.0268 at fast_1p32V_m40C, 6x is over 1.
 
-The size 0.42/0.9/0.15/0.15 um is not legal once extracted: chain energy ratio 1.0189 at typ is over 1.0.
+The size 0.9/0.9/0.15/0.13 middle is not legal once extracted: chain energy ratio 1.0462 at fast_1p32V_m40C, 6x is over 1.
 
-The size 0.42/0.74/0.3/0.13 um is not legal once extracted: chain energy ratio 1.0134 at typ is over 1.0.
+The size 0.9/0.9/0.22/0.13 middle is not legal once extracted: chain energy ratio 1.0494 at fast_1p32V_m40C, 6x is over 1.
 
-tm_nor3_1 is drawn at the size that held. Its least-leaking input vector is A=1 B=1 C=1 at typ and A=0 B=0 C=0 at slow (extracted).
+The size 0.74/0.9/0.3/0.13 middle is not legal once extracted: chain energy ratio 1.0137 at fast_1p32V_m40C, 6x is over 1.
 
-The plot below shows every size of the sweep on the schematic, with the drawn size ringed.
+tm_nor3_1 is drawn at the size that held.
 
-![Leakage against energy of every NOR3 size](sizing/nor3.svg)
+Its least-leaking input vector is A=1 B=1 C=1 at typ_1p20V_25C, A=0 B=0 C=0 at slow_1p08V_125C, A=1 B=1 C=1 at fast_1p32V_m40C (extracted).
 
-## 6. Runs
+The plot below shows every size of the sweep on the schematic, the choice ringed.
+
+![Mean leakage against the greatest chain ratio of every NOR3 size](sizing/nor3.svg)
+
+## 6. Leakage row of tm_nor3_1
+
+The drawn tm_nor3_1 leaks 0.8966 at typ_1p20V_25C, 0.9236 at slow_1p08V_125C, 0.9757 at fast_1p32V_m40C times the mean of sg13g2_nor3_1 once extracted, against the cell row's 0.5. The attempts on that row are given in the following table, each with its least leakage ratio of a legal size at typ on the schematic.
+
+| Attempt | What was tried | Least leakage ratio | Bound that stopped it |
+|---|---|---|---|
+| First sizing round | one length for every transistor, the widths of the series transistors, of the parallel transistor of A and of the parallel transistors of B and C, A next to Y, 6X chain energy bound at typ and slow | 0.6127 (0.3/0.74/0.15/0.13 um) | 6X chain energy at typ: 0.9993 of the kit's on the schematic, 1.0295 once extracted |
+| Probes of the first round | a tapered series PMOS stack, and PMOS longer than the NMOS | not kept; neither came below the first sweep's figure | not kept |
+| This round | the place of A in the series stack as well, chain energy at 1X, 3X and 6X and chain leakage at the block's counts, at typ, slow and fast | 0.7461 (0.56/0.9/0.15/0.13 middle) | chain energy at fast_1p32V_m40C, 6x, which stops 151 of the 286 sizes that leak less than the choice on the schematic, and once extracted chain energy at fast_1p32V_m40C, 6x stops each of the 8 legal sizes tried before the drawn one (0.8966 extracted) |
+
+## 7. Runs
 
 The sweep files doc/sizing/sweep_nand3.csv and doc/sizing/sweep_nor3.csv were written by
-`python3 -m tidy_margins.sizing sweep`, which runs both passes. The files
+`python3 -m tidy_margins.sizing sweep`, which runs every pass. The files
 doc/sizing/extracted_nand3.csv and doc/sizing/extracted_nor3.csv were written by
 `python3 -m tidy_margins.sizing confirm`, which draws and extracts each size it tries
-and reads the kit's netlists from `make extract`, and this
-document and its plots by `python3 -m tidy_margins.sizing report`. `make sizing` runs
-the three in that order. Each ngspice process runs with one thread in its own folder
-under build/sizing.
+and reads the kit's netlists from `make extract`, and this document and its plots by
+`python3 -m tidy_margins.sizing report`, which replays the passes from the sweep files
+and refuses files that the code would not have written. `make sizing` runs the three
+in that order. Each ngspice process runs with one thread in its own folder under
+build/sizing.

@@ -1,6 +1,6 @@
 # tm_nand3_1
 
-tm_nand3_1 is a cell of the tidy-margins library for IHP SG13G2 at 1.2 V (spare 3-input NAND, LEF class CORE). Three thin-oxide NMOS (w = 0.74 um) in series pull Y low and three PMOS in parallel pull it high, all of l = 0.13 um. The PMOS of A is 0.56 um wide and those of B and C 0.15 um, because the monitor chains drive A and hold B and C, so their PMOS only add leakage and load on Y. The sizes come from the spare gate sizing study: of the sizes whose 6X chain draws no more energy than one built with sg13g2_nand3_1, ranked by leakage times internal energy, the first that stays within that bound once drawn and extracted. The drive of B and C is weaker than that of A. In each stack, input A drives the transistor nearest Y.
+tm_nand3_1 is a cell of the tidy-margins library for IHP SG13G2 at 1.2 V (spare 3-input NAND, LEF class CORE). Three thin-oxide NMOS (w = 0.74 um) in series pull Y low and three PMOS in parallel pull it high, all of l = 0.13 um. In the series stack, A drives the NMOS next to Y, B the middle one and C the one next to VSS. The PMOS of A is 0.74 um wide and those of B and C 0.15 um, because the monitor chains drive A and hold B and C, so their PMOS only add leakage and load on Y. B and C therefore drive Y high more weakly than A. The sizes and the place of A come from the spare gate sizing study. It keeps the sizes that draw no more chain energy at each load (1X, 3X and 6X), and leak no more from the chain's own supply at each input level, than chains built with sg13g2_nand3_1 and the kit's ties, at the typical, slow and fast corners. Of those it prefers the one of least mean leakage and, among the sizes within 2% of that leakage, the one with the most margin under those bounds. The cell draws the first size in that order that stays legal once drawn and extracted.
 
 ## 1. Function
 
@@ -34,7 +34,7 @@ The capacitance of each input at typ_1p20V_25C is given below, in fF.
 
 | Pin | Rise | Fall |
 |---|---|---|
-| A | 2.562 | 2.561 |
+| A | 2.792 | 2.792 |
 | B | 1.922 | 1.865 |
 | C | 1.741 | 1.676 |
 
@@ -52,14 +52,14 @@ Leakage power from the Liberty files is given below for each state and corner, i
 
 | State | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| !A&!B&!C | 12.62 | 21.25 | 32.85 |
-| !A&!B&C | 13.52 | 34.11 | 31.14 |
-| !A&B&!C | 9.694 | 32.08 | 30.26 |
-| !A&B&C | 27.39 | 129.0 | 32.97 |
+| !A&!B&!C | 15.87 | 22.19 | 43.40 |
+| !A&!B&C | 16.77 | 35.04 | 41.70 |
+| !A&B&!C | 12.94 | 33.01 | 40.82 |
+| !A&B&C | 30.64 | 129.9 | 43.53 |
 | A&!B&!C | 5.789 | 31.94 | 6.297 |
 | A&!B&C | 17.77 | 114.4 | 7.556 |
 | A&B&!C | 17.42 | 112.5 | 7.390 |
-| A&B&C | 35.44 | 291.9 | 24.81 |
+| A&B&C | 43.45 | 371.3 | 27.74 |
 
 The corners disagree on the least-leaking vector of A B C. It is 100 (state A&!B&!C) at typ_1p20V_25C, 000 (state !A&!B&!C) at slow_1p08V_125C and 100 (state A&!B&!C) at fast_1p32V_m40C.
 
@@ -71,49 +71,49 @@ Delay and transition at typ_1p20V_25C are given below, in ps.
 
 | Input | Load (pF) | Rise delay | Fall delay | Rise transition | Fall transition |
 |---|---|---|---|---|---|
-| A | 0.004 | 82.34 | 77.89 | 53.55 | 55.90 |
-| A | 0.016 | 149.3 | 150.3 | 140.5 | 142.5 |
-| A | 0.064 | 412.3 | 435.6 | 517.7 | 519.8 |
-| B | 0.004 | 149.2 | 82.96 | 124.3 | 52.44 |
-| B | 0.016 | 312.7 | 154.6 | 350.2 | 142.5 |
-| B | 0.064 | 956.9 | 439.5 | 1251. | 519.8 |
-| C | 0.004 | 162.2 | 84.45 | 137.4 | 50.39 |
-| C | 0.016 | 325.9 | 155.9 | 364.1 | 142.6 |
-| C | 0.064 | 970.1 | 440.8 | 1266. | 519.9 |
+| A | 0.004 | 72.65 | 79.32 | 46.89 | 56.72 |
+| A | 0.016 | 124.8 | 151.7 | 108.5 | 143.7 |
+| A | 0.064 | 324.2 | 437.3 | 395.4 | 521.0 |
+| B | 0.004 | 151.2 | 83.94 | 127.1 | 53.44 |
+| B | 0.016 | 314.6 | 155.6 | 352.9 | 143.7 |
+| B | 0.064 | 958.8 | 440.5 | 1254. | 521.0 |
+| C | 0.004 | 164.2 | 85.39 | 140.2 | 51.47 |
+| C | 0.016 | 327.8 | 156.8 | 366.9 | 143.7 |
+| C | 0.064 | 971.9 | 441.7 | 1269. | 521.0 |
 
 Delay and transition at slow_1p08V_125C are given below, in ps.
 
 | Input | Load (pF) | Rise delay | Fall delay | Rise transition | Fall transition |
 |---|---|---|---|---|---|
-| A | 0.004 | 107.3 | 107.0 | 74.02 | 81.49 |
-| A | 0.016 | 212.6 | 226.8 | 219.2 | 235.1 |
-| A | 0.064 | 625.8 | 700.1 | 805.2 | 856.3 |
-| B | 0.004 | 241.2 | 117.1 | 224.3 | 80.37 |
-| B | 0.016 | 537.3 | 235.5 | 629.7 | 235.1 |
-| B | 0.064 | 1704. | 708.2 | 2247. | 856.3 |
-| C | 0.004 | 263.6 | 121.7 | 246.2 | 79.91 |
-| C | 0.016 | 559.9 | 240.0 | 653.2 | 235.1 |
-| C | 0.064 | 1727. | 712.8 | 2272. | 856.3 |
+| A | 0.004 | 93.83 | 109.2 | 60.38 | 83.28 |
+| A | 0.016 | 173.3 | 229.3 | 167.7 | 237.1 |
+| A | 0.064 | 485.3 | 703.0 | 612.1 | 858.3 |
+| B | 0.004 | 244.9 | 118.7 | 229.5 | 82.27 |
+| B | 0.016 | 540.9 | 237.1 | 634.9 | 237.1 |
+| B | 0.064 | 1708. | 709.8 | 2252. | 858.3 |
+| C | 0.004 | 267.3 | 123.3 | 251.5 | 81.87 |
+| C | 0.016 | 563.5 | 241.6 | 658.5 | 237.1 |
+| C | 0.064 | 1731. | 714.4 | 2277. | 858.3 |
 
 Delay and transition at fast_1p32V_m40C are given below, in ps.
 
 | Input | Load (pF) | Rise delay | Fall delay | Rise transition | Fall transition |
 |---|---|---|---|---|---|
-| A | 0.004 | 61.86 | 59.39 | 43.90 | 47.47 |
-| A | 0.016 | 107.7 | 112.3 | 91.68 | 102.6 |
-| A | 0.064 | 273.7 | 309.3 | 329.9 | 366.9 |
-| B | 0.004 | 111.4 | 61.41 | 88.98 | 42.90 |
-| B | 0.016 | 226.7 | 113.4 | 243.3 | 102.2 |
-| B | 0.064 | 683.6 | 310.3 | 867.9 | 366.9 |
-| C | 0.004 | 121.2 | 61.09 | 98.16 | 39.28 |
-| C | 0.016 | 236.6 | 112.0 | 254.2 | 101.6 |
-| C | 0.064 | 693.2 | 308.8 | 879.6 | 366.9 |
+| A | 0.004 | 53.66 | 60.75 | 39.73 | 47.93 |
+| A | 0.016 | 92.32 | 113.3 | 74.08 | 103.3 |
+| A | 0.064 | 218.6 | 310.5 | 252.9 | 367.7 |
+| B | 0.004 | 112.7 | 62.17 | 90.70 | 43.53 |
+| B | 0.016 | 227.9 | 114.1 | 245.1 | 102.9 |
+| B | 0.064 | 684.9 | 310.9 | 869.8 | 367.7 |
+| C | 0.004 | 122.5 | 61.79 | 99.95 | 39.98 |
+| C | 0.016 | 237.9 | 112.6 | 256.1 | 102.4 |
+| C | 0.064 | 694.5 | 309.4 | 881.5 | 367.7 |
 
 The largest load on Y (max_capacitance) is given below for each corner, in pF.
 
 | Pin | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| Y | 0.1273 | 0.07066 | 0.1826 |
+| Y | 0.1271 | 0.07051 | 0.1825 |
 
 ## 6. Energy
 
@@ -123,43 +123,43 @@ Internal energy at typ_1p20V_25C is given below, in fJ.
 
 | Input | Load (pF) | Rise | Fall |
 |---|---|---|---|
-| A | 0.004 | 3.204 | 0.06784 |
-| A | 0.016 | 3.421 | 0.2012 |
-| A | 0.064 | 3.596 | 0.2912 |
-| B | 0.004 | 3.825 | 0.6062 |
-| B | 0.016 | 3.976 | 0.6332 |
-| B | 0.064 | 4.081 | 0.6450 |
-| C | 0.004 | 4.875 | 0.6015 |
-| C | 0.016 | 4.984 | 0.6149 |
-| C | 0.064 | 5.066 | 0.6219 |
+| A | 0.004 | 3.544 | -0.01176 |
+| A | 0.016 | 3.757 | 0.1359 |
+| A | 0.064 | 3.927 | 0.2557 |
+| B | 0.004 | 3.922 | 0.7246 |
+| B | 0.016 | 4.071 | 0.7510 |
+| B | 0.064 | 4.175 | 0.7627 |
+| C | 0.004 | 4.970 | 0.7194 |
+| C | 0.016 | 5.079 | 0.7325 |
+| C | 0.064 | 5.160 | 0.7398 |
 
 Internal energy at slow_1p08V_125C is given below, in fJ.
 
 | Input | Load (pF) | Rise | Fall |
 |---|---|---|---|
-| A | 0.004 | 2.625 | 0.1756 |
-| A | 0.016 | 2.806 | 0.2792 |
-| A | 0.064 | 2.908 | 0.3311 |
-| B | 0.004 | 3.075 | 0.5773 |
-| B | 0.016 | 2.911 | 0.5899 |
-| B | 0.064 | 0.9044 | 0.5948 |
-| C | 0.004 | 3.810 | 0.5654 |
-| C | 0.016 | 3.586 | 0.5716 |
-| C | 0.064 | 1.544 | 0.5734 |
+| A | 0.004 | 2.883 | 0.1267 |
+| A | 0.016 | 3.065 | 0.2514 |
+| A | 0.064 | 3.167 | 0.3234 |
+| B | 0.004 | 3.150 | 0.6827 |
+| B | 0.016 | 2.967 | 0.6950 |
+| B | 0.064 | 0.9442 | 0.7000 |
+| C | 0.004 | 3.881 | 0.6705 |
+| C | 0.016 | 3.639 | 0.6766 |
+| C | 0.064 | 1.583 | 0.6785 |
 
 Internal energy at fast_1p32V_m40C is given below, in fJ.
 
 | Input | Load (pF) | Rise | Fall |
 |---|---|---|---|
-| A | 0.004 | 4.061 | 0.04449 |
-| A | 0.016 | 4.205 | 0.1245 |
-| A | 0.064 | 4.403 | 0.2364 |
-| B | 0.004 | 4.819 | 0.6390 |
-| B | 0.016 | 4.935 | 0.6746 |
-| B | 0.064 | 5.094 | 0.6954 |
-| C | 0.004 | 6.228 | 0.6356 |
-| C | 0.016 | 6.296 | 0.6552 |
-| C | 0.064 | 6.395 | 0.6665 |
+| A | 0.004 | 4.541 | -0.03964 |
+| A | 0.016 | 4.657 | 0.02674 |
+| A | 0.064 | 4.826 | 0.1666 |
+| B | 0.004 | 4.936 | 0.7714 |
+| B | 0.016 | 5.051 | 0.8064 |
+| B | 0.064 | 5.210 | 0.8272 |
+| C | 0.004 | 6.343 | 0.7676 |
+| C | 0.016 | 6.412 | 0.7868 |
+| C | 0.064 | 6.511 | 0.7981 |
 
 ## 7. Testbench figures
 
@@ -167,12 +167,12 @@ The testbench spare_power holds tm_nand3_1 beside sg13g2_nand3_1, each gate on i
 
 | Figure | Unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|
-| Leakage power of tm_nand3_1, mean over the input states | pW | 17.45 | 95.90 | 21.66 |
+| Leakage power of tm_nand3_1, mean over the input states | pW | 20.08 | 106.3 | 27.30 |
 | Leakage power of sg13g2_nand3_1, mean over the input states | pW | 55.84 | 242.4 | 102.5 |
-| Leakage of tm_nand3_1 over sg13g2_nand3_1 | ratio | 0.3126 | 0.3957 | 0.2113 |
-| Internal energy of tm_nand3_1 for a rising and a falling edge | fJ | 3.491 | 2.992 | 4.218 |
+| Leakage of tm_nand3_1 over sg13g2_nand3_1 | ratio | 0.3596 | 0.4386 | 0.2664 |
+| Internal energy of tm_nand3_1 for a rising and a falling edge | fJ | 3.754 | 3.214 | 4.582 |
 | Internal energy of sg13g2_nand3_1 for a rising and a falling edge | fJ | 5.984 | 5.067 | 7.308 |
-| Internal energy of tm_nand3_1 over sg13g2_nand3_1 | ratio | 0.5834 | 0.5905 | 0.5772 |
+| Internal energy of tm_nand3_1 over sg13g2_nand3_1 | ratio | 0.6274 | 0.6343 | 0.6270 |
 
 The specification bounds nand3_leak_ratio to at most 0.5 at every corner (row nand3_leakage_ratio).
 
