@@ -206,25 +206,25 @@ and logs stay in `build/` and are never committed.
 
 ### 3.1 CI step times
 
-The step times of the latest 2-core CI run (`.ci/run` on a clean clone of 08decd8
-with `taskset -c 0,1`, from the start times that the Makefile prints) are given in
-the following table, against the 2-core budgets that section 11 of the
-tidy-margins Architecture set at that commit.
+The step times of the latest 2-core CI run (`.ci/run` on a clean clone of 55d0229
+with `taskset -c 0,1` and an empty HOME, from the start times that the Makefile
+prints) are given in the following table, against the 2-core budgets of section 11
+of the tidy-margins Architecture.
 
 | Step | Measured | Budget (2 cores) |
 |---|---|---|
-| Install, layouts, LEF, `signoff extract` | 23 s | 3 min |
-| Characterisation of the two spare gates and the seven kit cells at three corners (kit cells 104 s, 99 s and 133 s) | 8 min 43 s | 8 min |
-| Verilog and datasheets | 2 min 37 s | none (taken from the margin) |
-| Monitor block through ORFS | 5 min 19 s | 12 min |
-| Block schematic and `signoff extract signoff/monitor.toml monitor` | 51 s | none (taken from the margin) |
-| Unit tests (793 and one listed miss) | 3 min 14 s | 2 min |
-| `signoff run signoff/tidy_margins.toml`, routed check included | 4 min 6 s | 8 min |
-| `signoff run signoff/monitor.toml` (drc 157 s, lvs 102 s and pex 102 s, partly at once, spec with bench chains and the prediction at three corners 895 s, the pin-swap fault 343 s) | 20 min 38 s | 20 min |
-| Total | 45 min 53 s | 60 min |
+| Install, layouts, LEF, `signoff extract` | 20 s | 3 min |
+| Characterisation of the two spare gates and the seven kit cells at three corners | 8 min 14 s | 10 min |
+| Verilog and datasheets | 2 min 12 s | 2 min |
+| Monitor block through ORFS | 5 min 26 s | 6 min |
+| Block schematic and `signoff extract signoff/monitor.toml monitor` | 48 s | 1 min |
+| Unit tests (931 and one listed miss) | 3 min 24 s | 4 min |
+| `signoff run signoff/tidy_margins.toml`, routed check included | 4 min 2 s | 4 min |
+| `signoff run signoff/monitor.toml` (drc 140 s, lvs 109 s and pex 110 s, partly at once, spec with bench chains and the prediction at three corners 812 s, the pin-swap fault 363 s) | 19 min 38 s | 20 min |
+| Total | 44 min 4 s | 60 min |
 
-The characterisation is 43 s over its row, the monitor run 38 s over its own and
-the unit tests 1 min 14 s over theirs. The margin of 7 min holds all three.
+The datasheets are 12 s over their row and the cell sign-off 2 s over its own. The
+margin of 8 min holds both.
 
 ## 4. PCells in the KLayout GUI
 
