@@ -5,6 +5,7 @@
 import math
 from pathlib import Path
 
+from tidy_margins.datasheet import number, table
 from tidy_margins.sizing import SizingError, bench, study
 
 PINS = bench.PINS
@@ -16,10 +17,6 @@ PLACES = {"output": "next to Y", "middle": "in the middle", "rail": "next to the
 def vector(state):
     """Input levels of a state index, A the most significant bit."""
     return " ".join(f"{pin}={state >> (2 - position) & 1}" for position, pin in enumerate(PINS))
-
-
-def number(value, digits=4):
-    return f"{value:.{digits}g}"
 
 
 def summary(found):
@@ -114,11 +111,6 @@ def plot(candidates, chosen, path):
 # ----------------------------------------------------------------------------
 
 DOCUMENT = "spare_sizing.md"
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
 def size_cells(kind, size):

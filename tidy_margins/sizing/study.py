@@ -14,6 +14,7 @@ from pathlib import Path
 from tidy_margins import kit, library
 from tidy_margins.characterise import spice
 from tidy_margins.monitor import chains as monitor
+from tidy_margins.monitor import schematic
 from tidy_margins.sizing import SizingError, bench
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -266,18 +267,14 @@ def schematic_cells(kind, dut, dut_ports):
     path = bench.kit_spice()
     family = "kit" if dut == KINDS[kind] else "tm"
     tie, pin = monitor.TIES[family][bench.SIDE[kind]]
-    tie_ports = spice.subckt_ports(path if family == "kit" else tie_schematic(tie), tie)
+    tie_ports = spice.subckt_ports(path if family == "kit" else schematic.own_cdl(tie), tie)
     return bench.Cells(dut, tuple(dut_ports), tie, tuple(tie_ports), pin,
                        {cell: spice.subckt_ports(path, cell) for cell in bench.INVERTERS})
 
 
-def tie_schematic(tie):
-    return ROOT / "cells" / tie / f"{tie}.cdl"
-
-
 def tie_preamble(kind):
     tie = monitor.TIES["tm"][bench.SIDE[kind]][0]
-    return bench.cdl_subckt(tie_schematic(tie))
+    return bench.cdl_subckt(schematic.own_cdl(tie))
 
 
 def kit_rows(kind, chosen, folder):

@@ -134,8 +134,8 @@ The choice, the best legal size at each place of A, and sg13g2_nor3_1 are compar
 | nor3 chosen | in the middle | 0.9 | 0.56 | 0.15 | 0.13 | 37.97 | 2.579 | 0.4346 | 0.7461 | 0.9584 | 0.6252 | 0.9447 | 0.9618 | 0.9372 | 0.9910 |
 | nor3, A next to Y | no legal size |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
 | nor3, A in the middle | in the middle | 0.9 | 0.56 | 0.15 | 0.13 | 37.97 | 2.579 | 0.4346 | 0.7461 | 0.9584 | 0.6252 | 0.9447 | 0.9618 | 0.9372 | 0.9910 |
-| nor3, A next to the rail | next to the rail | 1.12 | 0.56 | 0.15 | 0.13 | 45.84 | 4.126 | 0.358 | 0.9007 | 0.8190 | 0.9965 | 0.9329 | 0.9713 | 0.9593 | 0.9855 |
-| sg13g2_nor3_1 | kit | kit | kit | kit | kit | 50.9 | 5.122 | 0.3827 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| nor3, A next to the rail | next to the rail | 1.12 | 0.56 | 0.15 | 0.13 | 45.84 | 4.126 | 0.3580 | 0.9007 | 0.8190 | 0.9965 | 0.9329 | 0.9713 | 0.9593 | 0.9855 |
+| sg13g2_nor3_1 | kit | kit | kit | kit | kit | 50.90 | 5.122 | 0.3827 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 
 The sizes were then drawn and extracted in order of trial (the legal sizes in order of choice, then the nearest misses), and each was simulated again beside the extracted sg13g2_nor3_1 and its ties, until one stayed legal. The sizes tried are given in the following table, extracted.
 
@@ -143,7 +143,7 @@ The sizes were then drawn and extracted in order of trial (the legal sizes in or
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | nor3 tried | in the middle | 0.9 | 0.56 | 0.15 | 0.13 | 35.84 | 2.489 | 0.3814 | 0.7441 | 0.9333 | 0.6244 | 0.8946 | 0.9833 | 0.9688 | 1.0278 |
 | nor3 tried | in the middle | 0.9 | 0.74 | 0.15 | 0.13 | 36.56 | 2.586 | 0.3836 | 0.7591 | 0.9333 | 0.6244 | 0.8964 | 0.9886 | 0.9726 | 1.0138 |
-| nor3 tried | in the middle | 0.9 | 0.56 | 0.22 | 0.13 | 35.98 | 2.567 | 0.384 | 0.7471 | 0.9333 | 0.6244 | 0.8951 | 0.9863 | 0.9720 | 1.0311 |
+| nor3 tried | in the middle | 0.9 | 0.56 | 0.22 | 0.13 | 35.98 | 2.567 | 0.3840 | 0.7471 | 0.9333 | 0.6244 | 0.8951 | 0.9863 | 0.9720 | 1.0311 |
 | nor3 tried | in the middle | 0.9 | 0.74 | 0.22 | 0.13 | 36.71 | 2.665 | 0.3861 | 0.7621 | 0.9333 | 0.6244 | 0.8969 | 0.9913 | 0.9756 | 1.0163 |
 | nor3 tried | in the middle | 0.9 | 0.56 | 0.3 | 0.13 | 36.43 | 2.449 | 0.3797 | 0.7565 | 0.9333 | 0.6244 | 0.8964 | 0.9818 | 0.9666 | 1.0268 |
 | nor3 tried | in the middle | 0.9 | 0.9 | 0.15 | 0.13 | 37.25 | 2.682 | 0.3858 | 0.7734 | 0.9333 | 0.6244 | 0.8981 | 0.9856 | 0.9813 | 1.0462 |
