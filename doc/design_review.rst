@@ -441,11 +441,33 @@ in the following table.
        driven by a ramp of the same slew. The lightly loaded chains are
        predicted 5% to 6.4% fast in the library and effective columns.
      - high
-     - None yet. The characteriser must drive its inputs with a real edge (a
-       kit inverter as the driver), which changes every Liberty view of the
-       library. Row ``chain_error_effective`` stands in ``signoff/pending``.
-     - ``tests/test_monitor_waveform.py``, and the chains that bench ``chains``
-       lists as missing the effective column.
+     - Every arc, pin capacitance and internal energy is characterised with
+       the input driven by the edge of ``sg13g2_inv_1`` driven by another, at
+       each slew index, and every library carries these edges as
+       ``normalized_driver_waveform`` groups named by each input pin. With the
+       new fast tables stage four is predicted at 17.0 ps from its simulated
+       slew and the charge that stage five draws before 50%. The chain row is
+       not met by this fix alone (C6).
+     - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_its_simulated_load``,
+       ``tests/test_characterise_drivers.py``, and the liberty and arcs checks
+       of ``signoff run signoff/tidy_margins.toml``.
+   * - C6
+     - With the tables of C5 the library and effective columns predict every
+       lightly and moderately loaded chain slow, up to 9.6% (typ), 9.1% (slow)
+       and 10.2% (fast), worst on ``tm_nand3_1x`` rising. A net's load is the
+       Liberty pin capacitance or the charge over the whole swing, and a gate
+       draws much of that charge after its input has crossed 50%. Stage four of
+       the C5 chain is predicted at 19.0 ps (+13%) with stage five's pin
+       capacitance (3.22 fF) and at 17.0 ps with the 2.21 fF it draws before
+       50%. The ramp tables' fast bias had hidden this.
+     - high
+     - None yet. A context charge counted to its input's 50% point, with a
+       ramp or with the driver edge, predicts the block's chains up to 20%
+       fast, so it was not taken. Row ``chain_error_effective`` stands in
+       ``signoff/pending``.
+     - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_its_liberty_load``
+       (a listed miss), and the chains that bench ``chains`` lists as missing
+       the effective column.
 
 8. Third round
 ==============
@@ -490,3 +512,16 @@ in ngspice on the extracted cells, with the findings in the following table.
      - ``tests/test_sizing.py::test_within_two_percent_the_least_greatest_ratio_wins_in_both_orders``,
        ``::test_just_past_two_percent_the_mean_leakage_decides``,
        ``::test_choice_is_the_least_mean_leakage_in_both_orders``.
+   * - D20
+     - ``sg13g2_inv_1`` gives a rising edge of only 0.781 ns at fast and
+       1.877 ns at slow into 0.3 pF, the table's largest load, so the 2.5074 ns
+       index has no driver edge, and a larger inverter is faster still. Its
+       unloaded edge (15.5 ps at slow, 6.5 ps at fast) is the fastest any
+       inverter gives.
+     - low
+     - The second inverter is loaded past the table's loads where needed (about
+       0.98 pF rising and 1.24 pF falling for 2.5074 ns at fast). An index below
+       the unloaded edge takes the unloaded edge, scaled in time.
+     - ``tests/test_characterise_drivers.py::test_top_index_at_fast_takes_a_load_past_the_table``,
+       ``::test_index_below_the_unloaded_edge_takes_its_shape_scaled``,
+       ``::test_missing_driver_netlist_fails``.

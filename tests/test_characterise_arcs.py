@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from tidy_margins import library
-from tidy_margins.characterise import CharacteriseError, arcs, corners, liberty, run
+from tidy_margins.characterise import CharacteriseError, arcs, corners, drivers, liberty, run
 from tests.conftest import ROOT, agree, extracted
 
 CASES   = ROOT / "tests" / "cases" / "characterise"
@@ -37,14 +37,24 @@ def netlists(*cells, folder=CASES):
     return {cell.name: Path(folder, f"{cell.name}.spice") for cell in cells}
 
 
-def point(cell, slew, load, follows=False, state=()):
-    return arcs.Point(cell.name, "Y", "A", state, follows, slew, load)
+def straight(slews=arcs.SLEWS):
+    """Driver edges that are straight ramps, for the switch cells' hand calculations."""
+    edges = [drivers.Edge(slew, 0.0, slew, drivers.Shape(tuple(share * slew / 0.6 for share in drivers.VOLTAGES)))
+             for slew in slews]
+    return drivers.Drivers("straight", tuple(slews), {True: edges, False: edges}, {True: 0.0, False: 0.0})
 
 
-def measure_one(cell, slew, load, folder, paths=None):
-    found = arcs.measure([point(cell, slew, load)], {cell.name: cell}, paths or netlists(cell),
-                         TYPICAL, folder, 1, "case")
-    return found[point(cell, slew, load)]
+STRAIGHT = straight()
+
+
+def point(cell, slew, load, follows=False, state=(), drive=STRAIGHT):
+    return arcs.Point(cell.name, "Y", "A", state, follows, slew, load, arcs.span(drive, slew))
+
+
+def measure_one(cell, slew, load, folder, paths=None, drive=STRAIGHT):
+    found = arcs.measure([point(cell, slew, load, drive=drive)], {cell.name: cell}, paths or netlists(cell),
+                         TYPICAL, folder, 1, "case", drive)
+    return found[point(cell, slew, load, drive=drive)]
 
 
 # ----------------------------------------------------------------------------
@@ -97,7 +107,7 @@ def test_slowest_state_in_either_order(rises, falls, picked):
 
 def fake_measure(delays):
     """Stands in for ngspice: the delay of a point follows its side state, its slew and its load."""
-    def measure(points, cells, netlists, corner, folder, jobs, phase):
+    def measure(points, cells, netlists, corner, folder, jobs, phase, drive):
         found = {}
         for item in points:
             rise, fall = delays[item.state]
@@ -115,7 +125,7 @@ def test_tables_come_from_the_slowest_state(monkeypatch, slow):
         for position, state in enumerate(arc.states):
             delays[state] = (0.3, 0.2) if position == slow else (0.1, 0.1)
     monkeypatch.setattr(arcs, "measure", fake_measure(delays))
-    found = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1)["tc_aoi22"]
+    found = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT)["tc_aoi22"]
 
     timing = found.timings["Y"][0]
     assert timing.related_pin == "A" and timing.timing_sense == "negative_unate" and timing.when is None
@@ -209,8 +219,8 @@ def test_switch_inverter_against_its_time_constant(tmp_path):
 
 
 def test_share_gives_each_deck_one_cell():
-    points = [point(INVERTER, 0.02, 0.001 * number) for number in range(1, 6)]
-    points += [point(SLOW, 0.02, 0.001 * number) for number in range(1, 3)]
+    points = [point(INVERTER, 0.0186, 0.001 * number) for number in range(1, 6)]
+    points += [point(SLOW, 0.0186, 0.001 * number) for number in range(1, 3)]
     groups = arcs.share(points, 1)
     assert [len(group) for group in groups] == [5, 2]
     assert all(len({item.cell for item in group}) == 1 for group in groups)
@@ -233,7 +243,8 @@ def test_kit_inverter_against_the_kit_liberty(tmp_path):
     inverter = library.Cell("sg13g2_inv_1", 2, "CORE", "kit inverter",
                             {"Y": "OUTPUT", "A": "INPUT", **SUPPLIES}, {"Y": "!A"})
     paths = {"sg13g2_inv_1": extracted("sg13g2_inv_1")}
-    rise, fall = measure_one(inverter, 0.0966, 0.0234, tmp_path, paths)
+    drive = drivers.build(TYPICAL, extracted("sg13g2_inv_1").parent, (0.0966,), tmp_path / "drivers")
+    rise, fall = measure_one(inverter, 0.0966, 0.0234, tmp_path, paths, drive)
     kit = liberty.read(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib",
                             "sg13g2_stdcell_typ_1p20V_25C.lib"))
     tables = kit.cell("sg13g2_inv_1").pin("Y").timings[0].tables
@@ -266,7 +277,8 @@ def test_timing_and_power_tables_round_trip(tmp_path):
 
     again = liberty.read(path)
     assert again.max_transition == arcs.MAX_TRANSITION
-    assert [template.kind for template in again.templates] == ["lu_table_template", "power_lut_template"]
+    assert [template.kind for template in again.templates] == ["lu_table_template", "power_lut_template",
+                                                               "lu_table_template"]
     pin = again.cell("tc_inv").pin("Y")
     assert pin.max_capacitance == 0.2
     for name in liberty.TIMING_TABLES:
@@ -331,15 +343,23 @@ def test_max_capacitance_gives_max_transition_at_slow(name, tmp_path):
     library_ = liberty.read(ROOT / "build" / "lib" / f"tidy_margins_{corner.name}.lib")
     load = library_.cell(name).pin("Y").max_capacitance
     side = 1 if name == "tm_nand3_1" else 0
-    ramp = arcs.MAX_TRANSITION / arcs.RAMP_SHARE
     low, high = 0.2 * corner.vdd, 0.8 * corner.vdd
+
+    # The library's own driver edges at the largest slew, the first away from the side level
+    pin_ = library_.cell(name).pin("A")
+    names_ = (pin_.driver_waveform_fall, pin_.driver_waveform_rise) if side else \
+             (pin_.driver_waveform_rise, pin_.driver_waveform_fall)
+    edges = [library_.waveform(edge).points(arcs.MAX_TRANSITION) for edge in names_]
+
+    def source(start, rest, active, points):
+        return " ".join(f"{start + time:g}n {rest + (active - rest) * share:g}" for time, share in points)
 
     # one copy per input, each edge from its operating point a period apart
     circuit, control, names = ["vdd supply 0 {vdd}", f"vside side 0 {side * corner.vdd:g}"], ["tran 0.01n 60n"], []
     for pin in "ABC":
         rest, active = side * corner.vdd, (1 - side) * corner.vdd
-        circuit.append(f"v{pin} in_{pin} 0 pwl(0 {rest:g} 1n {rest:g} {1 + ramp:g}n {active:g} "
-                       f"30n {active:g} {30 + ramp:g}n {rest:g})")
+        circuit.append(f"v{pin} in_{pin} 0 pwl(0 {rest:g} {source(1, rest, active, edges[0])} "
+                       f"{source(30, active, rest, edges[1])})")
         nodes = {other: "side" for other in "ABC"}
         nodes.update({pin: f"in_{pin}", "Y": f"y_{pin}", "VDD": "supply", "VSS": "0"})
         ports = spice.subckt_ports(extracted(name), name)

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -190,6 +192,204 @@ def test_text_after_the_library_is_refused():
 def test_unterminated_comment_is_refused():
     with pytest.raises(LibertyError, match="unterminated comment"):
         liberty.read_text("library (x) { /* open\n nom_voltage : 1.2; }")
+
+
+# ----------------------------------------------------------------------------
+# Driver waveforms
+# ----------------------------------------------------------------------------
+
+SLEWS    = [0.1, 0.3]
+VOLTAGES = [0, 0.25, 0.5, 0.75, 1]
+TIMES    = [[0, 0.031, 0.052, 0.079, 0.16], [0, 0.09, 0.155, 0.235, 0.48]]
+
+
+def edge(slews=SLEWS, voltages=VOLTAGES, times=TIMES, template="driver_waveform_2x5"):
+    return liberty.DriverWaveform("tc_inv_edge", template, slews, voltages, times)
+
+
+def waveform_library():
+    library = sample_library()
+    library.templates.append(liberty.Template("driver_waveform_2x5", list(liberty.WAVEFORM_VARIABLES),
+                                              [SLEWS, VOLTAGES]))
+    library.waveforms.append(edge())
+    inverter = library.cell("tc_inv")
+    inverter.driver_waveform_rise = inverter.driver_waveform_fall = "tc_inv_edge"
+    return library
+
+
+def test_waveform_round_trip(tmp_path):
+    original = waveform_library()
+    path = liberty.write(original, tmp_path / "tc_typ.lib")
+    text = path.read_text()
+    assert """
+  normalized_driver_waveform (driver_waveform_2x5) {
+    driver_waveform_name : "tc_inv_edge";
+    index_1 ("0.1, 0.3");
+    index_2 ("0, 0.25, 0.5, 0.75, 1");
+    values ( \\
+      "0, 0.031, 0.052, 0.079, 0.16", \\
+      "0, 0.09, 0.155, 0.235, 0.48" \\
+    );
+  }
+  cell (tc_inv) {
+    area : 5.4432;
+    driver_waveform_rise : "tc_inv_edge";
+    driver_waveform_fall : "tc_inv_edge";
+    cell_leakage_power : 30;
+""" in text
+    assert text.index("lu_table_template (driver_waveform_2x5)") < text.index("normalized_driver_waveform")
+
+    again = liberty.read(path)
+    assert again.waveforms == original.waveforms
+    assert again.templates == original.templates
+    inverter = again.cell("tc_inv")
+    assert (inverter.driver_waveform_rise, inverter.driver_waveform_fall) == ("tc_inv_edge", "tc_inv_edge")
+    assert again.cell("tc_tie1").driver_waveform_rise is None
+    assert again.waveform("tc_inv_edge").points(0.3) == list(zip(TIMES[1], VOLTAGES))
+    assert liberty.render(again) == text
+
+
+def test_pin_level_waveform_names_round_trip():
+    library = waveform_library()
+    library.cell("tc_inv").pin("A").driver_waveform_fall = "tc_inv_edge"
+    again = liberty.read_text(liberty.render(library))
+    assert again.cell("tc_inv").pin("A").driver_waveform_fall == "tc_inv_edge"
+    assert again.cell("tc_inv").pin("A").driver_waveform_rise is None
+
+
+def test_waveform_takes_its_index_from_the_template():
+    library = liberty.read(CASES / "tc_driver_waveform.lib")
+    assert library.waveform("tc_inv_edge") == edge()
+    with pytest.raises(LibertyError, match="no driver waveform"):
+        library.waveform("tc_buf_edge")
+
+
+def test_close_times_stay_apart():
+    library = waveform_library()
+    times = [[0, 0.031, 0.1234561, 0.1234564, 0.16], [0, 0.09, 0.155, 0.235, 0.48]]
+    library.waveforms = [edge(times=times)]
+    text = liberty.render(library)
+    assert '"0, 0.031, 0.1234561, 0.1234564, 0.16"' in text and '"0, 0.09, 0.155, 0.235, 0.48"' in text
+    again = liberty.read_text(text)
+    assert again.waveform("tc_inv_edge").times == times
+
+
+def test_waveform_limits():
+    assert edge(times=[[0, 0.031, 0.052, 0.079, 0.16], [0, 0.09, 0.155, 0.155 + 1e-9, 0.48]])
+    with pytest.raises(LibertyError, match="strictly increasing"):
+        edge(times=[[0, 0.031, 0.052, 0.079, 0.16], [0, 0.09, 0.155, 0.155, 0.48]])
+
+    with pytest.raises(LibertyError, match="exactly 1"):
+        edge(voltages=[0, 0.25, 0.5, 0.75, 0.99])
+    with pytest.raises(LibertyError, match="exactly 0"):
+        edge(voltages=[0.01, 0.25, 0.5, 0.75, 1])
+
+    waveform = edge()
+    assert waveform.points(0.3 * (1 + 5e-10)) == waveform.points(0.3)
+    with pytest.raises(LibertyError, match="not on index_1"):
+        waveform.points(0.3 * (1 + 2e-9))
+    with pytest.raises(LibertyError, match="not on index_1"):
+        waveform.points(0.2)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"slews": [0.3, 0.1]}, "index_1 .* not increasing"),
+    ({"voltages": [0, 0.5, 0.25, 0.75, 1]}, "index_2 .* not increasing"),
+    ({"times": TIMES[:1]}, "don't fit"),
+    ({"times": [TIMES[0], TIMES[1][:4]]}, "don't fit"),
+    ({"times": [TIMES[0], [0, 0.09, float("nan"), 0.235, 0.48]]}, "not all finite"),
+    ({"slews": [0.1, float("inf")]}, "not all finite"),
+])
+def test_garbled_waveform_is_refused(change, words):
+    with pytest.raises(LibertyError, match=words):
+        edge(**change)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('driver_waveform_fall : "tc_inv_edge"', 'driver_waveform_fall : "tc_buf_edge"',
+     "line 23: driver_waveform_fall names tc_buf_edge"),
+    ('"0, 0.09, 0.155, 0.235, 0.48"', '"0, 0.09, 0.155, 0.155, 0.48"', "line 15: .*strictly increasing"),
+    ('"0, 0.09, 0.155, 0.235, 0.48"', '"0, 0.09, 0.1x55, 0.235, 0.48"', "line 15: .*not a number"),
+    ('"0, 0.09, 0.155, 0.235, 0.48"', '"0, 0.09, 0.155, 0.48"', "line 15: .*don't fit"),
+    ('driver_waveform_name : "tc_inv_edge";', "", "line 15: .* no driver_waveform_name"),
+    ("lu_table_template (driver_waveform_2x5)", "power_lut_template (driver_waveform_2x5)", "lu_table_template"),
+    ("variable_2 : normalized_voltage", "variable_2 : total_output_net_capacitance", "lu_table_template"),
+    ("normalized_driver_waveform (driver_waveform_2x5)", "normalized_driver_waveform (waveform_2x5)",
+     "waveform_2x5 is not defined"),
+])
+def test_broken_waveform_files_are_refused(old, new, words):
+    text = (CASES / "tc_driver_waveform.lib").read_text()
+    assert old in text
+    with pytest.raises(LibertyError, match=words):
+        liberty.read_text(text.replace(old, new))
+
+
+def test_two_waveforms_of_one_name_are_refused():
+    text = (CASES / "tc_driver_waveform.lib").read_text()
+    group = text[text.index("  normalized_driver_waveform"):text.index("  cell (tc_inv)")]
+    with pytest.raises(LibertyError, match="line 23: .*tc_inv_edge is defined twice"):
+        liberty.read_text(text.replace(group, group + group))
+
+
+def test_writer_refuses_a_missing_waveform_or_template():
+    library = waveform_library()
+    library.cell("tc_inv").driver_waveform_fall = "tc_buf_edge"
+    with pytest.raises(LibertyError, match="tc_buf_edge"):
+        liberty.render(library)
+
+    library = waveform_library()
+    library.cell("tc_inv").pin("A").driver_waveform_rise = "tc_buf_edge"
+    with pytest.raises(LibertyError, match="tc_inv/A"):
+        liberty.render(library)
+
+    library = waveform_library()
+    library.waveforms.append(edge())
+    with pytest.raises(LibertyError, match="twice"):
+        liberty.render(library)
+
+    library = waveform_library()
+    library.waveforms = [edge(template="waveform_2x5")]
+    with pytest.raises(LibertyError, match="waveform_2x5 is not in the library"):
+        liberty.render(library)
+
+
+@pytest.mark.parametrize("kind, variables", [
+    ("power_lut_template", ["input_net_transition", "normalized_voltage"]),
+    ("lu_table_template", ["input_transition_time", "normalized_voltage"]),
+    ("lu_table_template", ["normalized_voltage", "input_net_transition"]),
+])
+def test_writer_refuses_the_wrong_template(kind, variables):
+    library = waveform_library()
+    library.templates[-1] = liberty.Template("driver_waveform_2x5", variables, [SLEWS, VOLTAGES], kind)
+    with pytest.raises(LibertyError, match="must be a lu_table_template"):
+        liberty.render(library)
+
+
+def tool_warnings(path):
+    """What OpenSTA and Yosys print while reading one library."""
+    for tool in ("sta", "yosys"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    sta = subprocess.run(["sta", "-no_init", "-no_splash"], input=f"read_liberty {path}; exit\n",
+                         capture_output=True, text=True, timeout=300)
+    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
+                           capture_output=True, text=True, timeout=300)
+    assert sta.returncode == 0 and yosys.returncode == 0, sta.stdout + sta.stderr + yosys.stdout + yosys.stderr
+    return "\n".join(run.stdout + run.stderr for run in (sta, yosys))
+
+
+def test_written_waveforms_read_in_opensta_and_yosys(tmp_path):
+    library = waveform_library()
+    library.cell("tc_inv").pin("A").driver_waveform_rise = "tc_inv_edge"
+    path = liberty.write(library, tmp_path / "tc_typ.lib")
+    output = tool_warnings(path)
+    assert "warning" not in output.lower(), output
+
+    # A power_lut_template must draw a warning from OpenSTA, or the check above proves nothing
+    power = tmp_path / "tc_power.lib"
+    power.write_text(path.read_text().replace("lu_table_template (driver_waveform_2x5)",
+                                              "power_lut_template (driver_waveform_2x5)"))
+    assert "table template driver_waveform_2x5 not found" in tool_warnings(power)
 
 
 # ----------------------------------------------------------------------------

@@ -19,10 +19,10 @@ def chain(name):
 
 @pytest.fixture(scope="module")
 def nand3_6x():
-    """Library traces of both edges of tm_nand3_6x, and its wires."""
+    """Description of tm_nand3_6x, library traces of both its edges, and its wires."""
     if not BLOCK.is_file():
         pytest.fail(f"{BLOCK} is missing: run make monitor-extract")
-    selected = chain("tm_nand3_6x")
+    selected = predict.describe(chain("tm_nand3_6x"))
     try:
         sources = predict.sources(CORNER)
     except predict.PredictError as error:
@@ -61,10 +61,10 @@ def test_the_xor_sees_the_other_input_at_its_level(nand3_6x):
 def test_the_middle_module_sets_slew_and_load(nand3_6x):
     selected, traces, wires = nand3_6x
     found = {context.key: context for context in effective.contexts(selected, traces, wires)}
-    middle = selected.modules // 2
-    edge, slew, _ = traces["rise"].at(selected.net(middle))
+    middle = selected.chain.modules // 2
+    edge, slew, _ = traces["rise"].at(selected.chain.net(middle))
     assert edge == "rise" and found["dut", "A", "rise"].slew == slew
-    assert found["dut", "A", "rise"].output_load == traces["rise"].at(selected.device_output(middle))[2]
+    assert found["dut", "A", "rise"].output_load == traces["rise"].at(selected.chain.device_output(middle))[2]
     # An open output carries only its own short wire
     assert 0 <= found["load0", "A", "fall"].output_load < 0.001
 

@@ -7,7 +7,7 @@ import copy
 import pytest
 
 from tidy_margins.characterise import liberty
-from tidy_margins.monitor import chains, compare, predict
+from tidy_margins.monitor import chains, compare, effective, predict
 from tidy_margins.monitor.predict import PredictError
 
 # ----------------------------------------------------------------------------
@@ -71,8 +71,8 @@ def sources(model):
     return predict.Sources(model, model, model)
 
 
-def chain(name):
-    return next(item for item in chains.CHAINS if item.name == name)
+def described(name):
+    return predict.describe(next(chain for chain in chains.CHAINS if chain.name == name))
 
 
 def no_wires(selected):
@@ -121,7 +121,7 @@ def test_one_stage_worked_by_hand():
     #   slew  = 0.0045 + 0.075 * 0.02 + 1.8 * 0.004 = 0.0132 ns
     model = chain_library()
     cell = model.cell("sg13g2_inv_1")
-    stage = predict.path(chain("inv_1x"))[1]
+    stage = described("inv_1x").stages[1]
     delay, slew, edge = predict.step(model, cell, stage, "rise", 0.02, 0.004)
     assert edge == "fall"
     assert delay == pytest.approx(0.0222)
@@ -177,22 +177,42 @@ def test_extrapolation_is_linear_not_clamped():
 # ----------------------------------------------------------------------------
 
 def test_path_of_a_chain():
-    stages = predict.path(chain("tm_nand3_3x"))
+    stages = described("tm_nand3_3x").stages
     assert len(stages) == 1 + 2 * 42
     assert [stage.cell for stage in stages[:3]] == ["sg13g2_buf_1", "tm_nand3_1", "sg13g2_inv_1"]
     assert stages[1].sides == (("B", 1), ("C", 1))
     assert stages[-1].out == "tm_nand3_3x_tail"
 
 
+def test_a_prediction_walks_the_chain_once(monkeypatch, tmp_path):
+    walks, walk = [], chains.chain_instances
+
+    def counted(chain):
+        walks.append(chain.name)
+        return walk(chain)
+
+    # Flat wires and fixed effective capacitances stand in for the block and its runs
+    monkeypatch.setattr(chains, "chain_instances", counted)
+    monkeypatch.setattr(predict, "capacitance_index", lambda block: FLAT)
+    monkeypatch.setattr(predict, "OwnCapacitance", lambda folder: ZERO_OWN)
+    monkeypatch.setattr(effective, "measure", lambda found, *rest: {context.key: 0.004 for context in found})
+
+    selected = next(chain for chain in chains.CHAINS if chain.name == "inv_1x")
+    found, = compare.predict_chains(None, [selected], sources(chain_library()), 0.06, tmp_path, "header", 1.2,
+                                    tmp_path, None)
+    assert walks == ["inv_1x"]
+    assert set(found.traces) == set(predict.COLUMNS) and set(found.converged) == set(predict.EDGES)
+
+
 def test_edges_alternate_with_the_timing_sense():
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     result = predict.trace(selected, "library", sources(chain_library()), no_wires(selected), "rise", 0.06)
     assert result.edges[:4] == ("rise", "fall", "rise", "fall")
     assert result.edges[-1] == "rise"
 
 
 def test_a_swapped_timing_sense_changes_the_answer():
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     wires = no_wires(selected)
     right = predict.trace(selected, "library", sources(chain_library()), wires, "rise", 0.06)
     swapped = predict.trace(selected, "library", sources(chain_library("positive_unate")), wires, "rise", 0.06)
@@ -207,7 +227,7 @@ def test_loads_follow_the_edge_of_the_net():
         for pin in cell.pins:
             if pin.direction == "input":
                 pin.rise_capacitance, pin.fall_capacitance = 0.003, 0.005
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     result = predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
     # head rises (module input 0.003 plus XOR A 0.003), y0 falls (module inverter 0.005)
     assert result.loads[0] == pytest.approx(0.006)
@@ -218,7 +238,7 @@ def test_columns_read_their_own_libraries():
     own, shipped, kit = chain_library(), chain_library(), chain_library()
     shipped.cell("sg13g2_inv_1").pin("A").rise_capacitance = 0.03
     both = predict.Sources(own, shipped, kit)
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     wires = no_wires(selected)
     assert predict.trace(selected, "shipped", both, wires, "fall", 0.06).delay > \
         predict.trace(selected, "library", both, wires, "fall", 0.06).delay
@@ -230,7 +250,7 @@ def test_columns_read_their_own_libraries():
 def test_a_missing_cell_fails():
     model = chain_library()
     model.cells = [cell for cell in model.cells if cell.name != "sg13g2_xor2_1"]
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     with pytest.raises(PredictError, match="sg13g2_xor2_1"):
         predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
 
@@ -239,7 +259,7 @@ def test_a_missing_cell_fails():
 def test_a_missing_table_fails(table):
     model = chain_library()
     del model.cell("sg13g2_inv_1").pin("Y").timings[0].tables[table]
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     with pytest.raises(PredictError, match=table):
         predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
 
@@ -247,7 +267,7 @@ def test_a_missing_table_fails(table):
 def test_a_missing_arc_fails():
     model = chain_library()
     model.cell("sg13g2_inv_1").pin("Y").timings = []
-    stage = predict.path(chain("inv_1x"))[1]
+    stage = described("inv_1x").stages[1]
     with pytest.raises(PredictError, match="0 arcs"):
         predict.step(model, model.cell("sg13g2_inv_1"), stage, "rise", 0.02, 0.004)
 
@@ -255,7 +275,7 @@ def test_a_missing_arc_fails():
 def test_a_non_unate_arc_fails():
     model = chain_library()
     model.cell("sg13g2_inv_1").pin("Y").timings[0].timing_sense = "non_unate"
-    stage = predict.path(chain("inv_1x"))[1]
+    stage = described("inv_1x").stages[1]
     with pytest.raises(PredictError, match="non_unate"):
         predict.step(model, model.cell("sg13g2_inv_1"), stage, "rise", 0.02, 0.004)
 
@@ -264,7 +284,7 @@ def test_a_missing_pin_capacitance_fails():
     model = chain_library()
     pin = model.cell("sg13g2_xor2_1").pin("B")
     pin.capacitance = pin.rise_capacitance = pin.fall_capacitance = None
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     with pytest.raises(PredictError, match="no capacitance"):
         predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
 
@@ -272,7 +292,7 @@ def test_a_missing_pin_capacitance_fails():
 def test_an_undefined_template_fails():
     model = chain_library()
     model.templates = []
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     with pytest.raises(PredictError, match="template"):
         predict.trace(selected, "library", sources(model), no_wires(selected), "rise", 0.06)
 
@@ -308,9 +328,9 @@ def test_a_garbled_liberty_file_fails(tmp_path):
 
 def test_converged_slew_is_a_fixed_point():
     model = chain_library()
-    selected = chain("inv_1x")
+    selected = described("inv_1x")
     delay, slew = predict.converged(selected, "library", sources(model), (0.004, 0.004), "rise", 0.06)
-    stages = predict.path(selected)[1:3]
+    stages = selected.stages[1:3]
     total, now, edge = 0.0, slew, "rise"
     for stage in stages:
         step_delay, now, edge = predict.step(model, model.cell(stage.cell), stage, edge, now, 0.004)
@@ -329,7 +349,7 @@ def test_a_slew_that_grows_without_bound_fails():
                     item.tables[f"{edge}_transition"] = liberty.Table(
                         TEMPLATE, SLEWS, LOADS, [[3 * slew for _ in LOADS] for slew in SLEWS])
     with pytest.raises(PredictError, match="did not converge"):
-        predict.converged(chain("inv_1x"), "library", sources(model), (0.004, 0.004), "rise", 0.06)
+        predict.converged(described("inv_1x"), "library", sources(model), (0.004, 0.004), "rise", 0.06)
 
 # ----------------------------------------------------------------------------
 # Errors, misses and fits

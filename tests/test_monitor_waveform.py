@@ -2,9 +2,11 @@
 # test_monitor_waveform.py    a stage driven by a ramp against a real edge
 # ============================================================================
 
-from tidy_margins.characterise import corners, spice
-from tidy_margins.monitor import study
-from tests.conftest import extracted
+import pytest
+
+from tidy_margins.characterise import corners, liberty, spice
+from tidy_margins.monitor import predict, study
+from tests.conftest import ROOT, extracted
 
 # The fast corner, where the 1X chains' slews are shortest
 CORNER = "fast_1p32V_m40C"
@@ -13,15 +15,18 @@ STAGES = 6
 
 
 def inverters(first, last, source):
-    """sg13g2_inv_1 from net n{first} to n{last}, each output with a short wire."""
-    lines = [source]
+    """sg13g2_inv_1 from net n{first} to n{last}, each output with a short wire; stage five's
+    input current passes through vsense."""
+    lines = [source, "vsense n4 n4_in 0"]
     for stage in range(first + 1, last + 1):
-        lines += [f"x{stage} n{stage} n{stage - 1} vdd 0 sg13g2_inv_1", f"c{stage} n{stage} 0 {WIRE:g}"]
+        into = "n4_in" if stage == 5 else f"n{stage - 1}"
+        lines += [f"x{stage} n{stage} {into} vdd 0 sg13g2_inv_1", f"c{stage} n{stage} 0 {WIRE:g}"]
     return lines
 
 
-def stage_four(folder, source, first):
-    """Slew (20% to 80%) of n3 falling and delay from n3 to n4, with n{first} driven by source."""
+def stage_four(folder, source, first, charge=False):
+    """Slew (20% to 80%) of n3 falling and delay from n3 to n4, with n{first} driven by source;
+    with charge, also the charge into stage five until n4 crosses 50%."""
     corner = corners.find(CORNER, study.LIMITS)
     vdd = corner.vdd
     control = ["tran 0.1p 600p",
@@ -31,20 +36,65 @@ def stage_four(folder, source, first):
                f"meas tran t4 when v(n4)={0.5 * vdd:g} rise=1",
                *spice.measure("slew", "s80 - s20"),
                *spice.measure("delay", "t4 - t3")]
+    names = ["slew", "delay"]
+    if charge:
+        control += ["meas tran drawn integ i(vsense) from=0 to=t4", *spice.measure("charge", "drawn")]
+        names.append("charge")
     circuit = [f"vdd vdd 0 {vdd:g}", *inverters(first, STAGES, source)]
     values = spice.run(folder, "stage four of an inverter chain", corner, [extracted("sg13g2_inv_1")],
-                       circuit, control, ["slew", "delay"])
-    return values["slew"], values["delay"]
+                       circuit, control, names)
+    return tuple(values[name] for name in names)
 
 
 def test_a_ramp_drives_a_light_stage_faster_than_a_real_edge(tmp_path):
-    # The table lookup assumes that a straight ramp stands for any edge of the same 20% to 80%
-    # slew. In a chain of sg13g2_inv_1, stage four sees the edge of stage three; the same stage
-    # driven by a ramp of that slew switches about 8% sooner, which is the size of the misses
-    # of the lightly loaded chains in every prediction column.
+    # In a chain of sg13g2_inv_1, stage four sees the edge of stage three; the same stage driven
+    # by a straight ramp of that 20% to 80% slew switches about 8% sooner. This is why the tables
+    # are characterised with inverter edges, not ramps.
     vdd = corners.find(CORNER, study.LIMITS).vdd
     slew, real = stage_four(tmp_path / "chain", f"vin n0 0 pwl(0 0 100p 0 160p {vdd:g})", 0)
     ramp = slew / 0.6
     _, ramped = stage_four(tmp_path / "ramp", f"vin n3 0 pwl(0 {vdd:g} 100p {vdd:g} {100e-12 + ramp:.6e} 0)", 3)
     assert 8e-12 < slew < 20e-12
     assert 0.05 <= (real - ramped) / real <= 0.12, f"{real:.4g} s after a real edge, {ramped:.4g} s after a ramp"
+
+
+# ----------------------------------------------------------------------------
+# The same stage predicted from tables characterised with real edges
+# ----------------------------------------------------------------------------
+
+def kit_inverter():
+    """sg13g2_inv_1 of the project's fast characterisation: its cell_rise and pin capacitance (pF)."""
+    path = ROOT / "build" / "lib" / f"kit_{CORNER}.lib"
+    cell = liberty.read(path).cell("sg13g2_inv_1")
+    return cell.pin("Y").timings[0].tables["cell_rise"], cell.pin("A").capacitance
+
+
+def predicted(table, slew, load):
+    """The chain predictor's lookup, which reaches linearly past the grid (ns, pF)."""
+    return predict.bilinear(table.index_1, table.index_2, table.values, slew, load)
+
+
+@pytest.fixture(scope="module")
+def chain(tmp_path_factory):
+    vdd = corners.find(CORNER, study.LIMITS).vdd
+    return stage_four(tmp_path_factory.mktemp("chain"), f"vin n0 0 pwl(0 0 100p 0 160p {vdd:g})", 0, charge=True)
+
+
+def test_real_edge_tables_predict_stage_four_at_its_simulated_load(chain):
+    # The load is what the stage drives in the chain up to its own 50% point: the wire and the
+    # charge that stage five draws by then, over half the swing
+    slew, delay, charge = chain
+    vdd = corners.find(CORNER, study.LIMITS).vdd
+    table, _ = kit_inverter()
+    load = WIRE * 1e12 + charge / (0.5 * vdd) * 1e12
+    assert predicted(table, slew * 1e9, load) * 1e-9 == pytest.approx(delay, rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: stage five's Liberty pin capacitance (its charge over the whole swing) "
+                          "is half as large again as what it draws before stage four's output crosses 50%, "
+                          "so the real-edge tables predict stage four 13% slow with it")
+def test_real_edge_tables_predict_stage_four_at_its_liberty_load(chain):
+    slew, delay, _ = chain
+    table, capacitance = kit_inverter()
+    assert predicted(table, slew * 1e9, WIRE * 1e12 + capacitance) * 1e-9 == pytest.approx(delay, rel=0.02)

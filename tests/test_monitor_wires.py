@@ -21,8 +21,8 @@ def block():
     return netlist.read(BLOCK)
 
 
-def chain(name):
-    return next(item for item in chains.CHAINS if item.name == name)
+def described(name):
+    return predict.describe(next(chain for chain in chains.CHAINS if chain.name == name))
 
 
 def hand_sum(path, net):
@@ -47,8 +47,8 @@ def test_own_capacitance_of_the_d14_cells():
 
 def test_wire_of_one_routed_net_against_a_hand_sum(block):
     # kit_nand3_3x_y5 is driven by sg13g2_nand3_1 Y and loads sg13g2_inv_1 A and sg13g2_inv_2 A
-    selected = chain("kit_nand3_3x")
-    loads = predict.net_loads(selected)[NET]
+    selected = described("kit_nand3_3x")
+    loads = selected.loads[NET]
     assert sorted((load.cell, load.pin) for load in loads) == [("sg13g2_inv_1", "A"), ("sg13g2_inv_2", "A")]
     own = (hand_sum(extracted("sg13g2_nand3_1"), "Y") + hand_sum(extracted("sg13g2_inv_1"), "A")
            + hand_sum(extracted("sg13g2_inv_2"), "A"))
@@ -60,17 +60,17 @@ def test_wire_of_one_routed_net_against_a_hand_sum(block):
 
 
 def test_every_path_net_has_a_wire(block):
-    selected = chain("tm_nor3_6x")
+    selected = described("tm_nor3_6x")
     wires = predict.wire_capacitances(selected, predict.capacitance_index(block), predict.OwnCapacitance(EXTRACTED))
-    for stage in predict.path(selected):
+    for stage in selected.stages:
         assert stage.out in wires
-    assert selected.pulse_port in wires
-    assert predict.open_net(f"{selected.name}_m0_load0", "Y") in wires
+    assert selected.chain.pulse_port in wires
+    assert predict.open_net(f"{selected.chain.name}_m0_load0", "Y") in wires
 
 
 def test_a_net_missing_from_the_block_fails():
     with pytest.raises(predict.PredictError, match="no capacitor"):
-        predict.wire_capacitances(chain("inv_1x"), {}, predict.OwnCapacitance(EXTRACTED))
+        predict.wire_capacitances(described("inv_1x"), {}, predict.OwnCapacitance(EXTRACTED))
 
 
 def test_a_missing_cell_netlist_fails(tmp_path):
@@ -86,7 +86,7 @@ def test_an_unknown_pin_fails():
 def test_counting_the_cells_twice_predicts_high(block):
     # Design review D14: with the cells' own capacitance in the wire as well, a NAND3 3X
     # module is predicted about 13% slower
-    selected = chain("kit_nand3_3x")
+    selected = described("kit_nand3_3x")
     try:
         sources = predict.sources(CORNER)
     except predict.PredictError as error:

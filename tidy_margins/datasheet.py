@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tidy_margins import kit, library
-from tidy_margins.characterise import CharacteriseError, corners, liberty
+from tidy_margins.characterise import CharacteriseError, corners, drivers, liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -585,7 +585,9 @@ def timing_lines(cell, corner_names, characterised):
     output = cell.outputs[0]
     loads = spoken([f"{load:g}" for load in LOADS_PF])
     lines = [f"Delay and transition of {output} are interpolated in the Liberty tables of each input at an "
-             f"input slew of {SLEW_NS:g} ns and loads of {loads} pF.", ""]
+             f"input slew of {SLEW_NS:g} ns and loads of {loads} pF. The tables were taken with every input "
+             f"driven by the output edge of {drivers.DRIVER}, scaled to each slew of the table, which the "
+             f"Liberty files carry as {drivers.NAMES[True]} and {drivers.NAMES[False]}.", ""]
     for name in corner_names:
         lines += [f"Delay and transition at {name} are given below, in ps.", ""]
         rows = load_rows(characterised.timing[name], cell.inputs, liberty.TIMING_TABLES)

@@ -8,7 +8,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from tidy_margins.characterise import CharacteriseError, leakage, liberty, spice
+from tidy_margins.characterise import CharacteriseError, drivers, leakage, liberty, spice
 
 # ----------------------------------------------------------------------------
 # Table axes
@@ -25,16 +25,16 @@ JUDGE        = (len(SLEWS) // 2, len(LOADS) // 2)
 
 MAX_TRANSITION = SLEWS[-1]          # ns, also the library's default_max_transition
 
-DELAY_TEMPLATE  = f"delay_{len(SLEWS)}x{len(LOADS)}"
-ENERGY_TEMPLATE = f"energy_{len(SLEWS)}x{len(LOADS)}"
+DELAY_TEMPLATE    = f"delay_{len(SLEWS)}x{len(LOADS)}"
+ENERGY_TEMPLATE   = f"energy_{len(SLEWS)}x{len(LOADS)}"
+WAVEFORM_TEMPLATE = f"driver_waveform_{len(SLEWS)}x{len(drivers.VOLTAGES)}"
 
 # ----------------------------------------------------------------------------
 # Stimulus and settling
 # ----------------------------------------------------------------------------
 
-RAMP_SHARE      = 0.6             # 20% to 80% of a straight ramp
-LEAD            = 0.05            # ns before the ramp starts
-SETTLE_BASE     = 0.5             # ns of window after the ramp
+LEAD            = 0.05            # ns before the input edge starts
+SETTLE_BASE     = 0.5             # ns of window after the input edge
 SETTLE_RATE     = 80.0            # ns of window per pF of load
 STEPS           = 400             # time steps per window
 SETTLED         = 0.01            # of VDD from the rail at the end of a window
@@ -66,6 +66,7 @@ def templates():
                          [list(SLEWS), list(LOADS)]),
         liberty.Template(ENERGY_TEMPLATE, ["input_transition_time", "total_output_net_capacitance"],
                          [list(SLEWS), list(LOADS)], "power_lut_template"),
+        liberty.Template(WAVEFORM_TEMPLATE, list(liberty.WAVEFORM_VARIABLES), [list(SLEWS), list(drivers.VOLTAGES)]),
     ]
 
 
@@ -131,17 +132,14 @@ class Point:
     pin: str
     state: tuple
     follows: bool
-    slew: float             # ns
+    slew: float             # ns, 20% to 80%
     load: float             # pF
-    window: float = None    # ns from the start of the ramp
+    span: float             # ns from the start to the end of the longer input edge
+    window: float = None    # ns from the start of the input edge
 
     def __post_init__(self):
         if self.window is None:
-            object.__setattr__(self, "window", self.ramp + SETTLE_BASE + SETTLE_RATE * self.load)
-
-    @property
-    def ramp(self):
-        return self.slew / RAMP_SHARE
+            object.__setattr__(self, "window", self.span + SETTLE_BASE + SETTLE_RATE * self.load)
 
     def describe(self):
         side = when(self.state) or "no side input"
@@ -203,6 +201,15 @@ def node(index, pin):
     return f"{index}_{pin.lower()}"
 
 
+def edge_source(start, end):
+    """PWL from start to end through the driver edge whose times are the parameters edge_N."""
+    points = [f"0 {{{start}}}", f"{{lead}} {{{start}}}"]
+    for number, share in enumerate(drivers.VOLTAGES[1:], 1):
+        level = f"{{{end}}}" if share == 1 else f"{{{start}+({end}-{start})*{share:g}}}"
+        points.append(f"{{lead+edge_{number}}} {level}")
+    return f"pwl({' '.join(points)})"
+
+
 def bench(index, cell, ports):
     nodes = {"VDD": f"supply_{index}", "VSS": "0"}
     nodes.update({pin: f"in_{node(index, pin)}" for pin in cell.inputs})
@@ -211,17 +218,16 @@ def bench(index, cell, ports):
              f"vsupply_{index} supply_{index} 0 {{vdd}}"]
     for pin in cell.inputs:
         start, end = f"start_{node(index, pin)}", f"end_{node(index, pin)}"
-        ramp = f"pwl(0 {{{start}}} {{lead}} {{{start}}} {{lead+ramp}} {{{end}}})"
-        lines += [f".param {start}=0 {end}=0", f"vin_{node(index, pin)} {nodes[pin]} 0 {ramp}"]
+        lines += [f".param {start}=0 {end}=0", f"vin_{node(index, pin)} {nodes[pin]} 0 {edge_source(start, end)}"]
     for pin in cell.outputs:
         lines += [f".param load_{node(index, pin)}={LOADS[0] * 1e-12:g}",
                   f"cload_{node(index, pin)} {nodes[pin]} 0 {{load_{node(index, pin)}}}"]
     return lines
 
 
-def settings(point, index, cells, vdd, rising):
+def settings(point, index, cells, vdd, rising, shape):
     """Every parameter of the deck for one edge of a point; idle cells hold their inputs low."""
-    values = {"ramp": point.ramp * 1e-9}
+    values = {f"edge_{number}": shape.times[number] * 1e-9 for number in range(1, len(shape.times))}
     for other, cell in enumerate(cells):
         levels = dict(point.state) if other == index else {}
         for pin in cell.inputs:
@@ -268,7 +274,8 @@ def edge_control(prefix, point, index, vdd, rising):
 
 def deck(points, cells, netlists):
     names = list(dict.fromkeys(point.cell for point in points))
-    circuit = [f".param lead={LEAD * 1e-9:g} ramp=1e-10"]
+    steps = " ".join(f"edge_{number}={number}e-12" for number in range(1, len(drivers.VOLTAGES)))
+    circuit = [f".param lead={LEAD * 1e-9:g} {steps}"]
     for index, name in enumerate(names):
         ports = spice.subckt_ports(netlists[name], name)
         leakage.check_pins(cells[name], ports)
@@ -276,15 +283,15 @@ def deck(points, cells, netlists):
     return [cells[name] for name in names], circuit
 
 
-def simulate(points, cells, netlists, corner, folder):
-    """Both edges of every point from one ngspice process."""
+def simulate(points, cells, netlists, corner, folder, drive):
+    """Both edges of every point from one ngspice process, each input driven by the corner's driver edge."""
     benches, circuit = deck(points, cells, netlists)
     order = [cell.name for cell in benches]
     control, names, current = [], [], {}
     for number, point in enumerate(points):
         index = order.index(point.cell)
         for rising in (True, False):
-            values = settings(point, index, benches, corner.vdd, rising)
+            values = settings(point, index, benches, corner.vdd, rising, drive.shape(point.slew, rising))
             control += [f"alterparam {name}={value:.6g}" for name, value in values.items()
                         if current.get(name) != value]
             control.append("reset")
@@ -302,7 +309,7 @@ def simulate(points, cells, netlists, corner, folder):
         if found and int(found[1]) < len(points):
             raise CharacteriseError(f"{error}\n  point p{found[1]}: {points[int(found[1])].describe()}") from None
         raise
-    return [point_edges(number, point, values, corner.vdd) for number, point in enumerate(points)]
+    return [point_edges(number, point, values, corner.vdd, drive) for number, point in enumerate(points)]
 
 
 EDGE_VALUES = ("vstart", "istart", "vend", "iend", "t20", "t50", "t80", "supply", "input")
@@ -312,20 +319,21 @@ def prefix(number, rising):
     return f"p{number}_{'rise' if rising else 'fall'}"
 
 
-def point_edges(number, point, values, vdd):
+def point_edges(number, point, values, vdd, drive):
     """Input rising and input falling edge of a point, checked; None if either has not settled."""
     found = []
     for rising in (True, False):
         edge = read_edge(point, {name: values[f"{prefix(number, rising)}_{name}"] for name in EDGE_VALUES},
-                         vdd, rising, f"point p{number}, {point.describe()}")
+                         vdd, rising, drive.shape(point.slew, rising).half, f"point p{number}, {point.describe()}")
         if edge is None:
             return None
         found.append(edge)
     return tuple(found)
 
 
-def read_edge(point, values, vdd, rising, where):
-    """One input edge from its measures (s, V, A, C); None if the output has not settled in the window."""
+def read_edge(point, values, vdd, rising, half, where):
+    """One input edge from its measures (s, V, A, C), whose 50% point lies half ns after the edge
+    starts; None if the output has not settled in the window."""
     lead, end = LEAD * 1e-9, (LEAD + point.window) * 1e-9
     output_rising = rising == point.follows
     times = {share: values[f"t{share}"] for share in (20, 50, 80)}
@@ -333,7 +341,7 @@ def read_edge(point, values, vdd, rising, where):
     edge = "rising" if rising else "falling"
     if not lead < first < times[50] < last:
         raise CharacteriseError(f"{where}: output crossings {times} of the {edge} input are out of order "
-                                f"or before the ramp")
+                                f"or before the input edge")
     if last > end:
         return None
     target = vdd if output_rising else 0.0
@@ -343,7 +351,7 @@ def read_edge(point, values, vdd, rising, where):
     leaking = -(values["istart"] + values["iend"]) / 2
     energy = internal_energy(vdd, -values["supply"], leaking, end - lead, point.load * 1e-12,
                              values["vend"] - values["vstart"], output_rising)
-    delay = times[50] - (lead + point.ramp * 1e-9 / 2)
+    delay = times[50] - (lead + half * 1e-9)
     return Edge(output_rising, delay * 1e9, (last - first) * 1e9, energy * 1e12, -values["input"] * 1e12, settled)
 
 
@@ -369,7 +377,7 @@ def share(points, jobs):
     return sorted(groups, key=len, reverse=True)
 
 
-def measure(points, cells, netlists, corner, folder, jobs, phase):
+def measure(points, cells, netlists, corner, folder, jobs, phase, drive):
     """Results of every point, each settled; an unsettled point runs again in a longer window."""
     results, pending = {}, list(points)
     original = {point: point for point in points}
@@ -379,7 +387,7 @@ def measure(points, cells, netlists, corner, folder, jobs, phase):
         groups = share(pending, jobs)
         label = phase if attempt == 0 else f"{phase}_settle{attempt}"
         with concurrent.futures.ThreadPoolExecutor(max(1, min(jobs, len(groups)))) as pool:
-            futures = [pool.submit(simulate, group, cells, netlists, corner, folder / f"{label}_{number}")
+            futures = [pool.submit(simulate, group, cells, netlists, corner, folder / f"{label}_{number}", drive)
                        for number, group in enumerate(groups)]
             outcomes = [future.result() for future in futures]
         longer = []
@@ -392,7 +400,7 @@ def measure(points, cells, netlists, corner, folder, jobs, phase):
                 if window > LONGEST_WINDOW or attempt == SETTLE_TRIES:
                     raise CharacteriseError(f"{point.describe()}: output not settled within the window")
                 stretched = Point(point.cell, point.output, point.pin, point.state, point.follows,
-                                  point.slew, point.load, window)
+                                  point.slew, point.load, point.span, window)
                 original[stretched] = original[point]
                 longer.append(stretched)
         pending = longer
@@ -411,14 +419,20 @@ class Characterised:
     chosen: dict            # (output, pin): {rising: state}
 
 
-def table_points(cell, arc, state):
+def span(drive, slew):
+    return max(drive.shape(slew, rising).span for rising in (True, False))
+
+
+def table_points(cell, arc, state, drive):
     follows = arc.follows[arc.states.index(state)]
-    return [Point(cell.name, arc.output, arc.pin, state, follows, slew, load) for slew in SLEWS for load in LOADS]
+    return [Point(cell.name, arc.output, arc.pin, state, follows, slew, load, span(drive, slew))
+            for slew in SLEWS for load in LOADS]
 
 
-def judge_point(cell, arc, position):
+def judge_point(cell, arc, position, drive):
+    slew = SLEWS[JUDGE[0]]
     return Point(cell.name, arc.output, arc.pin, arc.states[position], arc.follows[position],
-                 SLEWS[JUDGE[0]], LOADS[JUDGE[1]])
+                 slew, LOADS[JUDGE[1]], span(drive, slew))
 
 
 def grid(results, points, rising, field):
@@ -434,15 +448,16 @@ def check_monotonic(name, rows, where):
                                         f"as the load grows to {LOADS[column]:g} pF at {slew:g} ns")
 
 
-def characterise(cells, netlists, corner, folder, jobs):
-    """Timing, internal power and pin capacitance of logic cells at one corner."""
+def characterise(cells, netlists, corner, folder, jobs, drive):
+    """Timing, internal power and pin capacitance of logic cells at one corner, every input driven
+    by the corner's driver edges."""
     templates()
     catalogue = {cell.name: cell for cell in cells}
     plans = {cell.name: find_arcs(cell) for cell in cells}
 
-    judged = [judge_point(cell, arc, position) for cell in cells for arc in plans[cell.name]
+    judged = [judge_point(cell, arc, position, drive) for cell in cells for arc in plans[cell.name]
               if len(arc.states) > 1 for position in range(len(arc.states))]
-    verdicts = measure(judged, catalogue, netlists, corner, folder, jobs, "judge") if judged else {}
+    verdicts = measure(judged, catalogue, netlists, corner, folder, jobs, "judge", drive) if judged else {}
 
     chosen, wanted = {}, {}
     for cell in cells:
@@ -450,11 +465,12 @@ def characterise(cells, netlists, corner, folder, jobs):
             if len(arc.states) == 1:
                 picks = {True: 0, False: 0}
             else:
-                picks = choose(arc, [verdicts[judge_point(cell, arc, position)] for position in range(len(arc.states))])
+                picks = choose(arc, [verdicts[judge_point(cell, arc, position, drive)]
+                                     for position in range(len(arc.states))])
             chosen[cell.name, arc.output, arc.pin] = {rising: arc.states[index] for rising, index in picks.items()}
             for state in dict.fromkeys(chosen[cell.name, arc.output, arc.pin].values()):
-                wanted.update(dict.fromkeys(table_points(cell, arc, state)))
-    results = measure(list(wanted), catalogue, netlists, corner, folder, jobs, "tables")
+                wanted.update(dict.fromkeys(table_points(cell, arc, state, drive)))
+    results = measure(list(wanted), catalogue, netlists, corner, folder, jobs, "tables", drive)
 
     found = {}
     for cell in cells:
@@ -465,7 +481,7 @@ def characterise(cells, netlists, corner, folder, jobs):
             where = f"{cell.name} {arc.pin} to {arc.output} at {corner.name}"
             timing, power = {}, {}
             for rising, edge in ((True, "rise"), (False, "fall")):
-                arc_points = table_points(cell, arc, picks[rising])
+                arc_points = table_points(cell, arc, picks[rising], drive)
                 delays = grid(results, arc_points, rising, "delay")
                 slews = grid(results, arc_points, rising, "transition")
                 check_monotonic(f"cell_{edge}", delays, where)
@@ -478,7 +494,7 @@ def characterise(cells, netlists, corner, folder, jobs):
             entry.powers.setdefault(arc.output, []).append(liberty.InternalPower(arc.pin, power))
 
             if arc.pin not in entry.capacitances:
-                point = table_points(cell, arc, picks[True])[JUDGE[0] * len(LOADS) + JUDGE[1]]
+                point = table_points(cell, arc, picks[True], drive)[JUDGE[0] * len(LOADS) + JUDGE[1]]
                 rise, fall = results[point]
                 capacitances = (rise.charge / corner.vdd, -fall.charge / corner.vdd)
                 if min(capacitances) <= 0:
@@ -513,3 +529,14 @@ def worst_transitions(timings):
     """Slowest output transition over arcs and edges, per load, at the largest input slew."""
     rows = [timing.tables[name].values[-1] for timing in timings for name in ("rise_transition", "fall_transition")]
     return [max(column) for column in zip(*rows)]
+
+
+# ----------------------------------------------------------------------------
+# Driver waveforms of a library
+# ----------------------------------------------------------------------------
+
+def waveforms(drive):
+    """The driver edges as Liberty groups, one for each input edge."""
+    return [liberty.DriverWaveform(drivers.NAMES[rising], WAVEFORM_TEMPLATE, list(SLEWS), list(drivers.VOLTAGES),
+                                   [list(drive.shape(slew, rising).times) for slew in SLEWS])
+            for rising in (True, False)]

@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from tidy_margins import kit, library
-from tidy_margins.characterise import CharacteriseError, arcs, corners, leakage, liberty
+from tidy_margins.characterise import CharacteriseError, arcs, corners, drivers, leakage, liberty
 
 
 # Cell sets the characteriser writes: the library's views, and the kit cells of the
@@ -67,7 +67,9 @@ def logic_pins(cell, timing):
             # capacitance is the mean of both edges, as in the kit's Liberty
             rise, fall = timing.capacitances[pin]
             pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2,
-                                    rise_capacitance=rise, fall_capacitance=fall))
+                                    rise_capacitance=rise, fall_capacitance=fall,
+                                    driver_waveform_rise=drivers.NAMES[True],
+                                    driver_waveform_fall=drivers.NAMES[False]))
         elif direction == "OUTPUT":
             timings = timing.timings.get(pin, [])
             if not timings:
@@ -116,11 +118,13 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
             states.update(future.result())
 
     logic = [cell for cell in cells if cell.kind == "logic"]
-    timing = arcs.characterise(logic, paths, corner, folder, jobs) if logic else {}
-
     view = liberty.Library(liberty_name(corner, name), corner.vdd, corner.temp, max_transition=arcs.MAX_TRANSITION)
+    timing = {}
     if logic:
+        drive = drivers.build(corner, netlists, arcs.SLEWS, folder, jobs)
+        timing = arcs.characterise(logic, paths, corner, folder, jobs, drive)
         view.templates = arcs.templates()
+        view.waveforms = arcs.waveforms(drive)
     view.cells = [describe(cell, states[cell.name], timing.get(cell.name)) for cell in cells]
     return liberty.write(view, Path(out, f"{view.name}.lib"))
 

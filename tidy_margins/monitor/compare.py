@@ -8,7 +8,6 @@ from pathlib import Path
 
 from tidy_margins import datasheet
 from tidy_margins.characterise import CharacteriseError
-from tidy_margins.characterise.arcs import RAMP_SHARE
 from tidy_margins.characterise.spice import parse_results
 from tidy_margins.monitor import chains, effective, predict
 from tidy_margins.monitor.predict import COLUMNS, EDGES, PredictError
@@ -42,16 +41,17 @@ class ChainPrediction:
     effective: dict      # (role, pin, edge): pF
 
 
-def column_traces(chain, column, sources, wires, slew, found=None):
-    return {edge: predict.trace(chain, column, sources, wires, edge, slew, found) for edge in EDGES}
+def column_traces(description, column, sources, wires, slew, found=None):
+    return {edge: predict.trace(description, column, sources, wires, edge, slew, found) for edge in EDGES}
 
 
-def converged_module(chain, by_edge, sources):
+def converged_module(description, by_edge, sources):
     """{edge: (module delay ns, slew ns)} of the effective column at the converged slew."""
     found = {}
     for edge, result in by_edge.items():
-        middle = result.slews[2 * (chain.modules // 2)]
-        found[edge] = predict.converged(chain, "effective", sources, predict.module_loads(result), edge, middle)
+        middle = result.slews[2 * (description.chain.modules // 2)]
+        found[edge] = predict.converged(description, "effective", sources, predict.module_loads(result), edge,
+                                        middle)
     return found
 
 
@@ -60,12 +60,14 @@ def predict_chains(block, selected, sources, input_slew, folder, header, vdd, ex
     effective capacitances and returns its results text."""
     totals = predict.capacitance_index(block)
     own = predict.OwnCapacitance(extracted)
+    described = {chain.name: predict.describe(chain) for chain in selected}
     wires, traces, found = {}, {}, {}
     for chain in selected:
-        wires[chain.name] = predict.wire_capacitances(chain, totals, own)
-        traces[chain.name] = {column: column_traces(chain, column, sources, wires[chain.name], input_slew)
+        description = described[chain.name]
+        wires[chain.name] = predict.wire_capacitances(description, totals, own)
+        traces[chain.name] = {column: column_traces(description, column, sources, wires[chain.name], input_slew)
                               for column in ("shipped", "library")}
-        found[chain.name] = effective.contexts(chain, traces[chain.name]["library"], wires[chain.name])
+        found[chain.name] = effective.contexts(description, traces[chain.name]["library"], wires[chain.name])
 
     def one(chain):
         where = Path(folder) / chain.name / "effective"
@@ -76,17 +78,18 @@ def predict_chains(block, selected, sources, input_slew, folder, header, vdd, ex
 
     predictions = []
     for chain in selected:
-        traces[chain.name]["effective"] = column_traces(chain, "effective", sources, wires[chain.name], input_slew,
-                                                        capacitances[chain.name])
+        description = described[chain.name]
+        traces[chain.name]["effective"] = column_traces(description, "effective", sources, wires[chain.name],
+                                                        input_slew, capacitances[chain.name])
         predictions.append(ChainPrediction(chain.name, chain.modules, traces[chain.name],
-                                           converged_module(chain, traces[chain.name]["effective"], sources),
+                                           converged_module(description, traces[chain.name]["effective"], sources),
                                            capacitances[chain.name]))
     return predictions
 
 
 def input_slew(ramp):
     """Slew (ns, 20% to 80%) of the study's straight input ramp of ramp seconds, 0 to 100%."""
-    return ramp * RAMP_SHARE * 1e9
+    return ramp * predict.RAMP_SHARE * 1e9
 
 # ----------------------------------------------------------------------------
 # Delays as plain tables: {(chain, edge): ps}, one per column and for the simulation

@@ -329,7 +329,8 @@ def delay_text(study_figures, bounds, limit, run, limits):
         "chain's own part of the extracted block, with the device models of each corner. The same delay "
         "is predicted stage by stage by the table lookup of the thesis (section 4.3.4.2) in three "
         "columns. The shipped column reads the kit's Liberty as shipped, the library column the kit "
-        "cells re-characterised on the library's axes, and the effective column does as the library "
+        "cells re-characterised on the library's axes with sg13g2_inv_1 edges at their inputs, and the "
+        "effective column does as the library "
         "column with each load kind at its charge over the swing in its chain context. In every column "
         "the load of a net adds the wire capacitance of the net, less the cells' own extracted "
         "capacitance, and the tm cells are read from the library's own Liberty.",

@@ -6,10 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tidy_margins.characterise import CharacteriseError, liberty
-from tidy_margins.characterise.arcs import RAMP_SHARE
 from tidy_margins.characterise.spice import parse_results, subckt_ports
-from tidy_margins.monitor import chains
-from tidy_margins.monitor.predict import PredictError, cell_pins, net_loads, open_net
+from tidy_margins.monitor.predict import RAMP_SHARE, PredictError, cell_pins, open_net
 
 LEAD    = 0.05e-9        # s before the input ramp
 SETTLE  = 2e-9           # s after the slowest ramp ends
@@ -35,13 +33,12 @@ class Context:
         return (self.role, self.pin, self.edge)
 
 
-def contexts(chain, traces, wires):
+def contexts(description, traces, wires):
     """Every load kind of a chain at the edges it sees, from the library column's trace of
     each chain edge ({edge: Trace}); the middle module stands for every module. wires
     holds the wire (pF) of open outputs and of the pulse port."""
-    loads = net_loads(chain)
+    chain, loads, instances = description.chain, description.loads, description.instances
     middle = chain.modules // 2
-    instances = {instance.name: instance for instance in chains.chain_instances(chain)}
     head, tail = chain.net(0), chain.net(chain.modules)
     # The middle module's input comes before the head, so its device stands for every module
     nets = (chain.net(middle), chain.device_output(middle), head, tail)

@@ -15,10 +15,11 @@ COLUMNS = ("shipped", "library", "effective")
 EDGES   = ("rise", "fall")
 FLIP    = {"rise": "fall", "fall": "rise"}
 
-SLEW_AXIS = "input_net_transition"
-LOAD_AXIS = "total_output_net_capacitance"
-TIME_UNIT = "1ns"
+SLEW_AXIS        = "input_net_transition"
+LOAD_AXIS        = "total_output_net_capacitance"
+TIME_UNIT        = "1ns"
 CAPACITANCE_UNIT = ("1", "pf")
+RAMP_SHARE       = 0.6        # 20% to 80% of the straight ramps that drive a chain and a context
 
 # Fixed point of the slew through one module (thesis, section 5.2.3.2.1)
 CONVERGED  = 1e-7        # ns between two passes
@@ -171,14 +172,14 @@ def role(chain, instance):
     return instance.rsplit("_", 1)[1] if instance.startswith(f"{chain.name}_m") else instance[len(chain.name) + 1:]
 
 
-def path(chain):
-    """Stages from the chain's input port to its last output: the head buffer, then each module."""
-    found = {instance.name: instance for instance in chains.chain_instances(chain)}
+def path(chain, instances):
+    """Stages from the chain's input port to its last output: the head buffer, then each
+    module; instances are the chain's, by name."""
     names = [f"{chain.name}_buffer"]
     names += [f"{chain.name}_m{module}_{kind}" for module in range(chain.modules) for kind in ("dut", "inv")]
     stages, net = [], chain.input_port
     for name in names:
-        instance = found[name]
+        instance = instances[name]
         cell = cell_pins(instance.master)
         pins = dict(instance.pins)
         into = [pin for pin in cell.inputs if pins.get(pin) == net]
@@ -193,15 +194,30 @@ def path(chain):
     return stages
 
 
-def net_loads(chain):
+def net_loads(chain, instances):
     """Input pins on each net of the chain: {net: [Load]}."""
     loads = {}
-    for instance in chains.chain_instances(chain):
+    for instance in instances.values():
         cell = cell_pins(instance.master)
         for pin, net in instance.pins:
             if net is not None and pin in cell.inputs:
                 loads.setdefault(net, []).append(Load(instance.name, role(chain, instance.name), instance.master, pin))
     return loads
+
+
+@dataclass(frozen=True)
+class Description:
+    """What every column and edge of a chain's prediction reads of the chain."""
+    chain: chains.Chain
+    instances: dict      # name: Instance
+    stages: list         # Stage, input port to tail
+    loads: dict          # net: [Load]
+
+
+def describe(chain):
+    """Instances, stages and net loads of a chain, from one walk of its description."""
+    instances = {instance.name: instance for instance in chains.chain_instances(chain)}
+    return Description(chain, instances, path(chain, instances), net_loads(chain, instances))
 
 # ----------------------------------------------------------------------------
 # Wire capacitance: the block's capacitance of a net less the cells' own
@@ -242,12 +258,12 @@ def open_net(instance, pin):
     return f"{instance}_{pin}_open".lower()
 
 
-def wire_capacitances(chain, block_totals, own):
+def wire_capacitances(description, block_totals, own):
     """Wire capacitance (pF) of every net that a cell of the chain drives, open outputs
     included, and of the chain's input port."""
-    loads = net_loads(chain)
+    chain = description.chain
     driven = {chain.input_port: None}
-    for instance in chains.chain_instances(chain):
+    for instance in description.instances.values():
         cell = cell_pins(instance.master)
         for pin, net in instance.pins:
             if pin in cell.outputs:
@@ -259,7 +275,7 @@ def wire_capacitances(chain, block_totals, own):
         total = block_totals[net]
         if driver is not None:
             total -= own(*driver)
-        total -= sum(own(load.cell, load.pin) for load in loads.get(net, ()))
+        total -= sum(own(load.cell, load.pin) for load in description.loads.get(net, ()))
         wires[net] = total * 1e12
     return wires
 
@@ -356,15 +372,15 @@ def net_load(loads, wire, column, sources, edge, effective=None):
     return total
 
 
-def trace(chain, column, sources, wires, edge, slew, effective=None):
+def trace(description, column, sources, wires, edge, slew, effective=None):
     """Stage-by-stage prediction of one chain edge from an input slew (ns)."""
-    loads, stages = net_loads(chain), path(chain)
+    stages = description.stages
     delays, slews, stage_loads, edges = [], [], [], []
     for stage in stages:
         model, cell = sources.model(column, stage.cell)
         timing = arc(model, cell, stage)
-        load = net_load(loads.get(stage.out, ()), wires[stage.out], column, sources, output_edge(timing, edge),
-                        effective)
+        load = net_load(description.loads.get(stage.out, ()), wires[stage.out], column, sources,
+                        output_edge(timing, edge), effective)
         delay, slew, edge = step(model, cell, stage, edge, slew, load, timing)
         delays.append(delay)
         slews.append(slew)
@@ -373,11 +389,11 @@ def trace(chain, column, sources, wires, edge, slew, effective=None):
     return Trace(tuple(stage.out for stage in stages), tuple(delays), tuple(slews), tuple(stage_loads), tuple(edges))
 
 
-def converged(chain, column, sources, load_pair, edge, start):
+def converged(description, column, sources, load_pair, edge, start):
     """Module delay (ns) and slew (ns) with the input slew equal to the output slew
     (thesis, section 5.2.3.2.1); load_pair holds the mean load of the device output
     and of the module output."""
-    stages = path(chain)[1:3]
+    chain, stages = description.chain, description.stages[1:3]
     slew = start
     for _ in range(PASSES):
         total, now, level = 0.0, slew, edge

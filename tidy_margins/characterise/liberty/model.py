@@ -39,8 +39,9 @@ THRESHOLDS = [
     ("slew_derate_from_library",        1),
 ]
 
-TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-POWER_TABLES  = ("rise_power", "fall_power")
+TIMING_TABLES      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES       = ("rise_power", "fall_power")
+WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
 
 
 # ----------------------------------------------------------------------------
@@ -119,6 +120,57 @@ def _nearest(index, x, name):
     return distances.index(min(distances))
 
 
+# A normalized voltage is the progress of the edge, so a falling edge is at
+# VDD * (1 - normalized voltage) and both edges run from 0 to 1.
+@dataclass
+class DriverWaveform:
+    name: str                               # driver_waveform_name
+    template: str
+    slews: list                             # index_1, input_net_transition in ns
+    voltages: list                          # index_2, normalized_voltage
+    times: list                             # one row per slew, ns at each voltage
+
+    def __post_init__(self):
+        where = f"driver waveform {self.name}"
+        if not isinstance(self.name, str) or not self.name:
+            raise LibertyError(f"{where}: the name must be a non-empty string")
+        self.slews = _numbers(self.slews, f"{where} index_1")
+        self.voltages = _numbers(self.voltages, f"{where} index_2")
+        self.times = [_numbers(row, f"{where} values") for row in self.times]
+
+        for name, index in (("index_1", self.slews), ("index_2", self.voltages)):
+            if not index:
+                raise LibertyError(f"{where}: {name} is empty")
+            if any(b <= a for a, b in zip(index, index[1:])):
+                raise LibertyError(f"{where}: {name} {index} is not increasing")
+        if len(self.voltages) < 2 or self.voltages[0] != 0 or self.voltages[-1] != 1:
+            raise LibertyError(f"{where}: index_2 {self.voltages} must run from exactly 0 to exactly 1")
+
+        if len(self.times) != len(self.slews) or any(len(row) != len(self.voltages) for row in self.times):
+            shape = [len(row) for row in self.times]
+            raise LibertyError(f"{where}: values {shape} don't fit {len(self.slews)} rows of {len(self.voltages)}")
+        for slew, row in zip(self.slews, self.times):
+            if any(b <= a for a, b in zip(row, row[1:])):
+                raise LibertyError(f"{where}: the edge at slew {slew:g} is not strictly increasing in time {row}")
+
+    def points(self, slew):
+        """(time, normalized voltage) of the edge at one slew of index_1."""
+        for position, value in enumerate(self.slews):
+            if math.isclose(slew, value, rel_tol=1e-9):
+                return list(zip(self.times[position], self.voltages))
+        raise LibertyError(f"driver waveform {self.name}: slew {slew:g} is not on index_1 {self.slews}")
+
+
+def _numbers(values, where):
+    try:
+        numbers = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: {values!r} are not numbers") from None
+    if not all(math.isfinite(value) for value in numbers):
+        raise LibertyError(f"{where}: {numbers} are not all finite")
+    return numbers
+
+
 @dataclass
 class Timing:
     related_pin: str
@@ -147,6 +199,8 @@ class Pin:
     max_transition: float = None
     timings: list = field(default_factory=list)
     internal_powers: list = field(default_factory=list)
+    driver_waveform_rise: str = None        # DriverWaveform names
+    driver_waveform_fall: str = None
 
 
 @dataclass
@@ -163,6 +217,8 @@ class Cell:
     leakages: list = field(default_factory=list)
     pg_pins: dict = field(default_factory=lambda: {"VDD": "primary_power", "VSS": "primary_ground"})
     decap: bool = False
+    driver_waveform_rise: str = None        # DriverWaveform names
+    driver_waveform_fall: str = None
 
     @property
     def cell_leakage_power(self):
@@ -189,6 +245,7 @@ class Library:
     time_unit: str = None                   # as read; the writer writes UNITS
     capacitance_unit: tuple = None          # capacitive_load_unit as read
     thresholds: dict = field(default_factory=dict)   # THRESHOLDS names as read
+    waveforms: list = field(default_factory=list)    # DriverWaveform
 
     @property
     def voltages(self):
@@ -205,3 +262,9 @@ class Library:
             if template.name == name:
                 return template
         raise LibertyError(f"library {self.name} has no template {name}")
+
+    def waveform(self, name):
+        for waveform in self.waveforms:
+            if waveform.name == name:
+                return waveform
+        raise LibertyError(f"library {self.name} has no driver waveform {name}")

@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tidy_margins.characterise.liberty.model import (
-    POWER_TABLES, THRESHOLDS, TIMING_TABLES, Cell, InternalPower, Leakage, Library, LibertyError, Pin, Table,
-    Template, Timing)
+    POWER_TABLES, THRESHOLDS, TIMING_TABLES, WAVEFORM_VARIABLES, Cell, DriverWaveform, InternalPower, Leakage,
+    Library, LibertyError, Pin, Table, Template, Timing)
 
 # ----------------------------------------------------------------------------
 # Reader: tokens and groups
@@ -200,7 +200,52 @@ def read_template(group):
     return Template(group.arguments[0], variables, indices, group.kind)
 
 
-def read_pin(group, templates, cell):
+def read_waveform(group, templates):
+    where = f"line {group.line}: normalized_driver_waveform"
+    name = group.get("driver_waveform_name")
+    if not name:
+        raise LibertyError(f"{where} has no driver_waveform_name")
+    where = f"{where} {name}"
+    if len(group.arguments) != 1:
+        raise LibertyError(f"{where}: the group names one template")
+    template = templates.get(group.arguments[0])
+    if template is None:
+        raise LibertyError(f"{where}: template {group.arguments[0]} is not defined")
+    if template.kind != "lu_table_template" or tuple(template.variables) != WAVEFORM_VARIABLES:
+        raise LibertyError(f"{where}: template {template.name} must be a lu_table_template "
+                           f"of {' and '.join(WAVEFORM_VARIABLES)}")
+
+    indices = []
+    for position in (1, 2):
+        argument = group.complex_attribute(f"index_{position}")
+        if argument is not None:
+            if len(argument) != 1:
+                raise LibertyError(f"{where}: index_{position} holds one string")
+            indices.append(_list(argument[0], where))
+        elif len(template.indices) >= position:
+            indices.append(template.indices[position - 1])
+        else:
+            raise LibertyError(f"{where}: no index_{position} in the group or its template")
+    values = group.complex_attribute("values")
+    if values is None:
+        raise LibertyError(f"{where}: no values")
+    rows = [_list(row, where) for row in values]
+    try:
+        return DriverWaveform(name, template.name, indices[0], indices[1], rows)
+    except LibertyError as error:
+        raise LibertyError(f"line {group.line}: {error}") from None
+
+
+def read_driver_waveforms(group, owner, waveforms, where):
+    for attribute in ("driver_waveform_rise", "driver_waveform_fall"):
+        name = group.get(attribute)
+        if name is not None and name not in waveforms:
+            raise LibertyError(f"{where}, line {group.line}: {attribute} names {name}, "
+                               f"but the library has no normalized_driver_waveform of that name")
+        setattr(owner, attribute, name)
+
+
+def read_pin(group, templates, cell, waveforms):
     if len(group.arguments) != 1:
         raise LibertyError(f"cell {cell}, line {group.line}: a pin group names one pin")
     name = group.arguments[0]
@@ -211,6 +256,7 @@ def read_pin(group, templates, cell):
     pin = Pin(name, direction, group.get("function"))
     for attribute in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition"):
         setattr(pin, attribute, _optional(group, attribute, where))
+    read_driver_waveforms(group, pin, waveforms, where)
     for timing in group.children("timing"):
         related = timing.get("related_pin")
         if not related:
@@ -224,7 +270,7 @@ def read_pin(group, templates, cell):
     return pin
 
 
-def read_cell(group, templates):
+def read_cell(group, templates, waveforms):
     if len(group.arguments) != 1:
         raise LibertyError(f"line {group.line}: a cell group names one cell")
     name = group.arguments[0]
@@ -236,10 +282,11 @@ def read_cell(group, templates):
     if decap not in (None, "true", "false"):
         raise LibertyError(f"cell {name}: is_decap_cell is {decap!r}")
     cell.decap = decap == "true"
+    read_driver_waveforms(group, cell, waveforms, f"cell {name}")
     for kind in ("bus", "bundle"):
         if group.children(kind):
             raise LibertyError(f"cell {name}: {kind} groups are not read")
-    cell.pins = [read_pin(pin, templates, name) for pin in group.children("pin")]
+    cell.pins = [read_pin(pin, templates, name, waveforms) for pin in group.children("pin")]
     for pin in group.children("pg_pin"):
         cell.pg_pins[pin.arguments[0]] = pin.get("pg_type")
     for leakage in group.children("leakage_power"):
@@ -257,9 +304,10 @@ def read_text(text):
     if len(group.arguments) != 1:
         raise LibertyError("the library group names one library")
     templates = {}
-    for kind in ("lu_table_template", "power_lut_template"):
-        for template in group.children(kind):
-            templates[template.arguments[0]] = read_template(template)
+    for child in group.groups:
+        if child.kind in ("lu_table_template", "power_lut_template"):
+            template = read_template(child)
+            templates[template.name] = template
     where = f"library {group.arguments[0]}"
     library = Library(group.arguments[0],
                       _float(group.get("nom_voltage"), f"{where} nom_voltage"),
@@ -272,7 +320,13 @@ def read_text(text):
     library.capacitance_unit = None if unit is None else tuple(unit)
     library.thresholds = {name: _float(group.get(name), f"{where} {name}")
                           for name, _ in THRESHOLDS if group.get(name) is not None}
-    library.cells = [read_cell(cell, templates) for cell in group.children("cell")]
+    for child in group.children("normalized_driver_waveform"):
+        waveform = read_waveform(child, templates)
+        if any(other.name == waveform.name for other in library.waveforms):
+            raise LibertyError(f"line {child.line}: normalized_driver_waveform {waveform.name} is defined twice")
+        library.waveforms.append(waveform)
+    waveforms = {waveform.name for waveform in library.waveforms}
+    library.cells = [read_cell(cell, templates, waveforms) for cell in group.children("cell")]
     return library
 
 

@@ -5,19 +5,30 @@
 from pathlib import Path
 
 from tidy_margins.characterise.liberty.model import (
-    CAPACITIVE_LOAD_UNIT, POWER_TABLES, THRESHOLDS, TIMING_TABLES, UNITS, LibertyError)
+    CAPACITIVE_LOAD_UNIT, POWER_TABLES, THRESHOLDS, TIMING_TABLES, UNITS, WAVEFORM_VARIABLES, LibertyError)
 
 # ----------------------------------------------------------------------------
 # Writer
 # ----------------------------------------------------------------------------
 
-def number(value):
-    text = f"{value:.6g}"
+def number(value, digits=6):
+    text = f"{value:.{digits}g}"
     return "0" if text == "-0" else text
 
 
 def numbers(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+# Indices and waveform times take more than 6 digits where 6 would merge two
+# neighbours, because readers refuse a list that stops increasing.
+def increasing_numbers(values):
+    for digits in range(6, 18):
+        texts = [number(value, digits) for value in values]
+        merged = any(b > a and float(text_b) <= float(text_a)
+                     for a, b, text_a, text_b in zip(values, values[1:], texts, texts[1:]))
+        if not merged or digits == 17:
+            return '"' + ", ".join(texts) + '"'
 
 
 class Writer:
@@ -68,18 +79,60 @@ def render(library):
         for position, variable in enumerate(template.variables, 1):
             out.attribute(f"variable_{position}", variable)
         for position, index in enumerate(template.indices, 1):
-            out.line(f"index_{position} ({numbers(index)});")
+            out.line(f"index_{position} ({increasing_numbers(index)});")
         out.close()
 
+    waveforms = render_waveforms(out, library)
     for cell in library.cells:
-        render_cell(out, cell)
+        render_cell(out, cell, waveforms)
     out.close()
     return "\n".join(out.lines) + "\n"
 
 
-def render_cell(out, cell):
+# ----------------------------------------------------------------------------
+# Driver waveforms
+# ----------------------------------------------------------------------------
+
+def render_waveforms(out, library):
+    templates = {template.name: template for template in library.templates}
+    names = set()
+    for waveform in library.waveforms:
+        where = f"driver waveform {waveform.name}"
+        if waveform.name in names:
+            raise LibertyError(f"{where} is given twice")
+        names.add(waveform.name)
+        template = templates.get(waveform.template)
+        if template is None:
+            raise LibertyError(f"{where}: template {waveform.template} is not in the library")
+        if template.kind != "lu_table_template" or tuple(template.variables) != WAVEFORM_VARIABLES:
+            raise LibertyError(f"{where}: template {template.name} must be a lu_table_template "
+                               f"of {' and '.join(WAVEFORM_VARIABLES)}")
+
+        out.open("normalized_driver_waveform", waveform.template)
+        out.attribute("driver_waveform_name", f'"{waveform.name}"')
+        out.line(f"index_1 ({increasing_numbers(waveform.slews)});")
+        out.line(f"index_2 ({increasing_numbers(waveform.voltages)});")
+        render_values(out, [increasing_numbers(row) for row in waveform.times])
+        out.close()
+    return names
+
+
+def render_driver_waveforms(out, owner, waveforms, where):
+    for attribute in ("driver_waveform_rise", "driver_waveform_fall"):
+        name = getattr(owner, attribute)
+        if name is not None and name not in waveforms:
+            raise LibertyError(f"{where}: {attribute} {name} is not a driver waveform of the library")
+        out.attribute(attribute, None if name is None else f'"{name}"')
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+def render_cell(out, cell, waveforms):
     out.open("cell", cell.name)
     out.attribute("area", number(cell.area))
+    render_driver_waveforms(out, cell, waveforms, f"cell {cell.name}")
     out.attribute("cell_leakage_power", number(cell.cell_leakage_power))
     out.attribute("is_decap_cell", "true" if cell.decap else None)
     for leakage in cell.leakages:
@@ -102,6 +155,7 @@ def render_cell(out, cell):
         for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition"):
             value = getattr(pin, name)
             out.attribute(name, None if value is None else number(value))
+        render_driver_waveforms(out, pin, waveforms, f"{cell.name}/{pin.name}")
         for timing in pin.timings:
             missing = [name for name in TIMING_TABLES if name not in timing.tables]
             if timing.timing_type == "combinational" and missing:
@@ -140,15 +194,18 @@ def render_tables(out, tables, order):
             continue
         table = tables[name]
         out.open(name, table.template)
-        out.line(f"index_1 ({numbers(table.index_1)});")
+        out.line(f"index_1 ({increasing_numbers(table.index_1)});")
         if table.index_2 is not None:
-            out.line(f"index_2 ({numbers(table.index_2)});")
-        rows = [numbers(row) for row in table.values]
-        out.line("values ( \\")
-        for position, row in enumerate(rows):
-            out.line(f"  {row}{', ' if position < len(rows) - 1 else ' '}\\")
-        out.line(");")
+            out.line(f"index_2 ({increasing_numbers(table.index_2)});")
+        render_values(out, [numbers(row) for row in table.values])
         out.close()
+
+
+def render_values(out, rows):
+    out.line("values ( \\")
+    for position, row in enumerate(rows):
+        out.line(f"  {row}{', ' if position < len(rows) - 1 else ' '}\\")
+    out.line(");")
 
 
 def write(library, path):

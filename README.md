@@ -171,7 +171,8 @@ block is given in the following table. Both signoff runs are those of `.ci/run`.
 | Table lookup, extrapolation and timing sense | `tests/test_monitor_predict.py` (one stage worked by hand, each end of each axis, a swapped sense, Liberty files without the cell, arc, table, template, pin capacitance, units or thresholds, the miss list and the greatest error in both orders) |
 | Wire capacitance | `tests/test_monitor_wires.py` |
 | Effective capacitance | `tests/test_monitor_effective.py` (the contexts of tm_nand3_6x, bad results, and the charge into a load inverter's input within 1.3% of C times V of its gate from the model) |
-| Ramp against a real edge | `tests/test_monitor_waveform.py` |
+| Ramp against a real edge | `tests/test_monitor_waveform.py` (stage four of an sg13g2_inv_1 chain at fast_1p32V_m40C: 8% slower after stage three's edge than after a ramp, and predicted from the real-edge tables within 2% at its simulated slew and the charge stage five draws before 50%; with stage five's Liberty pin capacitance it is 13% slow, a listed miss) |
+| Driver edges | `tests/test_characterise_drivers.py` (slew and 50% point exact, the 2.5074 ns index at fast loaded past 0.3 pF, an index just below the unloaded edge taking it scaled, a missing driver netlist, the load search in both orders, the stored shape at 0.1 ns against a direct ngspice run of its driver and load within 1% of the swing at every point, every library naming the edges on every input, and the committed typical library against a new build) |
 | Kit cells on the library's axes | `make lib`, and `tests/test_characterise.py` and `tests/test_characterise_arcs.py`, which hold every figure to one deck per cell so that no figure depends on the number of workers |
 | Errors of the three prediction columns and the chains that miss | rows chain_error_* of bench chains at every corner |
 
@@ -278,10 +279,37 @@ points are at most a factor of 2 apart from 18.6 ps to 600 ps and from 1 fF to 3
 | input slew (ns) | 0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 1.25, 2.5074 |
 | output load (pF) | 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.07, 0.15, 0.3 |
 
-Each edge starts from the operating point and is driven by a straight ramp whose 20%
-to 80% time is the slew, so the full ramp lasts slew/0.6. Delays are taken from 50%
-in to 50% out and slews from 20% to 80%. The simulated window is the ramp plus 0.5 ns
-plus 80 ns per pF of load. An output that has not come within 1% of VDD of its rail
+Each edge starts from the operating point, and the switching input is driven by the
+output edge of sg13g2_inv_1, not by a straight ramp, because a lightly loaded stage
+driven by a ramp switches up to 8% sooner than the same stage in a chain (case C5).
+The driver edges are made at each corner from the extracted sg13g2_inv_1. A ramp of
+18.6 ps drives one inverter, which drives a second, and the output of the second into
+a capacitor is the edge. For each slew index the capacitor is searched for: the
+unloaded edge and 0.1 pF give a first load on a straight line, and secant steps follow
+until the slew lies within 2% of the index, at most four tries. The edge is then scaled
+in time so that its 20% to 80% time equals the index. An index below the unloaded edge
+takes the unloaded edge, scaled. The loads of the top index lie past the table's
+largest load, as the following table gives for the run of `make lib` that wrote the
+committed views.
+
+| Corner | Unloaded edge, rising / falling (ps) | Load for 2.5074 ns, rising / falling (pF) |
+|---|---|---|
+| typ_1p20V_25C | 9.72 / 9.63 | 0.627 / 0.847 |
+| slow_1p08V_125C | 15.50 / 15.61 | 0.405 / 0.509 |
+| fast_1p32V_m40C | 6.51 / 6.39 | 0.980 / 1.238 |
+
+An edge is stored as the times at which it reaches 17 normalized voltages from 0 to 1,
+the progress of the edge, so a falling edge lies at VDD times one less the normalized
+voltage. Its 0 and 1 are the times at which it passes 0.5% of the swing, because an
+inverter's edge first moves the wrong way through its gate-drain capacitance and only
+nears the far rail. Every library carries the edges as `normalized_driver_waveform`
+groups `inv_1_rise` and `inv_1_fall` (template `driver_waveform_9x17`), named by
+`driver_waveform_rise` and `driver_waveform_fall` on every input pin. OpenSTA and
+Yosys read them without warning, and signoff's arcs check drives its own runs with
+them.
+
+Delays are taken from 50% in to 50% out and slews from 20% to 80%. The simulated window
+is the longer driver edge plus 0.5 ns plus 80 ns per pF of load. An output that has not come within 1% of VDD of its rail
 by the end is simulated again in a window four times as long, up to three times. The
 quantities of a logic cell are defined in the following table.
 
@@ -442,18 +470,26 @@ per chain set, device, edge and corner). The converged-slew estimate of that sec
 is given beside each chain: the head stage plus every module at the effective
 column's module delay with the input slew equal to the output slew.
 
-The error figures are given in the following table, from the same `make chains` run
-with the spare gates of the second sizing round. `doc/monitor.md` gives every chain.
+The error figures are given in the following table, from the `make chains` run after
+the library and the kit cells were characterised with real inverter edges. `doc/monitor.md`
+gives every chain.
 
 | Figure (%) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| effective_error_max_pct (limit 5) | 5.454 | 5.515 | 6.242 |
-| effective_error_median_pct (stretch 2) | 2.673 | 2.603 | 2.691 |
-| library_error_max_pct (stretch 5) | 5.485 | 5.550 | 6.274 |
-| shipped_error_max_pct (stretch 5) | 11.22 | 11.14 | 10.55 |
+| effective_error_max_pct (limit 5) | 9.557 | 9.078 | 10.18 |
+| effective_error_median_pct (stretch 2) | 6.062 | 6.106 | 5.912 |
+| library_error_max_pct (stretch 5) | 9.543 | 9.063 | 10.18 |
+| shipped_error_max_pct (stretch 5) | 10.53 | 10.36 | 8.486 |
 
-The lightly loaded chains miss the effective column at every corner, because the
-tables are characterised with straight ramps and a real edge drives a fast stage
-later than a ramp of the same slew (case C5). Row `chain_error_effective` stands in
+The library and effective columns now predict every chain slow except tm_nor3_3x,
+tm_nor3_6x and kit_nor3_6x falling (up to 3.4% fast), worst on tm_nand3_1x rising.
+The tables are not the cause. At the kit's first grid point (18.6 ps, 1 fF) the new
+sg13g2_inv_1 rises in 20.32 ps at typ and 14.82 ps at fast against the kit's 20.56 ps
+and 15.08 ps, and stage four of the inverter chain of case C5 is predicted within 2%
+from its simulated slew and the charge that stage five draws before 50%. The error is
+in the load. Liberty pin capacitance and the charge over the whole swing both hold the
+part of a gate's charge drawn after its input has crossed 50% (3.22 fF against 2.21 fF
+for sg13g2_inv_1 in that case), which predicts the stage 13% slow (case C6). The ramp
+tables were fast enough to hide this. Row `chain_error_effective` stands in
 `signoff/pending` with the chains that miss.
 

@@ -30,57 +30,57 @@ The chains of the block are listed in the following table.
 
 ## 2. Simulated delay and prediction
 
-The delay of a chain is taken from its input port at 50% of VDD to its last module output at 50%, after a 100 ps input ramp (0 to 100%). It is simulated in ngspice on the chain's own part of the extracted block, with the device models of each corner. The same delay is predicted stage by stage by the table lookup of the thesis (section 4.3.4.2) in three columns. The shipped column reads the kit's Liberty as shipped, the library column the kit cells re-characterised on the library's axes, and the effective column does as the library column with each load kind at its charge over the swing in its chain context. In every column the load of a net adds the wire capacitance of the net, less the cells' own extracted capacitance, and the tm cells are read from the library's own Liberty.
+The delay of a chain is taken from its input port at 50% of VDD to its last module output at 50%, after a 100 ps input ramp (0 to 100%). It is simulated in ngspice on the chain's own part of the extracted block, with the device models of each corner. The same delay is predicted stage by stage by the table lookup of the thesis (section 4.3.4.2) in three columns. The shipped column reads the kit's Liberty as shipped, the library column the kit cells re-characterised on the library's axes with sg13g2_inv_1 edges at their inputs, and the effective column does as the library column with each load kind at its charge over the swing in its chain context. In every column the load of a net adds the wire capacitance of the net, less the cells' own extracted capacitance, and the tm cells are read from the library's own Liberty.
 
 The error of a prediction is (predicted - simulated) / simulated. A chain input edge misses a column when the absolute error is over 5%, the limit of row chain_error_effective in signoff/monitor.limits.toml. The converged estimate is the head stage plus every module at the effective column's module delay, with each module's input slew equal to its output slew (thesis, section 5.2.3.2.1), and the converged slew is that slew.
 
 ### 2.1 typ_1p20V_25C (tt, 1.20 V, 25 °C)
 
-The error figures at typ_1p20V_25C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The error figures at typ_1p20V_25C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 5.45 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 2.67 | stretch goal 2 |
-| library_error_max_pct | library | greatest of abs(error) | 5.49 | stretch goal 5 |
-| shipped_error_max_pct | shipped | greatest of abs(error) | 11.22 | stretch goal 5 |
+| effective_error_max_pct | effective | greatest of abs(error) | 9.56 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 6.06 | stretch goal 2 |
+| library_error_max_pct | library | greatest of abs(error) | 9.54 | stretch goal 5 |
+| shipped_error_max_pct | shipped | greatest of abs(error) | 10.53 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at typ_1p20V_25C is given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at typ_1p20V_25C is given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 1792.4 | 1799.8 | +0.41 | 1709.9 | -4.60 | 1709.9 | -4.60 | 1701.6 | -5.06 | 21.4 |
-| inv_1x | fall | 1791.8 | 1795.2 | +0.19 | 1708.1 | -4.67 | 1707.5 | -4.71 | 1700.3 | -5.11 | 16.4 |
-| inv_3x | rise | 2559.2 | 2465.4 | -3.67 | 2448.8 | -4.31 | 2449.3 | -4.29 | 2436.3 | -4.80 | 23.2 |
-| inv_3x | fall | 2770.6 | 2647.9 | -4.43 | 2679.2 | -3.30 | 2679.4 | -3.29 | 2671.0 | -3.59 | 20.5 |
-| inv_6x | rise | 3660.2 | 3451.9 | -5.69 | 3563.6 | -2.64 | 3564.0 | -2.63 | 3548.4 | -3.05 | 29.2 |
-| inv_6x | fall | 4165.4 | 3906.7 | -6.21 | 4050.6 | -2.76 | 4050.5 | -2.76 | 4042.3 | -2.96 | 29.0 |
-| tm_nand3_1x | rise | 3847.2 | 3728.6 | -3.08 | 3885.8 | +1.00 | 3886.5 | +1.02 | 3883.3 | +0.94 | 25.7 |
-| tm_nand3_1x | fall | 3084.9 | 2979.9 | -3.40 | 2984.8 | -3.25 | 2984.6 | -3.25 | 2979.7 | -3.41 | 17.8 |
-| tm_nand3_3x | rise | 6071.9 | 5842.5 | -3.78 | 6232.6 | +2.65 | 6233.3 | +2.66 | 6233.8 | +2.67 | 37.1 |
-| tm_nand3_3x | fall | 4838.3 | 4582.6 | -5.29 | 4762.7 | -1.56 | 4762.8 | -1.56 | 4760.1 | -1.62 | 25.8 |
-| tm_nand3_6x | rise | 9447.7 | 8608.7 | -8.88 | 9522.7 | +0.79 | 9523.7 | +0.80 | 9532.6 | +0.90 | 52.7 |
-| tm_nand3_6x | fall | 7466.6 | 6802.1 | -8.90 | 7265.8 | -2.69 | 7266.0 | -2.69 | 7270.5 | -2.63 | 37.8 |
-| tm_nor3_1x | rise | 3148.1 | 2951.4 | -6.25 | 2976.6 | -5.45 | 2977.5 | -5.42 | 2970.7 | -5.63 | 21.9 |
-| tm_nor3_1x | fall | 5832.2 | 5482.7 | -5.99 | 5666.8 | -2.84 | 5666.7 | -2.84 | 5665.8 | -2.85 | 27.0 |
-| tm_nor3_3x | rise | 4400.6 | 4067.0 | -7.58 | 4278.9 | -2.77 | 4279.8 | -2.75 | 4275.9 | -2.83 | 27.0 |
-| tm_nor3_3x | fall | 9111.9 | 8467.5 | -7.07 | 8889.0 | -2.45 | 8888.8 | -2.45 | 8894.9 | -2.38 | 42.0 |
-| tm_nor3_6x | rise | 6287.4 | 5674.9 | -9.74 | 6131.2 | -2.49 | 6132.7 | -2.46 | 6133.2 | -2.45 | 36.2 |
-| tm_nor3_6x | fall | 14017.5 | 12444.5 | -11.22 | 13434.2 | -4.16 | 13435.0 | -4.16 | 13447.3 | -4.07 | 60.5 |
-| kit_nand3_1x | rise | 4600.3 | 4390.7 | -4.56 | 4643.0 | +0.93 | 4643.6 | +0.94 | 4643.5 | +0.94 | 29.4 |
-| kit_nand3_1x | fall | 2846.6 | 2704.4 | -5.00 | 2714.9 | -4.63 | 2714.9 | -4.63 | 2707.2 | -4.90 | 18.3 |
-| kit_nand3_3x | rise | 6870.2 | 6552.8 | -4.62 | 6987.5 | +1.71 | 6988.3 | +1.72 | 6992.5 | +1.78 | 41.4 |
-| kit_nand3_3x | fall | 4069.0 | 3797.8 | -6.67 | 3951.3 | -2.89 | 3951.2 | -2.90 | 3947.8 | -2.98 | 22.8 |
-| kit_nand3_6x | rise | 10208.8 | 9383.2 | -8.09 | 10250.3 | +0.41 | 10251.1 | +0.41 | 10258.6 | +0.49 | 56.8 |
-| kit_nand3_6x | fall | 5855.8 | 5433.6 | -7.21 | 5725.3 | -2.23 | 5725.4 | -2.23 | 5724.5 | -2.24 | 31.5 |
-| kit_nor3_1x | rise | 2820.4 | 2892.3 | +2.55 | 2665.7 | -5.49 | 2666.6 | -5.45 | 2658.3 | -5.75 | 22.5 |
-| kit_nor3_1x | fall | 6252.5 | 6342.9 | +1.45 | 6304.7 | +0.84 | 6304.9 | +0.84 | 6306.4 | +0.86 | 30.2 |
-| kit_nor3_3x | rise | 3750.5 | 3732.6 | -0.48 | 3601.7 | -3.97 | 3602.7 | -3.94 | 3595.2 | -4.14 | 24.8 |
-| kit_nor3_3x | fall | 9613.1 | 9401.7 | -2.20 | 9604.3 | -0.09 | 9604.1 | -0.09 | 9610.7 | -0.03 | 45.3 |
-| kit_nor3_6x | rise | 5126.3 | 4996.8 | -2.53 | 4997.6 | -2.51 | 4998.9 | -2.49 | 4994.6 | -2.57 | 31.1 |
-| kit_nor3_6x | fall | 14518.7 | 13462.3 | -7.28 | 14181.3 | -2.32 | 14181.9 | -2.32 | 14194.0 | -2.24 | 64.1 |
+| inv_1x | rise | 1792.4 | 1799.8 | +0.41 | 1920.8 | +7.16 | 1920.5 | +7.15 | 1911.3 | +6.63 | 22.8 |
+| inv_1x | fall | 1791.8 | 1795.2 | +0.19 | 1918.0 | +7.04 | 1917.2 | +7.00 | 1909.1 | +6.55 | 19.1 |
+| inv_3x | rise | 2559.2 | 2465.4 | -3.67 | 2759.2 | +7.81 | 2759.0 | +7.81 | 2745.5 | +7.28 | 26.8 |
+| inv_3x | fall | 2770.6 | 2647.9 | -4.43 | 2929.4 | +5.73 | 2929.2 | +5.73 | 2920.9 | +5.43 | 24.9 |
+| inv_6x | rise | 3660.2 | 3451.9 | -5.69 | 3910.0 | +6.83 | 3910.8 | +6.85 | 3892.6 | +6.35 | 33.3 |
+| inv_6x | fall | 4165.4 | 3906.7 | -6.21 | 4306.0 | +3.38 | 4305.3 | +3.36 | 4296.4 | +3.15 | 33.0 |
+| tm_nand3_1x | rise | 3847.2 | 3907.5 | +1.57 | 4214.4 | +9.54 | 4214.9 | +9.56 | 4213.1 | +9.51 | 29.5 |
+| tm_nand3_1x | fall | 3084.9 | 3079.4 | -0.18 | 3297.9 | +6.90 | 3297.5 | +6.89 | 3294.8 | +6.80 | 22.0 |
+| tm_nand3_3x | rise | 6071.9 | 6077.4 | +0.09 | 6579.6 | +8.36 | 6580.3 | +8.37 | 6582.4 | +8.41 | 40.2 |
+| tm_nand3_3x | fall | 4838.3 | 4721.8 | -2.41 | 5080.9 | +5.01 | 5080.4 | +5.00 | 5079.2 | +4.98 | 29.8 |
+| tm_nand3_6x | rise | 9447.7 | 8895.2 | -5.85 | 9907.8 | +4.87 | 9909.4 | +4.89 | 9921.5 | +5.01 | 54.7 |
+| tm_nand3_6x | fall | 7466.6 | 6988.2 | -6.41 | 7598.7 | +1.77 | 7597.7 | +1.76 | 7605.7 | +1.86 | 40.9 |
+| tm_nor3_1x | rise | 3148.1 | 3167.6 | +0.62 | 3352.6 | +6.50 | 3353.2 | +6.51 | 3346.3 | +6.30 | 25.0 |
+| tm_nor3_1x | fall | 5832.2 | 5544.4 | -4.93 | 5874.6 | +0.73 | 5874.0 | +0.72 | 5874.7 | +0.73 | 30.8 |
+| tm_nor3_3x | rise | 4400.6 | 4329.4 | -1.62 | 4699.9 | +6.80 | 4700.8 | +6.82 | 4698.2 | +6.76 | 30.8 |
+| tm_nor3_3x | fall | 9111.9 | 8546.4 | -6.21 | 9058.7 | -0.58 | 9057.1 | -0.60 | 9064.8 | -0.52 | 44.7 |
+| tm_nor3_6x | rise | 6287.4 | 5993.4 | -4.68 | 6578.7 | +4.63 | 6580.2 | +4.66 | 6583.0 | +4.70 | 39.2 |
+| tm_nor3_6x | fall | 14017.5 | 12541.8 | -10.53 | 13580.1 | -3.12 | 13578.4 | -3.13 | 13591.9 | -3.04 | 62.0 |
+| kit_nand3_1x | rise | 4600.3 | 4390.7 | -4.56 | 5009.5 | +8.89 | 5009.8 | +8.90 | 5010.4 | +8.91 | 33.8 |
+| kit_nand3_1x | fall | 2846.6 | 2704.4 | -5.00 | 3035.1 | +6.62 | 3034.8 | +6.61 | 3028.4 | +6.39 | 22.0 |
+| kit_nand3_3x | rise | 6870.2 | 6552.8 | -4.62 | 7364.7 | +7.20 | 7365.2 | +7.20 | 7371.0 | +7.29 | 44.6 |
+| kit_nand3_3x | fall | 4069.0 | 3797.8 | -6.67 | 4301.5 | +5.72 | 4301.4 | +5.71 | 4299.4 | +5.66 | 27.6 |
+| kit_nand3_6x | rise | 10208.8 | 9383.2 | -8.09 | 10669.3 | +4.51 | 10670.5 | +4.52 | 10680.9 | +4.62 | 59.0 |
+| kit_nand3_6x | fall | 5855.8 | 5433.6 | -7.21 | 6076.7 | +3.77 | 6075.8 | +3.76 | 6076.4 | +3.77 | 35.6 |
+| kit_nor3_1x | rise | 2820.4 | 2892.3 | +2.55 | 3021.1 | +7.12 | 3021.7 | +7.14 | 3013.0 | +6.83 | 24.9 |
+| kit_nor3_1x | fall | 6252.5 | 6342.9 | +1.45 | 6520.1 | +4.28 | 6519.5 | +4.27 | 6522.5 | +4.32 | 34.0 |
+| kit_nor3_3x | rise | 3750.5 | 3732.6 | -0.48 | 4024.4 | +7.30 | 4025.1 | +7.32 | 4017.6 | +7.12 | 28.6 |
+| kit_nor3_3x | fall | 9613.1 | 9401.7 | -2.20 | 9780.0 | +1.74 | 9778.9 | +1.72 | 9786.9 | +1.81 | 48.1 |
+| kit_nor3_6x | rise | 5126.3 | 4996.8 | -2.53 | 5452.9 | +6.37 | 5454.3 | +6.40 | 5450.8 | +6.33 | 35.0 |
+| kit_nor3_6x | fall | 14518.7 | 13462.3 | -7.28 | 14337.4 | -1.25 | 14335.5 | -1.26 | 14349.3 | -1.17 | 65.8 |
 
-The pulse at each chain's output port at typ_1p20V_25C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The pulse at each chain's output port at typ_1p20V_25C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
@@ -100,13 +100,13 @@ The pulse at each chain's output port at typ_1p20V_25C, measured at 50% of VDD, 
 | kit_nor3_3x | 3750.5 | 3622.1 | 9613.1 | 9554.6 |
 | kit_nor3_6x | 5126.3 | 4997.0 | 14518.7 | 14472.4 |
 
-The chains that miss each column at typ_1p20V_25C are listed in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The chains that miss each column at typ_1p20V_25C are listed in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
-| shipped | 15 | tm_nor3_6x fall (-11.22%), tm_nor3_6x rise (-9.74%), tm_nand3_6x fall (-8.90%), tm_nand3_6x rise (-8.88%), kit_nand3_6x rise (-8.09%), tm_nor3_3x rise (-7.58%), kit_nor3_6x fall (-7.28%), kit_nand3_6x fall (-7.21%), tm_nor3_3x fall (-7.07%), kit_nand3_3x fall (-6.67%), tm_nor3_1x rise (-6.25%), inv_6x fall (-6.21%), tm_nor3_1x fall (-5.99%), inv_6x rise (-5.69%), tm_nand3_3x fall (-5.29%) |
-| library | 2 | kit_nor3_1x rise (-5.49%), tm_nor3_1x rise (-5.45%) |
-| effective | 2 | kit_nor3_1x rise (-5.45%), tm_nor3_1x rise (-5.42%) |
+| shipped | 10 | tm_nor3_6x fall (-10.53%), kit_nand3_6x rise (-8.09%), kit_nor3_6x fall (-7.28%), kit_nand3_6x fall (-7.21%), kit_nand3_3x fall (-6.67%), tm_nand3_6x fall (-6.41%), inv_6x fall (-6.21%), tm_nor3_3x fall (-6.21%), tm_nand3_6x rise (-5.85%), inv_6x rise (-5.69%) |
+| library | 18 | tm_nand3_1x rise (+9.54%), kit_nand3_1x rise (+8.89%), tm_nand3_3x rise (+8.36%), inv_3x rise (+7.81%), kit_nor3_3x rise (+7.30%), kit_nand3_3x rise (+7.20%), inv_1x rise (+7.16%), kit_nor3_1x rise (+7.12%), inv_1x fall (+7.04%), tm_nand3_1x fall (+6.90%), inv_6x rise (+6.83%), tm_nor3_3x rise (+6.80%), kit_nand3_1x fall (+6.62%), tm_nor3_1x rise (+6.50%), kit_nor3_6x rise (+6.37%), inv_3x fall (+5.73%), kit_nand3_3x fall (+5.72%), tm_nand3_3x fall (+5.01%) |
+| effective | 18 | tm_nand3_1x rise (+9.56%), kit_nand3_1x rise (+8.90%), tm_nand3_3x rise (+8.37%), inv_3x rise (+7.81%), kit_nor3_3x rise (+7.32%), kit_nand3_3x rise (+7.20%), inv_1x rise (+7.15%), kit_nor3_1x rise (+7.14%), inv_1x fall (+7.00%), tm_nand3_1x fall (+6.89%), inv_6x rise (+6.85%), tm_nor3_3x rise (+6.82%), kit_nand3_1x fall (+6.61%), tm_nor3_1x rise (+6.51%), kit_nor3_6x rise (+6.40%), inv_3x fall (+5.73%), kit_nand3_3x fall (+5.71%), tm_nand3_3x fall (+5.00%) |
 
 The plot below shows every prediction at typ_1p20V_25C against the simulation, with the lines at ±5%.
 
@@ -114,51 +114,51 @@ The plot below shows every prediction at typ_1p20V_25C against the simulation, w
 
 ### 2.2 slow_1p08V_125C (ss, 1.08 V, 125 °C)
 
-The error figures at slow_1p08V_125C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The error figures at slow_1p08V_125C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 5.51 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 2.60 | stretch goal 2 |
-| library_error_max_pct | library | greatest of abs(error) | 5.55 | stretch goal 5 |
-| shipped_error_max_pct | shipped | greatest of abs(error) | 11.14 | stretch goal 5 |
+| effective_error_max_pct | effective | greatest of abs(error) | 9.08 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 6.11 | stretch goal 2 |
+| library_error_max_pct | library | greatest of abs(error) | 9.06 | stretch goal 5 |
+| shipped_error_max_pct | shipped | greatest of abs(error) | 10.36 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at slow_1p08V_125C is given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at slow_1p08V_125C is given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 2860.0 | 2792.4 | -2.36 | 2725.5 | -4.70 | 2725.9 | -4.69 | 2712.7 | -5.15 | 33.1 |
-| inv_1x | fall | 2858.7 | 2785.6 | -2.56 | 2724.5 | -4.69 | 2723.8 | -4.72 | 2711.6 | -5.14 | 26.4 |
-| inv_3x | rise | 4107.5 | 3934.2 | -4.22 | 3928.9 | -4.35 | 3929.8 | -4.32 | 3910.2 | -4.80 | 35.4 |
-| inv_3x | fall | 4373.6 | 4183.2 | -4.35 | 4199.6 | -3.98 | 4199.8 | -3.97 | 4184.9 | -4.31 | 31.7 |
-| inv_6x | rise | 5914.0 | 5593.3 | -5.42 | 5763.0 | -2.55 | 5763.6 | -2.54 | 5739.3 | -2.95 | 44.6 |
-| inv_6x | fall | 6531.2 | 6098.4 | -6.63 | 6333.8 | -3.02 | 6333.1 | -3.03 | 6317.4 | -3.27 | 44.5 |
-| tm_nand3_1x | rise | 6273.9 | 6110.0 | -2.61 | 6317.8 | +0.70 | 6318.7 | +0.71 | 6313.4 | +0.63 | 39.4 |
-| tm_nand3_1x | fall | 4935.6 | 4752.1 | -3.72 | 4737.8 | -4.01 | 4737.9 | -4.01 | 4728.8 | -4.19 | 28.6 |
-| tm_nand3_3x | rise | 9903.8 | 9431.1 | -4.77 | 10136.4 | +2.35 | 10137.7 | +2.36 | 10137.6 | +2.36 | 57.4 |
-| tm_nand3_3x | fall | 7641.8 | 7287.6 | -4.63 | 7488.6 | -2.00 | 7489.2 | -2.00 | 7483.5 | -2.07 | 39.8 |
-| tm_nand3_6x | rise | 15410.0 | 13897.3 | -9.82 | 15521.8 | +0.73 | 15522.2 | +0.73 | 15535.4 | +0.81 | 83.0 |
-| tm_nand3_6x | fall | 11705.6 | 10627.4 | -9.21 | 11406.9 | -2.55 | 11406.0 | -2.56 | 11412.1 | -2.51 | 59.0 |
-| tm_nor3_1x | rise | 5121.6 | 4802.3 | -6.23 | 4847.0 | -5.36 | 4848.7 | -5.33 | 4838.3 | -5.53 | 33.6 |
-| tm_nor3_1x | fall | 9316.6 | 8784.0 | -5.72 | 9012.2 | -3.27 | 9012.4 | -3.27 | 9009.6 | -3.30 | 42.1 |
-| tm_nor3_3x | rise | 7181.4 | 6713.4 | -6.52 | 6989.2 | -2.68 | 6991.4 | -2.65 | 6985.3 | -2.73 | 41.5 |
-| tm_nor3_3x | fall | 14394.2 | 13324.5 | -7.43 | 14037.6 | -2.48 | 14038.2 | -2.47 | 14047.5 | -2.41 | 65.8 |
-| tm_nor3_6x | rise | 10302.9 | 9234.5 | -10.37 | 10055.6 | -2.40 | 10058.3 | -2.37 | 10059.1 | -2.37 | 56.3 |
-| tm_nor3_6x | fall | 21999.6 | 19549.5 | -11.14 | 21114.9 | -4.02 | 21114.4 | -4.02 | 21133.9 | -3.94 | 95.7 |
-| kit_nand3_1x | rise | 7550.6 | 7280.6 | -3.58 | 7597.6 | +0.62 | 7598.6 | +0.64 | 7595.7 | +0.60 | 45.3 |
-| kit_nand3_1x | fall | 4567.2 | 4289.5 | -6.08 | 4332.5 | -5.14 | 4332.6 | -5.14 | 4319.6 | -5.42 | 29.4 |
-| kit_nand3_3x | rise | 11247.7 | 10618.0 | -5.60 | 11435.6 | +1.67 | 11436.8 | +1.68 | 11442.0 | +1.73 | 64.5 |
-| kit_nand3_3x | fall | 6454.1 | 6059.2 | -6.12 | 6214.7 | -3.71 | 6214.9 | -3.71 | 6207.5 | -3.82 | 35.4 |
-| kit_nand3_6x | rise | 16678.3 | 15109.6 | -9.41 | 16790.7 | +0.67 | 16789.4 | +0.67 | 16801.8 | +0.74 | 90.0 |
-| kit_nand3_6x | fall | 9216.0 | 8469.3 | -8.10 | 8970.3 | -2.67 | 8969.8 | -2.67 | 8965.6 | -2.72 | 48.5 |
-| kit_nor3_1x | rise | 4541.2 | 4627.8 | +1.91 | 4289.2 | -5.55 | 4290.8 | -5.51 | 4277.6 | -5.80 | 34.2 |
-| kit_nor3_1x | fall | 10007.4 | 10034.5 | +0.27 | 10032.7 | +0.25 | 10032.7 | +0.25 | 10032.5 | +0.25 | 47.0 |
-| kit_nor3_3x | rise | 6062.0 | 6058.0 | -0.07 | 5828.0 | -3.86 | 5830.1 | -3.83 | 5818.4 | -4.02 | 37.7 |
-| kit_nor3_3x | fall | 15222.0 | 14734.1 | -3.21 | 15177.7 | -0.29 | 15177.9 | -0.29 | 15186.0 | -0.24 | 71.0 |
-| kit_nor3_6x | rise | 8320.1 | 8106.9 | -2.56 | 8123.1 | -2.37 | 8125.6 | -2.34 | 8118.7 | -2.42 | 47.7 |
-| kit_nor3_6x | fall | 22819.8 | 21092.3 | -7.57 | 22297.8 | -2.29 | 22297.5 | -2.29 | 22317.2 | -2.20 | 101.2 |
+| inv_1x | rise | 2860.0 | 2792.4 | -2.36 | 3073.7 | +7.47 | 3073.6 | +7.47 | 3060.3 | +7.00 | 34.9 |
+| inv_1x | fall | 2858.7 | 2785.6 | -2.56 | 3069.9 | +7.39 | 3069.3 | +7.37 | 3057.0 | +6.94 | 30.5 |
+| inv_3x | rise | 4107.5 | 3934.2 | -4.22 | 4428.6 | +7.82 | 4429.5 | +7.84 | 4408.6 | +7.33 | 40.9 |
+| inv_3x | fall | 4373.6 | 4183.2 | -4.35 | 4629.2 | +5.85 | 4629.1 | +5.84 | 4614.6 | +5.51 | 39.2 |
+| inv_6x | rise | 5914.0 | 5593.3 | -5.42 | 6315.0 | +6.78 | 6316.2 | +6.80 | 6286.7 | +6.30 | 51.4 |
+| inv_6x | fall | 6531.2 | 6098.4 | -6.63 | 6774.2 | +3.72 | 6773.6 | +3.71 | 6757.5 | +3.46 | 51.9 |
+| tm_nand3_1x | rise | 6273.9 | 6385.9 | +1.79 | 6842.4 | +9.06 | 6843.4 | +9.08 | 6839.9 | +9.02 | 45.5 |
+| tm_nand3_1x | fall | 4935.6 | 4923.3 | -0.25 | 5261.3 | +6.60 | 5260.9 | +6.59 | 5251.9 | +6.41 | 35.0 |
+| tm_nand3_3x | rise | 9903.8 | 9777.5 | -1.28 | 10689.9 | +7.94 | 10691.2 | +7.95 | 10693.9 | +7.98 | 62.6 |
+| tm_nand3_3x | fall | 7641.8 | 7509.5 | -1.73 | 8045.0 | +5.28 | 8044.5 | +5.27 | 8042.2 | +5.24 | 47.2 |
+| tm_nand3_6x | rise | 15410.0 | 14337.8 | -6.96 | 16140.3 | +4.74 | 16141.8 | +4.75 | 16161.9 | +4.88 | 86.8 |
+| tm_nand3_6x | fall | 11705.6 | 10924.1 | -6.68 | 11981.0 | +2.35 | 11980.0 | +2.34 | 11992.6 | +2.45 | 64.9 |
+| tm_nor3_1x | rise | 5121.6 | 5152.5 | +0.60 | 5448.2 | +6.38 | 5449.1 | +6.39 | 5437.2 | +6.16 | 38.3 |
+| tm_nor3_1x | fall | 9316.6 | 8891.0 | -4.57 | 9395.1 | +0.84 | 9394.5 | +0.84 | 9395.2 | +0.84 | 49.1 |
+| tm_nor3_3x | rise | 7181.4 | 7120.3 | -0.85 | 7660.6 | +6.67 | 7662.6 | +6.70 | 7658.9 | +6.65 | 47.6 |
+| tm_nor3_3x | fall | 14394.2 | 13461.0 | -6.48 | 14363.1 | -0.22 | 14361.8 | -0.23 | 14374.7 | -0.14 | 71.1 |
+| tm_nor3_6x | rise | 10302.9 | 9717.5 | -5.68 | 10773.1 | +4.56 | 10776.4 | +4.60 | 10781.7 | +4.65 | 61.3 |
+| tm_nor3_6x | fall | 21999.6 | 19721.0 | -10.36 | 21401.9 | -2.72 | 21401.0 | -2.72 | 21424.9 | -2.61 | 99.3 |
+| kit_nand3_1x | rise | 7550.6 | 7280.6 | -3.58 | 8181.5 | +8.36 | 8182.6 | +8.37 | 8182.6 | +8.37 | 52.5 |
+| kit_nand3_1x | fall | 4567.2 | 4289.5 | -6.08 | 4865.2 | +6.52 | 4865.0 | +6.52 | 4852.5 | +6.25 | 35.2 |
+| kit_nand3_3x | rise | 11247.7 | 10618.0 | -5.60 | 12036.2 | +7.01 | 12037.2 | +7.02 | 12045.9 | +7.10 | 70.0 |
+| kit_nand3_3x | fall | 6454.1 | 6059.2 | -6.12 | 6817.1 | +5.62 | 6816.3 | +5.61 | 6812.0 | +5.54 | 43.6 |
+| kit_nand3_6x | rise | 16678.3 | 15109.6 | -9.41 | 17462.4 | +4.70 | 17462.3 | +4.70 | 17480.8 | +4.81 | 94.1 |
+| kit_nand3_6x | fall | 9216.0 | 8469.3 | -8.10 | 9579.4 | +3.94 | 9578.8 | +3.94 | 9578.0 | +3.93 | 56.1 |
+| kit_nor3_1x | rise | 4541.2 | 4627.8 | +1.91 | 4866.9 | +7.17 | 4868.1 | +7.20 | 4853.7 | +6.88 | 37.9 |
+| kit_nor3_1x | fall | 10007.4 | 10034.5 | +0.27 | 10430.9 | +4.23 | 10430.4 | +4.23 | 10433.6 | +4.26 | 54.3 |
+| kit_nor3_3x | rise | 6062.0 | 6058.0 | -0.07 | 6501.3 | +7.25 | 6502.9 | +7.27 | 6491.1 | +7.08 | 43.8 |
+| kit_nor3_3x | fall | 15222.0 | 14734.1 | -3.21 | 15515.6 | +1.93 | 15514.2 | +1.92 | 15525.6 | +1.99 | 76.5 |
+| kit_nor3_6x | rise | 8320.1 | 8106.9 | -2.56 | 8847.1 | +6.33 | 8850.2 | +6.37 | 8845.0 | +6.31 | 54.1 |
+| kit_nor3_6x | fall | 22819.8 | 21092.3 | -7.57 | 22600.3 | -0.96 | 22599.3 | -0.97 | 22622.1 | -0.87 | 105.1 |
 
-The pulse at each chain's output port at slow_1p08V_125C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The pulse at each chain's output port at slow_1p08V_125C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
@@ -178,13 +178,13 @@ The pulse at each chain's output port at slow_1p08V_125C, measured at 50% of VDD
 | kit_nor3_3x | 6062.0 | 5871.3 | 15222.0 | 15144.3 |
 | kit_nor3_6x | 8320.1 | 8128.1 | 22819.8 | 22762.3 |
 
-The chains that miss each column at slow_1p08V_125C are listed in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The chains that miss each column at slow_1p08V_125C are listed in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
-| shipped | 16 | tm_nor3_6x fall (-11.14%), tm_nor3_6x rise (-10.37%), tm_nand3_6x rise (-9.82%), kit_nand3_6x rise (-9.41%), tm_nand3_6x fall (-9.21%), kit_nand3_6x fall (-8.10%), kit_nor3_6x fall (-7.57%), tm_nor3_3x fall (-7.43%), inv_6x fall (-6.63%), tm_nor3_3x rise (-6.52%), tm_nor3_1x rise (-6.23%), kit_nand3_3x fall (-6.12%), kit_nand3_1x fall (-6.08%), tm_nor3_1x fall (-5.72%), kit_nand3_3x rise (-5.60%), inv_6x rise (-5.42%) |
-| library | 3 | kit_nor3_1x rise (-5.55%), tm_nor3_1x rise (-5.36%), kit_nand3_1x fall (-5.14%) |
-| effective | 3 | kit_nor3_1x rise (-5.51%), tm_nor3_1x rise (-5.33%), kit_nand3_1x fall (-5.14%) |
+| shipped | 13 | tm_nor3_6x fall (-10.36%), kit_nand3_6x rise (-9.41%), kit_nand3_6x fall (-8.10%), kit_nor3_6x fall (-7.57%), tm_nand3_6x rise (-6.96%), tm_nand3_6x fall (-6.68%), inv_6x fall (-6.63%), tm_nor3_3x fall (-6.48%), kit_nand3_3x fall (-6.12%), kit_nand3_1x fall (-6.08%), tm_nor3_6x rise (-5.68%), kit_nand3_3x rise (-5.60%), inv_6x rise (-5.42%) |
+| library | 18 | tm_nand3_1x rise (+9.06%), kit_nand3_1x rise (+8.36%), tm_nand3_3x rise (+7.94%), inv_3x rise (+7.82%), inv_1x rise (+7.47%), inv_1x fall (+7.39%), kit_nor3_3x rise (+7.25%), kit_nor3_1x rise (+7.17%), kit_nand3_3x rise (+7.01%), inv_6x rise (+6.78%), tm_nor3_3x rise (+6.67%), tm_nand3_1x fall (+6.60%), kit_nand3_1x fall (+6.52%), tm_nor3_1x rise (+6.38%), kit_nor3_6x rise (+6.33%), inv_3x fall (+5.85%), kit_nand3_3x fall (+5.62%), tm_nand3_3x fall (+5.28%) |
+| effective | 18 | tm_nand3_1x rise (+9.08%), kit_nand3_1x rise (+8.37%), tm_nand3_3x rise (+7.95%), inv_3x rise (+7.84%), inv_1x rise (+7.47%), inv_1x fall (+7.37%), kit_nor3_3x rise (+7.27%), kit_nor3_1x rise (+7.20%), kit_nand3_3x rise (+7.02%), inv_6x rise (+6.80%), tm_nor3_3x rise (+6.70%), tm_nand3_1x fall (+6.59%), kit_nand3_1x fall (+6.52%), tm_nor3_1x rise (+6.39%), kit_nor3_6x rise (+6.37%), inv_3x fall (+5.84%), kit_nand3_3x fall (+5.61%), tm_nand3_3x fall (+5.27%) |
 
 The plot below shows every prediction at slow_1p08V_125C against the simulation, with the lines at ±5%.
 
@@ -192,51 +192,51 @@ The plot below shows every prediction at slow_1p08V_125C against the simulation,
 
 ### 2.3 fast_1p32V_m40C (ff, 1.32 V, -40 °C)
 
-The error figures at fast_1p32V_m40C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The error figures at fast_1p32V_m40C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 6.24 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 2.69 | stretch goal 2 |
-| library_error_max_pct | library | greatest of abs(error) | 6.27 | stretch goal 5 |
-| shipped_error_max_pct | shipped | greatest of abs(error) | 10.55 | stretch goal 5 |
+| effective_error_max_pct | effective | greatest of abs(error) | 10.18 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 5.91 | stretch goal 2 |
+| library_error_max_pct | library | greatest of abs(error) | 10.18 | stretch goal 5 |
+| shipped_error_max_pct | shipped | greatest of abs(error) | 8.49 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at fast_1p32V_m40C is given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at fast_1p32V_m40C is given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 1182.3 | 1253.4 | +6.01 | 1114.3 | -5.75 | 1114.0 | -5.78 | 1107.2 | -6.36 | 13.0 |
-| inv_1x | fall | 1180.6 | 1250.9 | +5.96 | 1113.0 | -5.73 | 1112.3 | -5.78 | 1106.0 | -6.31 | 10.7 |
-| inv_3x | rise | 1701.0 | 1680.2 | -1.22 | 1628.0 | -4.29 | 1628.4 | -4.27 | 1620.8 | -4.71 | 15.9 |
-| inv_3x | fall | 1803.2 | 1763.5 | -2.21 | 1744.4 | -3.27 | 1744.3 | -3.27 | 1738.7 | -3.58 | 14.4 |
-| inv_6x | rise | 2438.2 | 2315.7 | -5.02 | 2372.6 | -2.69 | 2373.0 | -2.67 | 2364.3 | -3.03 | 20.6 |
-| inv_6x | fall | 2688.4 | 2529.3 | -5.92 | 2624.4 | -2.38 | 2624.3 | -2.38 | 2619.2 | -2.58 | 20.2 |
-| tm_nand3_1x | rise | 2569.0 | 2512.3 | -2.21 | 2627.0 | +2.26 | 2627.5 | +2.27 | 2628.3 | +2.31 | 17.9 |
-| tm_nand3_1x | fall | 2000.2 | 1949.1 | -2.56 | 1919.9 | -4.01 | 1919.9 | -4.01 | 1916.3 | -4.19 | 12.5 |
-| tm_nand3_3x | rise | 4101.5 | 3936.2 | -4.03 | 4212.7 | +2.71 | 4213.1 | +2.72 | 4214.1 | +2.74 | 26.1 |
-| tm_nand3_3x | fall | 3111.9 | 2938.0 | -5.59 | 3069.3 | -1.37 | 3069.5 | -1.36 | 3067.8 | -1.42 | 17.9 |
-| tm_nand3_6x | rise | 6435.7 | 5949.4 | -7.55 | 6437.2 | +0.02 | 6438.2 | +0.04 | 6444.0 | +0.13 | 36.2 |
-| tm_nand3_6x | fall | 4785.2 | 4387.5 | -8.31 | 4662.5 | -2.56 | 4662.4 | -2.57 | 4665.2 | -2.51 | 25.6 |
-| tm_nor3_1x | rise | 2076.4 | 1971.0 | -5.07 | 1957.2 | -5.74 | 1957.9 | -5.70 | 1953.7 | -5.91 | 14.8 |
-| tm_nor3_1x | fall | 3689.8 | 3428.4 | -7.09 | 3577.4 | -3.05 | 3577.2 | -3.05 | 3577.1 | -3.05 | 18.5 |
-| tm_nor3_3x | rise | 2916.0 | 2693.0 | -7.65 | 2833.5 | -2.83 | 2834.1 | -2.81 | 2832.3 | -2.87 | 18.8 |
-| tm_nor3_3x | fall | 5764.1 | 5395.7 | -6.39 | 5607.8 | -2.71 | 5608.0 | -2.71 | 5613.2 | -2.62 | 28.1 |
-| tm_nor3_6x | rise | 4168.5 | 3728.8 | -10.55 | 4044.5 | -2.97 | 4045.2 | -2.96 | 4046.4 | -2.93 | 25.1 |
-| tm_nor3_6x | fall | 8859.4 | 8041.2 | -9.23 | 8476.3 | -4.32 | 8476.3 | -4.32 | 8482.8 | -4.25 | 39.6 |
-| kit_nand3_1x | rise | 3058.0 | 2950.1 | -3.53 | 3114.7 | +1.85 | 3115.2 | +1.87 | 3114.4 | +1.84 | 20.8 |
-| kit_nand3_1x | fall | 1853.2 | 1852.2 | -0.05 | 1745.9 | -5.79 | 1746.1 | -5.78 | 1739.7 | -6.13 | 12.5 |
-| kit_nand3_3x | rise | 4625.0 | 4422.9 | -4.37 | 4711.6 | +1.87 | 4712.2 | +1.89 | 4716.1 | +1.97 | 29.1 |
-| kit_nand3_3x | fall | 2629.2 | 2506.6 | -4.67 | 2561.7 | -2.57 | 2562.0 | -2.56 | 2560.1 | -2.63 | 15.8 |
-| kit_nand3_6x | rise | 6936.5 | 6484.2 | -6.52 | 6928.6 | -0.11 | 6929.4 | -0.10 | 6936.4 | -0.00 | 39.1 |
-| kit_nand3_6x | fall | 3766.0 | 3499.7 | -7.07 | 3694.3 | -1.91 | 3694.3 | -1.91 | 3694.8 | -1.89 | 21.9 |
-| kit_nor3_1x | rise | 1863.2 | 1984.6 | +6.52 | 1746.2 | -6.27 | 1746.8 | -6.24 | 1740.6 | -6.58 | 14.6 |
-| kit_nor3_1x | fall | 3937.2 | 4009.4 | +1.84 | 3970.5 | +0.85 | 3970.7 | +0.85 | 3972.9 | +0.91 | 20.6 |
-| kit_nor3_3x | rise | 2494.2 | 2519.4 | +1.01 | 2402.9 | -3.66 | 2403.3 | -3.64 | 2399.1 | -3.81 | 17.2 |
-| kit_nor3_3x | fall | 6056.6 | 6030.2 | -0.44 | 6035.4 | -0.35 | 6035.4 | -0.35 | 6039.1 | -0.29 | 30.1 |
-| kit_nor3_6x | rise | 3417.5 | 3329.2 | -2.58 | 3328.8 | -2.60 | 3329.7 | -2.57 | 3328.1 | -2.61 | 22.0 |
-| kit_nor3_6x | fall | 9154.2 | 8745.9 | -4.46 | 8926.0 | -2.49 | 8926.0 | -2.49 | 8933.2 | -2.41 | 41.9 |
+| inv_1x | rise | 1182.3 | 1253.4 | +6.01 | 1285.3 | +8.71 | 1284.8 | +8.67 | 1279.3 | +8.21 | 15.1 |
+| inv_1x | fall | 1180.6 | 1250.9 | +5.96 | 1283.5 | +8.72 | 1282.7 | +8.65 | 1277.9 | +8.24 | 13.2 |
+| inv_3x | rise | 1701.0 | 1680.2 | -1.22 | 1825.2 | +7.30 | 1825.2 | +7.30 | 1817.3 | +6.83 | 18.4 |
+| inv_3x | fall | 1803.2 | 1763.5 | -2.21 | 1911.5 | +6.01 | 1910.8 | +5.97 | 1905.1 | +5.65 | 17.1 |
+| inv_6x | rise | 2438.2 | 2315.7 | -5.02 | 2584.8 | +6.01 | 2584.5 | +6.00 | 2574.3 | +5.58 | 23.0 |
+| inv_6x | fall | 2688.4 | 2529.3 | -5.92 | 2790.3 | +3.79 | 2789.8 | +3.77 | 2783.7 | +3.54 | 22.4 |
+| tm_nand3_1x | rise | 2569.0 | 2627.1 | +2.26 | 2830.5 | +10.18 | 2830.5 | +10.18 | 2832.0 | +10.23 | 20.4 |
+| tm_nand3_1x | fall | 2000.2 | 2042.3 | +2.11 | 2135.9 | +6.78 | 2135.6 | +6.77 | 2132.8 | +6.63 | 15.0 |
+| tm_nand3_3x | rise | 4101.5 | 4085.6 | -0.39 | 4424.7 | +7.88 | 4424.1 | +7.87 | 4425.8 | +7.91 | 27.7 |
+| tm_nand3_3x | fall | 3111.9 | 3041.6 | -2.26 | 3273.2 | +5.18 | 3272.5 | +5.16 | 3271.2 | +5.12 | 20.2 |
+| tm_nand3_6x | rise | 6435.7 | 6143.4 | -4.54 | 6679.4 | +3.79 | 6679.1 | +3.78 | 6687.1 | +3.91 | 37.1 |
+| tm_nand3_6x | fall | 4785.2 | 4533.0 | -5.27 | 4881.8 | +2.02 | 4880.9 | +2.00 | 4885.4 | +2.09 | 27.3 |
+| tm_nor3_1x | rise | 2076.4 | 2114.3 | +1.83 | 2204.6 | +6.17 | 2204.5 | +6.17 | 2200.7 | +5.99 | 17.0 |
+| tm_nor3_1x | fall | 3689.8 | 3469.0 | -5.98 | 3690.8 | +0.03 | 3689.8 | -0.00 | 3690.2 | +0.01 | 20.6 |
+| tm_nor3_3x | rise | 2916.0 | 2854.7 | -2.10 | 3086.7 | +5.85 | 3086.8 | +5.86 | 3085.6 | +5.82 | 21.1 |
+| tm_nor3_3x | fall | 5764.1 | 5449.1 | -5.47 | 5702.4 | -1.07 | 5701.1 | -1.09 | 5707.0 | -0.99 | 29.5 |
+| tm_nor3_6x | rise | 4168.5 | 3927.6 | -5.78 | 4318.7 | +3.60 | 4318.6 | +3.60 | 4321.1 | +3.66 | 26.7 |
+| tm_nor3_6x | fall | 8859.4 | 8107.6 | -8.49 | 8559.0 | -3.39 | 8557.4 | -3.41 | 8564.7 | -3.33 | 40.2 |
+| kit_nand3_1x | rise | 3058.0 | 2950.1 | -3.53 | 3337.7 | +9.15 | 3338.2 | +9.16 | 3337.5 | +9.14 | 23.4 |
+| kit_nand3_1x | fall | 1853.2 | 1852.2 | -0.05 | 1982.5 | +6.98 | 1982.5 | +6.98 | 1978.2 | +6.75 | 15.1 |
+| kit_nand3_3x | rise | 4625.0 | 4422.9 | -4.37 | 4947.9 | +6.98 | 4948.1 | +6.99 | 4952.9 | +7.09 | 30.8 |
+| kit_nand3_3x | fall | 2629.2 | 2506.6 | -4.67 | 2786.6 | +5.99 | 2786.3 | +5.97 | 2784.9 | +5.92 | 18.8 |
+| kit_nand3_6x | rise | 6936.5 | 6484.2 | -6.52 | 7194.0 | +3.71 | 7193.4 | +3.70 | 7202.2 | +3.83 | 40.1 |
+| kit_nand3_6x | fall | 3766.0 | 3499.7 | -7.07 | 3920.6 | +4.10 | 3919.8 | +4.08 | 3920.6 | +4.10 | 24.1 |
+| kit_nor3_1x | rise | 1863.2 | 1984.6 | +6.52 | 2001.9 | +7.45 | 2002.1 | +7.46 | 1997.3 | +7.20 | 16.8 |
+| kit_nor3_1x | fall | 3937.2 | 4009.4 | +1.84 | 4089.2 | +3.86 | 4088.7 | +3.85 | 4091.3 | +3.91 | 22.8 |
+| kit_nor3_3x | rise | 2494.2 | 2519.4 | +1.01 | 2668.2 | +6.97 | 2668.1 | +6.97 | 2663.8 | +6.80 | 19.7 |
+| kit_nor3_3x | fall | 6056.6 | 6030.2 | -0.44 | 6134.3 | +1.28 | 6133.0 | +1.26 | 6137.3 | +1.33 | 31.5 |
+| kit_nor3_6x | rise | 3417.5 | 3329.2 | -2.58 | 3610.6 | +5.65 | 3610.7 | +5.65 | 3609.4 | +5.61 | 24.2 |
+| kit_nor3_6x | fall | 9154.2 | 8745.9 | -4.46 | 9015.7 | -1.51 | 9014.3 | -1.53 | 9022.3 | -1.44 | 42.5 |
 
-The pulse at each chain's output port at fast_1p32V_m40C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The pulse at each chain's output port at fast_1p32V_m40C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
@@ -256,13 +256,13 @@ The pulse at each chain's output port at fast_1p32V_m40C, measured at 50% of VDD
 | kit_nor3_3x | 2494.2 | 2405.5 | 6056.6 | 6011.1 |
 | kit_nor3_6x | 3417.5 | 3328.5 | 9154.2 | 9116.0 |
 
-The chains that miss each column at fast_1p32V_m40C are listed in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The chains that miss each column at fast_1p32V_m40C are listed in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
-| shipped | 16 | tm_nor3_6x rise (-10.55%), tm_nor3_6x fall (-9.23%), tm_nand3_6x fall (-8.31%), tm_nor3_3x rise (-7.65%), tm_nand3_6x rise (-7.55%), tm_nor3_1x fall (-7.09%), kit_nand3_6x fall (-7.07%), kit_nand3_6x rise (-6.52%), kit_nor3_1x rise (+6.52%), tm_nor3_3x fall (-6.39%), inv_1x rise (+6.01%), inv_1x fall (+5.96%), inv_6x fall (-5.92%), tm_nand3_3x fall (-5.59%), tm_nor3_1x rise (-5.07%), inv_6x rise (-5.02%) |
-| library | 5 | kit_nor3_1x rise (-6.27%), kit_nand3_1x fall (-5.79%), inv_1x rise (-5.75%), tm_nor3_1x rise (-5.74%), inv_1x fall (-5.73%) |
-| effective | 5 | kit_nor3_1x rise (-6.24%), inv_1x fall (-5.78%), kit_nand3_1x fall (-5.78%), inv_1x rise (-5.78%), tm_nor3_1x rise (-5.70%) |
+| shipped | 12 | tm_nor3_6x fall (-8.49%), kit_nand3_6x fall (-7.07%), kit_nand3_6x rise (-6.52%), kit_nor3_1x rise (+6.52%), inv_1x rise (+6.01%), tm_nor3_1x fall (-5.98%), inv_1x fall (+5.96%), inv_6x fall (-5.92%), tm_nor3_6x rise (-5.78%), tm_nor3_3x fall (-5.47%), tm_nand3_6x fall (-5.27%), inv_6x rise (-5.02%) |
+| library | 18 | tm_nand3_1x rise (+10.18%), kit_nand3_1x rise (+9.15%), inv_1x fall (+8.72%), inv_1x rise (+8.71%), tm_nand3_3x rise (+7.88%), kit_nor3_1x rise (+7.45%), inv_3x rise (+7.30%), kit_nand3_3x rise (+6.98%), kit_nand3_1x fall (+6.98%), kit_nor3_3x rise (+6.97%), tm_nand3_1x fall (+6.78%), tm_nor3_1x rise (+6.17%), inv_6x rise (+6.01%), inv_3x fall (+6.01%), kit_nand3_3x fall (+5.99%), tm_nor3_3x rise (+5.85%), kit_nor3_6x rise (+5.65%), tm_nand3_3x fall (+5.18%) |
+| effective | 18 | tm_nand3_1x rise (+10.18%), kit_nand3_1x rise (+9.16%), inv_1x rise (+8.67%), inv_1x fall (+8.65%), tm_nand3_3x rise (+7.87%), kit_nor3_1x rise (+7.46%), inv_3x rise (+7.30%), kit_nand3_3x rise (+6.99%), kit_nand3_1x fall (+6.98%), kit_nor3_3x rise (+6.97%), tm_nand3_1x fall (+6.77%), tm_nor3_1x rise (+6.17%), inv_6x rise (+6.00%), kit_nand3_3x fall (+5.97%), inv_3x fall (+5.97%), tm_nor3_3x rise (+5.86%), kit_nor3_6x rise (+5.65%), tm_nand3_3x fall (+5.16%) |
 
 The plot below shows every prediction at fast_1p32V_m40C against the simulation, with the lines at ±5%.
 
@@ -272,34 +272,34 @@ The plot below shows every prediction at fast_1p32V_m40C against the simulation,
 
 Following section 5.2.3.2.1 of the thesis, the delay per module is fitted against the load (1X, 3X and 6X) by a straight line for each chain set, device, input edge and corner. The simulation's slope (ps per X) and intercept (ps) are given, and each prediction as its variation from them in %, all corners in one table as in Table 5.5 of the thesis. The delay per module is the whole chain's delay, head buffer included, over its module count.
 
-The fits are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The fits are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Corner | Input | Source | sg13g2_inv_1 slope | Intercept | tm_nand3_1 slope | Intercept | tm_nor3_1 slope | Intercept | sg13g2_nand3_1 slope | Intercept | sg13g2_nor3_1 slope | Intercept |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | rise | simulation | 11.658 ps | 44.60 ps | 26.678 ps | 64.78 ps | 14.951 ps | 59.97 ps | 26.690 ps | 83.09 ps | 10.976 ps | 56.25 ps |
-| typ_1p20V_25C | rise | shipped | -11.5% | +3.1% | -13.3% | +3.7% | -13.4% | -4.0% | -11.3% | -0.8% | -8.7% | +4.6% |
-| typ_1p20V_25C | rise | library | -0.6% | -6.2% | +0.4% | +2.8% | +0.3% | -6.2% | -0.2% | +2.1% | +1.2% | -6.8% |
-| typ_1p20V_25C | rise | effective | -0.6% | -6.2% | +0.4% | +2.8% | +0.3% | -6.2% | -0.2% | +2.2% | +1.2% | -6.8% |
+| typ_1p20V_25C | rise | shipped | -11.5% | +3.1% | -11.4% | +9.7% | -10.1% | +3.8% | -11.3% | -0.8% | -8.7% | +4.6% |
+| typ_1p20V_25C | rise | library | +6.3% | +8.0% | +1.4% | +14.4% | +2.5% | +8.4% | +0.8% | +12.2% | +5.3% | +7.8% |
+| typ_1p20V_25C | rise | effective | +6.4% | +7.9% | +1.4% | +14.4% | +2.5% | +8.4% | +0.8% | +12.2% | +5.4% | +7.9% |
 | typ_1p20V_25C | fall | simulation | 14.811 ps | 41.55 ps | 20.865 ps | 52.59 ps | 38.974 ps | 99.94 ps | 14.318 ps | 53.63 ps | 39.329 ps | 110.05 ps |
-| typ_1p20V_25C | fall | shipped | -10.9% | +3.5% | -13.0% | +1.7% | -15.3% | -0.5% | -9.2% | -4.1% | -14.1% | +8.3% |
-| typ_1p20V_25C | fall | library | -1.3% | -5.7% | -2.5% | -2.4% | -5.3% | -0.8% | +0.0% | -5.6% | -4.9% | +3.7% |
-| typ_1p20V_25C | fall | effective | -1.3% | -5.7% | -2.5% | -2.4% | -5.3% | -0.9% | +0.0% | -5.6% | -4.9% | +3.7% |
+| typ_1p20V_25C | fall | shipped | -10.9% | +3.5% | -11.0% | +5.5% | -14.8% | +0.8% | -9.2% | -4.1% | -14.1% | +8.3% |
+| typ_1p20V_25C | fall | library | +0.5% | +10.1% | -2.0% | +11.6% | -6.0% | +4.3% | +0.9% | +8.7% | -5.6% | +8.5% |
+| typ_1p20V_25C | fall | effective | +0.5% | +10.1% | -2.0% | +11.5% | -6.0% | +4.2% | +0.9% | +8.7% | -5.6% | +8.4% |
 | slow_1p08V_125C | rise | simulation | 19.066 ps | 70.63 ps | 43.521 ps | 105.63 ps | 24.681 ps | 97.14 ps | 43.436 ps | 136.77 ps | 17.989 ps | 90.22 ps |
-| slow_1p08V_125C | rise | shipped | -8.3% | -0.8% | -15.1% | +4.6% | -14.8% | -2.6% | -14.5% | +1.0% | -8.0% | +4.2% |
-| slow_1p08V_125C | rise | library | -0.4% | -6.5% | +0.5% | +2.2% | +0.3% | -6.1% | +0.6% | +1.4% | +1.5% | -7.0% |
-| slow_1p08V_125C | rise | effective | -0.4% | -6.5% | +0.5% | +2.2% | +0.4% | -6.1% | +0.5% | +1.5% | +1.5% | -6.9% |
+| slow_1p08V_125C | rise | shipped | -8.3% | -0.8% | -13.3% | +10.1% | -12.3% | +5.4% | -14.5% | +1.0% | -8.0% | +4.2% |
+| slow_1p08V_125C | rise | library | +6.0% | +8.4% | +1.5% | +13.5% | +2.5% | +8.3% | +1.5% | +11.2% | +5.2% | +7.9% |
+| slow_1p08V_125C | rise | effective | +6.0% | +8.4% | +1.6% | +13.6% | +2.6% | +8.3% | +1.5% | +11.2% | +5.3% | +7.9% |
 | slow_1p08V_125C | fall | simulation | 22.916 ps | 66.98 ps | 32.239 ps | 85.26 ps | 60.392 ps | 161.47 ps | 22.120 ps | 86.88 ps | 60.955 ps | 178.16 ps |
-| slow_1p08V_125C | fall | shipped | -9.9% | +0.5% | -13.6% | +2.1% | -15.4% | -0.8% | -10.3% | -4.2% | -13.9% | +6.1% |
-| slow_1p08V_125C | fall | library | -1.7% | -6.0% | -1.7% | -4.0% | -4.8% | -1.7% | -0.2% | -6.4% | -4.4% | +2.6% |
-| slow_1p08V_125C | fall | effective | -1.7% | -6.0% | -1.7% | -3.9% | -4.8% | -1.7% | -0.2% | -6.4% | -4.4% | +2.6% |
+| slow_1p08V_125C | fall | shipped | -9.9% | +0.5% | -11.7% | +6.2% | -14.9% | +0.6% | -10.3% | -4.2% | -13.9% | +6.1% |
+| slow_1p08V_125C | fall | library | +0.8% | +10.2% | -0.9% | +10.5% | -5.5% | +4.2% | +1.3% | +8.3% | -5.2% | +8.1% |
+| slow_1p08V_125C | fall | effective | +0.8% | +10.2% | -0.9% | +10.5% | -5.5% | +4.1% | +1.3% | +8.2% | -5.2% | +8.1% |
 | fast_1p32V_m40C | rise | simulation | 7.836 ps | 29.31 ps | 18.421 ps | 42.61 ps | 9.961 ps | 39.50 ps | 18.459 ps | 54.50 ps | 7.396 ps | 37.05 ps |
-| fast_1p32V_m40C | rise | shipped | -15.3% | +11.1% | -11.3% | +3.1% | -16.1% | -1.9% | -9.0% | -0.9% | -13.4% | +10.2% |
-| fast_1p32V_m40C | rise | library | +0.3% | -7.6% | -1.7% | +5.7% | -0.5% | -6.1% | -1.9% | +4.1% | +1.7% | -7.5% |
-| fast_1p32V_m40C | rise | effective | +0.3% | -7.6% | -1.7% | +5.7% | -0.5% | -6.1% | -1.8% | +4.1% | +1.7% | -7.5% |
+| fast_1p32V_m40C | rise | shipped | -15.3% | +11.1% | -9.3% | +8.7% | -13.4% | +6.0% | -9.0% | -0.9% | -13.4% | +10.2% |
+| fast_1p32V_m40C | rise | library | +3.4% | +10.2% | -0.7% | +16.4% | +0.8% | +8.3% | -0.7% | +13.4% | +3.4% | +8.6% |
+| fast_1p32V_m40C | rise | effective | +3.4% | +10.2% | -0.7% | +16.4% | +0.8% | +8.3% | -0.8% | +13.4% | +3.4% | +8.6% |
 | fast_1p32V_m40C | fall | simulation | 9.408 ps | 27.73 ps | 13.263 ps | 34.34 ps | 24.613 ps | 63.30 ps | 9.102 ps | 35.12 ps | 24.823 ps | 69.23 ps |
-| fast_1p32V_m40C | fall | shipped | -15.1% | +12.2% | -12.5% | +1.7% | -11.1% | -3.8% | -13.8% | +3.1% | -9.5% | +7.1% |
-| fast_1p32V_m40C | fall | library | +0.2% | -7.4% | -1.8% | -3.4% | -5.4% | -1.2% | +1.7% | -7.0% | -5.1% | +3.7% |
-| fast_1p32V_m40C | fall | effective | +0.2% | -7.4% | -1.8% | -3.4% | -5.4% | -1.2% | +1.7% | -7.0% | -5.1% | +3.7% |
+| fast_1p32V_m40C | fall | shipped | -15.1% | +12.2% | -10.6% | +7.2% | -10.6% | -2.4% | -13.8% | +3.1% | -9.5% | +7.1% |
+| fast_1p32V_m40C | fall | library | -0.1% | +11.9% | -1.6% | +11.2% | -6.0% | +3.2% | +1.2% | +8.9% | -5.7% | +7.8% |
+| fast_1p32V_m40C | fall | effective | -0.1% | +11.8% | -1.6% | +11.1% | -6.0% | +3.2% | +1.2% | +8.9% | -5.7% | +7.8% |
 
 ## 4. Leakage and energy
 
@@ -307,7 +307,7 @@ Leakage is the DC current of a chain with its input held low or high. The own su
 
 ### 4.1 typ_1p20V_25C
 
-The leakage and energy of every chain at typ_1p20V_25C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The leakage and energy of every chain at typ_1p20V_25C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
@@ -329,7 +329,7 @@ The leakage and energy of every chain at typ_1p20V_25C are given in the followin
 
 ### 4.2 slow_1p08V_125C
 
-The leakage and energy of every chain at slow_1p08V_125C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The leakage and energy of every chain at slow_1p08V_125C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
@@ -351,7 +351,7 @@ The leakage and energy of every chain at slow_1p08V_125C are given in the follow
 
 ### 4.3 fast_1p32V_m40C
 
-The leakage and energy of every chain at fast_1p32V_m40C are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+The leakage and energy of every chain at fast_1p32V_m40C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
@@ -373,7 +373,7 @@ The leakage and energy of every chain at fast_1p32V_m40C are given in the follow
 
 ### 4.4 Ratios
 
-Each tm chain is compared with the kit chain of the same device kind and load. The ratios below are the tm figure over the kit figure, the greatest over the three loads (and for leakage, over both input levels), with leakage from the own supply. They are given in the following table, from make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document.
+Each tm chain is compared with the kit chain of the same device kind and load. The ratios below are the tm figure over the kit figure, the greatest over the three loads (and for leakage, over both input levels), with leakage from the own supply. They are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | Limit |
 |---|---|---|---|---|
@@ -384,4 +384,4 @@ Each tm chain is compared with the kit chain of the same device kind and load. T
 
 ## 5. Runs
 
-Every figure in this document was made by one run, make chains on the extracted block with the spare gates of the second sizing round, at the commit that adds this document. It ran the chain study (`python3 -m tidy_margins.monitor.study`, as `make chains` does) at each corner with one thread per ngspice process, and the study wrote the figures of each corner to build/chains/CORNER/chains.txt. This document and its plots were written from those files by `python3 -m tidy_margins.monitor.document` (`make monitor-doc`).
+Every figure in this document was made by one run, make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document. It ran the chain study (`python3 -m tidy_margins.monitor.study`, as `make chains` does) at each corner with one thread per ngspice process, and the study wrote the figures of each corner to build/chains/CORNER/chains.txt. This document and its plots were written from those files by `python3 -m tidy_margins.monitor.document` (`make monitor-doc`).
