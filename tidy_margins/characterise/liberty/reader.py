@@ -159,28 +159,34 @@ def _list(text, where):
     return [_float(part, where) for part in text.split(",")]
 
 
+def _index(group, position, template, where):
+    """index_N of a table group, else of its template; None where neither holds it."""
+    argument = group.complex_attribute(f"index_{position}")
+    if argument is not None:
+        if len(argument) != 1:
+            raise LibertyError(f"{where}: index_{position} holds one string")
+        return _list(argument[0], where)
+    if template is not None and len(template.indices) >= position:
+        return template.indices[position - 1]
+    return None
+
+
+def _rows(group, where):
+    values = group.complex_attribute("values")
+    if values is None:
+        raise LibertyError(f"{where}: no values")
+    return [_list(row, where) for row in values]
+
+
 def read_table(group, templates, where):
     where = f"{where} {group.kind} (line {group.line})"
     if len(group.arguments) != 1:
         raise LibertyError(f"{where}: a table names one template")
     name = group.arguments[0]
-    indices = []
-    for position in (1, 2):
-        argument = group.complex_attribute(f"index_{position}")
-        if argument is not None:
-            if len(argument) != 1:
-                raise LibertyError(f"{where}: index_{position} holds one string")
-            indices.append(_list(argument[0], where))
-        elif name in templates and len(templates[name].indices) >= position:
-            indices.append(templates[name].indices[position - 1])
-        elif name != "scalar" and name not in templates:
-            raise LibertyError(f"{where}: template {name} is not defined")
-        else:
-            indices.append(None)
-    values = group.complex_attribute("values")
-    if values is None:
-        raise LibertyError(f"{where}: no values")
-    rows = [_list(row, where) for row in values]
+    indices = [_index(group, position, templates.get(name), where) for position in (1, 2)]
+    if name != "scalar" and name not in templates and None in indices:
+        raise LibertyError(f"{where}: template {name} is not defined")
+    rows = _rows(group, where)
     if name == "scalar":
         indices = [[0.0], None]
     return Table(name, indices[0], indices[1], rows)
@@ -215,21 +221,11 @@ def read_waveform(group, templates):
         raise LibertyError(f"{where}: template {template.name} must be a lu_table_template "
                            f"of {' and '.join(WAVEFORM_VARIABLES)}")
 
-    indices = []
-    for position in (1, 2):
-        argument = group.complex_attribute(f"index_{position}")
-        if argument is not None:
-            if len(argument) != 1:
-                raise LibertyError(f"{where}: index_{position} holds one string")
-            indices.append(_list(argument[0], where))
-        elif len(template.indices) >= position:
-            indices.append(template.indices[position - 1])
-        else:
+    indices = [_index(group, position, template, where) for position in (1, 2)]
+    for position, index in zip((1, 2), indices):
+        if index is None:
             raise LibertyError(f"{where}: no index_{position} in the group or its template")
-    values = group.complex_attribute("values")
-    if values is None:
-        raise LibertyError(f"{where}: no values")
-    rows = [_list(row, where) for row in values]
+    rows = _rows(group, where)
     try:
         return DriverWaveform(name, template.name, indices[0], indices[1], rows)
     except LibertyError as error:
