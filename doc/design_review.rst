@@ -459,12 +459,17 @@ in the following table.
        draws much of that charge after its input has crossed 50%. Stage four of
        the C5 chain is predicted at 19.0 ps (+13%) with stage five's pin
        capacitance (3.22 fF) and at 17.0 ps with the 2.21 fF it draws before
-       50%. The ramp tables' fast bias had hidden this.
+       50%. The ramp tables' fast bias had hidden this. Stage by stage in the
+       block's ``inv_6x`` chain at typ, from the simulated input slews, each
+       device stage (19.3 fF of Liberty load, mostly gates) is predicted 27% to
+       29% slow with an output slew 16% fast, so a chain's error is the balance
+       of larger ones.
      - high
-     - None yet. A context charge counted to its input's 50% point, with a
-       ramp or with the driver edge, predicts the block's chains up to 20%
-       fast, so it was not taken. Row ``chain_error_effective`` stands in
-       ``signoff/pending``.
+     - None yet. Context charges counted to the input's 50% point (with a
+       ramp or with the driver edge) predict the block's chains up to 20%
+       fast, and the same for the delay with the charge from 20% to 80% for
+       the slew up to 15% fast, so neither was taken. Row
+       ``chain_error_effective`` stands in ``signoff/pending``.
      - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_its_liberty_load``
        (a listed miss), and the chains that bench ``chains`` lists as missing
        the effective column.

@@ -17,6 +17,12 @@ def fast(tmp_path_factory):
     return drivers.build(FAST, netlist.parent, arcs.SLEWS, tmp_path_factory.mktemp("fast"))
 
 
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    netlist = extracted(drivers.DRIVER)
+    return drivers.build(TYPICAL, netlist.parent, arcs.SLEWS, tmp_path_factory.mktemp("typical"))
+
+
 # ----------------------------------------------------------------------------
 # Shapes
 # ----------------------------------------------------------------------------
@@ -101,10 +107,9 @@ def test_guess_never_goes_below_no_load():
 # Second opinion: the stored shape against a direct run of its driver and load
 # ----------------------------------------------------------------------------
 
-def test_stored_shape_against_a_direct_run(tmp_path):
+def test_stored_shape_against_a_direct_run(typical, tmp_path):
     slew = 0.1
-    built = drivers.build(TYPICAL, extracted(drivers.DRIVER).parent, (slew,), tmp_path / "drivers")
-    edge = built.edge(slew, True)
+    edge = typical.edge(slew, True)
     vdd = TYPICAL.vdd
 
     # Two inverters from their extracted netlist, the first driven by a 31 ps ramp, written out here
@@ -156,8 +161,8 @@ def test_every_library_names_its_driver_edges_on_every_input(path):
                for pin in inputs)
 
 
-def test_committed_typical_library_holds_the_edges_the_builder_makes(tmp_path):
-    built = drivers.build(TYPICAL, extracted(drivers.DRIVER).parent, arcs.SLEWS, tmp_path)
+def test_committed_typical_library_holds_the_edges_the_builder_makes(typical):
+    built = typical
     view = liberty.read(ROOT / "lib" / f"tidy_margins_{TYPICAL.name}.lib")
     for rising, name in drivers.NAMES.items():
         for slew in arcs.SLEWS:
