@@ -47,8 +47,7 @@ extract: gds
 # chain prediction only; it is never a product view
 lib: extract
 	$(STAMP)
-	$(PYTHON) -m tidy_margins.characterise --all --netlists build/extracted --out build/lib
-	$(PYTHON) -m tidy_margins.characterise --set kit --all --netlists build/extracted --out build/lib
+	$(PYTHON) -m tidy_margins.characterise --set tidy_margins --set kit --all --netlists build/extracted --out build/lib
 
 verilog: lib
 	$(STAMP)

@@ -262,3 +262,24 @@ def test_tiehi_leakage_against_transient_average(tmp_path):
     average_power_pw = -float(match[1]) * TYPICAL.vdd * 1e12
     assert average_power_pw > 0
     assert reported == pytest.approx(average_power_pw, rel=0.02), (reported, average_power_pw)
+
+
+# ----------------------------------------------------------------------------
+# Both sets in one run
+# ----------------------------------------------------------------------------
+
+def test_both_sets_share_one_build_of_the_driver_edges(tmp_path, monkeypatch):
+    built, given = [], []
+    monkeypatch.setattr(run.drivers, "build", lambda *args: built.append(args[0].name) or f"edges {args[0].name}")
+    monkeypatch.setattr(run, "characterise",
+                        lambda corner, cells, netlists, out, work, jobs, name, drive: given.append((name, drive)) or
+                        Path(out, f"{name}.lib"))
+    assert run.main(["--set", "tidy_margins", "--set", "kit", "--all", "--out", str(tmp_path)]) == 0
+    assert built == [corner.name for corner in corners.load()]
+    assert given == [(name, f"edges {corner.name}") for corner in corners.load() for name in ("tidy_margins", "kit")]
+
+
+def test_cells_of_two_sets_are_refused(tmp_path, capsys):
+    assert run.main(["--set", "tidy_margins", "--set", "kit", "--corner", TYPICAL.name, "--cells", "tm_nand3_1",
+                     "--out", str(tmp_path)]) == 1
+    assert "one set" in capsys.readouterr().err

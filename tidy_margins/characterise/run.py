@@ -99,8 +99,9 @@ def netlist_paths(cells, folder):
     return paths
 
 
-def characterise(corner, cells, netlists, out, work="build/characterise", jobs=None, name=library.NAME):
-    """Writes NAME_CORNER.lib for cells and returns its path."""
+def characterise(corner, cells, netlists, out, work="build/characterise", jobs=None, name=library.NAME, drive=None):
+    """Writes NAME_CORNER.lib for cells and returns its path; drive holds the corner's driver
+    edges, which are built here if a logic cell needs them and none are given."""
     if not cells:
         raise CharacteriseError("no cells to characterise")
     paths = netlist_paths(cells, netlists)
@@ -121,7 +122,7 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
     view = liberty.Library(liberty_name(corner, name), corner.vdd, corner.temp, max_transition=arcs.MAX_TRANSITION)
     timing = {}
     if logic:
-        drive = drivers.build(corner, netlists, arcs.SLEWS, folder, jobs)
+        drive = drive or drivers.build(corner, netlists, arcs.SLEWS, folder, jobs)
         timing = arcs.characterise(logic, paths, corner, folder, jobs, drive)
         view.templates = arcs.templates()
         view.waveforms = arcs.waveforms(drive)
@@ -139,26 +140,35 @@ def main(argv=None):
     which = parser.add_mutually_exclusive_group(required=True)
     which.add_argument("--corner", help="a corner of the locked limits file")
     which.add_argument("--all", action="store_true", help="every locked corner")
-    parser.add_argument("--set", choices=sorted(SETS), default=library.NAME,
-                        help="the library's cells, or the kit cells of the monitor chains")
-    parser.add_argument("--cells", nargs="+", help="some cells of the set (default: all)")
+    parser.add_argument("--set", action="append", choices=sorted(SETS),
+                        help="the library's cells or the kit cells of the monitor chains, once or both "
+                             "(default: the library's)")
+    parser.add_argument("--cells", nargs="+", help="some cells of a single set (default: all)")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--out", default="build/lib")
-    parser.add_argument("--work", help="run folders (default: build/characterise/SET)")
+    parser.add_argument("--work", default="build/characterise", help="run folders, one under it per set")
     parser.add_argument("--limits", default=str(corners.LIMITS))
     parser.add_argument("--jobs", type=int, default=workers())
     arguments = parser.parse_args(argv)
 
-    table, lookup = SETS[arguments.set]
-    work = arguments.work or str(Path("build/characterise", arguments.set))
+    sets = list(dict.fromkeys(arguments.set or [library.NAME]))
     try:
-        cells = [lookup(name) for name in (arguments.cells or list(table))]
+        if arguments.cells and len(sets) > 1:
+            raise CharacteriseError("--cells names the cells of one set")
+        chosen_cells = {name: [SETS[name][1](cell) for cell in (arguments.cells or list(SETS[name][0]))]
+                        for name in sets}
         chosen = corners.load(arguments.limits) if arguments.all else [corners.find(arguments.corner, arguments.limits)]
         for corner in chosen:
-            start = time.monotonic()
-            path = characterise(corner, cells, arguments.netlists, arguments.out, work, arguments.jobs,
-                                arguments.set)
-            print(f"wrote {path} ({len(cells)} cells, {time.monotonic() - start:.1f} s)")
+            # Both sets take the same driver edges, built once a corner
+            drive = None
+            for name, cells in chosen_cells.items():
+                start = time.monotonic()
+                if drive is None and any(cell.kind == "logic" for cell in cells):
+                    drive = drivers.build(corner, arguments.netlists, arcs.SLEWS,
+                                          Path(arguments.work, "drivers", corner.name), arguments.jobs)
+                path = characterise(corner, cells, arguments.netlists, arguments.out, Path(arguments.work, name),
+                                    arguments.jobs, name, drive)
+                print(f"wrote {path} ({len(cells)} cells, {time.monotonic() - start:.1f} s)")
     except (CharacteriseError, liberty.LibertyError, kit.KitError, KeyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -207,25 +207,31 @@ and logs stay in `build/` and are never committed.
 
 ### 3.1 CI step times
 
-The step times of the latest 2-core CI run (`.ci/run` on a clean clone of 55d0229
+The step times of the latest 2-core CI run (`.ci/run` on a clean clone of 4fa11bd
 with `taskset -c 0,1` and an empty HOME, from the start times that the Makefile
 prints) are given in the following table, against the 2-core budgets of section 11
 of the tidy-margins Architecture.
 
 | Step | Measured | Budget (2 cores) |
 |---|---|---|
-| Install, layouts, LEF, `signoff extract` | 20 s | 3 min |
-| Characterisation of the two spare gates and the seven kit cells at three corners | 8 min 14 s | 10 min |
-| Verilog and datasheets | 2 min 12 s | 2 min |
-| Monitor block through ORFS | 5 min 26 s | 6 min |
-| Block schematic and `signoff extract signoff/monitor.toml monitor` | 48 s | 1 min |
-| Unit tests (931 and one listed miss) | 3 min 24 s | 4 min |
-| `signoff run signoff/tidy_margins.toml`, routed check included | 4 min 2 s | 4 min |
-| `signoff run signoff/monitor.toml` (drc 140 s, lvs 109 s and pex 110 s, partly at once, spec with bench chains and the prediction at three corners 812 s, the pin-swap fault 363 s) | 19 min 38 s | 20 min |
-| Total | 44 min 4 s | 60 min |
+| Install, layouts, LEF, `signoff extract` | 16 s | 3 min |
+| Characterisation of the two spare gates and the seven kit cells at three corners, driver edges included | 9 min 8 s | 10 min |
+| Verilog and datasheets | 1 min 36 s | 2 min |
+| Monitor block through ORFS | 4 min 32 s | 6 min |
+| Block schematic and `signoff extract signoff/monitor.toml monitor` | 45 s | 1 min |
+| Unit tests (976 and two listed misses) | 3 min 58 s | 4 min |
+| `signoff run signoff/tidy_margins.toml`, routed check included | 4 min 8 s | 4 min |
+| `signoff run signoff/monitor.toml` (drc 140 s, lvs 108 s and pex 108 s, partly at once, spec with bench chains and the prediction at three corners 752 s, the pin-swap fault 358 s) | 18 min 32 s | 20 min |
+| Total | 42 min 55 s | 60 min |
 
-The datasheets are 12 s over their row and the cell sign-off 2 s over its own. The
-margin of 8 min holds both.
+The characterisation step was timed twice more alone on cores 0 and 1: 9 min 43 s
+with the two sets in separate runs, as in that CI run, and 9 min 59 s with both sets
+in one run sharing the driver edges, which saves their second build (24 s on 2 cores).
+The step is within its row by less than the spread between runs. Against straight
+ramps each arc deck takes about 15% longer (54 s against 47 s for sg13g2_nor3_1 at
+typ_1p20V_25C), because the transient takes more steps along the driver edge's
+points and tail. The cell sign-off is 8 s over its row, which the margin of 8 min
+holds.
 
 ## 4. PCells in the KLayout GUI
 
@@ -262,7 +268,9 @@ state with the outputs open.
 With `--set kit` the same characteriser writes `build/lib/kit_CORNER.lib` for the kit
 cells of the monitor chains (sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_buf_1,
 sg13g2_xor2_1, sg13g2_nand3_1 and sg13g2_nor3_1) from their extracted netlists. That
-file is read by the chain prediction only and is never a view of the library.
+file is read by the chain prediction only and is never a view of the library. `make lib`
+gives both sets in one run (`--set tidy_margins --set kit`), so that both are driven by
+the same driver edges, built once a corner under `build/characterise/drivers/`.
 
 A logic cell has an arc from every input to every output that its function depends
 on. The side states of an arc are the levels of the other inputs under which the
