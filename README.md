@@ -297,8 +297,8 @@ unloaded edge and 0.1 pF give a first load on a straight line, and secant steps 
 until the slew lies within 2% of the index, at most four tries. The edge is then scaled
 in time so that its 20% to 80% time equals the index. An index below the unloaded edge
 takes the unloaded edge, scaled. The loads of the top index lie past the table's
-largest load, as the following table gives for the run of `make lib` that wrote the
-committed views.
+largest load, as the following table gives from a build of the edges at each corner
+at the commit that added them.
 
 | Corner | Unloaded edge, rising / falling (ps) | Load for 2.5074 ns, rising / falling (pF) |
 |---|---|---|
@@ -316,10 +316,11 @@ groups `inv_1_rise` and `inv_1_fall` (template `driver_waveform_9x17`), named by
 Yosys read them without warning, and signoff's arcs check drives its own runs with
 them.
 
-Delays are taken from 50% in to 50% out and slews from 20% to 80%. The simulated window
-is the longer driver edge plus 0.5 ns plus 80 ns per pF of load. An output that has not come within 1% of VDD of its rail
-by the end is simulated again in a window four times as long, up to three times. The
-quantities of a logic cell are defined in the following table.
+Delays are taken from 50% in to 50% out and slews from 20% to 80%. The simulated
+window is the longer driver edge plus 0.5 ns plus 80 ns per pF of load. An output that
+has not come within 1% of VDD of its rail by the end is simulated again in a window
+four times as long, up to three times. The quantities of a logic cell are defined in
+the following table.
 
 | Quantity | Definition |
 |---|---|
