@@ -393,6 +393,137 @@ def test_written_waveforms_read_in_opensta_and_yosys(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Receiver capacitance
+# ----------------------------------------------------------------------------
+
+RECEIVER_LOADS = [0.0, 0.01, 0.04]
+
+
+def receiver(first, scale=1.0):
+    """A receiver table whose rows grow with the slew and fall with the load."""
+    return liberty.Table("receiver_2x3", [0.1, 0.3], RECEIVER_LOADS,
+                         [[scale * (first + 0.0002 * row - 0.01 * load) for load in RECEIVER_LOADS]
+                          for row in range(2)])
+
+
+RECEIVERS = {"receiver_capacitance1_rise": receiver(0.0022), "receiver_capacitance1_fall": receiver(0.0023),
+             "receiver_capacitance2_rise": receiver(0.0031), "receiver_capacitance2_fall": receiver(0.0027)}
+
+
+def receiver_library():
+    library = sample_library()
+    library.templates.append(liberty.Template("receiver_2x3", ["input_net_transition", "total_output_net_capacitance"],
+                                              [[0.1, 0.3], RECEIVER_LOADS]))
+    library.receiver_thresholds = {edge: list(points) for edge, points in liberty.RECEIVER_THRESHOLDS.items()}
+    library.cell("tc_inv").pin("Y").timings[0].tables.update(RECEIVERS)
+    return library
+
+
+def test_receiver_round_trip(tmp_path):
+    original = receiver_library()
+    path = liberty.write(original, tmp_path / "tc_typ.lib")
+    text = path.read_text()
+    assert 'receiver_capacitance_rise_threshold_pct ("0, 50, 80");' in text
+    assert 'receiver_capacitance_fall_threshold_pct ("100, 50, 20");' in text
+    assert text.index("fall_transition (delay_2x3)") < text.index("receiver_capacitance1_rise (receiver_2x3)")
+
+    again = liberty.read(path)
+    assert again.receiver_thresholds == {"rise": [0, 50, 80], "fall": [100, 50, 20]}
+    tables = again.cell("tc_inv").pin("Y").timings[0].tables
+    for name, table in RECEIVERS.items():
+        assert (tables[name].template, tables[name].index_1, tables[name].index_2) == \
+            (table.template, table.index_1, table.index_2)
+        for row, written in zip(tables[name].values, table.values):
+            assert row == pytest.approx(written, rel=1e-6)
+    assert tables["receiver_capacitance2_rise"].lookup(0.3, 0.0) == pytest.approx(0.0033)
+    assert liberty.render(again) == text
+
+
+def test_receiver_table_names_take_the_input_edge():
+    assert liberty.receiver_table(1, "rise") == "receiver_capacitance1_rise"
+    assert liberty.receiver_table(2, "fall") == "receiver_capacitance2_fall"
+    for segment, edge in ((3, "rise"), (0, "fall"), (1, "up")):
+        with pytest.raises(LibertyError, match="no receiver capacitance table"):
+            liberty.receiver_table(segment, edge)
+
+
+def test_writer_refuses_part_of_the_receiver_tables_or_no_thresholds():
+    library = receiver_library()
+    del library.cell("tc_inv").pin("Y").timings[0].tables["receiver_capacitance2_fall"]
+    with pytest.raises(LibertyError, match="without receiver_capacitance2_fall"):
+        liberty.render(library)
+
+    library = receiver_library()
+    library.receiver_thresholds = None
+    with pytest.raises(LibertyError, match="no segment thresholds"):
+        liberty.render(library)
+
+    library = receiver_library()
+    library.receiver_thresholds["fall"] = [20, 50, 100]
+    with pytest.raises(LibertyError, match="receiver_capacitance_fall_threshold_pct"):
+        liberty.render(library)
+
+
+@pytest.mark.parametrize("points, good", [
+    ({"rise": [0, 50, 80], "fall": [100, 50, 20]}, True),
+    ({"rise": [0, 50, 100], "fall": [100, 50, 0]}, True),
+    ({"rise": [0, 50, 100.1], "fall": [100, 50, 20]}, False),
+    ({"rise": [0, 50, 80], "fall": [100, 50, -0.1]}, False),
+    ({"rise": [0, 50, 50], "fall": [100, 50, 20]}, False),
+    ({"rise": [0, 30, 50, 80], "fall": [100, 70, 50, 20]}, False),
+    ({"rise": [0, 50, 80]}, False),
+])
+def test_receiver_thresholds_just_past_their_limits(points, good):
+    if good:
+        liberty.check_receiver_thresholds(points, "tc")
+    else:
+        with pytest.raises(LibertyError):
+            liberty.check_receiver_thresholds(points, "tc")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("receiver_capacitance2_fall (receiver_2x3)", "receiver_capacitance2_rise (receiver_2x3)",
+     "receiver_capacitance2_rise twice"),
+    ('receiver_capacitance_rise_threshold_pct ("0, 50, 80");', "", "not rise and fall"),
+    ('receiver_capacitance_fall_threshold_pct ("100, 50, 20");\n', "", "not rise and fall"),
+    ('("100, 50, 20")', '("100, 5x0, 20")', "not a number"),
+    ('("0, 50, 80")', '("0, 80, 50")', "receiver_capacitance_rise_threshold_pct"),
+    ('"0.0031, 0.003, 0.0027"', '"0.0031, 0.003"', "don't fit"),
+    ('"0.0031, 0.003, 0.0027"', '"0.0031, 0.0x03, 0.0027"', "not a number"),
+])
+def test_garbled_receiver_groups_are_refused(old, new, words):
+    text = liberty.render(receiver_library())
+    assert old in text
+    with pytest.raises(LibertyError, match=words):
+        liberty.read_text(text.replace(old, new, 1))
+
+
+def test_reader_refuses_a_missing_receiver_group_or_threshold():
+    text = liberty.render(receiver_library())
+    start = text.index("        receiver_capacitance1_fall")
+    end = text.index("        receiver_capacitance2_rise")
+    with pytest.raises(LibertyError, match="without receiver_capacitance1_fall"):
+        liberty.read_text(text[:start] + text[end:])
+
+    lines = [line for line in text.splitlines() if "threshold_pct (" not in line]
+    with pytest.raises(LibertyError, match="no segment thresholds"):
+        liberty.read_text("\n".join(lines))
+
+
+def test_written_receivers_read_in_opensta_and_yosys(tmp_path):
+    path = liberty.write(receiver_library(), tmp_path / "tc_typ.lib")
+    output = tool_warnings(path)
+    assert "warning" not in output.lower(), output
+
+    # A receiver table on a template of other variables must draw a warning from OpenSTA,
+    # or the check above proves nothing
+    other = tmp_path / "tc_axes.lib"
+    other.write_text(path.read_text().replace("lu_table_template (receiver_2x3) {\n    variable_1 : input_net_transition",
+                                              "lu_table_template (receiver_2x3) {\n    variable_1 : related_pin_transition"))
+    assert "warning" in tool_warnings(other).lower()
+
+
+# ----------------------------------------------------------------------------
 # Functions
 # ----------------------------------------------------------------------------
 

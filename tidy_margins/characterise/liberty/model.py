@@ -43,6 +43,48 @@ TIMING_TABLES      = ("cell_rise", "cell_fall", "rise_transition", "fall_transit
 POWER_TABLES       = ("rise_power", "fall_power")
 WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
 
+# Receiver capacitance tables of a timing group, named by the input edge, while
+# cell_rise and rise_transition name the output edge
+RECEIVER_TABLES    = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                      "receiver_capacitance2_rise", "receiver_capacitance2_fall")
+
+# Segment thresholds of the receiver capacitances, in % of the swing, as the library
+# states them: the first segment from the start of the edge to 50%, the second from
+# 50% to 80%. A falling edge lists them from the rail down.
+RECEIVER_THRESHOLDS = {"rise": (0.0, 50.0, 80.0), "fall": (100.0, 50.0, 20.0)}
+RECEIVER_ATTRIBUTES = {"rise": "receiver_capacitance_rise_threshold_pct",
+                       "fall": "receiver_capacitance_fall_threshold_pct"}
+
+
+def receiver_table(segment, edge):
+    """Name of the receiver capacitance table of segment 1 or 2 for a rising or falling input."""
+    name = f"receiver_capacitance{segment}_{edge}"
+    if name not in RECEIVER_TABLES:
+        raise LibertyError(f"no receiver capacitance table of segment {segment!r} and edge {edge!r}")
+    return name
+
+
+def check_receivers(tables, where):
+    """A timing group holds all four receiver capacitance tables or none."""
+    present = [name for name in RECEIVER_TABLES if name in tables]
+    if present and len(present) != len(RECEIVER_TABLES):
+        missing = [name for name in RECEIVER_TABLES if name not in tables]
+        raise LibertyError(f"{where}: receiver capacitance without {', '.join(missing)}")
+    return bool(present)
+
+
+def check_receiver_thresholds(thresholds, where):
+    """Two segments each way: rising points increase and falling points decrease, within 0 to 100%."""
+    if set(thresholds) != set(RECEIVER_ATTRIBUTES):
+        raise LibertyError(f"{where}: receiver capacitance thresholds for {sorted(thresholds)}, not rise and fall")
+    for edge, points in thresholds.items():
+        points = list(points)
+        steps = list(zip(points, points[1:]))
+        ordered = all(b > a for a, b in steps) if edge == "rise" else all(b < a for a, b in steps)
+        if len(points) != 3 or not ordered or not all(0 <= point <= 100 for point in points):
+            raise LibertyError(f"{where}: {RECEIVER_ATTRIBUTES[edge]} {points} is not two segments "
+                               f"{'rising' if edge == 'rise' else 'falling'} within 0 to 100%")
+
 
 # ----------------------------------------------------------------------------
 # Data model
@@ -246,6 +288,7 @@ class Library:
     capacitance_unit: tuple = None          # capacitive_load_unit as read
     thresholds: dict = field(default_factory=dict)   # THRESHOLDS names as read
     waveforms: list = field(default_factory=list)    # DriverWaveform
+    receiver_thresholds: dict = None                 # {"rise": [%], "fall": [%]}
 
     @property
     def voltages(self):

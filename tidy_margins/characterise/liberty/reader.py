@@ -8,8 +8,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tidy_margins.characterise.liberty.model import (
-    POWER_TABLES, THRESHOLDS, TIMING_TABLES, WAVEFORM_VARIABLES, Cell, DriverWaveform, InternalPower, Leakage,
-    Library, LibertyError, Pin, Table, Template, Timing)
+    POWER_TABLES, RECEIVER_ATTRIBUTES, RECEIVER_TABLES, THRESHOLDS, TIMING_TABLES, WAVEFORM_VARIABLES, Cell,
+    DriverWaveform, InternalPower, Leakage, Library, LibertyError, Pin, Table, Template, Timing,
+    check_receiver_thresholds, check_receivers)
 
 # ----------------------------------------------------------------------------
 # Reader: tokens and groups
@@ -241,7 +242,7 @@ def read_driver_waveforms(group, owner, waveforms, where):
         setattr(owner, attribute, name)
 
 
-def read_pin(group, templates, cell, waveforms):
+def read_pin(group, templates, cell, waveforms, receivers=False):
     if len(group.arguments) != 1:
         raise LibertyError(f"cell {cell}, line {group.line}: a pin group names one pin")
     name = group.arguments[0]
@@ -257,7 +258,16 @@ def read_pin(group, templates, cell, waveforms):
         related = timing.get("related_pin")
         if not related:
             raise LibertyError(f"{where}: timing at line {timing.line} has no related_pin")
-        tables = {table.kind: read_table(table, templates, where) for table in timing.groups if table.kind in TIMING_TABLES}
+        kinds = TIMING_TABLES + RECEIVER_TABLES
+        tables = {}
+        for table in timing.groups:
+            if table.kind in kinds:
+                if table.kind in tables:
+                    raise LibertyError(f"{where}: timing at line {timing.line} has {table.kind} twice")
+                tables[table.kind] = read_table(table, templates, where)
+        arc = f"{where}: timing from {related} at line {timing.line}"
+        if check_receivers(tables, arc) and not receivers:
+            raise LibertyError(f"{arc} has receiver capacitance, but the library states no segment thresholds")
         pin.timings.append(Timing(related, timing.get("timing_sense"), tables,
                                   timing.get("timing_type", "combinational"), timing.get("when")))
     for power in group.children("internal_power"):
@@ -266,7 +276,7 @@ def read_pin(group, templates, cell, waveforms):
     return pin
 
 
-def read_cell(group, templates, waveforms):
+def read_cell(group, templates, waveforms, receivers=False):
     if len(group.arguments) != 1:
         raise LibertyError(f"line {group.line}: a cell group names one cell")
     name = group.arguments[0]
@@ -282,7 +292,7 @@ def read_cell(group, templates, waveforms):
     for kind in ("bus", "bundle"):
         if group.children(kind):
             raise LibertyError(f"cell {name}: {kind} groups are not read")
-    cell.pins = [read_pin(pin, templates, name, waveforms) for pin in group.children("pin")]
+    cell.pins = [read_pin(pin, templates, name, waveforms, receivers) for pin in group.children("pin")]
     for pin in group.children("pg_pin"):
         cell.pg_pins[pin.arguments[0]] = pin.get("pg_type")
     for leakage in group.children("leakage_power"):
@@ -293,6 +303,22 @@ def read_cell(group, templates, waveforms):
     if not cell.leakages and group.get("cell_leakage_power") is not None:
         cell.leakages.append(Leakage(_float(group.get("cell_leakage_power"), f"cell {name} leakage")))
     return cell
+
+
+def read_receiver_thresholds(group, where):
+    """{"rise": [%], "fall": [%]} of the library, or None where it states neither."""
+    found = {}
+    for edge, name in RECEIVER_ATTRIBUTES.items():
+        argument = group.complex_attribute(name)
+        if argument is None:
+            continue
+        if len(argument) != 1:
+            raise LibertyError(f"{where}: {name} holds one string")
+        found[edge] = _list(argument[0], f"{where} {name}")
+    if not found:
+        return None
+    check_receiver_thresholds(found, where)
+    return found
 
 
 def read_text(text):
@@ -322,7 +348,9 @@ def read_text(text):
             raise LibertyError(f"line {child.line}: normalized_driver_waveform {waveform.name} is defined twice")
         library.waveforms.append(waveform)
     waveforms = {waveform.name for waveform in library.waveforms}
-    library.cells = [read_cell(cell, templates, waveforms) for cell in group.children("cell")]
+    library.receiver_thresholds = read_receiver_thresholds(group, where)
+    receivers = library.receiver_thresholds is not None
+    library.cells = [read_cell(cell, templates, waveforms, receivers) for cell in group.children("cell")]
     return library
 
 

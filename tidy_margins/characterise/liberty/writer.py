@@ -5,7 +5,8 @@
 from pathlib import Path
 
 from tidy_margins.characterise.liberty.model import (
-    CAPACITIVE_LOAD_UNIT, POWER_TABLES, THRESHOLDS, TIMING_TABLES, UNITS, WAVEFORM_VARIABLES, LibertyError)
+    CAPACITIVE_LOAD_UNIT, POWER_TABLES, RECEIVER_ATTRIBUTES, RECEIVER_TABLES, THRESHOLDS, TIMING_TABLES, UNITS,
+    WAVEFORM_VARIABLES, LibertyError, check_receiver_thresholds, check_receivers)
 
 # ----------------------------------------------------------------------------
 # Writer
@@ -61,6 +62,10 @@ def render(library):
         out.attribute(name, value)
     for name, value in THRESHOLDS:
         out.attribute(name, value)
+    if library.receiver_thresholds is not None:
+        check_receiver_thresholds(library.receiver_thresholds, f"library {library.name}")
+        for edge, name in RECEIVER_ATTRIBUTES.items():
+            out.line(f"{name} ({numbers(library.receiver_thresholds[edge])});")
     out.attribute("default_max_transition", None if library.max_transition is None else number(library.max_transition))
     out.attribute("nom_process", number(library.process))
     out.attribute("nom_temperature", number(library.temperature))
@@ -84,7 +89,7 @@ def render(library):
 
     waveforms = render_waveforms(out, library)
     for cell in library.cells:
-        render_cell(out, cell, waveforms)
+        render_cell(out, cell, waveforms, library.receiver_thresholds is not None)
     out.close()
     return "\n".join(out.lines) + "\n"
 
@@ -129,7 +134,7 @@ def render_driver_waveforms(out, owner, waveforms, where):
 # Cells
 # ----------------------------------------------------------------------------
 
-def render_cell(out, cell, waveforms):
+def render_cell(out, cell, waveforms, receivers=False):
     out.open("cell", cell.name)
     out.attribute("area", number(cell.area))
     render_driver_waveforms(out, cell, waveforms, f"cell {cell.name}")
@@ -160,12 +165,15 @@ def render_cell(out, cell, waveforms):
             missing = [name for name in TIMING_TABLES if name not in timing.tables]
             if timing.timing_type == "combinational" and missing:
                 raise LibertyError(f"{cell.name}/{pin.name}: arc from {timing.related_pin} has no {', '.join(missing)}")
+            where = f"{cell.name}/{pin.name}: arc from {timing.related_pin}"
+            if check_receivers(timing.tables, where) and not receivers:
+                raise LibertyError(f"{where} has receiver capacitance, but the library states no segment thresholds")
             out.open("timing")
             out.attribute("related_pin", f'"{timing.related_pin}"')
             out.attribute("timing_sense", timing.timing_sense)
             out.attribute("timing_type", timing.timing_type)
             out.attribute("when", None if timing.when is None else f'"{timing.when}"')
-            render_tables(out, timing.tables, TIMING_TABLES)
+            render_tables(out, timing.tables, TIMING_TABLES + RECEIVER_TABLES)
             out.close()
         for power_group in pin.internal_powers:
             out.open("internal_power")
