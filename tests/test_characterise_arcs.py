@@ -87,9 +87,17 @@ def test_input_outside_the_function_has_no_arc():
 # Slowest side state
 # ----------------------------------------------------------------------------
 
-def edges(rise, fall):
-    """Result of a point whose output rises after rise ns and falls after fall ns."""
-    return (arcs.Edge(True, rise, 0.05, 1e-3, 2e-18, True), arcs.Edge(False, fall, 0.04, 1e-4, -2e-18, True))
+# C1 and C2 (pF) of a rising and of a falling input, all four apart
+RECEIVERS = {True: (2.2e-3, 3.1e-3), False: (2.3e-3, 2.7e-3)}
+
+
+def edges(rise, fall, follows=False, receivers=RECEIVERS):
+    """Result of a point whose output rises after rise ns and falls after fall ns, the rising
+    input first, as ngspice's results are read."""
+    sign = 1 if follows else -1
+    up = arcs.Edge(True, rise, 0.05, 1e-3, sign * 2e-18, True, receivers[follows])
+    down = arcs.Edge(False, fall, 0.04, 1e-4, -sign * 2e-18, True, receivers[not follows])
+    return (up, down) if follows else (down, up)
 
 
 AOI = arcs.find_arcs(gate("tc_aoi22", "!(A&B|C&D)", "ABCD"))[0]
@@ -105,14 +113,18 @@ def test_slowest_state_in_either_order(rises, falls, picked):
     assert arcs.choose(AOI, judged) == picked
 
 
-def fake_measure(delays):
-    """Stands in for ngspice: the delay of a point follows its side state, its slew and its load."""
+def fake_measure(delays, receivers=None, phases=None):
+    """Stands in for ngspice: the delay of a point follows its side state, its slew and its load,
+    and its receiver capacitance its side state, where receivers gives one."""
     def measure(points, cells, netlists, corner, folder, jobs, phase, drive):
+        if phases is not None:
+            phases.append(phase)
         found = {}
         for item in points:
             rise, fall = delays[item.state]
             scale = 1 + item.slew + 10 * item.load
-            found[item] = edges(rise * scale, fall * scale)
+            found[item] = edges(rise * scale, fall * scale, item.follows,
+                                RECEIVERS if receivers is None else receivers[item.state])
         return found
     return measure
 
@@ -135,6 +147,44 @@ def test_tables_come_from_the_slowest_state(monkeypatch, slow):
     assert set(found.capacitances) == {"A", "B", "C", "D"}
 
 
+def test_receiver_tables_take_the_input_edge(monkeypatch):
+    """A negative-unate arc's rising input makes the falling output, and its receiver tables
+    must still be those of the rising input (all four fake values differ)."""
+    cell = gate("tc_inverter", "!A")
+    monkeypatch.setattr(arcs, "measure", fake_measure({(): (0.2, 0.1)}))
+    timing = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT)["tc_inverter"].timings["Y"][0]
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        for segment in (1, 2):
+            table = timing.tables[f"receiver_capacitance{segment}_{edge}"]
+            assert (table.index_1, table.index_2) == (list(arcs.SLEWS), list(arcs.RECEIVER_LOADS))
+            assert table.values[3][0] == RECEIVERS[rising][segment - 1]
+    assert timing.tables["cell_fall"].values[0][0] == pytest.approx(0.1 * (1 + arcs.SLEWS[0] + 10 * arcs.LOADS[0]))
+
+
+def test_non_unate_arc_has_a_group_per_side_state(monkeypatch):
+    cell = gate("tc_xor2", "A^B", "AB")
+    delays = {(("B", 0),): (0.3, 0.2), (("B", 1),): (0.1, 0.15), (("A", 0),): (0.2, 0.2), (("A", 1),): (0.2, 0.2)}
+    receivers = {state: {True: (1e-3 * number, 2e-3 * number), False: (3e-3 * number, 4e-3 * number)}
+                 for number, state in enumerate(delays, 1)}
+    phases = []
+    monkeypatch.setattr(arcs, "measure", fake_measure(delays, receivers, phases))
+    found = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT)["tc_xor2"]
+
+    assert phases == ["tables"]
+    groups = [(timing.related_pin, timing.when, timing.timing_sense) for timing in found.timings["Y"]]
+    assert groups == [("A", "!B", "positive_unate"), ("A", "B", "negative_unate"),
+                      ("B", "!A", "positive_unate"), ("B", "A", "negative_unate")]
+    assert [power.when for power in found.powers["Y"]] == ["!B", "B", "!A", "A"]
+    scale = 1 + arcs.SLEWS[-1] + 10 * arcs.LOADS[-1]
+    low, high = found.timings["Y"][:2]
+    assert low.tables["cell_rise"].values[-1][-1] == pytest.approx(0.3 * scale)
+    assert high.tables["cell_rise"].values[-1][-1] == pytest.approx(0.1 * scale)
+    assert high.tables["cell_fall"].values[-1][-1] == pytest.approx(0.15 * scale)
+    assert low.tables["receiver_capacitance2_rise"].values[0][0] == 2e-3
+    assert high.tables["receiver_capacitance2_rise"].values[0][0] == 4e-3
+    assert high.tables["receiver_capacitance1_fall"].values[0][0] == 6e-3
+
+
 # ----------------------------------------------------------------------------
 # Axes and limits
 # ----------------------------------------------------------------------------
@@ -142,15 +192,21 @@ def test_tables_come_from_the_slowest_state(monkeypatch, slow):
 def test_library_axes_are_dense_enough():
     templates = arcs.templates()
     assert templates[0].indices == [list(arcs.SLEWS), list(arcs.LOADS)]
-    assert (arcs.SLEWS[0], arcs.SLEWS[-1], arcs.LOADS[0], arcs.LOADS[-1]) == (0.0186, 2.5074, 0.001, 0.3)
+    assert (arcs.SLEWS[0], arcs.SLEWS[-1], arcs.LOADS[0], arcs.LOADS[-1]) == (0.01, 2.5074, 0.001, 0.3)
     assert len(arcs.SLEWS) <= 10 and len(arcs.LOADS) <= 10
+    assert templates[-1].indices == [list(arcs.SLEWS), [0.0, *arcs.LOADS]]
+    assert (arcs.SLEWS[arcs.JUDGE[0]], arcs.LOADS[arcs.JUDGE[1]]) == (0.17, 0.016)
 
 
 def test_wide_gap_in_the_dense_range_is_refused():
     with pytest.raises(CharacteriseError, match="factor of 2"):
         arcs.check_axis([0.001, 0.002, 0.004, 0.0081, 0.016, 0.032, 0.3], arcs.DENSE_LOADS, "load")
     with pytest.raises(CharacteriseError, match="factor of 2"):
-        arcs.check_axis([0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.61, 2.5074], arcs.DENSE_SLEWS, "slew")
+        arcs.check_axis([0.01, 0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.61, 2.5074], arcs.DENSE_SLEWS, "slew")
+    with pytest.raises(CharacteriseError, match="factor of 2"):
+        arcs.check_axis([0.009, 0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 2.5074], arcs.DENSE_SLEWS, "slew")
+    with pytest.raises(CharacteriseError, match="does not span"):
+        arcs.check_axis([0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 2.5074], arcs.DENSE_SLEWS, "slew")
     arcs.check_axis([0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.3], arcs.DENSE_LOADS, "load")
     with pytest.raises(CharacteriseError, match="increasing"):
         arcs.check_axis([0.001, 0.004, 0.002, 0.032], arcs.DENSE_LOADS, "load")
@@ -217,6 +273,25 @@ def test_switch_inverter_against_its_time_constant(tmp_path):
     assert agree(INPUT_CAP * 1e12, rise.charge / TYPICAL.vdd, 0.01)
     assert agree(INPUT_CAP * 1e12, -fall.charge / TYPICAL.vdd, 0.01)
 
+    # A linear input capacitor draws its value over every segment of either edge
+    for edge in (rise, fall):
+        for value in edge.receiver:
+            assert agree(INPUT_CAP * 1e12, value, 0.01)
+
+
+@pytest.mark.parametrize("charge, segment, rising, expected", [
+    (-1.2e-15, 1, True, 2e-3),
+    (1.2e-15, 1, False, 2e-3),
+    (-0.72e-15, 2, True, 2e-3),
+    (0.72e-15, 2, False, 2e-3),
+])
+def test_receiver_capacitance_from_the_segment_charge(charge, segment, rising, expected):
+    assert arcs.receiver_capacitance(charge, segment, 1.2, rising, "tc") == pytest.approx(expected)
+    # The other edge's sign, or no charge, is no capacitance
+    for wrong in (-charge, 0.0):
+        with pytest.raises(CharacteriseError, match="no capacitance"):
+            arcs.receiver_capacitance(wrong, segment, 1.2, rising, "tc")
+
 
 def test_share_gives_each_deck_one_cell():
     points = [point(INVERTER, 0.0186, 0.001 * number) for number in range(1, 6)]
@@ -278,7 +353,7 @@ def test_timing_and_power_tables_round_trip(tmp_path):
     again = liberty.read(path)
     assert again.max_transition == arcs.MAX_TRANSITION
     assert [template.kind for template in again.templates] == ["lu_table_template", "power_lut_template",
-                                                               "lu_table_template"]
+                                                               "lu_table_template", "lu_table_template"]
     pin = again.cell("tc_inv").pin("Y")
     assert pin.max_capacitance == 0.2
     for name in liberty.TIMING_TABLES:

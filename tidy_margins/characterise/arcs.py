@@ -14,20 +14,31 @@ from tidy_margins.characterise import CharacteriseError, drivers, leakage, liber
 # Table axes
 # ----------------------------------------------------------------------------
 
-SLEWS        = (0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 1.25, 2.5074)       # ns, 20% to 80%
-LOADS        = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.07, 0.15, 0.3)    # pF
-DENSE_SLEWS  = (0.0186, 0.6)
+SLEWS        = (0.01, 0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 1.25, 2.5074)   # ns, 20% to 80%
+LOADS        = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.07, 0.15, 0.3)        # pF
+DENSE_SLEWS  = (0.01, 0.6)
 DENSE_LOADS  = (0.001, 0.032)
 DENSE_FACTOR = 2.0
 
-# Side states are judged, and pin capacitance read, at the middle of the table
-JUDGE        = (len(SLEWS) // 2, len(LOADS) // 2)
+# An open output lies below the first load, where receiver capacitance would
+# extrapolate about 7% low, so the receiver tables start at no load
+RECEIVER_LOADS = (0.0, *LOADS)                                                    # pF
+
+# Side states are judged, and pin capacitance read, at 0.17 ns and 16 fF, the middle
+# of the table before the 10 ps slew was added
+JUDGE        = (SLEWS.index(0.17), LOADS.index(0.016))
 
 MAX_TRANSITION = SLEWS[-1]          # ns, also the library's default_max_transition
 
 DELAY_TEMPLATE    = f"delay_{len(SLEWS)}x{len(LOADS)}"
 ENERGY_TEMPLATE   = f"energy_{len(SLEWS)}x{len(LOADS)}"
 WAVEFORM_TEMPLATE = f"driver_waveform_{len(SLEWS)}x{len(drivers.VOLTAGES)}"
+RECEIVER_TEMPLATE = f"receiver_{len(SLEWS)}x{len(RECEIVER_LOADS)}"
+
+# Receiver capacitance segments as shares of the input edge's progress, from the
+# library's rising thresholds: C1 from the start of the edge to 50%, C2 from 50% to 80%
+SEGMENTS = {segment: tuple(point / 100 for point in liberty.RECEIVER_THRESHOLDS["rise"][segment - 1:segment + 1])
+            for segment in (1, 2)}
 
 # ----------------------------------------------------------------------------
 # Stimulus and settling
@@ -67,6 +78,8 @@ def templates():
         liberty.Template(ENERGY_TEMPLATE, ["input_transition_time", "total_output_net_capacitance"],
                          [list(SLEWS), list(LOADS)], "power_lut_template"),
         liberty.Template(WAVEFORM_TEMPLATE, list(liberty.WAVEFORM_VARIABLES), [list(SLEWS), list(drivers.VOLTAGES)]),
+        liberty.Template(RECEIVER_TEMPLATE, ["input_net_transition", "total_output_net_capacitance"],
+                         [list(SLEWS), list(RECEIVER_LOADS)]),
     ]
 
 
@@ -155,6 +168,7 @@ class Edge:
     energy: float           # pJ, internal
     charge: float           # pC drawn from the input source
     settled: bool
+    receiver: tuple = ()    # pF, C1 and C2 of the input
 
 
 def internal_energy(vdd, supply_charge, leakage_current, duration, load, swing, rising):
@@ -241,8 +255,9 @@ def settings(point, index, cells, vdd, rising, shape):
     return values
 
 
-def edge_control(prefix, point, index, vdd, rising):
-    """Transient of one input edge from its operating point, and its measures."""
+def edge_control(prefix, point, index, vdd, rising, shape):
+    """Transient of one input edge from its operating point, and its measures; shape is the
+    input edge, whose progress marks the receiver capacitance segments."""
     window, lead = point.window * 1e-9, LEAD * 1e-9
     end = lead + window
     output_rising = rising == point.follows
@@ -267,6 +282,9 @@ def edge_control(prefix, point, index, vdd, rising):
         measure(f"t{share}", f"when {output}={share / 100 * vdd:.6g} {'rise' if output_rising else 'fall'}=1")
     measure("supply", f"integ {supply} from={lead:.6e} to={end:.6e}")
     measure("input", f"integ {source} from={lead:.6e} to={end:.6e}")
+    for segment, (first, last) in SEGMENTS.items():
+        begin, finish = (lead + shape.at(share) * 1e-9 for share in (first, last))
+        measure(f"q{segment}", f"integ {source} from={begin:.6e} to={finish:.6e}")
     lines.append(f"print {' '.join(names)} >> {spice.RESULTS}")
     lines.append("destroy all")
     return lines, names
@@ -296,7 +314,8 @@ def simulate(points, cells, netlists, corner, folder, drive):
                         if current.get(name) != value]
             control.append("reset")
             current = values
-            lines, measured = edge_control(prefix(number, rising), point, index, corner.vdd, rising)
+            lines, measured = edge_control(prefix(number, rising), point, index, corner.vdd, rising,
+                                           drive.shape(point.slew, rising))
             control += lines
             names += measured
 
@@ -312,7 +331,7 @@ def simulate(points, cells, netlists, corner, folder, drive):
     return [point_edges(number, point, values, corner.vdd, drive) for number, point in enumerate(points)]
 
 
-EDGE_VALUES = ("vstart", "istart", "vend", "iend", "t20", "t50", "t80", "supply", "input")
+EDGE_VALUES = ("vstart", "istart", "vend", "iend", "t20", "t50", "t80", "supply", "input", "q1", "q2")
 
 
 def prefix(number, rising):
@@ -352,7 +371,22 @@ def read_edge(point, values, vdd, rising, half, where):
     energy = internal_energy(vdd, -values["supply"], leaking, end - lead, point.load * 1e-12,
                              values["vend"] - values["vstart"], output_rising)
     delay = times[50] - (lead + half * 1e-9)
-    return Edge(output_rising, delay * 1e9, (last - first) * 1e9, energy * 1e12, -values["input"] * 1e12, settled)
+    receiver = tuple(receiver_capacitance(values[f"q{segment}"], segment, vdd, rising, where) for segment in SEGMENTS)
+    return Edge(output_rising, delay * 1e9, (last - first) * 1e9, energy * 1e12, -values["input"] * 1e12, settled,
+                receiver)
+
+
+def receiver_capacitance(charge, segment, vdd, rising, where):
+    """pF that an input draws over one segment of its edge: the charge that its source
+    delivers (C, negative as ngspice reads a source that delivers) over the segment's swing."""
+    first, last = SEGMENTS[segment]
+    swing = (last - first) * vdd * (1 if rising else -1)
+    value = -charge / swing * 1e12
+    if not value > 0:
+        edge = "rising" if rising else "falling"
+        raise CharacteriseError(f"{where}: the {edge} input draws {value:.3g} pF in receiver segment {segment}, "
+                                f"which is no capacitance")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -416,17 +450,21 @@ class Characterised:
     timings: dict           # output: [liberty.Timing]
     powers: dict            # output: [liberty.InternalPower]
     capacitances: dict      # input: (rise, fall) in pF
-    chosen: dict            # (output, pin): {rising: state}
+    chosen: dict            # (output, pin): {output rising: state}; a non-unate arc {when: state}
 
 
 def span(drive, slew):
     return max(drive.shape(slew, rising).span for rising in (True, False))
 
 
-def table_points(cell, arc, state, drive):
+def table_points(cell, arc, state, drive, loads=LOADS):
     follows = arc.follows[arc.states.index(state)]
     return [Point(cell.name, arc.output, arc.pin, state, follows, slew, load, span(drive, slew))
-            for slew in SLEWS for load in LOADS]
+            for slew in SLEWS for load in loads]
+
+
+def receiver_points(cell, arc, state, drive):
+    return table_points(cell, arc, state, drive, RECEIVER_LOADS)
 
 
 def judge_point(cell, arc, position, drive):
@@ -435,9 +473,15 @@ def judge_point(cell, arc, position, drive):
                  slew, LOADS[JUDGE[1]], span(drive, slew))
 
 
-def grid(results, points, rising, field):
+def grid(results, points, rising, field, loads=LOADS):
     values = [getattr(output_edge(results[point], rising), field) for point in points]
-    return [values[row * len(LOADS):(row + 1) * len(LOADS)] for row in range(len(SLEWS))]
+    return [values[row * len(loads):(row + 1) * len(loads)] for row in range(len(SLEWS))]
+
+
+def receiver_grid(results, points, rising, segment):
+    """C1 or C2 (pF) of the input edge at every receiver point; a result holds the rising input first."""
+    values = [results[point][0 if rising else 1].receiver[segment - 1] for point in points]
+    return [values[row * len(RECEIVER_LOADS):(row + 1) * len(RECEIVER_LOADS)] for row in range(len(SLEWS))]
 
 
 def check_monotonic(name, rows, where):
@@ -448,28 +492,63 @@ def check_monotonic(name, rows, where):
                                         f"as the load grows to {LOADS[column]:g} pF at {slew:g} ns")
 
 
+def groups(arc, picks):
+    """(when, sense, {output rising: state}) of each timing group of an arc: one per side
+    state with its own sense for a non-unate arc, else one from the slowest states."""
+    if arc.sense != "non_unate":
+        return [(None, arc.sense, picks)]
+    return [(when(state), "positive_unate" if follows else "negative_unate", {True: state, False: state})
+            for state, follows in zip(arc.states, arc.follows)]
+
+
+def arc_tables(results, cell, arc, states, drive, where):
+    """Timing and internal power tables of one group, each output edge from its state; the
+    receiver tables of an input edge come from the state of the output edge that it makes."""
+    timing, power = {}, {}
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        arc_points = table_points(cell, arc, states[rising], drive)
+        delays = grid(results, arc_points, rising, "delay")
+        slews = grid(results, arc_points, rising, "transition")
+        check_monotonic(f"cell_{edge}", delays, where)
+        check_monotonic(f"{edge}_transition", slews, where)
+        timing[f"cell_{edge}"] = liberty.Table(DELAY_TEMPLATE, SLEWS, LOADS, delays)
+        timing[f"{edge}_transition"] = liberty.Table(DELAY_TEMPLATE, SLEWS, LOADS, slews)
+        power[f"{edge}_power"] = liberty.Table(ENERGY_TEMPLATE, SLEWS, LOADS,
+                                               grid(results, arc_points, rising, "energy"))
+    follows = arc.follows[arc.states.index(states[True])]
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        points = receiver_points(cell, arc, states[rising == follows], drive)
+        for segment in SEGMENTS:
+            timing[liberty.receiver_table(segment, edge)] = liberty.Table(
+                RECEIVER_TEMPLATE, SLEWS, RECEIVER_LOADS, receiver_grid(results, points, rising, segment))
+    return timing, power
+
+
 def characterise(cells, netlists, corner, folder, jobs, drive):
-    """Timing, internal power and pin capacitance of logic cells at one corner, every input driven
-    by the corner's driver edges."""
+    """Timing, receiver capacitance, internal power and pin capacitance of logic cells at one
+    corner, every input driven by the corner's driver edges."""
     templates()
     catalogue = {cell.name: cell for cell in cells}
     plans = {cell.name: find_arcs(cell) for cell in cells}
 
+    # A non-unate arc takes every side state, each in a group of its own, so only a unate
+    # arc with several sensitising states is judged
     judged = [judge_point(cell, arc, position, drive) for cell in cells for arc in plans[cell.name]
-              if len(arc.states) > 1 for position in range(len(arc.states))]
+              if len(arc.states) > 1 and arc.sense != "non_unate" for position in range(len(arc.states))]
     verdicts = measure(judged, catalogue, netlists, corner, folder, jobs, "judge", drive) if judged else {}
 
     chosen, wanted = {}, {}
     for cell in cells:
         for arc in plans[cell.name]:
-            if len(arc.states) == 1:
+            if len(arc.states) == 1 or arc.sense == "non_unate":
                 picks = {True: 0, False: 0}
             else:
                 picks = choose(arc, [verdicts[judge_point(cell, arc, position, drive)]
                                      for position in range(len(arc.states))])
             chosen[cell.name, arc.output, arc.pin] = {rising: arc.states[index] for rising, index in picks.items()}
-            for state in dict.fromkeys(chosen[cell.name, arc.output, arc.pin].values()):
-                wanted.update(dict.fromkeys(table_points(cell, arc, state, drive)))
+            states = arc.states if arc.sense == "non_unate" else chosen[cell.name, arc.output, arc.pin].values()
+            for state in dict.fromkeys(states):
+                wanted.update(dict.fromkeys(receiver_points(cell, arc, state, drive)))
     results = measure(list(wanted), catalogue, netlists, corner, folder, jobs, "tables", drive)
 
     found = {}
@@ -477,23 +556,16 @@ def characterise(cells, netlists, corner, folder, jobs, drive):
         entry = Characterised({}, {}, {}, {})
         for arc in plans[cell.name]:
             picks = chosen[cell.name, arc.output, arc.pin]
-            entry.chosen[arc.output, arc.pin] = picks
-            where = f"{cell.name} {arc.pin} to {arc.output} at {corner.name}"
-            timing, power = {}, {}
-            for rising, edge in ((True, "rise"), (False, "fall")):
-                arc_points = table_points(cell, arc, picks[rising], drive)
-                delays = grid(results, arc_points, rising, "delay")
-                slews = grid(results, arc_points, rising, "transition")
-                check_monotonic(f"cell_{edge}", delays, where)
-                check_monotonic(f"{edge}_transition", slews, where)
-                timing[f"cell_{edge}"] = liberty.Table(DELAY_TEMPLATE, SLEWS, LOADS, delays)
-                timing[f"{edge}_transition"] = liberty.Table(DELAY_TEMPLATE, SLEWS, LOADS, slews)
-                power[f"{edge}_power"] = liberty.Table(ENERGY_TEMPLATE, SLEWS, LOADS,
-                                                       grid(results, arc_points, rising, "energy"))
-            entry.timings.setdefault(arc.output, []).append(liberty.Timing(arc.pin, arc.sense, timing))
-            entry.powers.setdefault(arc.output, []).append(liberty.InternalPower(arc.pin, power))
+            entry.chosen[arc.output, arc.pin] = picks if arc.sense != "non_unate" else \
+                {when(state): state for state in arc.states}
+            for condition, sense, states in groups(arc, picks):
+                where = f"{cell.name} {arc.pin} to {arc.output}{f' when {condition}' if condition else ''} at {corner.name}"
+                timing, power = arc_tables(results, cell, arc, states, drive, where)
+                entry.timings.setdefault(arc.output, []).append(liberty.Timing(arc.pin, sense, timing, when=condition))
+                entry.powers.setdefault(arc.output, []).append(liberty.InternalPower(arc.pin, power, condition))
 
             if arc.pin not in entry.capacitances:
+                where = f"{cell.name} {arc.pin} to {arc.output} at {corner.name}"
                 point = table_points(cell, arc, picks[True], drive)[JUDGE[0] * len(LOADS) + JUDGE[1]]
                 rise, fall = results[point]
                 capacitances = (rise.charge / corner.vdd, -fall.charge / corner.vdd)

@@ -126,6 +126,7 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
         timing = arcs.characterise(logic, paths, corner, folder, jobs, drive)
         view.templates = arcs.templates()
         view.waveforms = arcs.waveforms(drive)
+        view.receiver_thresholds = {edge: list(points) for edge, points in liberty.RECEIVER_THRESHOLDS.items()}
     view.cells = [describe(cell, states[cell.name], timing.get(cell.name)) for cell in cells]
     return liberty.write(view, Path(out, f"{view.name}.lib"))
 
