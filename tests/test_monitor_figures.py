@@ -142,21 +142,12 @@ def test_edges_of_the_inverter_chain_are_alike(inverter_chain):
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def inverter_prediction(inverter_chain, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("inv_1x_prediction")
-    corner = typical()
-    (folder / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
-    header = study.header_file(corner, folder)
+def inverter_prediction():
     try:
-        sources = predict.sources(corner.name)
+        sources = predict.sources(typical().name)
     except predict.PredictError as error:
         pytest.fail(f"{error}: run make lib")
-
-    def run(where, text):
-        return study.run_deck(where, text, folder, transient=False)[0]
-
-    found, = compare.predict_chains(block(), [chain("inv_1x")], sources, compare.input_slew(study.RAMP), folder,
-                                    header, corner.vdd, EXTRACTED, run, 2)
+    found, = compare.predict_chains(block(), [chain("inv_1x")], sources, compare.input_slew(study.RAMP), EXTRACTED)
     return found, sources
 
 
@@ -170,13 +161,15 @@ def test_inverter_chain_prediction_against_the_simulation(inverter_chain, invert
             assert 0.9 <= predicted / inverter_chain.edges[edge].delay <= 1.1, f"{column} {edge}"
 
 
-def test_effective_capacitance_is_the_library_pin_capacitance(inverter_prediction):
-    # Design review section 10, case C4: charge over the whole swing does not depend on context
-    found, sources = inverter_prediction
-    _, inverter = sources.model("library", "sg13g2_inv_1")
+def test_receivers_load_a_stage_less_than_their_pin_capacitance(inverter_prediction):
+    # Design review C6: an inverter draws most of its Miller charge after its input has
+    # passed 50%, so every net's C1 load lies below its Liberty load, and the same wire
+    # stands under both
+    found, _ = inverter_prediction
     for edge in predict.EDGES:
-        assert found.effective["inv", "A", edge] == pytest.approx(
-            predict.pin_capacitance(inverter, "A", edge), rel=0.005)
+        library, effective = found.traces["library"][edge], found.traces["effective"][edge]
+        for net, pins, first in zip(library.nets, library.loads, effective.loads):
+            assert first < pins, f"{net} {edge}: C1 load {first:.4g} pF against {pins:.4g} pF"
 
 
 def test_report_of_one_chain(inverter_chain, inverter_prediction):
@@ -187,3 +180,22 @@ def test_report_of_one_chain(inverter_chain, inverter_prediction):
     assert set(figures) == {f"inv_1x_{edge}_{kind}_ps" for edge in predict.EDGES
                             for kind in (*predict.COLUMNS, "converged", "converged_slew")}
     assert sum(line.startswith("chains that miss") for line in lines) == 3
+
+
+@pytest.mark.parametrize("corner", [corner.name for corner in corners.load(study.LIMITS)])
+def test_every_net_slew_lies_inside_the_slew_axis(corner):
+    # Design review D26: below the first slew index every lookup extrapolates, and the 1X
+    # nets run at 13 to 15 ps at fast_1p32V_m40C
+    try:
+        sources = predict.sources(corner)
+    except predict.PredictError as error:
+        pytest.fail(f"{error}: run make lib")
+    axes = {model.name: [template.indices[0] for template in model.templates
+                         if template.variables[0] == predict.SLEW_AXIS] for model in (sources.own, sources.kit)}
+    first = max(axis[0] for found in axes.values() for axis in found)
+    last = min(axis[-1] for found in axes.values() for axis in found)
+    found = compare.predict_chains(block(), chains.CHAINS, sources, compare.input_slew(study.RAMP), EXTRACTED)
+    slews = [slew for prediction in found for column in ("library", "effective")
+             for trace in prediction.traces[column].values() for slew in trace.slews]
+    assert len(slews) == 2 * 2 * sum(1 + 2 * chain.modules for chain in chains.CHAINS)
+    assert first <= min(slews) and max(slews) <= last, f"net slews {min(slews):.4g} to {max(slews):.4g} ns"

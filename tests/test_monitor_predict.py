@@ -7,7 +7,7 @@ import copy
 import pytest
 
 from tidy_margins.characterise import liberty
-from tidy_margins.monitor import chains, compare, effective, predict
+from tidy_margins.monitor import chains, compare, predict
 from tidy_margins.monitor.predict import PredictError
 
 # ----------------------------------------------------------------------------
@@ -17,6 +17,12 @@ from tidy_margins.monitor.predict import PredictError
 SLEWS = [0.01, 0.03, 0.09]          # ns
 LOADS = [0.002, 0.006, 0.018]       # pF
 TEMPLATE = "delay_3x3"
+RECEIVER_LOADS = [0.0, 0.006, 0.018]
+RECEIVER_TEMPLATE = "receiver_3x3"
+
+# C1 and C2 (pF) of a rising and a falling input: base, per ns of slew, per pF of output load
+RECEIVERS = {"receiver_capacitance1_rise": (0.0020, 0.010, -0.02), "receiver_capacitance1_fall": (0.0021, 0.010, -0.02),
+             "receiver_capacitance2_rise": (0.0040, 0.005, -0.05), "receiver_capacitance2_fall": (0.0033, 0.005, -0.05)}
 
 
 def grid(base, per_slew, per_load, bend=0.0):
@@ -33,12 +39,20 @@ def grid(base, per_slew, per_load, bend=0.0):
     return rows
 
 
-def timing(pin, sense, rise, fall):
+def receiver_grid(base, per_slew, per_load, scale=1.0):
+    return [[scale * (base + per_slew * slew + per_load * load) for load in RECEIVER_LOADS] for slew in SLEWS]
+
+
+def timing(pin, sense, rise, fall, receivers=1.0, when=None):
+    """An arc's tables; its receiver tables scaled by receivers (none where it is None)."""
     tables = {}
     for edge, (base, per_slew, per_load) in (("rise", rise), ("fall", fall)):
         tables[f"cell_{edge}"] = liberty.Table(TEMPLATE, SLEWS, LOADS, grid(base, per_slew, per_load))
         tables[f"{edge}_transition"] = liberty.Table(TEMPLATE, SLEWS, LOADS, grid(base / 2, per_slew / 4, per_load))
-    return liberty.Timing(pin, sense, tables)
+    if receivers is not None:
+        for name, terms in RECEIVERS.items():
+            tables[name] = liberty.Table(RECEIVER_TEMPLATE, SLEWS, RECEIVER_LOADS, receiver_grid(*terms, receivers))
+    return liberty.Timing(pin, sense, tables, when=when)
 
 
 def gate(name, inputs, output, sense, rise=(0.010, 0.5, 2.0), fall=(0.008, 0.4, 1.5), capacitance=0.003):
@@ -50,7 +64,9 @@ def gate(name, inputs, output, sense, rise=(0.010, 0.5, 2.0), fall=(0.008, 0.4, 
 
 def library_of(*cells, name="case"):
     model = liberty.Library(name, 1.2, 25, templates=[
-        liberty.Template(TEMPLATE, [predict.SLEW_AXIS, predict.LOAD_AXIS], [SLEWS, LOADS])])
+        liberty.Template(TEMPLATE, [predict.SLEW_AXIS, predict.LOAD_AXIS], [SLEWS, LOADS]),
+        liberty.Template(RECEIVER_TEMPLATE, [predict.SLEW_AXIS, predict.LOAD_AXIS], [SLEWS, RECEIVER_LOADS])])
+    model.receiver_thresholds = {edge: list(points) for edge, points in liberty.RECEIVER_THRESHOLDS.items()}
     model.cells = list(cells)
     model.time_unit, model.capacitance_unit = predict.TIME_UNIT, predict.CAPACITANCE_UNIT
     model.thresholds = {name: float(value) for name, value in liberty.THRESHOLDS}
@@ -191,15 +207,13 @@ def test_a_prediction_walks_the_chain_once(monkeypatch, tmp_path):
         walks.append(chain.name)
         return walk(chain)
 
-    # Flat wires and fixed effective capacitances stand in for the block and its runs
+    # Flat wires stand in for the block
     monkeypatch.setattr(chains, "chain_instances", counted)
     monkeypatch.setattr(predict, "capacitance_index", lambda block: FLAT)
     monkeypatch.setattr(predict, "OwnCapacitance", lambda folder: ZERO_OWN)
-    monkeypatch.setattr(effective, "measure", lambda found, *rest: {context.key: 0.004 for context in found})
 
     selected = next(chain for chain in chains.CHAINS if chain.name == "inv_1x")
-    found, = compare.predict_chains(None, [selected], sources(chain_library()), 0.06, tmp_path, "header", 1.2,
-                                    tmp_path, None)
+    found, = compare.predict_chains(None, [selected], sources(chain_library()), 0.06, tmp_path)
     assert walks == ["inv_1x"]
     assert set(found.traces) == set(predict.COLUMNS) and set(found.converged) == set(predict.EDGES)
 
@@ -242,6 +256,170 @@ def test_columns_read_their_own_libraries():
     wires = no_wires(selected)
     assert predict.trace(selected, "shipped", both, wires, "fall", 0.06).delay > \
         predict.trace(selected, "library", both, wires, "fall", 0.06).delay
+
+# ----------------------------------------------------------------------------
+# Effective column: receiver capacitance
+# ----------------------------------------------------------------------------
+
+def receiver_value(name, slew, load, scale=1.0):
+    base, per_slew, per_load = RECEIVERS[name]
+    return scale * (base + per_slew * slew + per_load * load)
+
+
+def test_receivers_read_the_input_edge_of_their_own_arc():
+    # Stage one of inv_1x drives the chain's first module (an inverter, then an inverter) and
+    # XOR pin A. A rising net reads receiver_capacitance1_rise of each receiver, at the
+    # receiver's own output load: the module inverter's output carries the next
+    # inverter's pin capacitance (0.003 pF) and no wire; the XOR's output carries nothing.
+    model = chain_library()
+    selected = described("inv_1x")
+    wires = no_wires(selected)
+    net = selected.stages[0].out
+    by_role = {load.role: load for load in selected.loads[net]}
+    assert set(by_role) == {"dut", "pulse"}
+    first = predict.receiver_capacitance(selected, sources(model), wires, by_role["dut"], net, "rise", 0.02, 1)
+    assert first == pytest.approx(receiver_value("receiver_capacitance1_rise", 0.02, 0.003))
+    second = predict.receiver_capacitance(selected, sources(model), wires, by_role["dut"], net, "fall", 0.02, 2)
+    assert second == pytest.approx(receiver_value("receiver_capacitance2_fall", 0.02, 0.003))
+    xor = predict.receiver_capacitance(selected, sources(model), wires, by_role["pulse"], net, "rise", 0.02, 2)
+    assert xor == pytest.approx(receiver_value("receiver_capacitance2_rise", 0.02, 0.0))
+    total = predict.receiver_load(selected, sources(model), wires, net, "rise", 0.02, 1)
+    assert total == pytest.approx(first + receiver_value("receiver_capacitance1_rise", 0.02, 0.0))
+
+
+def test_effective_stage_worked_by_hand():
+    # Stage one (sg13g2_buf_1) rising at 0.02 ns. Its receivers' C2 does not move with the
+    # slew in this case, so the slew settles on the second pass: C2 of both receivers at
+    # their output loads (0.003 and 0 pF) is 0.0040 + 0.005 s - 0.05 * 0.003 and
+    # 0.0040 + 0.005 s, and the first-interval planes of buf_1 give
+    #   slew  = 0.005 + 0.125 * 0.02 + 2.0 * C2 load
+    #   delay = 0.010 + 0.5 * 0.02 + 2.0 * C1 load
+    # with C1 at that slew.
+    model = chain_library()
+    for cell in model.cells:
+        for pin in cell.pins:
+            for item in pin.timings:
+                for name in ("receiver_capacitance2_rise", "receiver_capacitance2_fall"):
+                    item.tables[name] = liberty.Table(RECEIVER_TEMPLATE, SLEWS, RECEIVER_LOADS,
+                                                      [[0.004 - 0.05 * load for load in RECEIVER_LOADS]] * 3)
+    selected = described("inv_1x")
+    stage = selected.stages[0]
+    delay, slew, edge, load, slew_load = predict.effective_step(selected, sources(model), no_wires(selected),
+                                                                stage, "rise", 0.02)
+    assert edge == "rise"
+    assert slew_load == pytest.approx(0.008 - 0.05 * 0.003)
+    assert slew == pytest.approx(0.005 + 0.125 * 0.02 + 2.0 * slew_load)
+    c1 = receiver_value("receiver_capacitance1_rise", slew, 0.003) + receiver_value("receiver_capacitance1_rise",
+                                                                                     slew, 0.0)
+    assert load == pytest.approx(c1)
+    assert delay == pytest.approx(0.010 + 0.5 * 0.02 + 2.0 * c1)
+
+
+def test_delay_takes_c1_and_slew_takes_c2():
+    # With C1 and C2 swapped in every receiver, the stage's delay and slew move apart
+    model, swapped = chain_library(), chain_library()
+    for cell in swapped.cells:
+        for pin in cell.pins:
+            for item in pin.timings:
+                for edge in ("rise", "fall"):
+                    first, second = f"receiver_capacitance1_{edge}", f"receiver_capacitance2_{edge}"
+                    item.tables[first], item.tables[second] = item.tables[second], item.tables[first]
+    selected = described("inv_1x")
+    right = predict.effective_step(selected, sources(model), no_wires(selected), selected.stages[1], "rise", 0.03)
+    wrong = predict.effective_step(selected, sources(swapped), no_wires(selected), selected.stages[1], "rise", 0.03)
+    assert right[3] < right[4] and wrong[3] > wrong[4]
+    assert right[0] < wrong[0] and right[1] > wrong[1]
+
+
+def test_a_slew_that_needs_more_passes_than_allowed_fails(monkeypatch):
+    selected = described("inv_1x")
+    model = chain_library()
+    found = predict.effective_step(selected, sources(model), no_wires(selected), selected.stages[1], "rise", 0.03)
+    assert found[1] > 0
+    monkeypatch.setattr(predict, "SLEW_PASSES", 1)
+    with pytest.raises(PredictError, match="did not settle .* in 1 passes"):
+        predict.effective_step(selected, sources(model), no_wires(selected), selected.stages[1], "rise", 0.03)
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    # just below the first slew and just past the last: the end interval's plane reaches on
+    (0.009, 0.003, receiver_value("receiver_capacitance2_rise", 0.009, 0.003)),
+    (0.091, 0.003, receiver_value("receiver_capacitance2_rise", 0.091, 0.003)),
+    # just past the largest output load
+    (0.02, 0.0181, receiver_value("receiver_capacitance2_rise", 0.02, 0.0181)),
+])
+def test_receiver_lookup_just_past_each_end(slew, load, expected):
+    model = chain_library()
+    table = model.cell("sg13g2_inv_1").pin("Y").timings[0].tables["receiver_capacitance2_rise"]
+    assert predict.lookup(model, table, slew, load) == pytest.approx(expected)
+
+
+def test_a_missing_receiver_table_fails():
+    model = chain_library()
+    del model.cell("sg13g2_xor2_1").pin("X").timings[0].tables["receiver_capacitance1_rise"]
+    selected = described("inv_1x")
+    with pytest.raises(PredictError, match="sg13g2_xor2_1 A to X has no receiver_capacitance1_rise"):
+        predict.trace(selected, "effective", sources(model), no_wires(selected), "rise", 0.06)
+
+
+def test_a_receiver_capacitance_of_no_size_fails():
+    model = chain_library()
+    for item in model.cell("sg13g2_inv_1").pin("Y").timings:
+        item.tables["receiver_capacitance1_rise"] = liberty.Table(RECEIVER_TEMPLATE, SLEWS, RECEIVER_LOADS,
+                                                                 [[0.0] * 3] * 3)
+    selected = described("inv_1x")
+    with pytest.raises(PredictError, match="reads receiver_capacitance1_rise 0 pF"):
+        predict.trace(selected, "effective", sources(model), no_wires(selected), "rise", 0.06)
+
+
+def xor_by_side_state(order):
+    """sg13g2_xor2_1 with a group per side state, its receivers 1.27 times larger with the
+    other input low (design review D28), the groups listed in either order."""
+    groups = [timing(pin, "positive_unate", (0.01, 0.5, 2.0), (0.01, 0.5, 2.0), 1.27, f"!{other}")
+              for pin, other in (("A", "B"), ("B", "A"))]
+    groups += [timing(pin, "negative_unate", (0.01, 0.5, 2.0), (0.01, 0.5, 2.0), 1.0, other)
+               for pin, other in (("A", "B"), ("B", "A"))]
+    pins = [liberty.Pin(pin, "input", capacitance=0.005, rise_capacitance=0.005, fall_capacitance=0.005)
+            for pin in "AB"]
+    pins.append(liberty.Pin("X", "output", "A^B", timings=groups[::order]))
+    return liberty.Cell("sg13g2_xor2_1", 1.0, pins, [liberty.Leakage(1.0)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_xor_is_read_in_the_side_state_the_block_holds(order):
+    model = chain_library()
+    model.cells = [cell for cell in model.cells if cell.name != "sg13g2_xor2_1"] + [xor_by_side_state(order)]
+    selected = described("inv_1x")
+    wires = no_wires(selected)
+    head, tail = selected.chain.net(0), selected.chain.net(selected.chain.modules)
+    pulse_on = {net: next(load for load in selected.loads[net] if load.role == "pulse") for net in (head, tail)}
+
+    def read(net, edge):
+        return predict.receiver_capacitance(selected, sources(model), wires, pulse_on[net], net, edge, 0.02, 2)
+
+    name = {"rise": "receiver_capacitance2_rise", "fall": "receiver_capacitance2_fall"}
+    # The head rises with the tail still low, and falls with it still high; the tail
+    # rises after the head has risen, and falls after it has fallen
+    assert read(head, "rise") == pytest.approx(receiver_value(name["rise"], 0.02, 0.0, 1.27))
+    assert read(head, "fall") == pytest.approx(receiver_value(name["fall"], 0.02, 0.0))
+    assert read(tail, "rise") == pytest.approx(receiver_value(name["rise"], 0.02, 0.0))
+    assert read(tail, "fall") == pytest.approx(receiver_value(name["fall"], 0.02, 0.0, 1.27))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_when_group_that_holds_comes_before_one_without(order):
+    model = chain_library()
+    plain = timing("A", "negative_unate", (0.010, 0.5, 2.0), (0.008, 0.4, 1.5))
+    held = timing("A", "negative_unate", (0.020, 0.5, 2.0), (0.016, 0.4, 1.5), when="B&C")
+    other = timing("A", "negative_unate", (0.030, 0.5, 2.0), (0.024, 0.4, 1.5), when="!B")
+    cell = gate("tm_nand3_1", ["A", "B", "C"], "Y", "negative_unate")
+    cell.pin("Y").timings = [plain, held, other][::order]
+    stage = described("tm_nand3_1x").stages[1]
+    assert stage.sides == (("B", 1), ("C", 1))
+    assert predict.arc(model, cell, stage) is held
+    cell.pin("Y").timings = [plain, other][::order]
+    assert predict.arc(model, cell, stage) is plain
+
 
 # ----------------------------------------------------------------------------
 # Liberty that lacks what the prediction needs
@@ -329,11 +507,13 @@ def test_a_garbled_liberty_file_fails(tmp_path):
 def test_converged_slew_is_a_fixed_point():
     model = chain_library()
     selected = described("inv_1x")
-    delay, slew = predict.converged(selected, "library", sources(model), (0.004, 0.004), "rise", 0.06)
+    pairs = ((0.004, 0.005), (0.003, 0.006))
+    delay, slew = predict.converged(selected, "effective", sources(model), pairs, "rise", 0.06)
     stages = selected.stages[1:3]
     total, now, edge = 0.0, slew, "rise"
-    for stage in stages:
-        step_delay, now, edge = predict.step(model, model.cell(stage.cell), stage, edge, now, 0.004)
+    for stage, (load, slew_load) in zip(stages, pairs):
+        step_delay, now, edge = predict.step(model, model.cell(stage.cell), stage, edge, now, load,
+                                             slew_load=slew_load)
         total += step_delay
     assert now == pytest.approx(slew, abs=1e-6)
     assert total == pytest.approx(delay, rel=1e-5)
@@ -349,7 +529,7 @@ def test_a_slew_that_grows_without_bound_fails():
                     item.tables[f"{edge}_transition"] = liberty.Table(
                         TEMPLATE, SLEWS, LOADS, [[3 * slew for _ in LOADS] for slew in SLEWS])
     with pytest.raises(PredictError, match="did not converge"):
-        predict.converged(described("inv_1x"), "library", sources(model), (0.004, 0.004), "rise", 0.06)
+        predict.converged(described("inv_1x"), "library", sources(model), ((0.004, 0.004),) * 2, "rise", 0.06)
 
 # ----------------------------------------------------------------------------
 # Errors, misses and fits

@@ -64,9 +64,15 @@ def test_a_ramp_drives_a_light_stage_faster_than_a_real_edge(tmp_path):
 
 def kit_inverter():
     """sg13g2_inv_1 of the project's fast characterisation: its cell_rise and pin capacitance (pF)."""
-    path = ROOT / "build" / "lib" / f"kit_{CORNER}.lib"
-    cell = liberty.read(path).cell("sg13g2_inv_1")
+    cell = kit_cell()
     return cell.pin("Y").timings[0].tables["cell_rise"], cell.pin("A").capacitance
+
+
+def kit_cell():
+    path = ROOT / "build" / "lib" / f"kit_{CORNER}.lib"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make lib")
+    return liberty.read(path).cell("sg13g2_inv_1")
 
 
 def predicted(table, slew, load):
@@ -98,3 +104,28 @@ def test_real_edge_tables_predict_stage_four_at_its_liberty_load(chain):
     slew, delay, _ = chain
     table, capacitance = kit_inverter()
     assert predicted(table, slew * 1e9, WIRE * 1e12 + capacitance) * 1e-9 == pytest.approx(delay, rel=0.02)
+
+
+def test_real_edge_tables_predict_stage_four_at_the_next_stage_c1(chain):
+    # Design review C6 turned round: the effective column's load of n4 is the wire and stage
+    # five's C1 from its receiver tables, at n4's slew, which is passed through the wire and
+    # stage five's C2 until it settles. Stage five's own output load is its wire and stage
+    # six's pin capacitance for a falling n5.
+    slew, delay, _ = chain
+    cell = kit_cell()
+    tables = cell.pin("Y").timings[0].tables
+    wire = WIRE * 1e12
+    output_load = wire + cell.pin("A").fall_capacitance
+    into = slew * 1e9
+    net_slew = into
+    for _ in range(predict.SLEW_PASSES):
+        c2 = predicted(tables["receiver_capacitance2_rise"], net_slew, output_load)
+        found = predicted(tables["rise_transition"], into, wire + c2)
+        settled, net_slew = abs(found - net_slew) < predict.SLEW_CONVERGED, found
+        if settled:
+            break
+    else:
+        pytest.fail("the slew of n4 did not settle")
+    c1 = predicted(tables["receiver_capacitance1_rise"], net_slew, output_load)
+    assert c1 < cell.pin("A").capacitance
+    assert predicted(tables["cell_rise"], into, wire + c1) * 1e-9 == pytest.approx(delay, rel=0.02)

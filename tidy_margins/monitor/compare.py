@@ -2,14 +2,12 @@
 # compare.py    predicted chain delay in three columns against the simulation
 # ============================================================================
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 from tidy_margins import datasheet
 from tidy_margins.characterise import CharacteriseError
 from tidy_margins.characterise.spice import parse_results
-from tidy_margins.monitor import chains, effective, predict
+from tidy_margins.monitor import chains, predict
 from tidy_margins.monitor.predict import COLUMNS, EDGES, PredictError
 
 # Load of each chain in multiples of one sg13g2_inv_1 input, for the per-module fits
@@ -38,11 +36,10 @@ class ChainPrediction:
     modules: int
     traces: dict         # column: {edge: Trace}
     converged: dict      # edge: (module delay ns, slew ns), effective column
-    effective: dict      # (role, pin, edge): pF
 
 
-def column_traces(description, column, sources, wires, slew, found=None):
-    return {edge: predict.trace(description, column, sources, wires, edge, slew, found) for edge in EDGES}
+def column_traces(description, column, sources, wires, slew):
+    return {edge: predict.trace(description, column, sources, wires, edge, slew) for edge in EDGES}
 
 
 def converged_module(description, by_edge, sources):
@@ -55,35 +52,17 @@ def converged_module(description, by_edge, sources):
     return found
 
 
-def predict_chains(block, selected, sources, input_slew, folder, header, vdd, extracted, run, jobs=1):
-    """ChainPrediction of every selected chain; run(folder, text) runs one ngspice deck of
-    effective capacitances and returns its results text."""
+def predict_chains(block, selected, sources, input_slew, extracted):
+    """ChainPrediction of every selected chain in every column, from the Liberty files alone."""
     totals = predict.capacitance_index(block)
     own = predict.OwnCapacitance(extracted)
-    described = {chain.name: predict.describe(chain) for chain in selected}
-    wires, traces, found = {}, {}, {}
-    for chain in selected:
-        description = described[chain.name]
-        wires[chain.name] = predict.wire_capacitances(description, totals, own)
-        traces[chain.name] = {column: column_traces(description, column, sources, wires[chain.name], input_slew)
-                              for column in ("shipped", "library")}
-        found[chain.name] = effective.contexts(description, traces[chain.name]["library"], wires[chain.name])
-
-    def one(chain):
-        where = Path(folder) / chain.name / "effective"
-        return chain.name, effective.measure(found[chain.name], header, vdd, where, extracted, run)
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        capacitances = dict(pool.map(one, selected))
-
     predictions = []
     for chain in selected:
-        description = described[chain.name]
-        traces[chain.name]["effective"] = column_traces(description, "effective", sources, wires[chain.name],
-                                                        input_slew, capacitances[chain.name])
-        predictions.append(ChainPrediction(chain.name, chain.modules, traces[chain.name],
-                                           converged_module(description, traces[chain.name]["effective"], sources),
-                                           capacitances[chain.name]))
+        description = predict.describe(chain)
+        wires = predict.wire_capacitances(description, totals, own)
+        traces = {column: column_traces(description, column, sources, wires, input_slew) for column in COLUMNS}
+        predictions.append(ChainPrediction(chain.name, chain.modules, traces,
+                                           converged_module(description, traces["effective"], sources)))
     return predictions
 
 

@@ -19,11 +19,23 @@ SLEW_AXIS        = "input_net_transition"
 LOAD_AXIS        = "total_output_net_capacitance"
 TIME_UNIT        = "1ns"
 CAPACITANCE_UNIT = ("1", "pf")
-RAMP_SHARE       = 0.6        # 20% to 80% of the straight ramps that drive a chain and a context
+RAMP_SHARE       = 0.6        # 20% to 80% of the straight ramp that drives a chain
 
 # Fixed point of the slew through one module (thesis, section 5.2.3.2.1)
 CONVERGED  = 1e-7        # ns between two passes
 PASSES     = 200
+
+# In the effective column a net's slew sets its receivers' C2 and C2 sets the slew,
+# so the slew is passed through its load until two passes agree
+SLEW_CONVERGED = 1e-6    # ns between two passes
+SLEW_PASSES    = 20
+
+# Receiver capacitance segments: C1 loads a stage for its delay, C2 for the slew it hands on
+DELAY_SEGMENT = 1
+SLEW_SEGMENT  = 2
+
+# Level of an XOR input before and after an edge
+LEVEL = {"rise": (0, 1), "fall": (1, 0)}
 
 # The kit's Liberty as shipped, per corner
 SHIPPED = Path("libs.ref", "sg13g2_stdcell", "lib")
@@ -291,9 +303,11 @@ def arc(model, cell, stage):
     except liberty.LibertyError as error:
         raise PredictError(str(error)) from None
     if len(timings) > 1:
+        # A group whose when holds at the side levels is taken before one without a when
         levels = dict(stage.sides)
-        timings = [timing for timing in timings
-                   if timing.when is None or liberty.evaluate(liberty.parse_function(timing.when), levels)]
+        held = [timing for timing in timings
+                if timing.when is not None and liberty.evaluate(liberty.parse_function(timing.when), levels)]
+        timings = held or [timing for timing in timings if timing.when is None]
     if len(timings) != 1:
         raise PredictError(f"{model.name}: {cell.name} has {len(timings)} arcs from {stage.pin} to {stage.output}")
     timing = timings[0]
@@ -319,16 +333,18 @@ def output_edge(timing, edge):
     return edge if timing.timing_sense == "positive_unate" else FLIP[edge]
 
 
-def step(model, cell, stage, edge, slew, load, timing=None):
+def step(model, cell, stage, edge, slew, load, timing=None, slew_load=None):
     """(delay ns, output slew ns, output edge) of one stage for an input edge; timing is
-    the stage's arc, when the caller has it already."""
+    the stage's arc, when the caller has it already. The output slew is looked up at
+    slew_load where one is given, else at load."""
     timing = timing or arc(model, cell, stage)
     out = output_edge(timing, edge)
     tables = [f"cell_{out}", f"{out}_transition"]
     missing = [name for name in tables if name not in timing.tables]
     if missing:
         raise PredictError(f"{model.name}: {cell.name} {stage.pin} to {stage.output} has no {', '.join(missing)}")
-    delay, slew_out = (lookup(model, timing.tables[name], slew, load) for name in tables)
+    delay = lookup(model, timing.tables[tables[0]], slew, load)
+    slew_out = lookup(model, timing.tables[tables[1]], slew, load if slew_load is None else slew_load)
     if slew_out <= 0:
         raise PredictError(f"{model.name}: {cell.name} gives output slew {slew_out:g} ns at "
                            f"{slew:g} ns and {load:g} pF")
@@ -338,12 +354,13 @@ def step(model, cell, stage, edge, slew, load, timing=None):
 @dataclass(frozen=True)
 class Trace:
     """One column's prediction of one chain edge: every stage's output net, delay, output slew,
-    load and output edge."""
+    load and output edge; slew_loads holds the loads of the output slews where they differ."""
     nets: tuple
     delays: tuple        # ns
     slews: tuple         # ns
     loads: tuple         # pF
     edges: tuple
+    slew_loads: tuple = None
 
     @property
     def delay(self):
@@ -357,49 +374,126 @@ class Trace:
         return self.edges[index], self.slews[index], self.loads[index]
 
 
-def net_load(loads, wire, column, sources, edge, effective=None):
-    """Load (pF) of a net: each input pin at its Liberty or effective capacitance, plus the wire."""
+def net_load(loads, wire, column, sources, edge):
+    """Load (pF) of a net: each input pin at its Liberty capacitance, plus the wire."""
     total = wire
     for load in loads:
-        if column == "effective":
-            key = (load.role, load.pin, edge)
-            if effective is None or key not in effective:
-                raise PredictError(f"no effective capacitance of {load.role} {load.pin} for a {edge} edge")
-            total += effective[key]
-        else:
-            _, cell = sources.model(column, load.cell)
-            total += pin_capacitance(cell, load.pin, edge)
+        _, cell = sources.model(column, load.cell)
+        total += pin_capacitance(cell, load.pin, edge)
     return total
 
+# ----------------------------------------------------------------------------
+# Receiver capacitance: the effective column's load of a net
+# ----------------------------------------------------------------------------
 
-def trace(description, column, sources, wires, edge, slew, effective=None):
+def load_sides(chain, load, edge):
+    """Levels of a load's other inputs while its pin takes edge. The XOR sees the head
+    switch while the tail holds its old level, and the tail switch with the head at its
+    new level; head and tail rest at one level, as every module is non-inverting."""
+    if load.role == "pulse":
+        other = "B" if load.pin == "A" else "A"
+        return ((other, LEVEL[edge][0 if load.pin == "A" else 1]),)
+    return tuple((pin, chain.side_level) for pin in cell_pins(load.cell).inputs if pin != load.pin)
+
+
+def receiver_stage(description, load, net, edge):
+    """The receiving arc of a load as a Stage, from its pin on net to its output."""
+    instance = description.instances[load.instance]
+    output = cell_pins(load.cell).outputs[0]
+    out = dict(instance.pins)[output] or open_net(load.instance, output)
+    return Stage(load.instance, load.cell, load.pin, output, net, out, load_sides(description.chain, load, edge))
+
+
+def receiver_output_load(description, sources, wires, stage, timing, edge):
+    """Load (pF) on a receiver's own output: its output net's wire and Liberty pin
+    capacitance, as the library column loads that net, for an edge at its input."""
+    if stage.out not in wires:
+        raise PredictError(f"{description.chain.name}: no wire capacitance of {stage.out}")
+    return max(net_load(description.loads.get(stage.out, ()), wires[stage.out], "library", sources,
+                        output_edge(timing, edge)), 0.0)
+
+
+def receiver_capacitance(description, sources, wires, load, net, edge, slew, segment):
+    """C1 or C2 (pF) of one load for an edge of its net at the net's slew (ns), looked up in
+    the receiver's own arc at its own output load."""
+    stage = receiver_stage(description, load, net, edge)
+    model, cell = sources.model("effective", load.cell)
+    timing = arc(model, cell, stage)
+    output_load = receiver_output_load(description, sources, wires, stage, timing, edge)
+    name = liberty.receiver_table(segment, edge)
+    if name not in timing.tables:
+        raise PredictError(f"{model.name}: {cell.name} {stage.pin} to {stage.output} has no {name}")
+    value = lookup(model, timing.tables[name], slew, output_load)
+    if not value > 0:
+        raise PredictError(f"{model.name}: {cell.name} {stage.pin} reads {name} {value:g} pF at {slew:g} ns "
+                           f"and {output_load:g} pF")
+    return value
+
+
+def receiver_load(description, sources, wires, net, edge, slew, segment):
+    """Wire plus every load's C1 or C2 (pF) of a net for an edge at the net's slew (ns)."""
+    if net not in wires:
+        raise PredictError(f"{description.chain.name}: no wire capacitance of {net}")
+    return wires[net] + sum(receiver_capacitance(description, sources, wires, load, net, edge, slew, segment)
+                            for load in description.loads.get(net, ()))
+
+
+def effective_step(description, sources, wires, stage, edge, slew):
+    """(delay ns, output slew ns, output edge, delay load pF, slew load pF) of one stage in
+    the effective column: the output slew is passed through the C2 load until two passes
+    agree within SLEW_CONVERGED, and the delay is looked up at the C1 load of that slew."""
+    model, cell = sources.model("effective", stage.cell)
+    timing = arc(model, cell, stage)
+    out = output_edge(timing, edge)
+    net_slew = slew
+    for _ in range(SLEW_PASSES):
+        slew_load = receiver_load(description, sources, wires, stage.out, out, net_slew, SLEW_SEGMENT)
+        _, found, _ = step(model, cell, stage, edge, slew, slew_load, timing)
+        settled = abs(found - net_slew) < SLEW_CONVERGED
+        net_slew = found
+        if settled:
+            break
+    else:
+        raise PredictError(f"{description.chain.name}: the slew of {stage.out} did not settle within "
+                           f"{SLEW_CONVERGED:g} ns in {SLEW_PASSES} passes")
+    load = receiver_load(description, sources, wires, stage.out, out, net_slew, DELAY_SEGMENT)
+    delay, _, _ = step(model, cell, stage, edge, slew, load, timing)
+    return delay, net_slew, out, load, slew_load
+
+
+def trace(description, column, sources, wires, edge, slew):
     """Stage-by-stage prediction of one chain edge from an input slew (ns)."""
     stages = description.stages
-    delays, slews, stage_loads, edges = [], [], [], []
+    delays, slews, stage_loads, slew_loads, edges = [], [], [], [], []
     for stage in stages:
-        model, cell = sources.model(column, stage.cell)
-        timing = arc(model, cell, stage)
-        load = net_load(description.loads.get(stage.out, ()), wires[stage.out], column, sources,
-                        output_edge(timing, edge), effective)
-        delay, slew, edge = step(model, cell, stage, edge, slew, load, timing)
+        if column == "effective":
+            delay, slew, edge, load, slew_load = effective_step(description, sources, wires, stage, edge, slew)
+        else:
+            model, cell = sources.model(column, stage.cell)
+            timing = arc(model, cell, stage)
+            load = slew_load = net_load(description.loads.get(stage.out, ()), wires[stage.out], column, sources,
+                                        output_edge(timing, edge))
+            delay, slew, edge = step(model, cell, stage, edge, slew, load, timing)
         delays.append(delay)
         slews.append(slew)
         stage_loads.append(load)
+        slew_loads.append(slew_load)
         edges.append(edge)
-    return Trace(tuple(stage.out for stage in stages), tuple(delays), tuple(slews), tuple(stage_loads), tuple(edges))
+    return Trace(tuple(stage.out for stage in stages), tuple(delays), tuple(slews), tuple(stage_loads), tuple(edges),
+                 tuple(slew_loads))
 
 
 def converged(description, column, sources, load_pair, edge, start):
     """Module delay (ns) and slew (ns) with the input slew equal to the output slew
-    (thesis, section 5.2.3.2.1); load_pair holds the mean load of the device output
-    and of the module output."""
+    (thesis, section 5.2.3.2.1); load_pair holds the mean (delay, slew) loads of the
+    device output and of the module output."""
     chain, stages = description.chain, description.stages[1:3]
     slew = start
     for _ in range(PASSES):
         total, now, level = 0.0, slew, edge
-        for stage, load in zip(stages, load_pair):
+        for stage, (load, slew_load) in zip(stages, load_pair):
             model, cell = sources.model(column, stage.cell)
-            delay, now, level = step(model, cell, stage, level, now, load)
+            delay, now, level = step(model, cell, stage, level, now, load, slew_load=slew_load)
             total += delay
         if level != edge:
             raise PredictError(f"{chain.name}: a module turns a {edge} edge into a {level} edge")
@@ -410,10 +504,10 @@ def converged(description, column, sources, load_pair, edge, start):
 
 
 def module_loads(result):
-    """Mean load (pF) of the device outputs and of the module outputs in a trace."""
-    device = result.loads[1::2]
-    module = result.loads[2::2]
-    return statistics.fmean(device), statistics.fmean(module)
+    """Mean (delay, slew) loads (pF) of the device outputs and of the module outputs in a trace."""
+    slew_loads = result.loads if result.slew_loads is None else result.slew_loads
+    return tuple((statistics.fmean(result.loads[first::2]), statistics.fmean(slew_loads[first::2]))
+                 for first in (1, 2))
 
 # ----------------------------------------------------------------------------
 # Errors, misses and per-module fits

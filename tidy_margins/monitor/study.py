@@ -86,13 +86,23 @@ def segment_deck(chain, segment, start, vdd, header, part_file, source, holds, n
     """Operating point and one input edge of a segment, until its output has crossed and settled."""
     into, out = segments.input_net(chain, segment), segments.output_net(chain, segment)
     xor = chain.pulse_port if chain.pulse_port in nets else out
-    sense = ">" if start == 0 else "<"
     stop = EDGE_AT + RAMP + TIME_CAP * (segment.end - segment.first)
     named = levels(chain, start)
     if segment.index > 0:
         named[chain.net(0)] = 1 - start
         named[chain.pulse_port] = 1
-    lines = [f"* chain {chain.name}, input {EDGES[start]}, modules {segment.first} to {segment.end - 1}",
+    nodesets = {net: level for net, level in named.items() if net in nets and net != into and net not in holds}
+    title = f"chain {chain.name}, input {EDGES[start]}, modules {segment.first} to {segment.end - 1}"
+    # A segment without the XOR writes its output in the XOR's column
+    return edge_deck(title, header, part_file, vdd, source, holds, nodesets, out, 1 - start, stop,
+                     [into, out, xor], f"tran {STEP:g} {stop:g}")
+
+
+def edge_deck(title, header, part_file, vdd, source, holds, nodesets, out, end, stop, probes, transient):
+    """Operating point and one input edge of a chain's part, until net out has passed 50% on
+    its way to level end and SETTLE more has run; wave.txt holds the probed nets' voltages
+    and the two counted supplies' currents."""
+    lines = [f"* {title}",
              f".include {header}",
              f".include {part_file}",
              "",
@@ -100,14 +110,13 @@ def segment_deck(chain, segment, start, vdd, header, part_file, source, holds, n
              *source,
              *(f"Vhold_{net} {net} 0 {level * vdd:g}" for net, level in sorted(holds.items())),
              ""]
-    lines += [f".nodeset v({net})={level * vdd:g}" for net, level in sorted(named.items())
-              if net in nets and net != into and net not in holds]
+    lines += [f".nodeset v({net})={level * vdd:g}" for net, level in sorted(nodesets.items())]
     lines += ["",
               ".options klu",
               ".control",
               *leakage_lines(),
-              f"stop when v({out}) {sense} {vdd / 2:g}",
-              f"tran {STEP:g} {stop:g}",
+              f"stop when v({out}) {'>' if end else '<'} {vdd / 2:g}",
+              transient,
               f"let settle_end = time[length(time) - 1] + {SETTLE:g}",
               "delete all",
               "set settle_at = \"$&settle_end\"",
@@ -118,8 +127,7 @@ def segment_deck(chain, segment, start, vdd, header, part_file, source, holds, n
               "option numdgt=10",
               "let supply = -i(vvdd)",
               "let own = -i(vdut)",
-              # A segment without the XOR writes its output in the XOR's column
-              f"wrdata wave.txt v({into}) v({out}) v({xor}) supply own",
+              f"wrdata wave.txt {' '.join(f'v({net})' for net in probes)} supply own",
               ".endc",
               ".end",
               ""]
@@ -520,13 +528,9 @@ def report(results):
     return lines + table(results)
 
 
-def predicted(block, selected, results, sources, header, vdd, folder, jobs=None, extracted="build/extracted"):
+def predicted(block, selected, results, sources, extracted="build/extracted"):
     """Lines of the Liberty prediction of every selected chain against its simulated delay."""
-    def run(where, text):
-        return run_deck(where, text, folder, transient=False)[0]
-
-    found = compare.predict_chains(block, selected, sources, compare.input_slew(RAMP), folder, header, vdd,
-                                   extracted, run, jobs or workers())
+    found = compare.predict_chains(block, selected, sources, compare.input_slew(RAMP), extracted)
     simulated = {(result.chain, edge): item.delay for result in results for edge, item in result.edges.items()}
     return compare.report(found, simulated, compare.miss_limit(LIMITS), complete=len(selected) == len(chains.CHAINS))
 
@@ -545,8 +549,7 @@ def corner_lines(block, selected, corner, header, vdd, folder, arguments):
     sources = predict.sources(corner, arguments.libs)
     results = simulate(block, header, vdd, folder, selected, arguments.jobs, None if arguments.whole else SEGMENT)
     lines = report(results) if not arguments.chain else table(results)
-    return lines + predicted(block, selected, results, sources, header, vdd, folder, arguments.jobs,
-                             arguments.extracted)
+    return lines + predicted(block, selected, results, sources, arguments.extracted)
 
 
 def main(argv=None):
