@@ -98,11 +98,12 @@ monitor-extract: schematic
 # Chain study outside signoff, not part of check
 # ----------------------------------------------------------------------------
 
-# Reads the Liberty files of make lib for the prediction
+# Reads the Liberty files of make lib for the prediction and the stage bench
 chains: monitor-extract
 	$(STAMP)
 	$(PYTHON) -m tidy_margins.monitor.study --netlist build/extracted/monitor.spice --out build/chains \
 	  $(foreach corner,$(CORNERS),--corner $(corner))
+	$(PYTHON) -m tidy_margins.monitor.stages --netlist build/extracted/monitor.spice --out build/chains/stages
 
 # doc/monitor.md from the figures that make chains leaves, with the run named in RUN
 RUN ?= make chains

@@ -10,7 +10,7 @@ import xml.etree.ElementTree as ElementTree
 import pytest
 
 from tidy_margins.characterise import corners
-from tidy_margins.monitor import chains, document, study
+from tidy_margins.monitor import chains, document, stages, study
 from tidy_margins.monitor.predict import COLUMNS, EDGES
 from tests.conftest import ROOT
 
@@ -62,6 +62,33 @@ def figure_lines():
     return lines
 
 
+# Stage bench: chain delay and slew (ps) of every stage, the error (%) of each case, and
+# one chosen row
+STAGE_DELAY, STAGE_SLEW = 20.0, 15.0
+STAGE_ERRORS = {("recorded", "real"): (0.1, 0.2), ("recorded", "linear"): (-3.0, 16.0),
+                ("table", "real"): (2.0, -4.0), ("table", "linear"): (5.0, 12.0)}
+STAGE_CHOSEN = (("inv_6x", "dut", "fall", "table", "linear"), (9.5, 25.0))
+
+
+def stage_errors(key, case):
+    return STAGE_CHOSEN[1] if key + case == STAGE_CHOSEN[0] else STAGE_ERRORS[case]
+
+
+def stage_lines():
+    lines = []
+    for key in document.stage_keys():
+        lines += [f"{stages.figure(*key, 'chain_delay_ps')} = {STAGE_DELAY:.6g}",
+                  f"{stages.figure(*key, 'chain_slew_ps')} = {STAGE_SLEW:.6g}"]
+        for case in document.STAGE_CASES:
+            delay_error, slew_error = stage_errors(key, case)
+            lines += [f"{stages.figure(*key, *case, 'delay_ps')} = {STAGE_DELAY * (1 + delay_error / 100):.6g}",
+                      f"{stages.figure(*key, *case, 'slew_ps')} = {STAGE_SLEW * (1 + slew_error / 100):.6g}",
+                      f"{stages.figure(*key, *case, 'delay_error_pct')} = {delay_error:.6g}",
+                      f"{stages.figure(*key, *case, 'slew_error_pct')} = {slew_error:.6g}"]
+    return lines + ["| chain  | stage        | input | case                          |",
+                    "| inv_1x | device stage | rise  | recorded edge, real receivers |"]
+
+
 @pytest.fixture
 def study_folder(tmp_path):
     folder = tmp_path / "chains"
@@ -69,7 +96,13 @@ def study_folder(tmp_path):
     for name in CORNERS:
         (folder / name).mkdir(parents=True)
         (folder / name / "chains.txt").write_text(text)
+    (folder / stages.FOLDER).mkdir()
+    (folder / stages.FOLDER / stages.RESULTS).write_text("\n".join(stage_lines()) + "\n")
     return folder
+
+
+def stage_file(folder):
+    return folder / stages.FOLDER / stages.RESULTS
 
 
 def run(folder, out):
@@ -86,6 +119,12 @@ def failure(folder, out, capsys):
     message = capsys.readouterr().err
     assert len(message.strip().splitlines()) == 1
     return message
+
+
+def section(text, title):
+    start = text.index(f"\n## {title}\n")
+    end = text.find("\n## ", start + 1)
+    return text[start:] if end < 0 else text[start:end]
 
 
 def corner_section(text, number, name):
@@ -134,10 +173,30 @@ def test_every_figure_table_names_the_run(study_folder, tmp_path):
     text = built(study_folder, tmp_path / "doc")
     introductions = [line for line in text.splitlines() if "following table" in line]
     figure_tables = [line for line in introductions if not line.startswith("The chains of the block")]
-    # Per corner: errors, chains, pulses, misses and leakage; one fit table and one ratio table
-    assert len(figure_tables) == 5 * len(CORNERS) + 2
+    # Per corner: errors, chains, pulses, misses and leakage; one stage, one fit and one ratio table
+    assert len(figure_tables) == 5 * len(CORNERS) + 3
     assert all(line.endswith(f"from {RUN}.") for line in figure_tables)
     assert text.count(f"one run, {RUN}.") == 1
+
+def test_sections_are_numbered_in_order(study_folder, tmp_path):
+    text = built(study_folder, tmp_path / "doc")
+    titles = [line for line in text.splitlines() if line.startswith("## ")]
+    assert titles == ["## 1. Chains", "## 2. Simulated delay and prediction", "## 3. Stage bench",
+                      "## 4. Per-module delay", "## 5. Leakage and energy", "## 6. Runs"]
+    assert [line for line in text.splitlines() if line.startswith("### 5.")] == \
+        [f"### 5.{number} {name}" for number, name in enumerate(CORNERS, 1)] + [f"### 5.{len(CORNERS) + 1} Ratios"]
+
+
+def test_stage_section_holds_every_stage_and_case(study_folder, tmp_path):
+    found = section(built(study_folder, tmp_path / "doc"), "3. Stage bench")
+    rows = [line for line in found.splitlines() if line.startswith("| ") and "---" not in line][1:]
+    assert len(rows) == len(document.stage_keys()) * len(document.STAGE_CASES)
+    assert f"module 16 of 32 of each reference inverter chain at {stages.CORNER}" in found
+    assert "| device stage | 1X | rise | recorded edge, real receivers | +0.10 | +0.20 |" in found
+    assert "| module inverter | 3X | fall | recorded edge, linear capacitors | -3.00 | +16.00 |" in found
+    assert "| device stage | 6X | fall | table edge, linear capacitors | +9.50 | +25.00 |" in found
+    assert "| device stage | 6X | rise | table edge, linear capacitors | +5.00 | +12.00 |" in found
+
 
 # ----------------------------------------------------------------------------
 # Plot
@@ -217,6 +276,46 @@ def test_error_figure_against_chain_table_fails(study_folder, tmp_path, capsys):
     rewrite(study_folder / CORNERS[2] / "chains.txt", "effective_error_max_pct", "effective_error_max_pct = 4.2")
     message = failure(study_folder, tmp_path / "doc", capsys)
     assert "effective_error_max_pct" in message
+
+def test_missing_stage_results_fail_and_write_nothing(study_folder, tmp_path, capsys):
+    stage_file(study_folder).unlink()
+    out = tmp_path / "doc"
+    message = failure(study_folder, out, capsys)
+    assert "no stage bench results" in message and stages.RESULTS in message
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name", ["inv_1x_dut_rise_chain_delay_ps", "inv_6x_inv_fall_table_linear_slew_ps",
+                                  "inv_3x_dut_fall_recorded_linear_delay_error_pct"])
+def test_missing_stage_figure_fails(study_folder, tmp_path, capsys, name):
+    rewrite(stage_file(study_folder), name, None)
+    message = failure(study_folder, tmp_path / "doc", capsys)
+    assert name in message
+    assert not (tmp_path / "doc").exists()
+
+
+@pytest.mark.parametrize("line", (CASES / "stages_garbled.txt").read_text().splitlines())
+def test_garbled_stage_line_fails(study_folder, tmp_path, capsys, line):
+    rewrite(stage_file(study_folder), line.split(" = ")[0], line)
+    message = failure(study_folder, tmp_path / "doc", capsys)
+    assert line.split(" = ")[0] in message
+    assert not (tmp_path / "doc").exists()
+
+
+def test_garbled_stage_file_fails(study_folder, tmp_path, capsys):
+    stage_file(study_folder).write_bytes(b"inv_1x_dut_rise_chain_delay_ps = \xff\xfe\n")
+    message = failure(study_folder, tmp_path / "doc", capsys)
+    assert stages.RESULTS in message
+
+
+@pytest.mark.parametrize("name, value", [("inv_1x_inv_rise_table_real_delay_error_pct", 2.02),
+                                         ("inv_1x_inv_rise_table_real_delay_error_pct", 1.98),
+                                         ("inv_6x_dut_fall_table_linear_slew_ps", 18.8)])
+def test_stage_error_against_its_delay_or_slew_fails(study_folder, tmp_path, capsys, name, value):
+    rewrite(stage_file(study_folder), name, f"{name} = {value}")
+    message = failure(study_folder, tmp_path / "doc", capsys)
+    assert name.replace("_slew_ps", "_slew_error_pct") in message
+
 
 # ----------------------------------------------------------------------------
 # Repeatability

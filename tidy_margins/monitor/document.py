@@ -11,8 +11,8 @@ from pathlib import Path
 
 from tidy_margins import datasheet
 from tidy_margins.characterise import CharacteriseError, corners
-from tidy_margins.monitor import chains, compare, study
-from tidy_margins.monitor.predict import COLUMNS, EDGES, PredictError
+from tidy_margins.monitor import chains, compare, predict, stages, study
+from tidy_margins.monitor.predict import COLUMNS, EDGES, PredictError, error_pct
 
 DOCUMENT = "monitor.md"
 PLOTS    = "monitor"
@@ -84,6 +84,54 @@ def read_corner(folder, corner):
         raise DocumentError(f"{path}: {error}") from None
     check_error_figures(figures, found, path)
     return CornerFigures(corner, figures, predicted, simulated, converged, found)
+
+# ----------------------------------------------------------------------------
+# Figures of the stage bench
+# ----------------------------------------------------------------------------
+
+STAGE_CASES = tuple((driver, loading) for driver in stages.DRIVERS for loading in stages.LOADINGS)
+
+
+def stage_keys():
+    """(chain, kind, input edge) of every stage that the bench reports."""
+    return [(chain, kind, edge) for chain in stages.REFERENCE for kind in stages.KINDS for edge in EDGES]
+
+
+def stage_names():
+    names = []
+    for key in stage_keys():
+        names += [stages.figure(*key, "chain_delay_ps"), stages.figure(*key, "chain_slew_ps")]
+        for case in STAGE_CASES:
+            names += [stages.figure(*key, *case, name) for name in
+                      ("delay_ps", "slew_ps", "delay_error_pct", "slew_error_pct")]
+    return names
+
+
+def read_stages(folder):
+    """Figures of the stage bench; each printed error must match its delay or slew."""
+    path = Path(folder, stages.FOLDER, stages.RESULTS)
+    if not path.is_file():
+        raise DocumentError(f"no stage bench results {path}: run make chains")
+    try:
+        figures = compare.read_figures(path.read_text())
+    except (PredictError, UnicodeDecodeError) as error:
+        raise DocumentError(f"{path}: {error}") from None
+    missing = [name for name in stage_names() if name not in figures]
+    if missing:
+        raise DocumentError(f"{path}: no figure {', '.join(missing[:4])}")
+    for key in stage_keys():
+        for case in STAGE_CASES:
+            for quantity in ("delay", "slew"):
+                reference = figures[stages.figure(*key, f"chain_{quantity}_ps")]
+                name = stages.figure(*key, *case, f"{quantity}_error_pct")
+                try:
+                    error = error_pct(figures[stages.figure(*key, *case, f"{quantity}_ps")], reference)
+                except PredictError as problem:
+                    raise DocumentError(f"{path}: {name}: {problem}") from None
+                if abs(error - figures[name]) > FIGURE_TOLERANCE:
+                    raise DocumentError(f"{path}: {name} is {figures[name]:g}, but the delays and slews give "
+                                        f"{error:.6g}")
+    return figures
 
 
 def spec_bounds(limits):
@@ -161,6 +209,18 @@ def power_rows(data):
                      *(f"{figures[f'{chain.name}_leak_own_{level}_pa']:.2f}" for level in LEVELS),
                      *(f"{figures[f'{chain.name}_leak_{level}_pa']:.2f}" for level in LEVELS),
                      f"{figures[f'{chain.name}_energy_fj']:.2f}"))
+    return rows
+
+
+def stage_rows(figures):
+    rows = [("Stage", "Load", "Input edge", "Case", "Delay error (%)", "Slew error (%)")]
+    loads = {chain.name: chain.load.upper() for chain in chains.CHAINS}
+    for chain, kind, edge in stage_keys():
+        for driver, loading in STAGE_CASES:
+            rows.append((stages.KINDS[kind], loads[chain], edge,
+                         f"{stages.DRIVERS[driver]}, {stages.LOADINGS[loading]}",
+                         *(f"{figures[stages.figure(chain, kind, edge, driver, loading, name)]:+.2f}"
+                           for name in ("delay_error_pct", "slew_error_pct"))))
     return rows
 
 
@@ -330,9 +390,14 @@ def delay_text(study_figures, bounds, limit, run, limits):
         "is predicted stage by stage by the table lookup of the thesis (section 4.3.4.2) in three "
         "columns. The shipped column reads the kit's Liberty as shipped, the library column the kit "
         "cells re-characterised on the library's axes with sg13g2_inv_1 edges at their inputs, and the "
-        "effective column does as the library "
-        "column with each load kind at its charge over the swing in its chain context. In every column "
-        "the load of a net adds the wire capacitance of the net, less the cells' own extracted "
+        "effective column reads the same tables but loads each net with its receivers' receiver "
+        "capacitance in place of their pin capacitance. The delay of a stage is looked up at the wire "
+        "plus the receivers' C1 (their charge up to the input's 50% point) and the slew that it hands "
+        "on at the wire plus their C2 (their charge from 50% to 80%), each read from the receiver's own "
+        "arc at the net's slew and the receiver's own output load. Since C2 depends on the slew that it "
+        f"sets, the slew is passed through its load until two passes agree within "
+        f"{predict.SLEW_CONVERGED * 1e3:g} ps, at most {predict.SLEW_PASSES} times. In every column the "
+        "load of a net adds the wire capacitance of the net, less the cells' own extracted "
         "capacitance, and the tm cells are read from the library's own Liberty.",
         "",
         "The error of a prediction is (predicted - simulated) / simulated. A chain input edge misses a "
@@ -362,9 +427,43 @@ def delay_text(study_figures, bounds, limit, run, limits):
     return lines
 
 
+def stage_text(figures, run):
+    reference = [chain for chain in chains.CHAINS if chain.name in stages.REFERENCE]
+    modules = sorted({(stages.middle(chain), chain.modules) for chain in reference})
+    if len(modules) != 1:
+        raise DocumentError(f"the reference chains differ in length: {modules}")
+    module, count = modules[0]
+    lines = [
+        "## 3. Stage bench",
+        "",
+        "The stage bench tells a miss of the load from a miss of the edge. It takes module "
+        f"{module} of {count} of each reference inverter chain at {stages.CORNER} and simulates its "
+        "device stage and its module inverter apart from the chain, each from the cell's own "
+        "extracted netlist. A stage is driven either by the recorded edge, the waveform of its input "
+        "net in a run of the chain on the extracted block, or by the table edge, the library's driver "
+        "edge of the cell's input pin at the recorded 20% to 80% slew, with its 50% point on the "
+        "recorded one. It is loaded either by its real receivers or by linear capacitors. The real "
+        "receivers are the extracted netlists of the cells on its output net, each with its own output "
+        "at the library column's load, and the net's wire capacitance as one capacitor. The linear "
+        "capacitors are the wire plus the receivers' C1 for the delay and the wire plus their C2 for "
+        "the slew, looked up at the recorded output slew.",
+        "",
+        "Each case is compared with the same stage's delay (50% to 50%) and output slew (20% to 80%) "
+        "in the chain run. The recorded edge with the real receivers repeats the chain run, so its "
+        "error is that of the bench itself. An error that appears with the linear capacitors comes "
+        "from the load, and one that appears with the table edge comes from the edge. The input edge "
+        "is the edge at the stage's own input, so a rising module inverter belongs to a falling chain "
+        "input.",
+        "",
+        f"The errors of every stage are given in the following table, from {run}.",
+        "",
+    ]
+    return lines + table(stage_rows(figures)) + [""]
+
+
 def fit_text(study_figures, run):
     lines = [
-        "## 3. Per-module delay",
+        "## 4. Per-module delay",
         "",
         "Following section 5.2.3.2.1 of the thesis, the delay per module is fitted against the load "
         "(1X, 3X and 6X) by a straight line for each chain set, device, input edge and corner. The "
@@ -386,7 +485,7 @@ def fit_text(study_figures, run):
 
 def power_text(study_figures, bounds, run):
     lines = [
-        "## 4. Leakage and energy",
+        "## 5. Leakage and energy",
         "",
         "Leakage is the DC current of a chain with its input held low or high. The own supply feeds "
         "the devices under test and their ties, and the whole chain adds the head buffer, the module "
@@ -395,11 +494,11 @@ def power_text(study_figures, bounds, run):
         "",
     ]
     for number, data in enumerate(study_figures, 1):
-        lines += [f"### 4.{number} {data.corner.name}", "",
+        lines += [f"### 5.{number} {data.corner.name}", "",
                   f"The leakage and energy of every chain at {data.corner.name} are given in the following "
                   f"table, from {run}.", ""]
         lines += table(power_rows(data)) + [""]
-    lines += [f"### 4.{len(study_figures) + 1} Ratios", "",
+    lines += [f"### 5.{len(study_figures) + 1} Ratios", "",
               "Each tm chain is compared with the kit chain of the same device kind and load. The ratios "
               "below are the tm figure over the kit figure, the greatest over the three loads (and for "
               "leakage, over both input levels), with leakage from the own supply. They are given in the "
@@ -414,18 +513,21 @@ def run_text(number, run, folder):
         f"Every figure in this document was made by one run, {run}. It ran the chain study "
         "(`python3 -m tidy_margins.monitor.study`, as `make chains` does) at each corner with one "
         f"thread per ngspice process, and the study wrote the figures of each corner to {folder}/CORNER/{RESULTS}. "
+        f"The same run also ran the stage bench (`python3 -m tidy_margins.monitor.stages`) at {stages.CORNER}, "
+        f"which wrote its figures to {folder}/{stages.FOLDER}/{stages.RESULTS}. "
         "This document and its plots were written from those files by "
         "`python3 -m tidy_margins.monitor.document` (`make monitor-doc`).",
         "",
     ]
 
 
-def document(study_figures, run, limit, bounds, folder, limits):
+def document(study_figures, stage_figures, run, limit, bounds, folder, limits):
     lines = design_text()
     lines += delay_text(study_figures, bounds, limit, run, limits)
+    lines += stage_text(stage_figures, run)
     lines += fit_text(study_figures, run)
     lines += power_text(study_figures, bounds, run)
-    lines += run_text(5, run, folder)
+    lines += run_text(6, run, folder)
     return "\n".join(lines).rstrip() + "\n"
 
 # ----------------------------------------------------------------------------
@@ -443,9 +545,11 @@ def render(folder, run, limits=study.LIMITS):
     limit = compare.miss_limit(limits)
     bounds = spec_bounds(limits)
     study_figures = [read_corner(folder, corner) for corner in found]
+    stage_figures = read_stages(folder)
     shown = Path(limits).resolve()
     shown = shown.relative_to(study.ROOT) if shown.is_relative_to(study.ROOT) else shown
-    texts = {Path(DOCUMENT): document(study_figures, run, limit, bounds, Path(folder).as_posix(), shown.as_posix())}
+    texts = {Path(DOCUMENT): document(study_figures, stage_figures, run, limit, bounds, Path(folder).as_posix(),
+                                      shown.as_posix())}
     for data in study_figures:
         texts[Path(PLOTS, f"{data.corner.name}.svg")] = plot(data, limit)
     return texts
@@ -472,7 +576,8 @@ def build(folder, run, out, limits=study.LIMITS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tidy_margins.monitor.document",
                                      description="datasheet of the delay-chain monitor from the chain study")
-    parser.add_argument("--chains", default="build/chains", help="folder of CORNER/chains.txt")
+    parser.add_argument("--chains", default="build/chains",
+                        help=f"folder of CORNER/chains.txt and {stages.FOLDER}/{stages.RESULTS}")
     parser.add_argument("--run", required=True, help="the run that made the figures, as named in the document")
     parser.add_argument("--out", default="doc", help="folder of monitor.md and monitor/CORNER.svg")
     arguments = parser.parse_args(argv)
