@@ -465,14 +465,44 @@ in the following table.
        29% slow with an output slew 16% fast, so a chain's error is the balance
        of larger ones.
      - high
-     - None yet. Context charges counted to the input's 50% point (with a
-       ramp or with the driver edge) predict the block's chains up to 20%
-       fast, and the same for the delay with the charge from 20% to 80% for
-       the slew up to 15% fast, so neither was taken. Row
-       ``chain_error_effective`` stands in ``signoff/pending``.
-     - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_its_liberty_load``
-       (a listed miss), and the chains that bench ``chains`` lists as missing
-       the effective column.
+     - Every timing group carries receiver capacitance tables, C1 (charge from
+       the start of the input edge to 50%, over half the swing) and C2 (50% to
+       80%, over 0.3 of the swing), named by the input edge. The effective
+       column loads a stage with the wire and its receivers' C1 for the delay
+       and with the wire and their C2 for the slew it hands on, each read at
+       the net's slew and the receiver's own output load (D26 to D30). The
+       context runs of the old effective column are gone. Stage four of the C5
+       chain is now predicted within 2% from the tables alone. The chain row
+       is still not met (C7).
+     - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_the_next_stage_c1``,
+       ``tests/test_monitor_figures.py::test_receivers_load_a_stage_less_than_their_pin_capacitance``,
+       ``tests/test_monitor_predict.py::test_effective_stage_worked_by_hand``,
+       ``::test_delay_takes_c1_and_slew_takes_c2``, and bench ``chains``. The
+       miss with pin capacitance stays listed
+       (``::test_real_edge_tables_predict_stage_four_at_its_liberty_load``).
+   * - C7
+     - With the receiver capacitances of C6 the effective column predicts every
+       missing chain fast: 10.86% (typ), 8.74% (slow) and 11.45% (fast) at
+       most, on ``tm_nor3_6x`` falling, then ``kit_nor3_6x`` falling (up to
+       9.5%), ``inv_1x`` on both edges (6.95% to 7.68%) and the 1X NAND3 and
+       NOR3 falls. The median falls from about 6% to 2.8% to 3.5%. The plan
+       expected the 1X chains at the 5% limit. The stage bench at
+       typ_1p20V_25C holds every stage's delay within 1.5% with C1 and C2 and
+       its recorded edge, so the load is right for the delay, and C2 alone
+       puts the 6X device stage's slew 16% to 25% high. The table's driver
+       edge at the recorded slew moves a 1X stage's delay by -2.6% to -4.0%
+       and its slew by -5% to -10%, and the 6X stages' delays by +9% to +11%
+       (device) and -9% to -16% (module inverter). The remaining error is the
+       shape of the input edge, which a slew-indexed table cannot hold.
+     - high
+     - None in this step. The inverter edges of the tables are drawn into a
+       linear capacitor, while a chain's edge is drawn into the Miller load of
+       the next gate. Waveform propagation from current-source tables, or
+       driver edges drawn into a gate load, are the next models to try. Row
+       ``chain_error_effective`` stands in ``signoff/pending`` with the chains
+       that miss and the stage bench's shares.
+     - Bench ``chains`` at three corners, and the stage bench of ``make chains``
+       (``doc/monitor.md``, section 3).
 
 8. Third round
 ==============
@@ -530,3 +560,134 @@ in ngspice on the extracted cells, with the findings in the following table.
      - ``tests/test_characterise_drivers.py::test_top_index_at_fast_takes_a_load_past_the_table``,
        ``::test_index_below_the_unloaded_edge_takes_its_shape_scaled``,
        ``::test_missing_driver_netlist_fails``.
+
+9. Fourth round
+===============
+
+The plan of delivery step 7, the antenna diode and the fill cells, was reviewed
+before the step began, with the findings in the following table. Their cover comes
+with step 7, and the cells, benches and rows stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D21
+     - NW.d and Act.b leave one n diode in the frame at most 0.75 um by
+       1.08 um (0.81 um2), while the plan asked for the kit antenna cell's
+       diffusion per um of width, which is mostly a p diode in the NWell.
+     - high
+     - ``tm_antenna_1`` holds the largest n diode the frame allows, at least
+       the kit's n diode (0.6084 um2), declared as drawn.
+     - Step 7: the antenna diffusion test and the kit's antenna deck on the
+       routed block.
+   * - D22
+     - ORFS calls ``repair_antennas`` with no cell, and OpenROAD takes the first
+       antenna cell in library order, ``sg13g2_antennanp``.
+     - high
+     - ``SKIP_ANTENNA_REPAIR`` and ``SKIP_ANTENNA_REPAIR_POST_DRT`` are set, and
+       the block's hooks run ``repair_antennas tm_antenna_1``.
+     - Step 7: the instance count test (no ``sg13g2_antennanp``).
+   * - D23
+     - With the decaps in ``FILL_CELLS``, OpenDP takes every 4- and 8-site slot
+       for them, and no ``tm_fill_8`` or ``tm_fill_4`` is placed.
+     - medium
+     - ``FILL_CELLS`` holds the fill cells alone. Decaps are placed by the
+       block's own step before global routing.
+     - Step 7: the instance count test (at least one of each ``tm_fill_N``).
+   * - D24
+     - The fill's leakage at 25 C is ngspice's gmin across the added NWell
+       junction, and its capacitance was unbound.
+     - low
+     - ``fill_dc`` sets gmin far below the junction's conductance and bounds
+       the capacitance against the kit's fill.
+     - Step 7: ``fill_dc`` rows at every corner, and a hand calculation of the
+       junction and metal capacitance.
+   * - D25
+     - The users' ORFS recipe test has no CI budget row.
+     - low
+     - Section 11 of the plan holds a row for it (2 min).
+     - Step 7: the 2-core CI run.
+
+10. Fifth round
+===============
+
+The receiver capacitance load model of C6 was worked through concrete cases in
+ngspice on the extracted cells before it was built, with the findings in the
+following table. The figures in the fix column come from bench ``chains`` and the
+stage bench of ``make chains`` on the block of this step (``doc/monitor.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D26
+     - The 1X nets run at 15.4 ps to 18.7 ps at typ and 13.2 ps to 15.1 ps at
+       fast, below the first slew index (18.6 ps), so every lookup there
+       extrapolates, and the 1X chains came -5.0% to -5.6% on ideal wires.
+     - high
+     - Every library's slew axis starts at 10 ps, with the other points kept.
+       The 10 ps edge at slow_1p08V_125C lies below the unloaded edge of
+       ``sg13g2_inv_1`` (15.5 ps) and takes that edge, scaled. In the block
+       the ``inv_1x`` chain still comes -6.95% to -7.68% (C7).
+     - ``tests/test_monitor_figures.py::test_every_net_slew_lies_inside_the_slew_axis``
+       at each corner,
+       ``tests/test_characterise_arcs.py::test_library_axes_are_dense_enough``,
+       ``::test_wide_gap_in_the_dense_range_is_refused``, and bench ``chains``.
+   * - D27
+     - C2 sets the 6X device stage's output slew 16% to 25% high, the next
+       inverter errs the other way, and a list of stage delays cannot show
+       whether a miss comes from the load or from the edge.
+     - medium
+     - A stage bench drives one module of each load at typ_1p20V_25C with its
+       recorded chain edge or the table's driver edge, loaded by its real
+       receivers or by C1 and C2, and ``doc/monitor.md`` gives the four
+       cases. It confirms the slew of C2 (+15.5% and +24.8% on the 6X device
+       stage).
+     - ``tidy_margins/monitor/stages.py`` in ``make chains``,
+       ``tests/test_monitor_stages.py::test_recorded_edge_and_real_receivers_repeat_the_chain``,
+       ``::test_table_edge_into_a_capacitor_repeats_the_library``,
+       ``tests/test_monitor_document.py::test_stage_section_holds_every_stage_and_case``.
+   * - D28
+     - Pin B of ``sg13g2_xor2_1`` reads C2 27% apart with A at 0 and at 1, and
+       one non-unate group from the slowest state at the middle point cannot
+       hold either. Its slowest state changes across the table, and 8 of its
+       arcs failed signoff's re-simulation.
+     - low
+     - A non-unate arc gets one timing group per side state, with ``when``, its
+       own sense and tables from that state. The predictor reads the XOR in
+       the state the block holds: the head switches with the tail at its old
+       level and the tail with the head at its new one.
+     - ``tests/test_characterise_arcs.py::test_non_unate_arc_has_a_group_per_side_state``,
+       ``tests/test_characterise_receivers.py::test_both_side_states_of_the_xor_read_apart``,
+       ``tests/test_monitor_predict.py::test_the_xor_is_read_in_the_side_state_the_block_holds``,
+       ``::test_a_when_group_that_holds_comes_before_one_without``.
+   * - D29
+     - An open output lies below the first load index (1 fF), where C2 of
+       ``sg13g2_inv_1`` extrapolates 6.8% low.
+     - low
+     - The receiver tables have a template of their own whose loads start at
+       0 fF.
+     - ``tests/test_characterise_receivers.py::test_c2_of_nand3_pin_a_against_a_direct_run``
+       at 0 fF, ``tests/test_characterise_arcs.py::test_library_axes_are_dense_enough``.
+   * - D30
+     - Liberty names receiver capacitance by the input edge and ``cell_rise``
+       by the output edge, and C1 rising and falling lie within 2% of each
+       other, so a second opinion on C1 cannot catch a swapped edge.
+     - low
+     - The second opinion takes C2 of ``sg13g2_nand3_1`` pin A, whose edges lie
+       18% (4 fF) and 27% (0 fF) apart, within 5% of a direct ngspice
+       integration (0.01% to 0.14% in the run of this step).
+     - ``tests/test_characterise_receivers.py::test_c2_of_nand3_pin_a_against_a_direct_run``,
+       ``tests/test_characterise_arcs.py::test_receiver_tables_take_the_input_edge``.
+

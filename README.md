@@ -170,8 +170,12 @@ block is given in the following table. Both signoff runs are those of `.ci/run`.
 | Chain leakage and energy ratios against the kit | rows of bench chains at every corner |
 | Table lookup, extrapolation and timing sense | `tests/test_monitor_predict.py` (one stage worked by hand, each end of each axis, a swapped sense, Liberty files without the cell, arc, table, template, pin capacitance, units or thresholds, the miss list and the greatest error in both orders) |
 | Wire capacitance | `tests/test_monitor_wires.py` |
-| Effective capacitance | `tests/test_monitor_effective.py` (the contexts of tm_nand3_6x, bad results, and the charge into a load inverter's input within 1.3% of C times V of its gate from the model) |
-| Ramp against a real edge | `tests/test_monitor_waveform.py` (stage four of an sg13g2_inv_1 chain at fast_1p32V_m40C: 8% slower after stage three's edge than after a ramp, and predicted from the real-edge tables within 2% at its simulated slew and the charge stage five draws before 50%; with stage five's Liberty pin capacitance it is 13% slow, a listed miss) |
+| Receiver capacitance against a second simulation | `tests/test_characterise_receivers.py` (C2 of sg13g2_nand3_1 pin A at 60 ps, at 4 fF and at no load, rising and falling, within 5% of the charge integrated between the input's own 50% and 80% crossings in a direct ngspice deck, the edges more than 12% apart so that a swap fails; both side states of sg13g2_xor2_1 read apart), and `tests/test_characterise_arcs.py` (a linear input capacitor read exactly in both segments and edges, the sign and size of a segment's charge just past zero, the tables keyed by the input edge of a negative-unate arc) |
+| Receiver capacitance in the Liberty views | `tests/test_liberty.py` (round trip, thresholds just past their limits, a missing or twice-given receiver group or threshold, garbled rows, and OpenSTA and Yosys reading a library with receiver tables without a message, where a table on other axes draws one) |
+| Non-unate arcs by side state | `tests/test_characterise_arcs.py` (one group per side state of an XOR, with its `when`, its sense and its own tables, and no judging run), and `tests/test_monitor_predict.py` (the XOR read in the state the block holds, and a `when` that holds taken before a group without one, in both orders) |
+| Effective column on receiver capacitance | `tests/test_monitor_predict.py` (one stage worked by hand, C1 for the delay and C2 for the slew with the two swapped, the receiver's own output load, a lookup just past each end of a receiver table, a missing or zero receiver table, and a slew that needs more passes than allowed), and `tests/test_monitor_figures.py` (every C1 load of the inv_1x chain under its Liberty load, and every net slew of every chain at every corner inside the tables' slew axis) |
+| Stage bench | `tests/test_monitor_stages.py` (the recorded edge into the real receivers repeats the chain's stage within 1% in delay and 2% in slew, the table edge into a capacitor repeats the library's table point, the driver edge between slew rows worked by hand and refused past them, and garbled or missing waveforms, netlists and runs) |
+| Ramp against a real edge | `tests/test_monitor_waveform.py` (stage four of an sg13g2_inv_1 chain at fast_1p32V_m40C: 8% slower after stage three's edge than after a ramp, and predicted from the real-edge tables within 2% at its simulated slew, both with the charge stage five draws before 50% and with stage five's C1 from its receiver table; with stage five's Liberty pin capacitance it is 13% slow, a listed miss) |
 | Driver edges | `tests/test_characterise_drivers.py` (slew and 50% point exact, the 2.5074 ns index at fast loaded past 0.3 pF, an index just below the unloaded edge taking it scaled, a missing driver netlist, the load search in both orders, the stored shape at 0.1 ns against a direct ngspice run of its driver and load within 1% of the swing at every point, every library naming the edges on every input, and the committed typical library against a new build) |
 | Kit cells on the library's axes | `make lib`, and `tests/test_characterise.py` and `tests/test_characterise_arcs.py`, which hold every figure to one deck per cell so that no figure depends on the number of workers |
 | Errors of the three prediction columns and the chains that miss | rows chain_error_* of bench chains at every corner |
@@ -189,10 +193,11 @@ and ORFS in `$FLOW_HOME`):
 
 `make block` alone runs the monitor block through ORFS into `build/block/` (section 7).
 `make chains` runs the chain study of section 8 outside signoff, on the extracted
-block, into `build/chains/`. It is not part of `make check`, because the chain study
-runs once there, as bench chains of `signoff/monitor.toml`. `make monitor-doc` writes
-`doc/monitor.md` and its plots from what `make chains` left, naming the run given in
-`RUN`.
+block, into `build/chains/`, and then the stage bench of the same section into
+`build/chains/stages/`. It is not part of `make check`, because the chain study runs
+once there, as bench chains of `signoff/monitor.toml`, and the stage bench is a tool
+for work on the prediction. `make monitor-doc` writes `doc/monitor.md` and its plots
+from what `make chains` left, naming the run given in `RUN`.
 
 `make sizing` runs the spare gate sizing study and is not part of `make check`. The
 sweeps behind `doc/sizing/` took 25 min (NAND3) and 18 min (NOR3), run at once with
@@ -275,17 +280,26 @@ the same driver edges, built once a corner under `build/characterise/drivers/`.
 A logic cell has an arc from every input to every output that its function depends
 on. The side states of an arc are the levels of the other inputs under which the
 output follows or inverts that input, and the timing sense follows from them. Where
-there are several, each is simulated at the middle point of the table (0.17 ns,
-0.016 pF), and the slowest rising and the slowest falling output are characterised
-over the whole table, a tie keeping the first. The arc is written without `when`.
+an arc is unate and has several side states, each is simulated at 0.17 ns and
+0.016 pF, and the slowest rising and the slowest falling output are characterised
+over the whole table, a tie keeping the first. Such an arc is written without `when`.
+A non-unate arc (sg13g2_xor2_1 in the kit set) is written as one timing group per
+side state, each with its `when`, its own timing sense and tables from that state
+alone, because its slowest state changes across the table and its receiver
+capacitance changes with the side input (design review D28).
 
 The tables of every arc share the axes given in the following table. Neighbouring
-points are at most a factor of 2 apart from 18.6 ps to 600 ps and from 1 fF to 32 fF.
+points are at most a factor of 2 apart from 10 ps to 600 ps and from 1 fF to 32 fF.
+The 10 ps slew lies below the kit's first index (18.6 ps), because the 1X nets of the
+monitor block run at 13 ps to 15 ps at fast_1p32V_m40C (design review D26). The
+receiver capacitance tables take one more load, 0 fF, because an open output lies
+below the first load, where they would extrapolate about 7% low (design review D29).
 
 | Axis | Points |
 |---|---|
-| input slew (ns) | 0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 1.25, 2.5074 |
+| input slew (ns) | 0.01, 0.0186, 0.035, 0.06, 0.1, 0.17, 0.3, 0.6, 1.25, 2.5074 |
 | output load (pF) | 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.07, 0.15, 0.3 |
+| output load of the receiver tables (pF) | 0, then as above |
 
 Each edge starts from the operating point, and the switching input is driven by the
 output edge of sg13g2_inv_1, not by a straight ramp, because a lightly loaded stage
@@ -311,7 +325,7 @@ the progress of the edge, so a falling edge lies at VDD times one less the norma
 voltage. Its 0 and 1 are the times at which it passes 0.5% of the swing, because an
 inverter's edge first moves the wrong way through its gate-drain capacitance and only
 nears the far rail. Every library carries the edges as `normalized_driver_waveform`
-groups `inv_1_rise` and `inv_1_fall` (template `driver_waveform_9x17`), named by
+groups `inv_1_rise` and `inv_1_fall` (template `driver_waveform_10x17`), named by
 `driver_waveform_rise` and `driver_waveform_fall` on every input pin. OpenSTA and
 Yosys read them without warning, and signoff's arcs check drives its own runs with
 them.
@@ -328,6 +342,19 @@ the following table.
 | rise_capacitance, fall_capacitance (pF) | charge drawn from the input source over its swing, divided by VDD, at the middle point of the table |
 | capacitance (pF) | mean of the rise and fall capacitance |
 | max_capacitance (pF) | greatest load at which the slowest output slew of any arc, at 2.5074 ns input slew, stays within default_max_transition (2.5074 ns) |
+| receiver_capacitance1_rise, _fall (pF) | charge drawn from the input source from the start of the input edge to its 50% point, over half the swing, at every point of the table, named by the input edge |
+| receiver_capacitance2_rise, _fall (pF) | the same from the 50% point to the 80% point, over 0.3 of the swing |
+
+The receiver capacitances come from the same transients as the delays, in every
+timing group beside its delay tables, on a template of their own (`receiver_10x10`).
+The library states their segments as `receiver_capacitance_rise_threshold_pct ("0, 50,
+80")` and `receiver_capacitance_fall_threshold_pct ("100, 50, 20")`, in % of the swing
+from the rail that the edge leaves. Liberty names them by the input edge, while
+`cell_rise` in the same group names the output edge, so in an inverting arc
+`receiver_capacitance1_rise` sits beside the tables of the falling output. C1 is the
+load that a driver charges by its own 50% point, and C2 the load of the second half
+of its edge, to which the next stage responds. Both depend on the receiver's own
+output load, which is why they are tables and not pin figures (design review C6).
 
 A missing or unparsed measurement, a crossing out of order, a delay or slew that falls
 as the load grows, or an input that draws no charge stops the run with an error.
@@ -455,50 +482,59 @@ of a 5V Digital Cell Library (section 4.3.4.2). Stage by stage from the chain in
 delay and output slew are read at the stage's input slew and load by bilinear
 interpolation on the four neighbouring table points, with linear extrapolation off
 the grid, and the output slew and edge feed the next stage. The first stage sees the
-study's input ramp (60 ps from 20% to 80%). The load of a net is the input
-capacitance of its loads plus its wire capacitance, which is the net's capacitance in
-the extracted block less the capacitance that the driver's output and every load's
-input carry in their own extracted netlists. The columns are defined in the following
-table. The project's own cells use `build/lib/tidy_margins_CORNER.lib` in every
-column.
+study's input ramp (60 ps from 20% to 80%). A net's wire capacitance is its
+capacitance in the extracted block less the capacitance that the driver's output and
+every load's input carry in their own extracted netlists. The columns are defined in
+the following table. The project's own cells use `build/lib/tidy_margins_CORNER.lib`
+in every column, and every figure of every column comes from the Liberty files.
 
-| Column | Tables of kit cells | Input capacitance of a load |
-|---|---|---|
-| shipped | the kit's Liberty as shipped | Liberty pin capacitance |
-| library | `build/lib/kit_CORNER.lib` | Liberty pin capacitance |
-| effective | `build/lib/kit_CORNER.lib` | charge into the pin over its swing, divided by VDD, in one ngspice copy per load kind and edge |
+| Column | Tables of kit cells | Load of a net for the delay | Load of a net for the output slew |
+|---|---|---|---|
+| shipped | the kit's Liberty as shipped | wire plus Liberty pin capacitance | as for the delay |
+| library | `build/lib/kit_CORNER.lib` | wire plus Liberty pin capacitance | as for the delay |
+| effective | `build/lib/kit_CORNER.lib` | wire plus the receivers' C1 | wire plus the receivers' C2 |
 
-An effective copy drives the load's cell from its extracted netlist with a ramp of
-the slew that the library column predicts on its net in the middle module, holds its
-other inputs at their chain levels and loads its output as in the chain. Every chain
-is one ngspice run per corner. The bench prints each column's greatest error over
-every chain and input edge, the effective column's median, every prediction, a table
-with the errors, the chains that miss each column (over 5%), and the per-module fit
-of section 5.2.3.2.1 of the thesis (delay per module against load, a straight line
-per chain set, device, edge and corner). The converged-slew estimate of that section
-is given beside each chain: the head stage plus every module at the effective
-column's module delay with the input slew equal to the output slew.
+In the effective column each receiver's C1 and C2 are read from its own timing group
+(the group whose `when` holds at the chain's levels, so the XOR is read with its other
+input at the level the block holds) at the net's slew and the receiver's own output
+load, which is its output net's wire and Liberty pin capacitance. C2 depends on the
+slew that it sets, so each net's slew is passed through its C2 load until two passes
+agree within 1 fs, at most 20 times, and a net that does not settle stops the study
+with an error. The bench prints each column's greatest error over every chain and
+input edge, the effective column's median, every prediction, a table with the errors,
+the chains that miss each column (over 5%), and the per-module fit of section
+5.2.3.2.1 of the thesis (delay per module against load, a straight line per chain set,
+device, edge and corner). The converged-slew estimate of that section is given beside
+each chain: the head stage plus every module at the effective column's module delay
+with the input slew equal to the output slew.
 
-The error figures are given in the following table, from the `make chains` run after
-the library and the kit cells were characterised with real inverter edges. `doc/monitor.md`
-gives every chain.
+The error figures are given in the following table, from the `make chains` run with
+receiver capacitance tables and the 10 ps slew index in every library.
+`doc/monitor.md` gives every chain.
 
 | Figure (%) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| effective_error_max_pct (limit 5) | 9.557 | 9.078 | 10.18 |
-| effective_error_median_pct (stretch 2) | 6.062 | 6.106 | 5.912 |
+| effective_error_max_pct (limit 5) | 10.86 | 8.737 | 11.45 |
+| effective_error_median_pct (stretch 2) | 3.548 | 2.907 | 2.820 |
 | library_error_max_pct (stretch 5) | 9.543 | 9.063 | 10.18 |
 | shipped_error_max_pct (stretch 5) | 10.53 | 10.36 | 8.486 |
 
-The library and effective columns now predict every chain slow except tm_nor3_3x,
-tm_nor3_6x and kit_nor3_6x falling (up to 3.4% fast), worst on tm_nand3_1x rising.
-The tables are not the cause. At the kit's first grid point (18.6 ps, 1 fF) the new
-sg13g2_inv_1 rises in 20.32 ps at typ and 14.82 ps at fast against the kit's 20.56 ps
-and 15.08 ps, and stage four of the inverter chain of case C5 is predicted within 2%
-from its simulated slew and the charge that stage five draws before 50%. The error is
-in the load. Liberty pin capacitance and the charge over the whole swing both hold the
-part of a gate's charge drawn after its input has crossed 50% (3.22 fF against 2.21 fF
-for sg13g2_inv_1 in that case), which predicts the stage 13% slow (case C6). The ramp
-tables were fast enough to hide this. Row `chain_error_effective` stands in
-`signoff/pending` with the chains that miss.
+Against the library column the effective column brings the median from about 6% to
+under 3.6% at every corner, and 8 to 10 chain edges miss it where 19 did. Every miss
+is now predicted fast, worst on tm_nor3_6x and kit_nor3_6x falling, then inv_1x on
+both edges and the 1X NAND3 and NOR3 falls. Row `chain_error_effective` stands in
+`signoff/pending` with the chains that miss (design review record, C7).
 
+`make chains` also runs the stage bench (`python3 -m tidy_margins.monitor.stages`,
+47 s on 2 cores). It takes module 16 of each reference inverter chain at
+typ_1p20V_25C and simulates the device stage and the module inverter apart from the
+chain, driven by their recorded chain edge or by the table's driver edge at the
+recorded slew, and loaded by their real receivers or by linear capacitors (C1 for
+the delay, C2 for the slew). With the recorded edge the linear capacitors give every
+stage's delay within 1.5% of the chain, so the receiver capacitances are right for the
+delay, and C2 alone puts the 6X device stage's slew 16% to 25% high. The table's
+driver edge moves a 1X stage's delay by -2.6% to -4.0% and the 6X stages' delays by
++9% to +11% (device) and -9% to -16% (module inverter). What remains is the shape of
+the input edge, which the inverter edges of the tables, drawn into a linear
+capacitor, do not share with a chain's edge, drawn into the Miller load of the next
+gate. `doc/monitor.md` (section 3) gives every stage and case.

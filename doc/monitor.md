@@ -30,57 +30,57 @@ The chains of the block are listed in the following table.
 
 ## 2. Simulated delay and prediction
 
-The delay of a chain is taken from its input port at 50% of VDD to its last module output at 50%, after a 100 ps input ramp (0 to 100%). It is simulated in ngspice on the chain's own part of the extracted block, with the device models of each corner. The same delay is predicted stage by stage by the table lookup of the thesis (section 4.3.4.2) in three columns. The shipped column reads the kit's Liberty as shipped, the library column the kit cells re-characterised on the library's axes with sg13g2_inv_1 edges at their inputs, and the effective column does as the library column with each load kind at its charge over the swing in its chain context. In every column the load of a net adds the wire capacitance of the net, less the cells' own extracted capacitance, and the tm cells are read from the library's own Liberty.
+The delay of a chain is taken from its input port at 50% of VDD to its last module output at 50%, after a 100 ps input ramp (0 to 100%). It is simulated in ngspice on the chain's own part of the extracted block, with the device models of each corner. The same delay is predicted stage by stage by the table lookup of the thesis (section 4.3.4.2) in three columns. The shipped column reads the kit's Liberty as shipped, the library column the kit cells re-characterised on the library's axes with sg13g2_inv_1 edges at their inputs, and the effective column reads the same tables but loads each net with its receivers' receiver capacitance in place of their pin capacitance. The delay of a stage is looked up at the wire plus the receivers' C1 (their charge up to the input's 50% point) and the slew that it hands on at the wire plus their C2 (their charge from 50% to 80%), each read from the receiver's own arc at the net's slew and the receiver's own output load. Since C2 depends on the slew that it sets, the slew is passed through its load until two passes agree within 0.001 ps, at most 20 times. In every column the load of a net adds the wire capacitance of the net, less the cells' own extracted capacitance, and the tm cells are read from the library's own Liberty.
 
 The error of a prediction is (predicted - simulated) / simulated. A chain input edge misses a column when the absolute error is over 5%, the limit of row chain_error_effective in signoff/monitor.limits.toml. The converged estimate is the head stage plus every module at the effective column's module delay, with each module's input slew equal to its output slew (thesis, section 5.2.3.2.1), and the converged slew is that slew.
 
 ### 2.1 typ_1p20V_25C (tt, 1.20 V, 25 °C)
 
-The error figures at typ_1p20V_25C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The error figures at typ_1p20V_25C are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 9.56 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 6.06 | stretch goal 2 |
+| effective_error_max_pct | effective | greatest of abs(error) | 10.86 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 3.55 | stretch goal 2 |
 | library_error_max_pct | library | greatest of abs(error) | 9.54 | stretch goal 5 |
 | shipped_error_max_pct | shipped | greatest of abs(error) | 10.53 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at typ_1p20V_25C is given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at typ_1p20V_25C is given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 1792.4 | 1799.8 | +0.41 | 1920.8 | +7.16 | 1920.5 | +7.15 | 1911.3 | +6.63 | 22.8 |
-| inv_1x | fall | 1791.8 | 1795.2 | +0.19 | 1918.0 | +7.04 | 1917.2 | +7.00 | 1909.1 | +6.55 | 19.1 |
-| inv_3x | rise | 2559.2 | 2465.4 | -3.67 | 2759.2 | +7.81 | 2759.0 | +7.81 | 2745.5 | +7.28 | 26.8 |
-| inv_3x | fall | 2770.6 | 2647.9 | -4.43 | 2929.4 | +5.73 | 2929.2 | +5.73 | 2920.9 | +5.43 | 24.9 |
-| inv_6x | rise | 3660.2 | 3451.9 | -5.69 | 3910.0 | +6.83 | 3910.8 | +6.85 | 3892.6 | +6.35 | 33.3 |
-| inv_6x | fall | 4165.4 | 3906.7 | -6.21 | 4306.0 | +3.38 | 4305.3 | +3.36 | 4296.4 | +3.15 | 33.0 |
-| tm_nand3_1x | rise | 3847.2 | 3907.5 | +1.57 | 4214.4 | +9.54 | 4214.9 | +9.56 | 4213.1 | +9.51 | 29.5 |
-| tm_nand3_1x | fall | 3084.9 | 3079.4 | -0.18 | 3297.9 | +6.90 | 3297.5 | +6.89 | 3294.8 | +6.80 | 22.0 |
-| tm_nand3_3x | rise | 6071.9 | 6077.4 | +0.09 | 6579.6 | +8.36 | 6580.3 | +8.37 | 6582.4 | +8.41 | 40.2 |
-| tm_nand3_3x | fall | 4838.3 | 4721.8 | -2.41 | 5080.9 | +5.01 | 5080.4 | +5.00 | 5079.2 | +4.98 | 29.8 |
-| tm_nand3_6x | rise | 9447.7 | 8895.2 | -5.85 | 9907.8 | +4.87 | 9909.4 | +4.89 | 9921.5 | +5.01 | 54.7 |
-| tm_nand3_6x | fall | 7466.6 | 6988.2 | -6.41 | 7598.7 | +1.77 | 7597.7 | +1.76 | 7605.7 | +1.86 | 40.9 |
-| tm_nor3_1x | rise | 3148.1 | 3167.6 | +0.62 | 3352.6 | +6.50 | 3353.2 | +6.51 | 3346.3 | +6.30 | 25.0 |
-| tm_nor3_1x | fall | 5832.2 | 5544.4 | -4.93 | 5874.6 | +0.73 | 5874.0 | +0.72 | 5874.7 | +0.73 | 30.8 |
-| tm_nor3_3x | rise | 4400.6 | 4329.4 | -1.62 | 4699.9 | +6.80 | 4700.8 | +6.82 | 4698.2 | +6.76 | 30.8 |
-| tm_nor3_3x | fall | 9111.9 | 8546.4 | -6.21 | 9058.7 | -0.58 | 9057.1 | -0.60 | 9064.8 | -0.52 | 44.7 |
-| tm_nor3_6x | rise | 6287.4 | 5993.4 | -4.68 | 6578.7 | +4.63 | 6580.2 | +4.66 | 6583.0 | +4.70 | 39.2 |
-| tm_nor3_6x | fall | 14017.5 | 12541.8 | -10.53 | 13580.1 | -3.12 | 13578.4 | -3.13 | 13591.9 | -3.04 | 62.0 |
-| kit_nand3_1x | rise | 4600.3 | 4390.7 | -4.56 | 5009.5 | +8.89 | 5009.8 | +8.90 | 5010.4 | +8.91 | 33.8 |
-| kit_nand3_1x | fall | 2846.6 | 2704.4 | -5.00 | 3035.1 | +6.62 | 3034.8 | +6.61 | 3028.4 | +6.39 | 22.0 |
-| kit_nand3_3x | rise | 6870.2 | 6552.8 | -4.62 | 7364.7 | +7.20 | 7365.2 | +7.20 | 7371.0 | +7.29 | 44.6 |
-| kit_nand3_3x | fall | 4069.0 | 3797.8 | -6.67 | 4301.5 | +5.72 | 4301.4 | +5.71 | 4299.4 | +5.66 | 27.6 |
-| kit_nand3_6x | rise | 10208.8 | 9383.2 | -8.09 | 10669.3 | +4.51 | 10670.5 | +4.52 | 10680.9 | +4.62 | 59.0 |
-| kit_nand3_6x | fall | 5855.8 | 5433.6 | -7.21 | 6076.7 | +3.77 | 6075.8 | +3.76 | 6076.4 | +3.77 | 35.6 |
-| kit_nor3_1x | rise | 2820.4 | 2892.3 | +2.55 | 3021.1 | +7.12 | 3021.7 | +7.14 | 3013.0 | +6.83 | 24.9 |
-| kit_nor3_1x | fall | 6252.5 | 6342.9 | +1.45 | 6520.1 | +4.28 | 6519.5 | +4.27 | 6522.5 | +4.32 | 34.0 |
-| kit_nor3_3x | rise | 3750.5 | 3732.6 | -0.48 | 4024.4 | +7.30 | 4025.1 | +7.32 | 4017.6 | +7.12 | 28.6 |
-| kit_nor3_3x | fall | 9613.1 | 9401.7 | -2.20 | 9780.0 | +1.74 | 9778.9 | +1.72 | 9786.9 | +1.81 | 48.1 |
-| kit_nor3_6x | rise | 5126.3 | 4996.8 | -2.53 | 5452.9 | +6.37 | 5454.3 | +6.40 | 5450.8 | +6.33 | 35.0 |
-| kit_nor3_6x | fall | 14518.7 | 13462.3 | -7.28 | 14337.4 | -1.25 | 14335.5 | -1.26 | 14349.3 | -1.17 | 65.8 |
+| inv_1x | rise | 1792.4 | 1799.8 | +0.41 | 1920.8 | +7.17 | 1667.8 | -6.95 | 1658.3 | -7.48 | 20.3 |
+| inv_1x | fall | 1791.8 | 1795.2 | +0.19 | 1918.1 | +7.05 | 1665.5 | -7.05 | 1657.0 | -7.52 | 16.5 |
+| inv_3x | rise | 2559.2 | 2465.4 | -3.67 | 2759.2 | +7.81 | 2436.8 | -4.79 | 2423.8 | -5.29 | 24.9 |
+| inv_3x | fall | 2770.6 | 2647.9 | -4.43 | 2929.4 | +5.73 | 2748.4 | -0.80 | 2742.4 | -1.02 | 26.0 |
+| inv_6x | rise | 3660.2 | 3451.9 | -5.69 | 3910.0 | +6.83 | 3690.6 | +0.83 | 3677.2 | +0.47 | 36.8 |
+| inv_6x | fall | 4165.4 | 3906.7 | -6.21 | 4306.0 | +3.38 | 4104.8 | -1.46 | 4101.2 | -1.54 | 38.6 |
+| tm_nand3_1x | rise | 3847.2 | 3907.5 | +1.57 | 4214.4 | +9.54 | 3708.2 | -3.61 | 3705.1 | -3.69 | 25.9 |
+| tm_nand3_1x | fall | 3084.9 | 3079.4 | -0.18 | 3297.9 | +6.90 | 2907.4 | -5.75 | 2902.9 | -5.90 | 19.5 |
+| tm_nand3_3x | rise | 6071.9 | 6077.4 | +0.09 | 6579.6 | +8.36 | 6083.4 | +0.19 | 6088.6 | +0.27 | 43.2 |
+| tm_nand3_3x | fall | 4838.3 | 4721.8 | -2.41 | 5080.9 | +5.01 | 4838.3 | +0.00 | 4841.8 | +0.07 | 33.1 |
+| tm_nand3_6x | rise | 9447.7 | 8895.2 | -5.85 | 9907.8 | +4.87 | 9081.5 | -3.88 | 9100.4 | -3.68 | 62.7 |
+| tm_nand3_6x | fall | 7466.6 | 6988.2 | -6.41 | 7598.7 | +1.77 | 7206.7 | -3.48 | 7221.4 | -3.28 | 49.0 |
+| tm_nor3_1x | rise | 3148.1 | 3167.6 | +0.62 | 3352.6 | +6.50 | 3032.8 | -3.66 | 3024.4 | -3.93 | 22.7 |
+| tm_nor3_1x | fall | 5832.2 | 5544.4 | -4.93 | 5874.6 | +0.73 | 5495.8 | -5.77 | 5495.4 | -5.77 | 32.3 |
+| tm_nor3_3x | rise | 4400.6 | 4329.4 | -1.62 | 4699.9 | +6.80 | 4419.8 | +0.43 | 4419.0 | +0.42 | 31.7 |
+| tm_nor3_3x | fall | 9111.9 | 8546.4 | -6.21 | 9058.7 | -0.58 | 8571.1 | -5.93 | 8581.4 | -5.82 | 55.6 |
+| tm_nor3_6x | rise | 6287.4 | 5993.4 | -4.68 | 6578.7 | +4.63 | 6295.8 | +0.13 | 6303.7 | +0.26 | 45.0 |
+| tm_nor3_6x | fall | 14017.5 | 12541.8 | -10.53 | 13580.1 | -3.12 | 12494.6 | -10.86 | 12512.4 | -10.74 | 80.2 |
+| kit_nand3_1x | rise | 4600.3 | 4390.7 | -4.56 | 5009.5 | +8.89 | 4479.3 | -2.63 | 4477.1 | -2.68 | 29.9 |
+| kit_nand3_1x | fall | 2846.6 | 2704.4 | -5.00 | 3035.1 | +6.62 | 2673.1 | -6.09 | 2664.5 | -6.40 | 19.3 |
+| kit_nand3_3x | rise | 6870.2 | 6552.8 | -4.62 | 7364.7 | +7.20 | 6822.1 | -0.70 | 6829.9 | -0.59 | 47.0 |
+| kit_nand3_3x | fall | 4069.0 | 3797.8 | -6.67 | 4301.5 | +5.72 | 4011.1 | -1.42 | 4010.2 | -1.45 | 28.3 |
+| kit_nand3_6x | rise | 10208.8 | 9383.2 | -8.09 | 10669.3 | +4.51 | 9809.3 | -3.91 | 9825.2 | -3.76 | 66.4 |
+| kit_nand3_6x | fall | 5855.8 | 5433.6 | -7.21 | 6076.7 | +3.77 | 5758.5 | -1.66 | 5763.2 | -1.58 | 40.8 |
+| kit_nor3_1x | rise | 2820.4 | 2892.3 | +2.55 | 3021.1 | +7.12 | 2711.5 | -3.86 | 2701.7 | -4.21 | 22.3 |
+| kit_nor3_1x | fall | 6252.5 | 6342.9 | +1.45 | 6520.1 | +4.28 | 6120.5 | -2.11 | 6123.3 | -2.07 | 35.4 |
+| kit_nor3_3x | rise | 3750.5 | 3732.6 | -0.48 | 4024.4 | +7.30 | 3687.2 | -1.69 | 3680.5 | -1.87 | 27.6 |
+| kit_nor3_3x | fall | 9613.1 | 9401.7 | -2.20 | 9780.0 | +1.74 | 9219.5 | -4.09 | 9228.9 | -4.00 | 58.1 |
+| kit_nor3_6x | rise | 5126.3 | 4996.8 | -2.53 | 5452.9 | +6.37 | 5228.7 | +2.00 | 5230.6 | +2.03 | 38.9 |
+| kit_nor3_6x | fall | 14518.7 | 13462.3 | -7.28 | 14337.4 | -1.25 | 13185.8 | -9.18 | 13203.7 | -9.06 | 83.0 |
 
-The pulse at each chain's output port at typ_1p20V_25C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The pulse at each chain's output port at typ_1p20V_25C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
@@ -100,13 +100,13 @@ The pulse at each chain's output port at typ_1p20V_25C, measured at 50% of VDD, 
 | kit_nor3_3x | 3750.5 | 3622.1 | 9613.1 | 9554.6 |
 | kit_nor3_6x | 5126.3 | 4997.0 | 14518.7 | 14472.4 |
 
-The chains that miss each column at typ_1p20V_25C are listed in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The chains that miss each column at typ_1p20V_25C are listed in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
 | shipped | 10 | tm_nor3_6x fall (-10.53%), kit_nand3_6x rise (-8.09%), kit_nor3_6x fall (-7.28%), kit_nand3_6x fall (-7.21%), kit_nand3_3x fall (-6.67%), tm_nand3_6x fall (-6.41%), inv_6x fall (-6.21%), tm_nor3_3x fall (-6.21%), tm_nand3_6x rise (-5.85%), inv_6x rise (-5.69%) |
-| library | 18 | tm_nand3_1x rise (+9.54%), kit_nand3_1x rise (+8.89%), tm_nand3_3x rise (+8.36%), inv_3x rise (+7.81%), kit_nor3_3x rise (+7.30%), kit_nand3_3x rise (+7.20%), inv_1x rise (+7.16%), kit_nor3_1x rise (+7.12%), inv_1x fall (+7.04%), tm_nand3_1x fall (+6.90%), inv_6x rise (+6.83%), tm_nor3_3x rise (+6.80%), kit_nand3_1x fall (+6.62%), tm_nor3_1x rise (+6.50%), kit_nor3_6x rise (+6.37%), inv_3x fall (+5.73%), kit_nand3_3x fall (+5.72%), tm_nand3_3x fall (+5.01%) |
-| effective | 18 | tm_nand3_1x rise (+9.56%), kit_nand3_1x rise (+8.90%), tm_nand3_3x rise (+8.37%), inv_3x rise (+7.81%), kit_nor3_3x rise (+7.32%), kit_nand3_3x rise (+7.20%), inv_1x rise (+7.15%), kit_nor3_1x rise (+7.14%), inv_1x fall (+7.00%), tm_nand3_1x fall (+6.89%), inv_6x rise (+6.85%), tm_nor3_3x rise (+6.82%), kit_nand3_1x fall (+6.61%), tm_nor3_1x rise (+6.51%), kit_nor3_6x rise (+6.40%), inv_3x fall (+5.73%), kit_nand3_3x fall (+5.71%), tm_nand3_3x fall (+5.00%) |
+| library | 18 | tm_nand3_1x rise (+9.54%), kit_nand3_1x rise (+8.89%), tm_nand3_3x rise (+8.36%), inv_3x rise (+7.81%), kit_nor3_3x rise (+7.30%), kit_nand3_3x rise (+7.20%), inv_1x rise (+7.17%), kit_nor3_1x rise (+7.12%), inv_1x fall (+7.05%), tm_nand3_1x fall (+6.90%), inv_6x rise (+6.83%), tm_nor3_3x rise (+6.80%), kit_nand3_1x fall (+6.62%), tm_nor3_1x rise (+6.50%), kit_nor3_6x rise (+6.37%), inv_3x fall (+5.73%), kit_nand3_3x fall (+5.72%), tm_nand3_3x fall (+5.01%) |
+| effective | 8 | tm_nor3_6x fall (-10.86%), kit_nor3_6x fall (-9.18%), inv_1x fall (-7.05%), inv_1x rise (-6.95%), kit_nand3_1x fall (-6.09%), tm_nor3_3x fall (-5.93%), tm_nor3_1x fall (-5.77%), tm_nand3_1x fall (-5.75%) |
 
 The plot below shows every prediction at typ_1p20V_25C against the simulation, with the lines at ±5%.
 
@@ -114,51 +114,51 @@ The plot below shows every prediction at typ_1p20V_25C against the simulation, w
 
 ### 2.2 slow_1p08V_125C (ss, 1.08 V, 125 °C)
 
-The error figures at slow_1p08V_125C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The error figures at slow_1p08V_125C are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 9.08 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 6.11 | stretch goal 2 |
+| effective_error_max_pct | effective | greatest of abs(error) | 8.74 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 2.91 | stretch goal 2 |
 | library_error_max_pct | library | greatest of abs(error) | 9.06 | stretch goal 5 |
 | shipped_error_max_pct | shipped | greatest of abs(error) | 10.36 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at slow_1p08V_125C is given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at slow_1p08V_125C is given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 2860.0 | 2792.4 | -2.36 | 3073.7 | +7.47 | 3073.6 | +7.47 | 3060.3 | +7.00 | 34.9 |
-| inv_1x | fall | 2858.7 | 2785.6 | -2.56 | 3069.9 | +7.39 | 3069.3 | +7.37 | 3057.0 | +6.94 | 30.5 |
-| inv_3x | rise | 4107.5 | 3934.2 | -4.22 | 4428.6 | +7.82 | 4429.5 | +7.84 | 4408.6 | +7.33 | 40.9 |
-| inv_3x | fall | 4373.6 | 4183.2 | -4.35 | 4629.2 | +5.85 | 4629.1 | +5.84 | 4614.6 | +5.51 | 39.2 |
-| inv_6x | rise | 5914.0 | 5593.3 | -5.42 | 6315.0 | +6.78 | 6316.2 | +6.80 | 6286.7 | +6.30 | 51.4 |
-| inv_6x | fall | 6531.2 | 6098.4 | -6.63 | 6774.2 | +3.72 | 6773.6 | +3.71 | 6757.5 | +3.46 | 51.9 |
-| tm_nand3_1x | rise | 6273.9 | 6385.9 | +1.79 | 6842.4 | +9.06 | 6843.4 | +9.08 | 6839.9 | +9.02 | 45.5 |
-| tm_nand3_1x | fall | 4935.6 | 4923.3 | -0.25 | 5261.3 | +6.60 | 5260.9 | +6.59 | 5251.9 | +6.41 | 35.0 |
-| tm_nand3_3x | rise | 9903.8 | 9777.5 | -1.28 | 10689.9 | +7.94 | 10691.2 | +7.95 | 10693.9 | +7.98 | 62.6 |
-| tm_nand3_3x | fall | 7641.8 | 7509.5 | -1.73 | 8045.0 | +5.28 | 8044.5 | +5.27 | 8042.2 | +5.24 | 47.2 |
-| tm_nand3_6x | rise | 15410.0 | 14337.8 | -6.96 | 16140.3 | +4.74 | 16141.8 | +4.75 | 16161.9 | +4.88 | 86.8 |
-| tm_nand3_6x | fall | 11705.6 | 10924.1 | -6.68 | 11981.0 | +2.35 | 11980.0 | +2.34 | 11992.6 | +2.45 | 64.9 |
-| tm_nor3_1x | rise | 5121.6 | 5152.5 | +0.60 | 5448.2 | +6.38 | 5449.1 | +6.39 | 5437.2 | +6.16 | 38.3 |
-| tm_nor3_1x | fall | 9316.6 | 8891.0 | -4.57 | 9395.1 | +0.84 | 9394.5 | +0.84 | 9395.2 | +0.84 | 49.1 |
-| tm_nor3_3x | rise | 7181.4 | 7120.3 | -0.85 | 7660.6 | +6.67 | 7662.6 | +6.70 | 7658.9 | +6.65 | 47.6 |
-| tm_nor3_3x | fall | 14394.2 | 13461.0 | -6.48 | 14363.1 | -0.22 | 14361.8 | -0.23 | 14374.7 | -0.14 | 71.1 |
-| tm_nor3_6x | rise | 10302.9 | 9717.5 | -5.68 | 10773.1 | +4.56 | 10776.4 | +4.60 | 10781.7 | +4.65 | 61.3 |
-| tm_nor3_6x | fall | 21999.6 | 19721.0 | -10.36 | 21401.9 | -2.72 | 21401.0 | -2.72 | 21424.9 | -2.61 | 99.3 |
-| kit_nand3_1x | rise | 7550.6 | 7280.6 | -3.58 | 8181.5 | +8.36 | 8182.6 | +8.37 | 8182.6 | +8.37 | 52.5 |
-| kit_nand3_1x | fall | 4567.2 | 4289.5 | -6.08 | 4865.2 | +6.52 | 4865.0 | +6.52 | 4852.5 | +6.25 | 35.2 |
-| kit_nand3_3x | rise | 11247.7 | 10618.0 | -5.60 | 12036.2 | +7.01 | 12037.2 | +7.02 | 12045.9 | +7.10 | 70.0 |
-| kit_nand3_3x | fall | 6454.1 | 6059.2 | -6.12 | 6817.1 | +5.62 | 6816.3 | +5.61 | 6812.0 | +5.54 | 43.6 |
-| kit_nand3_6x | rise | 16678.3 | 15109.6 | -9.41 | 17462.4 | +4.70 | 17462.3 | +4.70 | 17480.8 | +4.81 | 94.1 |
-| kit_nand3_6x | fall | 9216.0 | 8469.3 | -8.10 | 9579.4 | +3.94 | 9578.8 | +3.94 | 9578.0 | +3.93 | 56.1 |
-| kit_nor3_1x | rise | 4541.2 | 4627.8 | +1.91 | 4866.9 | +7.17 | 4868.1 | +7.20 | 4853.7 | +6.88 | 37.9 |
-| kit_nor3_1x | fall | 10007.4 | 10034.5 | +0.27 | 10430.9 | +4.23 | 10430.4 | +4.23 | 10433.6 | +4.26 | 54.3 |
-| kit_nor3_3x | rise | 6062.0 | 6058.0 | -0.07 | 6501.3 | +7.25 | 6502.9 | +7.27 | 6491.1 | +7.08 | 43.8 |
-| kit_nor3_3x | fall | 15222.0 | 14734.1 | -3.21 | 15515.6 | +1.93 | 15514.2 | +1.92 | 15525.6 | +1.99 | 76.5 |
-| kit_nor3_6x | rise | 8320.1 | 8106.9 | -2.56 | 8847.1 | +6.33 | 8850.2 | +6.37 | 8845.0 | +6.31 | 54.1 |
-| kit_nor3_6x | fall | 22819.8 | 21092.3 | -7.57 | 22600.3 | -0.96 | 22599.3 | -0.97 | 22622.1 | -0.87 | 105.1 |
+| inv_1x | rise | 2860.0 | 2792.4 | -2.36 | 3073.7 | +7.47 | 2658.0 | -7.07 | 2643.7 | -7.56 | 30.7 |
+| inv_1x | fall | 2858.7 | 2785.6 | -2.56 | 3069.9 | +7.39 | 2654.2 | -7.15 | 2641.0 | -7.62 | 26.3 |
+| inv_3x | rise | 4107.5 | 3934.2 | -4.22 | 4428.6 | +7.82 | 3886.8 | -5.37 | 3868.2 | -5.82 | 37.3 |
+| inv_3x | fall | 4373.6 | 4183.2 | -4.35 | 4629.2 | +5.85 | 4255.4 | -2.70 | 4243.7 | -2.97 | 39.0 |
+| inv_6x | rise | 5914.0 | 5593.3 | -5.42 | 6315.0 | +6.78 | 5948.7 | +0.59 | 5927.7 | +0.23 | 56.3 |
+| inv_6x | fall | 6531.2 | 6098.4 | -6.63 | 6774.2 | +3.72 | 6533.2 | +0.03 | 6526.2 | -0.08 | 60.8 |
+| tm_nand3_1x | rise | 6273.9 | 6385.9 | +1.79 | 6842.4 | +9.06 | 6036.1 | -3.79 | 6031.6 | -3.86 | 39.8 |
+| tm_nand3_1x | fall | 4935.6 | 4923.3 | -0.25 | 5261.3 | +6.60 | 4634.8 | -6.10 | 4625.8 | -6.28 | 30.8 |
+| tm_nand3_3x | rise | 9903.8 | 9777.5 | -1.28 | 10689.9 | +7.94 | 9964.3 | +0.61 | 9973.0 | +0.70 | 68.2 |
+| tm_nand3_3x | fall | 7641.8 | 7509.5 | -1.73 | 8045.0 | +5.28 | 7620.4 | -0.28 | 7623.0 | -0.25 | 51.2 |
+| tm_nand3_6x | rise | 15410.0 | 14337.8 | -6.96 | 16140.3 | +4.74 | 14892.5 | -3.36 | 14924.3 | -3.15 | 101.3 |
+| tm_nand3_6x | fall | 11705.6 | 10924.1 | -6.68 | 11981.0 | +2.35 | 11535.6 | -1.45 | 11560.1 | -1.24 | 78.7 |
+| tm_nor3_1x | rise | 5121.6 | 5152.5 | +0.60 | 5448.2 | +6.38 | 4935.6 | -3.63 | 4922.8 | -3.88 | 34.6 |
+| tm_nor3_1x | fall | 9316.6 | 8891.0 | -4.57 | 9395.1 | +0.84 | 8752.8 | -6.05 | 8751.6 | -6.06 | 49.9 |
+| tm_nor3_3x | rise | 7181.4 | 7120.3 | -0.85 | 7660.6 | +6.67 | 7212.2 | +0.43 | 7211.6 | +0.42 | 48.7 |
+| tm_nor3_3x | fall | 14394.2 | 13461.0 | -6.48 | 14363.1 | -0.22 | 13754.4 | -4.44 | 13772.1 | -4.32 | 88.9 |
+| tm_nor3_6x | rise | 10302.9 | 9717.5 | -5.68 | 10773.1 | +4.56 | 10397.5 | +0.92 | 10412.0 | +1.06 | 71.4 |
+| tm_nor3_6x | fall | 21999.6 | 19721.0 | -10.36 | 21401.9 | -2.72 | 20077.4 | -8.74 | 20114.7 | -8.57 | 131.3 |
+| kit_nand3_1x | rise | 7550.6 | 7280.6 | -3.58 | 8181.5 | +8.36 | 7334.6 | -2.86 | 7329.7 | -2.92 | 46.3 |
+| kit_nand3_1x | fall | 4567.2 | 4289.5 | -6.08 | 4865.2 | +6.52 | 4291.2 | -6.04 | 4277.4 | -6.35 | 30.6 |
+| kit_nand3_3x | rise | 11247.7 | 10618.0 | -5.60 | 12036.2 | +7.01 | 11193.3 | -0.48 | 11206.4 | -0.37 | 74.2 |
+| kit_nand3_3x | fall | 6454.1 | 6059.2 | -6.12 | 6817.1 | +5.62 | 6359.9 | -1.46 | 6358.2 | -1.49 | 44.0 |
+| kit_nand3_6x | rise | 16678.3 | 15109.6 | -9.41 | 17462.4 | +4.70 | 16079.8 | -3.59 | 16106.8 | -3.43 | 106.9 |
+| kit_nand3_6x | fall | 9216.0 | 8469.3 | -8.10 | 9579.4 | +3.94 | 9170.8 | -0.49 | 9178.0 | -0.41 | 64.3 |
+| kit_nor3_1x | rise | 4541.2 | 4627.8 | +1.91 | 4866.9 | +7.17 | 4378.4 | -3.58 | 4364.4 | -3.89 | 33.8 |
+| kit_nor3_1x | fall | 10007.4 | 10034.5 | +0.27 | 10430.9 | +4.23 | 9755.0 | -2.52 | 9756.4 | -2.51 | 54.8 |
+| kit_nor3_3x | rise | 6062.0 | 6058.0 | -0.07 | 6501.3 | +7.25 | 5931.7 | -2.15 | 5921.1 | -2.32 | 41.7 |
+| kit_nor3_3x | fall | 15222.0 | 14734.1 | -3.21 | 15515.6 | +1.93 | 14772.6 | -2.95 | 14788.3 | -2.85 | 92.5 |
+| kit_nor3_6x | rise | 8320.1 | 8106.9 | -2.56 | 8847.1 | +6.33 | 8489.2 | +2.03 | 8491.9 | +2.06 | 59.9 |
+| kit_nor3_6x | fall | 22819.8 | 21092.3 | -7.57 | 22600.3 | -0.96 | 21172.5 | -7.22 | 21204.3 | -7.08 | 135.5 |
 
-The pulse at each chain's output port at slow_1p08V_125C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The pulse at each chain's output port at slow_1p08V_125C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
@@ -178,13 +178,13 @@ The pulse at each chain's output port at slow_1p08V_125C, measured at 50% of VDD
 | kit_nor3_3x | 6062.0 | 5871.3 | 15222.0 | 15144.3 |
 | kit_nor3_6x | 8320.1 | 8128.1 | 22819.8 | 22762.3 |
 
-The chains that miss each column at slow_1p08V_125C are listed in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The chains that miss each column at slow_1p08V_125C are listed in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
 | shipped | 13 | tm_nor3_6x fall (-10.36%), kit_nand3_6x rise (-9.41%), kit_nand3_6x fall (-8.10%), kit_nor3_6x fall (-7.57%), tm_nand3_6x rise (-6.96%), tm_nand3_6x fall (-6.68%), inv_6x fall (-6.63%), tm_nor3_3x fall (-6.48%), kit_nand3_3x fall (-6.12%), kit_nand3_1x fall (-6.08%), tm_nor3_6x rise (-5.68%), kit_nand3_3x rise (-5.60%), inv_6x rise (-5.42%) |
 | library | 18 | tm_nand3_1x rise (+9.06%), kit_nand3_1x rise (+8.36%), tm_nand3_3x rise (+7.94%), inv_3x rise (+7.82%), inv_1x rise (+7.47%), inv_1x fall (+7.39%), kit_nor3_3x rise (+7.25%), kit_nor3_1x rise (+7.17%), kit_nand3_3x rise (+7.01%), inv_6x rise (+6.78%), tm_nor3_3x rise (+6.67%), tm_nand3_1x fall (+6.60%), kit_nand3_1x fall (+6.52%), tm_nor3_1x rise (+6.38%), kit_nor3_6x rise (+6.33%), inv_3x fall (+5.85%), kit_nand3_3x fall (+5.62%), tm_nand3_3x fall (+5.28%) |
-| effective | 18 | tm_nand3_1x rise (+9.08%), kit_nand3_1x rise (+8.37%), tm_nand3_3x rise (+7.95%), inv_3x rise (+7.84%), inv_1x rise (+7.47%), inv_1x fall (+7.37%), kit_nor3_3x rise (+7.27%), kit_nor3_1x rise (+7.20%), kit_nand3_3x rise (+7.02%), inv_6x rise (+6.80%), tm_nor3_3x rise (+6.70%), tm_nand3_1x fall (+6.59%), kit_nand3_1x fall (+6.52%), tm_nor3_1x rise (+6.39%), kit_nor3_6x rise (+6.37%), inv_3x fall (+5.84%), kit_nand3_3x fall (+5.61%), tm_nand3_3x fall (+5.27%) |
+| effective | 8 | tm_nor3_6x fall (-8.74%), kit_nor3_6x fall (-7.22%), inv_1x fall (-7.15%), inv_1x rise (-7.07%), tm_nand3_1x fall (-6.10%), tm_nor3_1x fall (-6.05%), kit_nand3_1x fall (-6.04%), inv_3x rise (-5.37%) |
 
 The plot below shows every prediction at slow_1p08V_125C against the simulation, with the lines at ±5%.
 
@@ -192,51 +192,51 @@ The plot below shows every prediction at slow_1p08V_125C against the simulation,
 
 ### 2.3 fast_1p32V_m40C (ff, 1.32 V, -40 °C)
 
-The error figures at fast_1p32V_m40C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The error figures at fast_1p32V_m40C are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Figure | Column | Statistic | Value (%) | Limit (%) |
 |---|---|---|---|---|
-| effective_error_max_pct | effective | greatest of abs(error) | 10.18 | at most 5 |
-| effective_error_median_pct | effective | median of abs(error) | 5.91 | stretch goal 2 |
+| effective_error_max_pct | effective | greatest of abs(error) | 11.45 | at most 5 |
+| effective_error_median_pct | effective | median of abs(error) | 2.82 | stretch goal 2 |
 | library_error_max_pct | library | greatest of abs(error) | 10.18 | stretch goal 5 |
 | shipped_error_max_pct | shipped | greatest of abs(error) | 8.49 | stretch goal 5 |
 
-The simulated and predicted delay of every chain and input edge at fast_1p32V_m40C is given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The simulated and predicted delay of every chain and input edge at fast_1p32V_m40C is given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Input | Simulated ps | Shipped ps | Error % | Library ps | Error % | Effective ps | Error % | Converged ps | Error % | Converged slew ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1x | rise | 1182.3 | 1253.4 | +6.01 | 1285.3 | +8.71 | 1284.8 | +8.67 | 1279.3 | +8.21 | 15.1 |
-| inv_1x | fall | 1180.6 | 1250.9 | +5.96 | 1283.5 | +8.72 | 1282.7 | +8.65 | 1277.9 | +8.24 | 13.2 |
-| inv_3x | rise | 1701.0 | 1680.2 | -1.22 | 1825.2 | +7.30 | 1825.2 | +7.30 | 1817.3 | +6.83 | 18.4 |
-| inv_3x | fall | 1803.2 | 1763.5 | -2.21 | 1911.5 | +6.01 | 1910.8 | +5.97 | 1905.1 | +5.65 | 17.1 |
-| inv_6x | rise | 2438.2 | 2315.7 | -5.02 | 2584.8 | +6.01 | 2584.5 | +6.00 | 2574.3 | +5.58 | 23.0 |
-| inv_6x | fall | 2688.4 | 2529.3 | -5.92 | 2790.3 | +3.79 | 2789.8 | +3.77 | 2783.7 | +3.54 | 22.4 |
-| tm_nand3_1x | rise | 2569.0 | 2627.1 | +2.26 | 2830.5 | +10.18 | 2830.5 | +10.18 | 2832.0 | +10.23 | 20.4 |
-| tm_nand3_1x | fall | 2000.2 | 2042.3 | +2.11 | 2135.9 | +6.78 | 2135.6 | +6.77 | 2132.8 | +6.63 | 15.0 |
-| tm_nand3_3x | rise | 4101.5 | 4085.6 | -0.39 | 4424.7 | +7.88 | 4424.1 | +7.87 | 4425.8 | +7.91 | 27.7 |
-| tm_nand3_3x | fall | 3111.9 | 3041.6 | -2.26 | 3273.2 | +5.18 | 3272.5 | +5.16 | 3271.2 | +5.12 | 20.2 |
-| tm_nand3_6x | rise | 6435.7 | 6143.4 | -4.54 | 6679.4 | +3.79 | 6679.1 | +3.78 | 6687.1 | +3.91 | 37.1 |
-| tm_nand3_6x | fall | 4785.2 | 4533.0 | -5.27 | 4881.8 | +2.02 | 4880.9 | +2.00 | 4885.4 | +2.09 | 27.3 |
-| tm_nor3_1x | rise | 2076.4 | 2114.3 | +1.83 | 2204.6 | +6.17 | 2204.5 | +6.17 | 2200.7 | +5.99 | 17.0 |
-| tm_nor3_1x | fall | 3689.8 | 3469.0 | -5.98 | 3690.8 | +0.03 | 3689.8 | -0.00 | 3690.2 | +0.01 | 20.6 |
-| tm_nor3_3x | rise | 2916.0 | 2854.7 | -2.10 | 3086.7 | +5.85 | 3086.8 | +5.86 | 3085.6 | +5.82 | 21.1 |
-| tm_nor3_3x | fall | 5764.1 | 5449.1 | -5.47 | 5702.4 | -1.07 | 5701.1 | -1.09 | 5707.0 | -0.99 | 29.5 |
-| tm_nor3_6x | rise | 4168.5 | 3927.6 | -5.78 | 4318.7 | +3.60 | 4318.6 | +3.60 | 4321.1 | +3.66 | 26.7 |
-| tm_nor3_6x | fall | 8859.4 | 8107.6 | -8.49 | 8559.0 | -3.39 | 8557.4 | -3.41 | 8564.7 | -3.33 | 40.2 |
-| kit_nand3_1x | rise | 3058.0 | 2950.1 | -3.53 | 3337.7 | +9.15 | 3338.2 | +9.16 | 3337.5 | +9.14 | 23.4 |
-| kit_nand3_1x | fall | 1853.2 | 1852.2 | -0.05 | 1982.5 | +6.98 | 1982.5 | +6.98 | 1978.2 | +6.75 | 15.1 |
-| kit_nand3_3x | rise | 4625.0 | 4422.9 | -4.37 | 4947.9 | +6.98 | 4948.1 | +6.99 | 4952.9 | +7.09 | 30.8 |
-| kit_nand3_3x | fall | 2629.2 | 2506.6 | -4.67 | 2786.6 | +5.99 | 2786.3 | +5.97 | 2784.9 | +5.92 | 18.8 |
-| kit_nand3_6x | rise | 6936.5 | 6484.2 | -6.52 | 7194.0 | +3.71 | 7193.4 | +3.70 | 7202.2 | +3.83 | 40.1 |
-| kit_nand3_6x | fall | 3766.0 | 3499.7 | -7.07 | 3920.6 | +4.10 | 3919.8 | +4.08 | 3920.6 | +4.10 | 24.1 |
-| kit_nor3_1x | rise | 1863.2 | 1984.6 | +6.52 | 2001.9 | +7.45 | 2002.1 | +7.46 | 1997.3 | +7.20 | 16.8 |
-| kit_nor3_1x | fall | 3937.2 | 4009.4 | +1.84 | 4089.2 | +3.86 | 4088.7 | +3.85 | 4091.3 | +3.91 | 22.8 |
-| kit_nor3_3x | rise | 2494.2 | 2519.4 | +1.01 | 2668.2 | +6.97 | 2668.1 | +6.97 | 2663.8 | +6.80 | 19.7 |
-| kit_nor3_3x | fall | 6056.6 | 6030.2 | -0.44 | 6134.3 | +1.28 | 6133.0 | +1.26 | 6137.3 | +1.33 | 31.5 |
-| kit_nor3_6x | rise | 3417.5 | 3329.2 | -2.58 | 3610.6 | +5.65 | 3610.7 | +5.65 | 3609.4 | +5.61 | 24.2 |
-| kit_nor3_6x | fall | 9154.2 | 8745.9 | -4.46 | 9015.7 | -1.51 | 9014.3 | -1.53 | 9022.3 | -1.44 | 42.5 |
+| inv_1x | rise | 1182.3 | 1253.4 | +6.01 | 1259.4 | +6.52 | 1091.5 | -7.68 | 1085.3 | -8.21 | 13.7 |
+| inv_1x | fall | 1180.6 | 1250.9 | +5.96 | 1257.7 | +6.54 | 1090.0 | -7.67 | 1084.3 | -8.15 | 11.7 |
+| inv_3x | rise | 1701.0 | 1680.2 | -1.22 | 1824.4 | +7.25 | 1651.0 | -2.94 | 1644.2 | -3.34 | 18.0 |
+| inv_3x | fall | 1803.2 | 1763.5 | -2.21 | 1911.0 | +5.98 | 1774.5 | -1.59 | 1770.3 | -1.83 | 17.9 |
+| inv_6x | rise | 2438.2 | 2315.7 | -5.02 | 2584.8 | +6.01 | 2426.5 | -0.48 | 2419.5 | -0.77 | 25.7 |
+| inv_6x | fall | 2688.4 | 2529.3 | -5.92 | 2790.3 | +3.79 | 2627.6 | -2.26 | 2624.7 | -2.37 | 25.9 |
+| tm_nand3_1x | rise | 2569.0 | 2626.9 | +2.25 | 2830.5 | +10.18 | 2504.6 | -2.51 | 2506.3 | -2.44 | 18.3 |
+| tm_nand3_1x | fall | 2000.2 | 2033.1 | +1.64 | 2131.2 | +6.55 | 1881.2 | -5.95 | 1877.3 | -6.14 | 13.6 |
+| tm_nand3_3x | rise | 4101.5 | 4085.6 | -0.39 | 4424.7 | +7.88 | 4085.6 | -0.39 | 4090.4 | -0.27 | 30.1 |
+| tm_nand3_3x | fall | 3111.9 | 3041.9 | -2.25 | 3273.2 | +5.18 | 3084.9 | -0.87 | 3085.7 | -0.84 | 22.3 |
+| tm_nand3_6x | rise | 6435.7 | 6143.4 | -4.54 | 6679.4 | +3.79 | 6082.8 | -5.48 | 6095.6 | -5.28 | 42.1 |
+| tm_nand3_6x | fall | 4785.2 | 4533.0 | -5.27 | 4881.8 | +2.02 | 4576.0 | -4.37 | 4584.5 | -4.19 | 32.0 |
+| tm_nor3_1x | rise | 2076.4 | 2106.8 | +1.47 | 2199.7 | +5.94 | 1996.5 | -3.85 | 1991.4 | -4.09 | 15.7 |
+| tm_nor3_1x | fall | 3689.8 | 3468.2 | -6.01 | 3690.8 | +0.03 | 3456.3 | -6.33 | 3456.1 | -6.34 | 22.1 |
+| tm_nor3_3x | rise | 2916.0 | 2854.7 | -2.10 | 3086.7 | +5.85 | 2915.5 | -0.02 | 2915.9 | -0.00 | 22.3 |
+| tm_nor3_3x | fall | 5764.1 | 5449.1 | -5.47 | 5702.4 | -1.07 | 5353.1 | -7.13 | 5358.5 | -7.04 | 36.4 |
+| tm_nor3_6x | rise | 4168.5 | 3927.6 | -5.78 | 4318.7 | +3.60 | 4115.4 | -1.27 | 4121.2 | -1.14 | 30.7 |
+| tm_nor3_6x | fall | 8859.4 | 8107.6 | -8.49 | 8559.0 | -3.39 | 7845.3 | -11.45 | 7855.0 | -11.34 | 51.7 |
+| kit_nand3_1x | rise | 3058.0 | 2950.1 | -3.53 | 3337.7 | +9.15 | 2993.1 | -2.12 | 2991.0 | -2.19 | 21.0 |
+| kit_nand3_1x | fall | 1853.2 | 1852.2 | -0.05 | 1973.5 | +6.49 | 1741.1 | -6.05 | 1736.2 | -6.32 | 13.5 |
+| kit_nand3_3x | rise | 4625.0 | 4422.9 | -4.37 | 4947.9 | +6.98 | 4568.8 | -1.21 | 4574.3 | -1.10 | 32.5 |
+| kit_nand3_3x | fall | 2629.2 | 2506.6 | -4.67 | 2786.6 | +5.98 | 2579.8 | -1.88 | 2578.7 | -1.92 | 19.4 |
+| kit_nand3_6x | rise | 6936.5 | 6484.2 | -6.52 | 7194.0 | +3.71 | 6559.6 | -5.43 | 6570.2 | -5.28 | 44.5 |
+| kit_nand3_6x | fall | 3766.0 | 3499.7 | -7.07 | 3920.6 | +4.10 | 3680.4 | -2.27 | 3682.7 | -2.21 | 27.4 |
+| kit_nor3_1x | rise | 1863.2 | 1984.6 | +6.52 | 1994.9 | +7.07 | 1792.6 | -3.78 | 1787.0 | -4.09 | 15.3 |
+| kit_nor3_1x | fall | 3937.2 | 4009.4 | +1.84 | 4089.2 | +3.86 | 3830.7 | -2.70 | 3831.1 | -2.69 | 24.0 |
+| kit_nor3_3x | rise | 2494.2 | 2519.4 | +1.01 | 2668.2 | +6.97 | 2477.5 | -0.67 | 2474.2 | -0.80 | 19.7 |
+| kit_nor3_3x | fall | 6056.6 | 6030.2 | -0.44 | 6134.3 | +1.28 | 5757.6 | -4.94 | 5762.2 | -4.86 | 38.0 |
+| kit_nor3_6x | rise | 3417.5 | 3329.2 | -2.58 | 3610.6 | +5.65 | 3410.8 | -0.20 | 3411.7 | -0.17 | 26.7 |
+| kit_nor3_6x | fall | 9154.2 | 8745.9 | -4.46 | 9015.7 | -1.51 | 8281.3 | -9.54 | 8291.1 | -9.43 | 53.6 |
 
-The pulse at each chain's output port at fast_1p32V_m40C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The pulse at each chain's output port at fast_1p32V_m40C, measured at 50% of VDD, is given beside its delay in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Delay, input rise (ps) | Pulse, input rise (ps) | Delay, input fall (ps) | Pulse, input fall (ps) |
 |---|---|---|---|---|
@@ -256,58 +256,117 @@ The pulse at each chain's output port at fast_1p32V_m40C, measured at 50% of VDD
 | kit_nor3_3x | 2494.2 | 2405.5 | 6056.6 | 6011.1 |
 | kit_nor3_6x | 3417.5 | 3328.5 | 9154.2 | 9116.0 |
 
-The chains that miss each column at fast_1p32V_m40C are listed in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The chains that miss each column at fast_1p32V_m40C are listed in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Column | Misses | Chains and input edges over the limit |
 |---|---|---|
-| shipped | 12 | tm_nor3_6x fall (-8.49%), kit_nand3_6x fall (-7.07%), kit_nand3_6x rise (-6.52%), kit_nor3_1x rise (+6.52%), inv_1x rise (+6.01%), tm_nor3_1x fall (-5.98%), inv_1x fall (+5.96%), inv_6x fall (-5.92%), tm_nor3_6x rise (-5.78%), tm_nor3_3x fall (-5.47%), tm_nand3_6x fall (-5.27%), inv_6x rise (-5.02%) |
-| library | 18 | tm_nand3_1x rise (+10.18%), kit_nand3_1x rise (+9.15%), inv_1x fall (+8.72%), inv_1x rise (+8.71%), tm_nand3_3x rise (+7.88%), kit_nor3_1x rise (+7.45%), inv_3x rise (+7.30%), kit_nand3_3x rise (+6.98%), kit_nand3_1x fall (+6.98%), kit_nor3_3x rise (+6.97%), tm_nand3_1x fall (+6.78%), tm_nor3_1x rise (+6.17%), inv_6x rise (+6.01%), inv_3x fall (+6.01%), kit_nand3_3x fall (+5.99%), tm_nor3_3x rise (+5.85%), kit_nor3_6x rise (+5.65%), tm_nand3_3x fall (+5.18%) |
-| effective | 18 | tm_nand3_1x rise (+10.18%), kit_nand3_1x rise (+9.16%), inv_1x rise (+8.67%), inv_1x fall (+8.65%), tm_nand3_3x rise (+7.87%), kit_nor3_1x rise (+7.46%), inv_3x rise (+7.30%), kit_nand3_3x rise (+6.99%), kit_nand3_1x fall (+6.98%), kit_nor3_3x rise (+6.97%), tm_nand3_1x fall (+6.77%), tm_nor3_1x rise (+6.17%), inv_6x rise (+6.00%), kit_nand3_3x fall (+5.97%), inv_3x fall (+5.97%), tm_nor3_3x rise (+5.86%), kit_nor3_6x rise (+5.65%), tm_nand3_3x fall (+5.16%) |
+| shipped | 12 | tm_nor3_6x fall (-8.49%), kit_nand3_6x fall (-7.07%), kit_nand3_6x rise (-6.52%), kit_nor3_1x rise (+6.52%), inv_1x rise (+6.01%), tm_nor3_1x fall (-6.01%), inv_1x fall (+5.96%), inv_6x fall (-5.92%), tm_nor3_6x rise (-5.78%), tm_nor3_3x fall (-5.47%), tm_nand3_6x fall (-5.27%), inv_6x rise (-5.02%) |
+| library | 18 | tm_nand3_1x rise (+10.18%), kit_nand3_1x rise (+9.15%), tm_nand3_3x rise (+7.88%), inv_3x rise (+7.25%), kit_nor3_1x rise (+7.07%), kit_nand3_3x rise (+6.98%), kit_nor3_3x rise (+6.97%), tm_nand3_1x fall (+6.55%), inv_1x fall (+6.54%), inv_1x rise (+6.52%), kit_nand3_1x fall (+6.49%), inv_6x rise (+6.01%), kit_nand3_3x fall (+5.98%), inv_3x fall (+5.98%), tm_nor3_1x rise (+5.94%), tm_nor3_3x rise (+5.85%), kit_nor3_6x rise (+5.65%), tm_nand3_3x fall (+5.18%) |
+| effective | 10 | tm_nor3_6x fall (-11.45%), kit_nor3_6x fall (-9.54%), inv_1x rise (-7.68%), inv_1x fall (-7.67%), tm_nor3_3x fall (-7.13%), tm_nor3_1x fall (-6.33%), kit_nand3_1x fall (-6.05%), tm_nand3_1x fall (-5.95%), tm_nand3_6x rise (-5.48%), kit_nand3_6x rise (-5.43%) |
 
 The plot below shows every prediction at fast_1p32V_m40C against the simulation, with the lines at ±5%.
 
 ![Predicted against simulated chain delay at fast_1p32V_m40C](monitor/fast_1p32V_m40C.svg)
 
-## 3. Per-module delay
+## 3. Stage bench
+
+The stage bench tells a miss of the load from a miss of the edge. It takes module 16 of 32 of each reference inverter chain at typ_1p20V_25C and simulates its device stage and its module inverter apart from the chain, each from the cell's own extracted netlist. A stage is driven either by the recorded edge, the waveform of its input net in a run of the chain on the extracted block, or by the table edge, the library's driver edge of the cell's input pin at the recorded 20% to 80% slew, with its 50% point on the recorded one. It is loaded either by its real receivers or by linear capacitors. The real receivers are the extracted netlists of the cells on its output net, each with its own output at the library column's load, and the net's wire capacitance as one capacitor. The linear capacitors are the wire plus the receivers' C1 for the delay and the wire plus their C2 for the slew, looked up at the recorded output slew.
+
+Each case is compared with the same stage's delay (50% to 50%) and output slew (20% to 80%) in the chain run. The recorded edge with the real receivers repeats the chain run, so its error is that of the bench itself. An error that appears with the linear capacitors comes from the load, and one that appears with the table edge comes from the edge. The input edge is the edge at the stage's own input, so a rising module inverter belongs to a falling chain input.
+
+The errors of every stage are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
+
+| Stage | Load | Input edge | Case | Delay error (%) | Slew error (%) |
+|---|---|---|---|---|---|
+| device stage | 1X | rise | recorded edge, real receivers | -0.57 | +0.06 |
+| device stage | 1X | rise | recorded edge, linear capacitors | -0.66 | +0.84 |
+| device stage | 1X | rise | table edge, real receivers | -3.95 | -10.16 |
+| device stage | 1X | rise | table edge, linear capacitors | -3.97 | -9.30 |
+| device stage | 1X | fall | recorded edge, real receivers | -0.80 | -0.97 |
+| device stage | 1X | fall | recorded edge, linear capacitors | -0.80 | +1.25 |
+| device stage | 1X | fall | table edge, real receivers | -3.32 | -7.46 |
+| device stage | 1X | fall | table edge, linear capacitors | -3.29 | -5.23 |
+| module inverter | 1X | rise | recorded edge, real receivers | -0.06 | -0.26 |
+| module inverter | 1X | rise | recorded edge, linear capacitors | -0.15 | +0.60 |
+| module inverter | 1X | rise | table edge, real receivers | -3.35 | -9.88 |
+| module inverter | 1X | rise | table edge, linear capacitors | -3.37 | -8.98 |
+| module inverter | 1X | fall | recorded edge, real receivers | -0.26 | -1.10 |
+| module inverter | 1X | fall | recorded edge, linear capacitors | -0.29 | +1.16 |
+| module inverter | 1X | fall | table edge, real receivers | -2.65 | -7.42 |
+| module inverter | 1X | fall | table edge, linear capacitors | -2.63 | -5.08 |
+| device stage | 3X | rise | recorded edge, real receivers | -0.48 | -2.33 |
+| device stage | 3X | rise | recorded edge, linear capacitors | -0.26 | +0.86 |
+| device stage | 3X | rise | table edge, real receivers | +2.30 | -7.13 |
+| device stage | 3X | rise | table edge, linear capacitors | +2.57 | -3.34 |
+| device stage | 3X | fall | recorded edge, real receivers | -0.51 | -2.53 |
+| device stage | 3X | fall | recorded edge, linear capacitors | +0.08 | +9.20 |
+| device stage | 3X | fall | table edge, real receivers | +4.37 | -3.69 |
+| device stage | 3X | fall | table edge, linear capacitors | +4.99 | +7.18 |
+| module inverter | 3X | rise | recorded edge, real receivers | -1.37 | +0.08 |
+| module inverter | 3X | rise | recorded edge, linear capacitors | -1.50 | +0.26 |
+| module inverter | 3X | rise | table edge, real receivers | -6.78 | -12.73 |
+| module inverter | 3X | rise | table edge, linear capacitors | -6.85 | -12.31 |
+| module inverter | 3X | fall | recorded edge, real receivers | -1.40 | -0.52 |
+| module inverter | 3X | fall | recorded edge, linear capacitors | -1.49 | +0.40 |
+| module inverter | 3X | fall | table edge, real receivers | -5.29 | -9.88 |
+| module inverter | 3X | fall | table edge, linear capacitors | -5.34 | -8.74 |
+| device stage | 6X | rise | recorded edge, real receivers | -0.01 | -1.10 |
+| device stage | 6X | rise | recorded edge, linear capacitors | +0.59 | +15.54 |
+| device stage | 6X | rise | table edge, real receivers | +9.21 | -0.78 |
+| device stage | 6X | rise | table edge, linear capacitors | +9.77 | +13.90 |
+| device stage | 6X | fall | recorded edge, real receivers | -0.03 | -1.47 |
+| device stage | 6X | fall | recorded edge, linear capacitors | +0.81 | +24.79 |
+| device stage | 6X | fall | table edge, real receivers | +10.68 | -0.82 |
+| device stage | 6X | fall | table edge, linear capacitors | +11.52 | +23.77 |
+| module inverter | 6X | rise | recorded edge, real receivers | +0.05 | -0.86 |
+| module inverter | 6X | rise | recorded edge, linear capacitors | -0.08 | -0.96 |
+| module inverter | 6X | rise | table edge, real receivers | -15.52 | -23.52 |
+| module inverter | 6X | rise | table edge, linear capacitors | -15.58 | -23.21 |
+| module inverter | 6X | fall | recorded edge, real receivers | +0.04 | -0.78 |
+| module inverter | 6X | fall | recorded edge, linear capacitors | -0.05 | -0.41 |
+| module inverter | 6X | fall | table edge, real receivers | -9.19 | -15.58 |
+| module inverter | 6X | fall | table edge, linear capacitors | -9.23 | -14.84 |
+
+## 4. Per-module delay
 
 Following section 5.2.3.2.1 of the thesis, the delay per module is fitted against the load (1X, 3X and 6X) by a straight line for each chain set, device, input edge and corner. The simulation's slope (ps per X) and intercept (ps) are given, and each prediction as its variation from them in %, all corners in one table as in Table 5.5 of the thesis. The delay per module is the whole chain's delay, head buffer included, over its module count.
 
-The fits are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The fits are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Corner | Input | Source | sg13g2_inv_1 slope | Intercept | tm_nand3_1 slope | Intercept | tm_nor3_1 slope | Intercept | sg13g2_nand3_1 slope | Intercept | sg13g2_nor3_1 slope | Intercept |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | rise | simulation | 11.658 ps | 44.60 ps | 26.678 ps | 64.78 ps | 14.951 ps | 59.97 ps | 26.690 ps | 83.09 ps | 10.976 ps | 56.25 ps |
 | typ_1p20V_25C | rise | shipped | -11.5% | +3.1% | -11.4% | +9.7% | -10.1% | +3.8% | -11.3% | -0.8% | -8.7% | +4.6% |
 | typ_1p20V_25C | rise | library | +6.3% | +8.0% | +1.4% | +14.4% | +2.5% | +8.4% | +0.8% | +12.2% | +5.3% | +7.8% |
-| typ_1p20V_25C | rise | effective | +6.4% | +7.9% | +1.4% | +14.4% | +2.5% | +8.4% | +0.8% | +12.2% | +5.4% | +7.9% |
+| typ_1p20V_25C | rise | effective | +8.7% | -12.7% | -4.6% | +0.3% | +3.6% | -4.1% | -5.4% | +0.4% | +9.4% | -7.1% |
 | typ_1p20V_25C | fall | simulation | 14.811 ps | 41.55 ps | 20.865 ps | 52.59 ps | 38.974 ps | 99.94 ps | 14.318 ps | 53.63 ps | 39.329 ps | 110.05 ps |
 | typ_1p20V_25C | fall | shipped | -10.9% | +3.5% | -11.0% | +5.5% | -14.8% | +0.8% | -9.2% | -4.1% | -14.1% | +8.3% |
 | typ_1p20V_25C | fall | library | +0.5% | +10.1% | -2.0% | +11.6% | -6.0% | +4.3% | +0.9% | +8.7% | -5.6% | +8.5% |
-| typ_1p20V_25C | fall | effective | +0.5% | +10.1% | -2.0% | +11.5% | -6.0% | +4.2% | +0.9% | +8.7% | -5.6% | +8.4% |
+| typ_1p20V_25C | fall | effective | +2.3% | -8.0% | -2.5% | -3.3% | -14.9% | +0.4% | +2.2% | -6.8% | -14.9% | +4.3% |
 | slow_1p08V_125C | rise | simulation | 19.066 ps | 70.63 ps | 43.521 ps | 105.63 ps | 24.681 ps | 97.14 ps | 43.436 ps | 136.77 ps | 17.989 ps | 90.22 ps |
 | slow_1p08V_125C | rise | shipped | -8.3% | -0.8% | -13.3% | +10.1% | -12.3% | +5.4% | -14.5% | +1.0% | -8.0% | +4.2% |
 | slow_1p08V_125C | rise | library | +6.0% | +8.4% | +1.5% | +13.5% | +2.5% | +8.3% | +1.5% | +11.2% | +5.2% | +7.9% |
-| slow_1p08V_125C | rise | effective | +6.0% | +8.4% | +1.6% | +13.6% | +2.6% | +8.3% | +1.5% | +11.2% | +5.3% | +7.9% |
+| slow_1p08V_125C | rise | effective | +8.3% | -13.1% | -3.7% | -0.2% | +5.1% | -4.9% | -4.6% | -0.1% | +9.1% | -7.2% |
 | slow_1p08V_125C | fall | simulation | 22.916 ps | 66.98 ps | 32.239 ps | 85.26 ps | 60.392 ps | 161.47 ps | 22.120 ps | 86.88 ps | 60.955 ps | 178.16 ps |
 | slow_1p08V_125C | fall | shipped | -9.9% | +0.5% | -11.7% | +6.2% | -14.9% | +0.6% | -10.3% | -4.2% | -13.9% | +6.1% |
 | slow_1p08V_125C | fall | library | +0.8% | +10.2% | -0.9% | +10.5% | -5.5% | +4.2% | +1.3% | +8.3% | -5.2% | +8.1% |
-| slow_1p08V_125C | fall | effective | +0.8% | +10.2% | -0.9% | +10.5% | -5.5% | +4.1% | +1.3% | +8.2% | -5.2% | +8.1% |
+| slow_1p08V_125C | fall | effective | +5.6% | -11.4% | +1.5% | -6.5% | -11.2% | -1.4% | +4.7% | -7.8% | -11.3% | +2.4% |
 | fast_1p32V_m40C | rise | simulation | 7.836 ps | 29.31 ps | 18.421 ps | 42.61 ps | 9.961 ps | 39.50 ps | 18.459 ps | 54.50 ps | 7.396 ps | 37.05 ps |
-| fast_1p32V_m40C | rise | shipped | -15.3% | +11.1% | -9.3% | +8.7% | -13.4% | +6.0% | -9.0% | -0.9% | -13.4% | +10.2% |
-| fast_1p32V_m40C | rise | library | +3.4% | +10.2% | -0.7% | +16.4% | +0.8% | +8.3% | -0.7% | +13.4% | +3.4% | +8.6% |
-| fast_1p32V_m40C | rise | effective | +3.4% | +10.2% | -0.7% | +16.4% | +0.8% | +8.3% | -0.8% | +13.4% | +3.4% | +8.6% |
+| fast_1p32V_m40C | rise | shipped | -15.3% | +11.1% | -9.3% | +8.7% | -13.1% | +5.5% | -9.0% | -0.9% | -13.4% | +10.2% |
+| fast_1p32V_m40C | rise | library | +5.3% | +7.6% | -0.7% | +16.4% | +1.1% | +8.0% | -0.7% | +13.4% | +3.8% | +8.2% |
+| fast_1p32V_m40C | rise | effective | +6.2% | -11.0% | -8.0% | +3.5% | +0.8% | -3.4% | -8.5% | +2.3% | +3.9% | -4.6% |
 | fast_1p32V_m40C | fall | simulation | 9.408 ps | 27.73 ps | 13.263 ps | 34.34 ps | 24.613 ps | 63.30 ps | 9.102 ps | 35.12 ps | 24.823 ps | 69.23 ps |
-| fast_1p32V_m40C | fall | shipped | -15.1% | +12.2% | -10.6% | +7.2% | -10.6% | -2.4% | -13.8% | +3.1% | -9.5% | +7.1% |
-| fast_1p32V_m40C | fall | library | -0.1% | +11.9% | -1.6% | +11.2% | -6.0% | +3.2% | +1.2% | +8.9% | -5.7% | +7.8% |
-| fast_1p32V_m40C | fall | effective | -0.1% | +11.8% | -1.6% | +11.1% | -6.0% | +3.2% | +1.2% | +8.9% | -5.7% | +7.8% |
+| fast_1p32V_m40C | fall | shipped | -15.1% | +12.2% | -10.3% | +6.6% | -10.6% | -2.5% | -13.8% | +3.1% | -9.5% | +7.1% |
+| fast_1p32V_m40C | fall | library | +1.5% | +9.1% | -1.4% | +10.8% | -6.0% | +3.2% | +1.6% | +8.4% | -5.7% | +7.8% |
+| fast_1p32V_m40C | fall | effective | +1.5% | -8.5% | -3.8% | -3.3% | -15.4% | -0.8% | +1.0% | -6.5% | -15.0% | +3.3% |
 
-## 4. Leakage and energy
+## 5. Leakage and energy
 
 Leakage is the DC current of a chain with its input held low or high. The own supply feeds the devices under test and their ties, and the whole chain adds the head buffer, the module inverters, the loads and the XOR. The energy per pulse is that of one rising and one falling input edge from both supplies, with the DC leakage over the same time removed.
 
-### 4.1 typ_1p20V_25C
+### 5.1 typ_1p20V_25C
 
-The leakage and energy of every chain at typ_1p20V_25C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The leakage and energy of every chain at typ_1p20V_25C are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
@@ -327,9 +386,9 @@ The leakage and energy of every chain at typ_1p20V_25C are given in the followin
 | kit_nor3_3x | 7109.32 | 2047.51 | 13014.90 | 7093.34 | 1661.57 |
 | kit_nor3_6x | 9679.92 | 2047.51 | 21259.10 | 11028.90 | 2866.25 |
 
-### 4.2 slow_1p08V_125C
+### 5.2 slow_1p08V_125C
 
-The leakage and energy of every chain at slow_1p08V_125C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The leakage and energy of every chain at slow_1p08V_125C are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
@@ -349,9 +408,9 @@ The leakage and energy of every chain at slow_1p08V_125C are given in the follow
 | kit_nor3_3x | 16820.60 | 31416.20 | 72872.80 | 48560.50 | 1312.31 |
 | kit_nor3_6x | 17322.00 | 31416.20 | 128291.00 | 63941.00 | 2195.03 |
 
-### 4.3 fast_1p32V_m40C
+### 5.3 fast_1p32V_m40C
 
-The leakage and energy of every chain at fast_1p32V_m40C are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+The leakage and energy of every chain at fast_1p32V_m40C are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Chain | Own supply, input lo (pA) | Own supply, input hi (pA) | Whole chain, input lo (pA) | Whole chain, input hi (pA) | Energy per pulse (fJ) |
 |---|---|---|---|---|---|
@@ -371,9 +430,9 @@ The leakage and energy of every chain at fast_1p32V_m40C are given in the follow
 | kit_nor3_3x | 19931.60 | 2676.48 | 23132.70 | 13436.30 | 2124.62 |
 | kit_nor3_6x | 31601.30 | 2676.48 | 37563.50 | 19707.90 | 3900.12 |
 
-### 4.4 Ratios
+### 5.4 Ratios
 
-Each tm chain is compared with the kit chain of the same device kind and load. The ratios below are the tm figure over the kit figure, the greatest over the three loads (and for leakage, over both input levels), with leakage from the own supply. They are given in the following table, from make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document.
+Each tm chain is compared with the kit chain of the same device kind and load. The ratios below are the tm figure over the kit figure, the greatest over the three loads (and for leakage, over both input levels), with leakage from the own supply. They are given in the following table, from make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | Limit |
 |---|---|---|---|---|
@@ -382,6 +441,6 @@ Each tm chain is compared with the kit chain of the same device kind and load. T
 | nand3_energy_ratio | 0.9635 | 0.9557 | 0.9803 | at most 1 (stretch goal 0.8) |
 | nor3_energy_ratio | 0.9731 | 0.9690 | 0.9855 | at most 1 (stretch goal 0.8) |
 
-## 5. Runs
+## 6. Runs
 
-Every figure in this document was made by one run, make chains on the extracted block, with the library and kit cells characterised with real inverter edges, at the commit that adds this document. It ran the chain study (`python3 -m tidy_margins.monitor.study`, as `make chains` does) at each corner with one thread per ngspice process, and the study wrote the figures of each corner to build/chains/CORNER/chains.txt. This document and its plots were written from those files by `python3 -m tidy_margins.monitor.document` (`make monitor-doc`).
+Every figure in this document was made by one run, make chains on the extracted block, with receiver capacitance tables and the 10 ps slew index in every library, at the commit that adds this document. It ran the chain study (`python3 -m tidy_margins.monitor.study`, as `make chains` does) at each corner with one thread per ngspice process, and the study wrote the figures of each corner to build/chains/CORNER/chains.txt. The same run also ran the stage bench (`python3 -m tidy_margins.monitor.stages`) at typ_1p20V_25C, which wrote its figures to build/chains/stages/stages.txt. This document and its plots were written from those files by `python3 -m tidy_margins.monitor.document` (`make monitor-doc`).
