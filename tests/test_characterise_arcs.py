@@ -244,11 +244,11 @@ def test_delay_that_falls_with_load_is_refused():
 def test_load_is_taken_off_the_rising_edge_only():
     vdd, load, inside = 1.2, 10e-15, 2e-15
     rising = arcs.internal_energy(vdd, (load + inside) * vdd, 0.0, 1e-9, load, vdd, True)
-    assert rising == pytest.approx(inside * vdd ** 2)
+    assert rising == pytest.approx(inside * vdd ** 2, rel=1e-6, abs=0)
     falling = arcs.internal_energy(vdd, 0.5e-15, 0.0, 1e-9, load, -vdd, False)
-    assert falling == pytest.approx(0.5e-15 * vdd)
+    assert falling == pytest.approx(0.5e-15 * vdd, rel=1e-6, abs=0)
     leaking = arcs.internal_energy(vdd, 0.5e-15 + 1e-12 * 1e-9, 1e-12, 1e-9, load, -vdd, False)
-    assert leaking == pytest.approx(0.5e-15 * vdd)
+    assert leaking == pytest.approx(0.5e-15 * vdd, rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------

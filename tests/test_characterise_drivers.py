@@ -31,7 +31,7 @@ def test_stored_slew_and_half_are_exact(fast):
     for rising in (True, False):
         for slew in arcs.SLEWS:
             shape = fast.shape(slew, rising)
-            assert shape.slew == pytest.approx(slew, rel=1e-12)
+            assert shape.slew == pytest.approx(slew, rel=1e-12, abs=0)
             assert shape.times[0] == 0 and shape.at(0.2) < shape.half < shape.at(0.8)
 
 

@@ -90,7 +90,7 @@ def test_area_just_past_the_tolerance_fails():
 def test_figures_are_read_from_a_log():
     values = datasheet.read_figures((CASES / "tie_dc_run.txt").read_text())
     assert values["tiehi_leak_ratio"] == pytest.approx(0.11364222899)
-    assert values["tm_tielo_1_out_v"] == pytest.approx(6.6396379206e-09)
+    assert values["tm_tielo_1_out_v"] == pytest.approx(6.6396379206e-09, rel=1e-6, abs=0)
     assert len(values) == 14
 
 

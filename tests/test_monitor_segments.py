@@ -281,7 +281,7 @@ def test_segments_ground_capacitors_to_nets_outside(start):
         capacitors = {name: tuple(entry[1:3]) for name, entry in words.items() if name.startswith("C")}
         assert capacitors == {name: tuple(seven(end) for end in ends) for name, ends in written.items()}
         for name in capacitors:
-            assert float(words[name][3]) == pytest.approx(values[name])
+            assert float(words[name][3]) == pytest.approx(values[name], rel=1e-6, abs=0)
 
         places = segments.supplies(SEVEN, segment)
         devices = [device for device in part.devices if owner[device.name] in places]
@@ -384,7 +384,7 @@ def test_driving_wave_that_never_leaves_its_level_fails(start):
 
     away = [0.0] * 50 + [0.0101 * VDD] * 50
     offset, _ = study.driven_by([time, away, [abs(start * VDD - value) for value in away]], "net", start, VDD)
-    assert offset == pytest.approx(time[50] - study.EDGE_AT)
+    assert offset == pytest.approx(time[50] - study.EDGE_AT, rel=1e-6, abs=0)
 
 # ----------------------------------------------------------------------------
 # Figures of a segment run and of the joined chain
@@ -422,10 +422,10 @@ def run_wave(start, xor, leak_start=0.0, leak_end=0.0):
 def test_run_figures_with_the_expected_xor_crossings(start, name):
     run = study.run_figures(run_wave(start, COLUMNS[name]), start, VDD, 0.0, 0.0, PULSES[name])
     assert run.pulse_at == pytest.approx(tuple(when * NS for when in CROSSING[name]))
-    assert run.input_at == pytest.approx(0.15 * NS)
-    assert run.output_at == pytest.approx(0.35 * NS)
-    assert run.charge == pytest.approx(SWITCHED, rel=1e-9)
-    assert run.duration == pytest.approx(0.85 * NS)
+    assert run.input_at == pytest.approx(0.15 * NS, rel=1e-6, abs=0)
+    assert run.output_at == pytest.approx(0.35 * NS, rel=1e-6, abs=0)
+    assert run.charge == pytest.approx(SWITCHED, rel=1e-9, abs=0)
+    assert run.duration == pytest.approx(0.85 * NS, rel=1e-6, abs=0)
 
 
 # A segment without the XOR writes its output in the XOR's column
@@ -452,16 +452,16 @@ OFFSETS   = [0.0, 0.75 * NS]
 
 def test_joined_edge_takes_each_run_at_its_offset():
     found = study.joined([FIRST_RUN, LAST_RUN], OFFSETS)
-    assert found.delay == pytest.approx(0.75 * NS + 0.7 * NS - 0.15 * NS)
-    assert found.pulse == pytest.approx(0.75 * NS + 0.74 * NS - 0.175 * NS)
-    assert found.charge == pytest.approx(5e-15)
-    assert found.duration == pytest.approx(2.3 * NS)
+    assert found.delay == pytest.approx(0.75 * NS + 0.7 * NS - 0.15 * NS, rel=1e-6, abs=0)
+    assert found.pulse == pytest.approx(0.75 * NS + 0.74 * NS - 0.175 * NS, rel=1e-6, abs=0)
+    assert found.charge == pytest.approx(5e-15, rel=1e-6, abs=0)
+    assert found.duration == pytest.approx(2.3 * NS, rel=1e-6, abs=0)
 
 
 def test_joined_edge_with_a_first_offset():
     found = study.joined([FIRST_RUN, LAST_RUN], [0.1 * NS, 0.85 * NS])
-    assert found.delay == pytest.approx(0.75 * NS + 0.7 * NS - 0.15 * NS)
-    assert found.pulse == pytest.approx(0.75 * NS + 0.74 * NS - 0.175 * NS)
+    assert found.delay == pytest.approx(0.75 * NS + 0.7 * NS - 0.15 * NS, rel=1e-6, abs=0)
+    assert found.pulse == pytest.approx(0.75 * NS + 0.74 * NS - 0.175 * NS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, last", [((), (0.74 * NS,)), ((0.175 * NS,), ()),
@@ -506,11 +506,11 @@ def test_joined_result_of_two_segments():
     assert found.leak_own == {0: 10e-12, 1: 20e-12}
     assert found.leak_whole == {0: 100e-12, 1: 200e-12}
     for name in ("rise", "fall"):
-        assert found.edges[name].delay == pytest.approx(offset + 0.35 * NS - 0.15 * NS)
-        assert found.edges[name].pulse == pytest.approx(offset + 0.625 * NS - 0.175 * NS)
-        assert found.edges[name].charge == pytest.approx(2 * SWITCHED, rel=1e-9)
-        assert found.edges[name].duration == pytest.approx(1.7 * NS)
-    assert found.energy == pytest.approx(VDD * 4 * SWITCHED, rel=1e-9)
+        assert found.edges[name].delay == pytest.approx(offset + 0.35 * NS - 0.15 * NS, rel=1e-6, abs=0)
+        assert found.edges[name].pulse == pytest.approx(offset + 0.625 * NS - 0.175 * NS, rel=1e-6, abs=0)
+        assert found.edges[name].charge == pytest.approx(2 * SWITCHED, rel=1e-9, abs=0)
+        assert found.edges[name].duration == pytest.approx(1.7 * NS, rel=1e-6, abs=0)
+    assert found.energy == pytest.approx(VDD * 4 * SWITCHED, rel=1e-9, abs=0)
 
 # ----------------------------------------------------------------------------
 # Segmented against whole chain on the extracted block

@@ -184,10 +184,10 @@ def edge(wave_columns, start):
 @pytest.mark.parametrize("start", study.LEVELS)
 def test_edge_figures(start):
     found = edge(wave(start), start)
-    assert found.delay == pytest.approx(0.2 * NS)
-    assert found.pulse == pytest.approx(0.2 * NS)
-    assert found.charge == pytest.approx(SWITCHED, rel=1e-9)
-    assert found.duration == pytest.approx(0.85 * NS)
+    assert found.delay == pytest.approx(0.2 * NS, rel=1e-6, abs=0)
+    assert found.pulse == pytest.approx(0.2 * NS, rel=1e-6, abs=0)
+    assert found.charge == pytest.approx(SWITCHED, rel=1e-9, abs=0)
+    assert found.duration == pytest.approx(0.85 * NS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("start", study.LEVELS)
@@ -206,7 +206,7 @@ def test_edge_failure(start, case):
 @pytest.mark.parametrize("start", study.LEVELS)
 def test_run_ending_at_the_settle_limit(start):
     end = 0.35 * NS + 0.99 * study.SETTLE
-    assert edge(wave(start, end=end), start).duration == pytest.approx(end)
+    assert edge(wave(start, end=end), start).duration == pytest.approx(end, rel=1e-6, abs=0)
     with pytest.raises(study.StudyError):
         edge(wave(start, end=end - 1e-12), start)
 
@@ -294,8 +294,8 @@ def test_clean_wave_and_leakage_are_read():
     assert len(columns) == study.WAVE_COLUMNS
     assert columns[0] == [0.0, 1e-11, 2e-11]
     own, whole = study.read_leakage((CASES / "leak_clean.txt").read_text())
-    assert own == pytest.approx(1.0327192454e-10)
-    assert whole == pytest.approx(3.2207978593e-10 + 1.0327192454e-10)
+    assert own == pytest.approx(1.0327192454e-10, rel=1e-6, abs=0)
+    assert whole == pytest.approx(3.2207978593e-10 + 1.0327192454e-10, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["wave_columns.txt", "wave_word.txt", "wave_nan.txt", "wave_back.txt"])

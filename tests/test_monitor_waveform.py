@@ -86,6 +86,15 @@ def chain(tmp_path_factory):
     return stage_four(tmp_path_factory.mktemp("chain"), f"vin n0 0 pwl(0 0 100p 0 160p {vdd:g})", 0, charge=True)
 
 
+# Delays are compared in ps with abs=0, because pytest.approx's default absolute
+# tolerance of 1e-12 is 6% of a delay in seconds here
+EDGE_SHAPE = ("listed miss: with the 10 ps slew index stage four is predicted at 16.42 ps against 16.81 ps "
+              "simulated, 2.3% fast; at typ_1p20V_25C the stage bench finds the table's driver edge at the "
+              "recorded slew driving a 1X inverter stage 2.6% to 4.0% sooner than its chain edge (design review "
+              "C7); the check had passed at 2.3% only through pytest.approx's default absolute tolerance")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=EDGE_SHAPE)
 def test_real_edge_tables_predict_stage_four_at_its_simulated_load(chain):
     # The load is what the stage drives in the chain up to its own 50% point: the wire and the
     # charge that stage five draws by then, over half the swing
@@ -93,7 +102,7 @@ def test_real_edge_tables_predict_stage_four_at_its_simulated_load(chain):
     vdd = corners.find(CORNER, study.LIMITS).vdd
     table, _ = kit_inverter()
     load = WIRE * 1e12 + charge / (0.5 * vdd) * 1e12
-    assert predicted(table, slew * 1e9, load) * 1e-9 == pytest.approx(delay, rel=0.02)
+    assert predicted(table, slew * 1e9, load) * 1e3 == pytest.approx(delay * 1e12, rel=0.02, abs=0)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
@@ -103,9 +112,11 @@ def test_real_edge_tables_predict_stage_four_at_its_simulated_load(chain):
 def test_real_edge_tables_predict_stage_four_at_its_liberty_load(chain):
     slew, delay, _ = chain
     table, capacitance = kit_inverter()
-    assert predicted(table, slew * 1e9, WIRE * 1e12 + capacitance) * 1e-9 == pytest.approx(delay, rel=0.02)
+    assert predicted(table, slew * 1e9, WIRE * 1e12 + capacitance) * 1e3 == pytest.approx(delay * 1e12, rel=0.02,
+                                                                                         abs=0)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=EDGE_SHAPE)
 def test_real_edge_tables_predict_stage_four_at_the_next_stage_c1(chain):
     # Design review C6 turned round: the effective column's load of n4 is the wire and stage
     # five's C1 from its receiver tables, at n4's slew, which is passed through the wire and
@@ -128,4 +139,4 @@ def test_real_edge_tables_predict_stage_four_at_the_next_stage_c1(chain):
         pytest.fail("the slew of n4 did not settle")
     c1 = predicted(tables["receiver_capacitance1_rise"], net_slew, output_load)
     assert c1 < cell.pin("A").capacitance
-    assert predicted(tables["cell_rise"], into, wire + c1) * 1e-9 == pytest.approx(delay, rel=0.02)
+    assert predicted(tables["cell_rise"], into, wire + c1) * 1e3 == pytest.approx(delay * 1e12, rel=0.02, abs=0)

@@ -54,7 +54,7 @@ def test_wire_of_one_routed_net_against_a_hand_sum(block):
            + hand_sum(extracted("sg13g2_inv_2"), "A"))
     expected = (hand_sum(BLOCK, NET) - own) * 1e12
     wires = predict.wire_capacitances(selected, predict.capacitance_index(block), predict.OwnCapacitance(EXTRACTED))
-    assert wires[NET] == pytest.approx(expected, rel=1e-9)
+    assert wires[NET] == pytest.approx(expected, rel=1e-9, abs=0)
     # The cells' own part is most of the net, and the wire is left positive
     assert 0 < wires[NET] < hand_sum(BLOCK, NET) * 1e12
 

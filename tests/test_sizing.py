@@ -50,19 +50,43 @@ OWN_NW = {("nand3", False): 42 * 1.44 + 11 * 0.36, ("nor3", False): 42 * 1.44 + 
           ("nand3", True): 42 * 2.88 + 11 * 0.72, ("nor3", True): 42 * 5.76 + 11 * 0.72}
 
 
-@pytest.mark.parametrize("kind", ["nand3", "nor3"])
-def test_ideal_gate_figures_match_the_hand_calculation(kind, tmp_path):
+@pytest.fixture(scope="module")
+def ideal_figures(tmp_path_factory):
+    """Sweep figures of the switch-level NAND3 and NOR3, each run once."""
     corner = locked_corner("tt")
     assert corner.vdd == pytest.approx(1.2)
-    found = bench.run(tmp_path, kind, corner, [IDEAL], ideal_cells(kind), [None])[0]
-    assert found.energy == pytest.approx(3e-15 * 1.44 / 2, rel=0.01)
-    for load, capacitance in CHAIN_FF.items():
-        assert found.chain_at(load) == pytest.approx(capacitance * 1e-15 * 1.44, rel=0.02)
-    assert found.leak_mean == pytest.approx(1.44e-9, rel=1e-3)
-    assert found.slew == pytest.approx(SLOW_EDGE_NS, rel=0.02)
+    found = {}
+
+    def figures(kind):
+        if kind not in found:
+            found[kind] = bench.run(tmp_path_factory.mktemp(kind), kind, corner, [IDEAL], ideal_cells(kind), [None])[0]
+        return found[kind]
+    return figures
+
+
+# Figures in J, W and s are compared with abs=0, because pytest.approx's default
+# absolute tolerance of 1e-12 would pass any energy or leakage of these sizes
+@pytest.mark.parametrize("kind", ["nand3", "nor3"])
+def test_ideal_gate_figures_match_the_hand_calculation(kind, ideal_figures):
+    found = ideal_figures(kind)
+    assert found.energy == pytest.approx(3e-15 * 1.44 / 2, rel=0.01, abs=0)
+    assert found.leak_mean == pytest.approx(1.44e-9, rel=1e-3, abs=0)
+    assert found.slew == pytest.approx(SLOW_EDGE_NS, rel=0.02, abs=0)
     for load in bench.LOADS:
         for level in bench.LEVELS:
-            assert found.own_at(load, level) == pytest.approx(OWN_NW[kind, False] * 1e-9, rel=1e-3)
+            assert found.own_at(load, level) == pytest.approx(OWN_NW[kind, False] * 1e-9, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("kind", [
+    pytest.param("nand3", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss: the switch-level NAND3's 6X chain draws 6.535e-14 J against the hand figure of 47 fF times "
+        "VDD squared, 6.768e-14 J, 3.4% under the 2% band; the check had passed only through pytest.approx's "
+        "default absolute tolerance of 1e-12, and the cause of the shortfall is not traced yet"))),
+    "nor3"])
+def test_ideal_gate_chain_energy_matches_the_hand_calculation(kind, ideal_figures):
+    found = ideal_figures(kind)
+    for load, capacitance in CHAIN_FF.items():
+        assert found.chain_at(load) == pytest.approx(capacitance * 1e-15 * 1.44, rel=0.02, abs=0), load
 
 
 @pytest.mark.parametrize("kind", ["nand3", "nor3"])
@@ -155,7 +179,7 @@ def test_operating_point_leakage_equals_the_settled_transient(tmp_path):
                "meas tran settled avg i(vdd) from=200n to=400n", "let late = -settled",
                f"print late >> {spice.RESULTS}"]
     values = spice.run(tmp_path, "leakage settles", corner, [bench.kit_spice()], circuit, control, ["held", "late"])
-    assert values["late"] == pytest.approx(values["held"], rel=0.02)
+    assert values["late"] == pytest.approx(values["held"], rel=0.02, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -175,7 +199,7 @@ def test_a_next_to_y_leaks_more_into_the_tie_with_a_high(tmp_path):
     output = schematic_own(tmp_path, "nor3", bench.Size(0.3, 0.9, 0.15, 0.13, "output"), ((3, 1),))
     rail = schematic_own(tmp_path, "nor3", bench.Size(0.3, 0.9, 0.15, 0.13, "rail"), ((3, 1),))
     assert output.own_at("1x", 1) > 1.5 * rail.own_at("1x", 1)
-    assert output.leak_mean == pytest.approx(rail.leak_mean, rel=0.02)
+    assert output.leak_mean == pytest.approx(rail.leak_mean, rel=0.02, abs=0)
 
 
 CASES = ROOT / "tests" / "cases" / "sizing"
