@@ -448,7 +448,8 @@ in the following table.
        new fast tables stage four is predicted at 17.0 ps from its simulated
        slew and the charge that stage five draws before 50%. The chain row is
        not met by this fix alone (C6).
-     - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_its_simulated_load``,
+     - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_its_simulated_load``
+       (a listed miss since the 10 ps slew index, at 16.42 ps, C7),
        ``tests/test_characterise_drivers.py``, and the liberty and arcs checks
        of ``signoff run signoff/tidy_margins.toml``.
    * - C6
@@ -472,9 +473,12 @@ in the following table.
        and with the wire and their C2 for the slew it hands on, each read at
        the net's slew and the receiver's own output load (D26 to D30). The
        context runs of the old effective column are gone. Stage four of the C5
-       chain is now predicted within 2% from the tables alone. The chain row
-       is still not met (C7).
-     - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_the_next_stage_c1``,
+       chain is now predicted from the tables alone, with stage five's C1
+       (2.22 fF against 3.22 fF of pin capacitance), at 16.42 ps against
+       16.81 ps, 2.3% fast, the edge error of C7. The chain row is still not
+       met (C7).
+     - ``tests/test_monitor_waveform.py::test_real_edge_tables_predict_stage_four_at_the_next_stage_c1``
+       (a listed miss against its 2% band, C7),
        ``tests/test_monitor_figures.py::test_receivers_load_a_stage_less_than_their_pin_capacitance``,
        ``tests/test_monitor_predict.py::test_effective_stage_worked_by_hand``,
        ``::test_delay_takes_c1_and_slew_takes_c2``, and bench ``chains``. The

@@ -391,8 +391,9 @@ def load_sides(chain, load, edge):
     switch while the tail holds its old level, and the tail switch with the head at its
     new level; head and tail rest at one level, as every module is non-inverting."""
     if load.role == "pulse":
-        other = "B" if load.pin == "A" else "A"
-        return ((other, LEVEL[edge][0 if load.pin == "A" else 1]),)
+        _, head, tail, _ = chains.PULSE
+        other = tail if load.pin == head else head
+        return ((other, LEVEL[edge][0 if load.pin == head else 1]),)
     return tuple((pin, chain.side_level) for pin in cell_pins(load.cell).inputs if pin != load.pin)
 
 

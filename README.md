@@ -147,7 +147,7 @@ block is given in the following table. Both signoff runs are those of `.ci/run`.
 | Decap capacitance against a second simulation | `tests/test_decap_dc.py`, charge drawn by a 50 mV supply step within 2% of the AC figure, for both decaps and both kit decaps |
 | Decap Liberty leakage against the bench | `tests/test_decap_dc.py`, within 1% at typ_1p20V_25C |
 | Decap finger length at 1 GHz | `tests/test_decap_dc.py`, at least 90% of the 1 MHz capacitance at 1 GHz at slow_1p08V_125C in the models' non-quasi-static mode (`rfmode=1`), and a 2.95 um finger, which keeps 52%, fails |
-| Spare gate sweep, legality, choice and confirmation on the layout | `make sizing`, and `tests/test_sizing.py` (energy, chain energy at each load, slew, leakage and chain leakage at the block's counts of switch-level gates against a hand calculation, multiplied copies against every copy drawn out, each bound just past its limit at each corner, the choice and the order of trial in both orders, the passes replayed from the sweep files, garbled sweep files) |
+| Spare gate sweep, legality, choice and confirmation on the layout | `make sizing`, and `tests/test_sizing.py` (energy, chain energy at each load, slew, leakage and chain leakage at the block's counts of switch-level gates against a hand calculation, the NAND3's 6X chain energy a listed miss 3.4% under its 2% band, multiplied copies against every copy drawn out, each bound just past its limit at each corner, the choice and the order of trial in both orders, the passes replayed from the sweep files, garbled sweep files) |
 | Place of A and chain leakage (design review C1 and D18) | `tests/test_sizing.py`: three NOR3 modules on one tie with A next to Y draw more than 1.5 times the own-supply current of A next to the rail with the input high, and the stored 0.68 um NOR3 passes on three modules and fails at the block's counts |
 | Chain energy at every corner (design review C2) | `tests/test_sizing.py`: the first round's tm_nand3_1, under the kit's energy at typ and slow and over it at fast, is not legal |
 | Chain leakage of the drawn NOR3, sizing study against the block | `tests/test_sizing.py`: the own-supply ratio of the extracted confirmation within 5% of the chain study's operating points on the routed block, 1X chains with the input high, at typ_1p20V_25C and fast_1p32V_m40C |
@@ -175,7 +175,7 @@ block is given in the following table. Both signoff runs are those of `.ci/run`.
 | Non-unate arcs by side state | `tests/test_characterise_arcs.py` (one group per side state of an XOR, with its `when`, its sense and its own tables, and no judging run), and `tests/test_monitor_predict.py` (the XOR read in the state the block holds, and a `when` that holds taken before a group without one, in both orders) |
 | Effective column on receiver capacitance | `tests/test_monitor_predict.py` (one stage worked by hand, C1 for the delay and C2 for the slew with the two swapped, the receiver's own output load, a lookup just past each end of a receiver table, a missing or zero receiver table, and a slew that needs more passes than allowed), and `tests/test_monitor_figures.py` (every C1 load of the inv_1x chain under its Liberty load, and every net slew of every chain at every corner inside the tables' slew axis) |
 | Stage bench | `tests/test_monitor_stages.py` (the recorded edge into the real receivers repeats the chain's stage within 1% in delay and 2% in slew, the table edge into a capacitor repeats the library's table point, the driver edge between slew rows worked by hand and refused past them, and garbled or missing waveforms, netlists and runs) |
-| Ramp against a real edge | `tests/test_monitor_waveform.py` (stage four of an sg13g2_inv_1 chain at fast_1p32V_m40C: 8% slower after stage three's edge than after a ramp, and predicted from the real-edge tables within 2% at its simulated slew, both with the charge stage five draws before 50% and with stage five's C1 from its receiver table; with stage five's Liberty pin capacitance it is 13% slow, a listed miss) |
+| Ramp against a real edge | `tests/test_monitor_waveform.py` (stage four of an sg13g2_inv_1 chain at fast_1p32V_m40C: 8% slower after stage three's edge than after a ramp, and predicted from the real-edge tables at its simulated slew 2.3% fast, both with the charge stage five draws before 50% and with stage five's C1 from its receiver table, two listed misses against their 2% band that the table's driver edge explains (design review C7); with stage five's Liberty pin capacitance it is 13% slow, a listed miss) |
 | Driver edges | `tests/test_characterise_drivers.py` (slew and 50% point exact, the 2.5074 ns index at fast loaded past 0.3 pF, an index just below the unloaded edge taking it scaled, a missing driver netlist, the load search in both orders, the stored shape at 0.1 ns against a direct ngspice run of its driver and load within 1% of the swing at every point, every library naming the edges on every input, and the committed typical library against a new build) |
 | Kit cells on the library's axes | `make lib`, and `tests/test_characterise.py` and `tests/test_characterise_arcs.py`, which hold every figure to one deck per cell so that no figure depends on the number of workers |
 | Errors of the three prediction columns and the chains that miss | rows chain_error_* of bench chains at every corner |
@@ -319,6 +319,9 @@ at the commit that added them.
 | typ_1p20V_25C | 9.72 / 9.63 | 0.627 / 0.847 |
 | slow_1p08V_125C | 15.50 / 15.61 | 0.405 / 0.509 |
 | fast_1p32V_m40C | 6.51 / 6.39 | 0.980 / 1.238 |
+
+The 10 ps index lies below the unloaded edge at slow_1p08V_125C, so there it takes
+that edge scaled, and at typ_1p20V_25C and fast_1p32V_m40C it takes a small load.
 
 An edge is stored as the times at which it reaches 17 normalized voltages from 0 to 1,
 the progress of the edge, so a falling edge lies at VDD times one less the normalized
