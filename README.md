@@ -212,31 +212,30 @@ and logs stay in `build/` and are never committed.
 
 ### 3.1 CI step times
 
-The step times of the latest 2-core CI run (`.ci/run` on a clean clone of 4fa11bd
+The step times of the latest 2-core CI run (`.ci/run` on a clean clone of 1da23f2
 with `taskset -c 0,1` and an empty HOME, from the start times that the Makefile
 prints) are given in the following table, against the 2-core budgets of section 11
 of the tidy-margins Architecture.
 
 | Step | Measured | Budget (2 cores) |
 |---|---|---|
-| Install, layouts, LEF, `signoff extract` | 16 s | 3 min |
-| Characterisation of the two spare gates and the seven kit cells at three corners, driver edges included | 9 min 8 s | 10 min |
-| Verilog and datasheets | 1 min 36 s | 2 min |
-| Monitor block through ORFS | 4 min 32 s | 6 min |
-| Block schematic and `signoff extract signoff/monitor.toml monitor` | 45 s | 1 min |
-| Unit tests (976 and two listed misses) | 3 min 58 s | 4 min |
-| `signoff run signoff/tidy_margins.toml`, routed check included | 4 min 8 s | 4 min |
-| `signoff run signoff/monitor.toml` (drc 140 s, lvs 108 s and pex 108 s, partly at once, spec with bench chains and the prediction at three corners 752 s, the pin-swap fault 358 s) | 18 min 32 s | 20 min |
-| Total | 42 min 55 s | 60 min |
+| Install, layouts, LEF, `signoff extract` | 15 s | 3 min |
+| Characterisation of the two spare gates and the seven kit cells at three corners, driver edges included | 9 min 19 s | 10 min |
+| Verilog and datasheets | 1 min 56 s | 2 min |
+| Monitor block through ORFS | 4 min 24 s | 6 min |
+| Block schematic and `signoff extract signoff/monitor.toml monitor` | 36 s | 1 min |
+| Unit tests (1065 and two listed misses) | 3 min 18 s | 4 min |
+| `signoff run signoff/tidy_margins.toml`, routed check included | 2 min 58 s | 4 min |
+| `signoff run signoff/monitor.toml` (drc 105 s, lvs 81 s and pex 82 s, partly at once, spec with bench chains and the prediction at three corners 530 s, the pin-swap fault 249 s) | 13 min 9 s | 20 min |
+| Total | 35 min 56 s | 60 min |
 
-The characterisation step was timed twice more alone on cores 0 and 1: 9 min 43 s
-with the two sets in separate runs, as in that CI run, and 9 min 59 s with both sets
-in one run sharing the driver edges, which saves their second build (24 s on 2 cores).
-The step is within its row by less than the spread between runs. Against straight
-ramps each arc deck takes about 15% longer (54 s against 47 s for sg13g2_nor3_1 at
-typ_1p20V_25C), because the transient takes more steps along the driver edge's
-points and tail. The cell sign-off is 8 s over its row, which the margin of 8 min
-holds.
+The 10 ps slew index and the 0 fF load of the receiver tables raise the points of
+each arc from 81 to 100. The characterisation step took 9 min 8 s in the 2-core run
+before them and 9 min 19 s in this one, and 10 min 42 s on two cores of a machine
+that ran other jobs at the same time, so what they add lies within the spread between
+runs. The monitor sign-off took 13 min 9 s against 18 min 32 s in the run before, and
+its effective column no longer runs an ngspice deck of its own for each chain and
+corner.
 
 ## 4. PCells in the KLayout GUI
 
