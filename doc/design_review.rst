@@ -92,10 +92,10 @@ The findings of the first review of the plan are listed in the following table.
      - medium
      - The chain study reports a prediction from effective load capacitance
        beside the Liberty one, and the 5% rule binds the effective column.
-     - Bench ``chains`` (library and effective columns) and
-       ``tests/test_monitor_effective.py`` (charge into a load inverter's input
-       against C times V of its gate from the model). C4 shows that the project's pin
-       capacitance already holds the overlap of a switching output.
+     - Bench ``chains`` (library and effective columns). C4 shows that the
+       project's pin capacitance already holds the overlap of a switching
+       output. The effective column's context runs and their test against C
+       times V of the model were replaced by receiver capacitance tables (C6).
    * - D8
      - The kit's first two load points (1 fF and 23.4 fF) enclose every monitor
        load, and bilinear interpolation there errs by up to 17%.
