@@ -518,8 +518,8 @@ def test_written_receivers_read_in_opensta_and_yosys(tmp_path):
     # A receiver table on a template of other variables must draw a warning from OpenSTA,
     # or the check above proves nothing
     other = tmp_path / "tc_axes.lib"
-    other.write_text(path.read_text().replace("lu_table_template (receiver_2x3) {\n    variable_1 : input_net_transition",
-                                              "lu_table_template (receiver_2x3) {\n    variable_1 : related_pin_transition"))
+    template = "lu_table_template (receiver_2x3) {\n    variable_1 : "
+    other.write_text(path.read_text().replace(template + "input_net_transition", template + "related_pin_transition"))
     assert "warning" in tool_warnings(other).lower()
 
 

@@ -473,15 +473,19 @@ def judge_point(cell, arc, position, drive):
                  slew, LOADS[JUDGE[1]], span(drive, slew))
 
 
-def grid(results, points, rising, field, loads=LOADS):
-    values = [getattr(output_edge(results[point], rising), field) for point in points]
-    return [values[row * len(loads):(row + 1) * len(loads)] for row in range(len(SLEWS))]
+def by_slew(values):
+    """Values of points taken slew by slew, as one row per slew."""
+    width = len(values) // len(SLEWS)
+    return [values[row * width:(row + 1) * width] for row in range(len(SLEWS))]
+
+
+def grid(results, points, rising, field):
+    return by_slew([getattr(output_edge(results[point], rising), field) for point in points])
 
 
 def receiver_grid(results, points, rising, segment):
     """C1 or C2 (pF) of the input edge at every receiver point; a result holds the rising input first."""
-    values = [results[point][0 if rising else 1].receiver[segment - 1] for point in points]
-    return [values[row * len(RECEIVER_LOADS):(row + 1) * len(RECEIVER_LOADS)] for row in range(len(SLEWS))]
+    return by_slew([results[point][0 if rising else 1].receiver[segment - 1] for point in points])
 
 
 def check_monotonic(name, rows, where):
@@ -559,7 +563,8 @@ def characterise(cells, netlists, corner, folder, jobs, drive):
             entry.chosen[arc.output, arc.pin] = picks if arc.sense != "non_unate" else \
                 {when(state): state for state in arc.states}
             for condition, sense, states in groups(arc, picks):
-                where = f"{cell.name} {arc.pin} to {arc.output}{f' when {condition}' if condition else ''} at {corner.name}"
+                side = f" when {condition}" if condition else ""
+                where = f"{cell.name} {arc.pin} to {arc.output}{side} at {corner.name}"
                 timing, power = arc_tables(results, cell, arc, states, drive, where)
                 entry.timings.setdefault(arc.output, []).append(liberty.Timing(arc.pin, sense, timing, when=condition))
                 entry.powers.setdefault(arc.output, []).append(liberty.InternalPower(arc.pin, power, condition))

@@ -64,13 +64,15 @@ def receiver_table(segment, edge):
     return name
 
 
-def check_receivers(tables, where):
-    """A timing group holds all four receiver capacitance tables or none."""
+def check_receivers(tables, where, stated):
+    """A timing group holds all four receiver capacitance tables or none, and none unless
+    the library states their segment thresholds."""
     present = [name for name in RECEIVER_TABLES if name in tables]
     if present and len(present) != len(RECEIVER_TABLES):
         missing = [name for name in RECEIVER_TABLES if name not in tables]
         raise LibertyError(f"{where}: receiver capacitance without {', '.join(missing)}")
-    return bool(present)
+    if present and not stated:
+        raise LibertyError(f"{where} has receiver capacitance, but the library states no segment thresholds")
 
 
 def check_receiver_thresholds(thresholds, where):

@@ -265,9 +265,7 @@ def read_pin(group, templates, cell, waveforms, receivers=False):
                 if table.kind in tables:
                     raise LibertyError(f"{where}: timing at line {timing.line} has {table.kind} twice")
                 tables[table.kind] = read_table(table, templates, where)
-        arc = f"{where}: timing from {related} at line {timing.line}"
-        if check_receivers(tables, arc) and not receivers:
-            raise LibertyError(f"{arc} has receiver capacitance, but the library states no segment thresholds")
+        check_receivers(tables, f"{where}: timing from {related} at line {timing.line}", receivers)
         pin.timings.append(Timing(related, timing.get("timing_sense"), tables,
                                   timing.get("timing_type", "combinational"), timing.get("when")))
     for power in group.children("internal_power"):

@@ -165,9 +165,7 @@ def render_cell(out, cell, waveforms, receivers=False):
             missing = [name for name in TIMING_TABLES if name not in timing.tables]
             if timing.timing_type == "combinational" and missing:
                 raise LibertyError(f"{cell.name}/{pin.name}: arc from {timing.related_pin} has no {', '.join(missing)}")
-            where = f"{cell.name}/{pin.name}: arc from {timing.related_pin}"
-            if check_receivers(timing.tables, where) and not receivers:
-                raise LibertyError(f"{where} has receiver capacitance, but the library states no segment thresholds")
+            check_receivers(timing.tables, f"{cell.name}/{pin.name}: arc from {timing.related_pin}", receivers)
             out.open("timing")
             out.attribute("related_pin", f'"{timing.related_pin}"')
             out.attribute("timing_sense", timing.timing_sense)
