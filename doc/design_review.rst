@@ -695,3 +695,25 @@ stage bench of ``make chains`` on the block of this step (``doc/monitor.md``).
      - ``tests/test_characterise_receivers.py::test_c2_of_nand3_pin_a_against_a_direct_run``,
        ``tests/test_characterise_arcs.py::test_receiver_tables_take_the_input_edge``.
 
+
+11. Characterisation
+====================
+
+Checking the Liberty tables against direct runs of the extracted cells found the case
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``rise_power`` of ``tm_nand3_1`` B and C at slow_1p08V_125C fell to
+       -8.19 fJ. Leakage was read at a window's end while Y charged.
+     - high
+     - Leakage is taken from DC runs of the states before and after.
+     - ``tests/test_characterise_power.py``, one listed miss.

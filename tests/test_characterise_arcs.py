@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from tidy_margins import library
-from tidy_margins.characterise import CharacteriseError, arcs, corners, drivers, liberty, run
+from tidy_margins.characterise import CharacteriseError, arcs, corners, drivers, leakage, liberty, run
 from tests.conftest import ROOT, agree, extracted
 
 CASES   = ROOT / "tests" / "cases" / "characterise"
@@ -28,9 +28,10 @@ SLOW     = gate("tc_slow_inverter", "!A")
 STUCK    = gate("tc_stuck_inverter", "!A")
 
 # Switch inverter of tc_switch_inverter.spice
-ON_RESISTANCE = 10e3
-OUTPUT_CAP    = 3e-15
-INPUT_CAP     = 2e-15
+ON_RESISTANCE  = 10e3
+OFF_RESISTANCE = 1e12
+OUTPUT_CAP     = 3e-15
+INPUT_CAP      = 2e-15
 
 
 def netlists(*cells, folder=CASES):
@@ -51,9 +52,15 @@ def point(cell, slew, load, follows=False, state=(), drive=STRAIGHT):
     return arcs.Point(cell.name, "Y", "A", state, follows, slew, load, arcs.span(drive, slew))
 
 
-def measure_one(cell, slew, load, folder, paths=None, drive=STRAIGHT):
+def switch_leakage(cell):
+    """Leakage states of a switch inverter, whose off switch passes VDD over its off resistance."""
+    power = TYPICAL.vdd ** 2 / OFF_RESISTANCE
+    return {cell.name: [leakage.State({"A": level}, power) for level in (0, 1)]}
+
+
+def measure_one(cell, slew, load, folder, paths=None, drive=STRAIGHT, leaks=None):
     found = arcs.measure([point(cell, slew, load, drive=drive)], {cell.name: cell}, paths or netlists(cell),
-                         TYPICAL, folder, 1, "case", drive)
+                         TYPICAL, folder, 1, "case", drive, leaks or switch_leakage(cell))
     return found[point(cell, slew, load, drive=drive)]
 
 
@@ -116,7 +123,7 @@ def test_slowest_state_in_either_order(rises, falls, picked):
 def fake_measure(delays, receivers=None, phases=None):
     """Stands in for ngspice: the delay of a point follows its side state, its slew and its load,
     and its receiver capacitance its side state, where receivers gives one."""
-    def measure(points, cells, netlists, corner, folder, jobs, phase, drive):
+    def measure(points, cells, netlists, corner, folder, jobs, phase, drive, leaks):
         if phases is not None:
             phases.append(phase)
         found = {}
@@ -137,7 +144,7 @@ def test_tables_come_from_the_slowest_state(monkeypatch, slow):
         for position, state in enumerate(arc.states):
             delays[state] = (0.3, 0.2) if position == slow else (0.1, 0.1)
     monkeypatch.setattr(arcs, "measure", fake_measure(delays))
-    found = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT)["tc_aoi22"]
+    found = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT, {})["tc_aoi22"]
 
     timing = found.timings["Y"][0]
     assert timing.related_pin == "A" and timing.timing_sense == "negative_unate" and timing.when is None
@@ -152,7 +159,7 @@ def test_receiver_tables_take_the_input_edge(monkeypatch):
     must still be those of the rising input (all four fake values differ)."""
     cell = gate("tc_inverter", "!A")
     monkeypatch.setattr(arcs, "measure", fake_measure({(): (0.2, 0.1)}))
-    timing = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT)["tc_inverter"].timings["Y"][0]
+    timing = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT, {})["tc_inverter"].timings["Y"][0]
     for rising, edge in ((True, "rise"), (False, "fall")):
         for segment in (1, 2):
             table = timing.tables[f"receiver_capacitance{segment}_{edge}"]
@@ -168,7 +175,7 @@ def test_non_unate_arc_has_a_group_per_side_state(monkeypatch):
                  for number, state in enumerate(delays, 1)}
     phases = []
     monkeypatch.setattr(arcs, "measure", fake_measure(delays, receivers, phases))
-    found = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT)["tc_xor2"]
+    found = arcs.characterise([cell], {}, TYPICAL, Path("unused"), 1, STRAIGHT, {})["tc_xor2"]
 
     assert phases == ["tables"]
     groups = [(timing.related_pin, timing.when, timing.timing_sense) for timing in found.timings["Y"]]
@@ -243,12 +250,60 @@ def test_delay_that_falls_with_load_is_refused():
 
 def test_load_is_taken_off_the_rising_edge_only():
     vdd, load, inside = 1.2, 10e-15, 2e-15
-    rising = arcs.internal_energy(vdd, (load + inside) * vdd, 0.0, 1e-9, load, vdd, True)
+    rising = arcs.internal_energy(vdd, (load + inside) * vdd, 0.0, load, vdd, True)
     assert rising == pytest.approx(inside * vdd ** 2, rel=1e-6, abs=0)
-    falling = arcs.internal_energy(vdd, 0.5e-15, 0.0, 1e-9, load, -vdd, False)
+    falling = arcs.internal_energy(vdd, 0.5e-15, 0.0, load, -vdd, False)
     assert falling == pytest.approx(0.5e-15 * vdd, rel=1e-6, abs=0)
-    leaking = arcs.internal_energy(vdd, 0.5e-15 + 1e-12 * 1e-9, 1e-12, 1e-9, load, -vdd, False)
+    leaking = arcs.internal_energy(vdd, 0.5e-15 + 1e-12 * 1e-9, 1e-12 * 1e-9, load, -vdd, False)
     assert leaking == pytest.approx(0.5e-15 * vdd, rel=1e-6, abs=0)
+
+
+GATE_B = arcs.Point("tc_nand3", "Y", "B", (("A", 1), ("C", 1)), False, 0.1, 0.016, 0.2)
+
+# Leakage (W) of every input state of GATE_B's cell, all apart
+NAND3_STATES = [leakage.State({"A": a, "B": b, "C": c}, 1e-12 * (1 + a + 2 * b + 4 * c))
+                for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+
+
+@pytest.mark.parametrize("states", [NAND3_STATES, NAND3_STATES[::-1]])
+def test_leakage_before_and_after_each_input_edge(states):
+    vdd = 1.2
+    # B rising goes from A=1 B=0 C=1 (6 pW) to A=1 B=1 C=1 (8 pW), falling back
+    assert arcs.edge_leakage(GATE_B, True, states, vdd) == pytest.approx((6e-12 / vdd, 8e-12 / vdd), rel=1e-9, abs=0)
+    assert arcs.edge_leakage(GATE_B, False, states, vdd) == pytest.approx((8e-12 / vdd, 6e-12 / vdd), rel=1e-9, abs=0)
+
+
+def test_input_outside_the_side_state_is_held_low():
+    point = arcs.Point("tc_nand3", "Y", "B", (("A", 1),), False, 0.1, 0.016, 0.2)
+    assert arcs.edge_leakage(point, True, NAND3_STATES, 1.0) == pytest.approx((2e-12, 4e-12), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("states", [
+    [state for state in NAND3_STATES if state.levels != {"A": 1, "B": 1, "C": 1}],
+    NAND3_STATES + NAND3_STATES[-1:],
+    [leakage.State({"A": a, "C": c}, 1e-12) for a in (0, 1) for c in (0, 1)],
+    [],
+])
+def test_missing_twice_given_or_garbled_leakage_states_fail(states):
+    with pytest.raises(CharacteriseError, match="leakage states match"):
+        arcs.edge_leakage(GATE_B, True, states, 1.2)
+
+
+def test_leakage_is_taken_off_before_and_after_the_output_crossing():
+    """One edge worked by hand: Y rises into 16 fF as B falls, the cell takes 3 fC of its own, and
+    its DC current is 0.1 uA before the output's 50% point and 0.3 uA after it."""
+    vdd, load = 1.2, 0.016e-12
+    lead, end = arcs.LEAD * 1e-9, (arcs.LEAD + GATE_B.window) * 1e-9
+    t50 = lead + 0.3e-9
+    leaked = 0.1e-6 * 0.3e-9 + 0.3e-6 * (end - t50)
+    values = {"vstart": 0.0, "vend": vdd, "t20": t50 - 0.1e-9, "t50": t50, "t80": t50 + 0.1e-9,
+              "supply": -(load * vdd + 3e-15 + leaked), "input": 2e-15, "q1": 1e-15, "q2": 0.6e-15}
+    edge = arcs.read_edge(GATE_B, values, vdd, False, 0.1, (0.1e-6, 0.3e-6), "tc_case")
+    assert edge.rising and edge.settled
+    assert edge.energy == pytest.approx(vdd * 3e-15 * 1e12, rel=1e-9, abs=0)
+    # The two states swapped give another figure, so a swap fails
+    swapped = arcs.read_edge(GATE_B, values, vdd, False, 0.1, (0.3e-6, 0.1e-6), "tc_case")
+    assert abs(swapped.energy - edge.energy) > 0.05 * edge.energy
 
 
 # ----------------------------------------------------------------------------
@@ -314,12 +369,22 @@ def test_unsettled_output_runs_again_in_a_longer_window(tmp_path):
     assert fall.delay == pytest.approx(constant * math.log(2), abs=0.002)
 
 
+def test_charging_current_at_the_end_of_a_window_is_not_leakage(tmp_path):
+    """The slow inverter settles into 0.1 pF only in its second window, whose end finds Y still
+    charging through 50 kohm at about 40 nA, some 30,000 times the leakage through 1e12 ohm.
+    Only the cell's own 3 fF counts on the rising output, as for the fast inverter."""
+    rise, fall = measure_one(SLOW, 0.0186, 0.1, tmp_path)
+    assert (tmp_path / "case_settle1_0" / "deck.sp").is_file()
+    assert agree(OUTPUT_CAP * TYPICAL.vdd ** 2 * 1e12, fall.energy, 0.03)
+
+
 def test_kit_inverter_against_the_kit_liberty(tmp_path):
     inverter = library.Cell("sg13g2_inv_1", 2, "CORE", "kit inverter",
                             {"Y": "OUTPUT", "A": "INPUT", **SUPPLIES}, {"Y": "!A"})
     paths = {"sg13g2_inv_1": extracted("sg13g2_inv_1")}
     drive = drivers.build(TYPICAL, extracted("sg13g2_inv_1").parent, (0.0966,), tmp_path / "drivers")
-    rise, fall = measure_one(inverter, 0.0966, 0.0234, tmp_path, paths, drive)
+    leaks = leakage.measure([inverter], paths, TYPICAL, tmp_path / "leakage")
+    rise, fall = measure_one(inverter, 0.0966, 0.0234, tmp_path, paths, drive, leaks)
     kit = liberty.read(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib",
                             "sg13g2_stdcell_typ_1p20V_25C.lib"))
     tables = kit.cell("sg13g2_inv_1").pin("Y").timings[0].tables

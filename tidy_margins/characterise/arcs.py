@@ -171,16 +171,29 @@ class Edge:
     receiver: tuple = ()    # pF, C1 and C2 of the input
 
 
-def internal_energy(vdd, supply_charge, leakage_current, duration, load, swing, rising):
+def internal_energy(vdd, supply_charge, leaked_charge, load, swing, rising):
     """Energy in J that the cell itself takes from VDD over one output edge.
 
-    supply_charge is what VDD delivers, leakage_current its static current, load in F and swing
-    the output's change in V. On a rising edge VDD also charges the load, so C*VDD*swing is
-    taken off; it is C*VDD^2 once the output has settled."""
-    drawn = vdd * supply_charge
-    leaked = vdd * leakage_current * duration
+    supply_charge is what VDD delivers, leaked_charge what the cell's DC leakage carries over
+    the same time, load in F and swing the output's change in V. On a rising edge VDD also
+    charges the load, so C*VDD*swing is taken off; it is C*VDD^2 once the output has settled."""
     charged = vdd * load * swing if rising else 0.0
-    return drawn - leaked - charged
+    return vdd * (supply_charge - leaked_charge) - charged
+
+
+def edge_leakage(point, rising, states, vdd):
+    """DC supply current (A) of a cell in the input states before and after one input edge of a
+    point, from its leakage states; inputs outside the point's side state are held low."""
+    held = dict(point.state)
+    currents = []
+    for level in ((0, 1) if rising else (1, 0)):
+        found = [state.power / vdd for state in states
+                 if state.levels == {**dict.fromkeys(state.levels, 0), **held, point.pin: level}]
+        if len(found) != 1:
+            levels = {**held, point.pin: level}
+            raise CharacteriseError(f"{point.cell}: {len(found)} leakage states match inputs {levels}")
+        currents.append(found[0])
+    return tuple(currents)
 
 
 def output_edge(result, rising):
@@ -277,7 +290,6 @@ def edge_control(prefix, point, index, vdd, rising, shape):
 
     for label, time in (("start", lead), ("end", end)):
         measure(f"v{label}", f"find {output} at={time:.6e}")
-        measure(f"i{label}", f"find {supply} at={time:.6e}")
     for share in (20, 50, 80):
         measure(f"t{share}", f"when {output}={share / 100 * vdd:.6g} {'rise' if output_rising else 'fall'}=1")
     measure("supply", f"integ {supply} from={lead:.6e} to={end:.6e}")
@@ -301,8 +313,9 @@ def deck(points, cells, netlists):
     return [cells[name] for name in names], circuit
 
 
-def simulate(points, cells, netlists, corner, folder, drive):
-    """Both edges of every point from one ngspice process, each input driven by the corner's driver edge."""
+def simulate(points, cells, netlists, corner, folder, drive, leaks):
+    """Both edges of every point from one ngspice process, each input driven by the corner's
+    driver edge; leaks holds each cell's leakage states."""
     benches, circuit = deck(points, cells, netlists)
     order = [cell.name for cell in benches]
     control, names, current = [], [], {}
@@ -328,31 +341,34 @@ def simulate(points, cells, netlists, corner, folder, drive):
         if found and int(found[1]) < len(points):
             raise CharacteriseError(f"{error}\n  point p{found[1]}: {points[int(found[1])].describe()}") from None
         raise
-    return [point_edges(number, point, values, corner.vdd, drive) for number, point in enumerate(points)]
+    return [point_edges(number, point, values, corner.vdd, drive, leaks[point.cell])
+            for number, point in enumerate(points)]
 
 
-EDGE_VALUES = ("vstart", "istart", "vend", "iend", "t20", "t50", "t80", "supply", "input", "q1", "q2")
+EDGE_VALUES = ("vstart", "vend", "t20", "t50", "t80", "supply", "input", "q1", "q2")
 
 
 def prefix(number, rising):
     return f"p{number}_{'rise' if rising else 'fall'}"
 
 
-def point_edges(number, point, values, vdd, drive):
+def point_edges(number, point, values, vdd, drive, states):
     """Input rising and input falling edge of a point, checked; None if either has not settled."""
     found = []
     for rising in (True, False):
         edge = read_edge(point, {name: values[f"{prefix(number, rising)}_{name}"] for name in EDGE_VALUES},
-                         vdd, rising, drive.shape(point.slew, rising).half, f"point p{number}, {point.describe()}")
+                         vdd, rising, drive.shape(point.slew, rising).half, edge_leakage(point, rising, states, vdd),
+                         f"point p{number}, {point.describe()}")
         if edge is None:
             return None
         found.append(edge)
     return tuple(found)
 
 
-def read_edge(point, values, vdd, rising, half, where):
-    """One input edge from its measures (s, V, A, C), whose 50% point lies half ns after the edge
-    starts; None if the output has not settled in the window."""
+def read_edge(point, values, vdd, rising, half, leaking, where):
+    """One input edge from its measures (s, V, C), whose 50% point lies half ns after the edge
+    starts; None if the output has not settled in the window. leaking holds the DC supply
+    current (A) before and after the edge, each taken off up to or from the output's 50% point."""
     lead, end = LEAD * 1e-9, (LEAD + point.window) * 1e-9
     output_rising = rising == point.follows
     times = {share: values[f"t{share}"] for share in (20, 50, 80)}
@@ -367,8 +383,9 @@ def read_edge(point, values, vdd, rising, half, where):
     settled = abs(values["vend"] - target) <= SETTLED * vdd
 
     # A source's current runs from its positive node through it, so a source that delivers reads negative
-    leaking = -(values["istart"] + values["iend"]) / 2
-    energy = internal_energy(vdd, -values["supply"], leaking, end - lead, point.load * 1e-12,
+    before, after = leaking
+    leaked = before * (times[50] - lead) + after * (end - times[50])
+    energy = internal_energy(vdd, -values["supply"], leaked, point.load * 1e-12,
                              values["vend"] - values["vstart"], output_rising)
     delay = times[50] - (lead + half * 1e-9)
     receiver = tuple(receiver_capacitance(values[f"q{segment}"], segment, vdd, rising, where) for segment in SEGMENTS)
@@ -411,7 +428,7 @@ def share(points, jobs):
     return sorted(groups, key=len, reverse=True)
 
 
-def measure(points, cells, netlists, corner, folder, jobs, phase, drive):
+def measure(points, cells, netlists, corner, folder, jobs, phase, drive, leaks):
     """Results of every point, each settled; an unsettled point runs again in a longer window."""
     results, pending = {}, list(points)
     original = {point: point for point in points}
@@ -421,7 +438,7 @@ def measure(points, cells, netlists, corner, folder, jobs, phase, drive):
         groups = share(pending, jobs)
         label = phase if attempt == 0 else f"{phase}_settle{attempt}"
         with concurrent.futures.ThreadPoolExecutor(max(1, min(jobs, len(groups)))) as pool:
-            futures = [pool.submit(simulate, group, cells, netlists, corner, folder / f"{label}_{number}", drive)
+            futures = [pool.submit(simulate, group, cells, netlists, corner, folder / f"{label}_{number}", drive, leaks)
                        for number, group in enumerate(groups)]
             outcomes = [future.result() for future in futures]
         longer = []
@@ -528,9 +545,10 @@ def arc_tables(results, cell, arc, states, drive, where):
     return timing, power
 
 
-def characterise(cells, netlists, corner, folder, jobs, drive):
+def characterise(cells, netlists, corner, folder, jobs, drive, leaks):
     """Timing, receiver capacitance, internal power and pin capacitance of logic cells at one
-    corner, every input driven by the corner's driver edges."""
+    corner, every input driven by the corner's driver edges; leaks holds each cell's leakage
+    states, whose DC currents are taken off the internal power."""
     templates()
     catalogue = {cell.name: cell for cell in cells}
     plans = {cell.name: find_arcs(cell) for cell in cells}
@@ -539,7 +557,7 @@ def characterise(cells, netlists, corner, folder, jobs, drive):
     # arc with several sensitising states is judged
     judged = [judge_point(cell, arc, position, drive) for cell in cells for arc in plans[cell.name]
               if len(arc.states) > 1 and arc.sense != "non_unate" for position in range(len(arc.states))]
-    verdicts = measure(judged, catalogue, netlists, corner, folder, jobs, "judge", drive) if judged else {}
+    verdicts = measure(judged, catalogue, netlists, corner, folder, jobs, "judge", drive, leaks) if judged else {}
 
     chosen, wanted = {}, {}
     for cell in cells:
@@ -553,7 +571,7 @@ def characterise(cells, netlists, corner, folder, jobs, drive):
             states = arc.states if arc.sense == "non_unate" else chosen[cell.name, arc.output, arc.pin].values()
             for state in dict.fromkeys(states):
                 wanted.update(dict.fromkeys(receiver_points(cell, arc, state, drive)))
-    results = measure(list(wanted), catalogue, netlists, corner, folder, jobs, "tables", drive)
+    results = measure(list(wanted), catalogue, netlists, corner, folder, jobs, "tables", drive, leaks)
 
     found = {}
     for cell in cells:

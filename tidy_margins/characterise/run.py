@@ -123,7 +123,7 @@ def characterise(corner, cells, netlists, out, work="build/characterise", jobs=N
     timing = {}
     if logic:
         drive = drive or drivers.build(corner, netlists, arcs.SLEWS, folder, jobs)
-        timing = arcs.characterise(logic, paths, corner, folder, jobs, drive)
+        timing = arcs.characterise(logic, paths, corner, folder, jobs, drive, states)
         view.templates = arcs.templates()
         view.waveforms = arcs.waveforms(drive)
         view.receiver_thresholds = {edge: list(points) for edge, points in liberty.RECEIVER_THRESHOLDS.items()}

@@ -170,6 +170,7 @@ block is given in the following table. Both signoff runs are those of `.ci/run`.
 | Chain leakage and energy ratios against the kit | rows of bench chains at every corner |
 | Table lookup, extrapolation and timing sense | `tests/test_monitor_predict.py` (one stage worked by hand, each end of each axis, a swapped sense, Liberty files without the cell, arc, table, template, pin capacitance, units or thresholds, the miss list and the greatest error in both orders) |
 | Wire capacitance | `tests/test_monitor_wires.py` |
+| Internal power against a second simulation | `tests/test_characterise_power.py` (rise_power of tm_nand3_1 B and C at slow_1p08V_125C at 10 ps and 0.07 pF and at 0.6 ns and 0.3 pF, within 5% of a direct ngspice run of the extracted cell in a window ten times as long with Y settled and the DC leakage of the states before and after the edge taken off; C at 10 ps and 0.032 pF a listed miss at 5.1% under, design review L1), and `tests/test_characterise_arcs.py` (one edge worked by hand with unequal leakage before and after the output's 50% point, so that a swap fails, the states before and after each input edge in both list orders, a missing, twice-given or garbled leakage state, and a switch inverter that settles only in its second window, whose rising-output energy stays within 3% of its own 3 fF times VDD squared) |
 | Receiver capacitance against a second simulation | `tests/test_characterise_receivers.py` (C2 of sg13g2_nand3_1 pin A at 60 ps, at 4 fF and at no load, rising and falling, within 5% of the charge integrated between the input's own 50% and 80% crossings in a direct ngspice deck, the edges more than 12% apart so that a swap fails; both side states of sg13g2_xor2_1 read apart), and `tests/test_characterise_arcs.py` (a linear input capacitor read exactly in both segments and edges, the sign and size of a segment's charge just past zero, the tables keyed by the input edge of a negative-unate arc) |
 | Receiver capacitance in the Liberty views | `tests/test_liberty.py` (round trip, thresholds just past their limits, a missing or twice-given receiver group or threshold, garbled rows, and OpenSTA and Yosys reading a library with receiver tables without a message, where a table on other axes draws one) |
 | Non-unate arcs by side state | `tests/test_characterise_arcs.py` (one group per side state of an XOR, with its `when`, its sense and its own tables, and no judging run), and `tests/test_monitor_predict.py` (the XOR read in the state the block holds, and a `when` that holds taken before a group without one, in both orders) |
@@ -340,12 +341,21 @@ the following table.
 
 | Quantity | Definition |
 |---|---|
-| rise_power, fall_power (pJ) | energy drawn from VDD over the window of that output edge, less the leakage over the window, less C times VDD times the output swing on a rising edge |
+| rise_power, fall_power (pJ) | energy drawn from VDD over the window of that output edge, less the DC leakage of the input state before the edge up to the output's 50% point and of the state after it from there on, less C times VDD times the output swing on a rising edge |
 | rise_capacitance, fall_capacitance (pF) | charge drawn from the input source over its swing, divided by VDD, at the middle point of the table |
 | capacitance (pF) | mean of the rise and fall capacitance |
 | max_capacitance (pF) | greatest load at which the slowest output slew of any arc, at 2.5074 ns input slew, stays within default_max_transition (2.5074 ns) |
 | receiver_capacitance1_rise, _fall (pF) | charge drawn from the input source from the start of the input edge to its 50% point, over half the swing, at every point of the table, named by the input edge |
 | receiver_capacitance2_rise, _fall (pF) | the same from the 50% point to the 80% point, over 0.3 of the swing |
+
+The leakage taken off an edge comes from the leakage runs, so the current that still
+charges the load at the end of a window is never counted as leakage. The inner nodes
+of the NMOS stack of tm_nand3_1 keep charging for hundreds of ns after Y has
+settled, through transistors that are nearly off, and the window ends before they
+do. At slow_1p08V_125C the rise_power of B and C therefore lies 1.5% to 5.1% under a
+direct run in a window ten times as long, in the five cases of
+`tests/test_characterise_power.py`, one of which is a listed miss against its 5%
+band (design review L1).
 
 The receiver capacitances come from the same transients as the delays, in every
 timing group beside its delay tables, on a template of their own (`receiver_10x10`).
