@@ -480,7 +480,7 @@ the input low and high.
 The locked chain rows, each the greatest ratio over loads (and input levels for
 leakage), are given in the following table from the same run. Every row holds at
 every corner. The least margin is the NOR3 leakage at slow_1p08V_125C with the input
-low, and the NOR3 energy at fast_1p32V_m40C on the 6X load.
+high, and the NOR3 energy at fast_1p32V_m40C on the 6X load.
 
 | Figure (limit 1.0) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
