@@ -371,7 +371,7 @@ def test_unsettled_output_runs_again_in_a_longer_window(tmp_path):
 
 def test_charging_current_at_the_end_of_a_window_is_not_leakage(tmp_path):
     """The slow inverter settles into 0.1 pF only in its second window, whose end finds Y still
-    charging through 50 kohm at about 40 nA, some 30,000 times the leakage through 1e12 ohm.
+    charging through 50 kohm at about 32 nA, over 25,000 times the leakage through 1e12 ohm.
     Only the cell's own 3 fF counts on the rising output, as for the fast inverter."""
     rise, fall = measure_one(SLOW, 0.0186, 0.1, tmp_path)
     assert (tmp_path / "case_settle1_0" / "deck.sp").is_file()
